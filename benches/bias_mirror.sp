@@ -1,0 +1,54 @@
+gripe_bias_1 mirror accuracy: tail current with one and with eight gripe_efbuf_1 loads on VB
+* Two independent copies, each with its own ideal 0.5 mA reference from VCC into IREF:
+*   circuit 1: gripe_bias_1 with one gripe_efbuf_1 load,
+*   circuit 2: gripe_bias_1 with eight gripe_efbuf_1 loads.
+* Each load has four tail units of 0.5 mA, so its tail current should be 4 x IREF = 2 mA.
+* The loads are driven at a static input state: A = VCC (high), A_N = VCC - 0.4 V (low).
+* The tail (collector) current of a load is the current out of its VEE lead (the tail
+* emitter currents) less the current into its VB lead (the tail base currents); a 0 V
+* source in each lead measures them.
+* Printed: tail_error_pct (one load, then eight loads; 100 x (sum of tail currents /
+* (loads x 4 x IREF) - 1)), and vb_v (VB of each circuit) for information.
+
+VCC VCC 0 {vdd}
+VA A VCC DC 0
+VAN A_N VCC DC -0.4
+
+* circuit 1: one load
+IREF1 VCC IREF1 DC 0.5m
+Xbias1 IREF1 VB1 VCC 0 gripe_bias_1
+VB1L VB1 VB1L DC 0
+Xload1 A A_N ya1 yb1 VB1L VCC ee1 gripe_efbuf_1
+VEE1 ee1 0 DC 0
+
+* circuit 2: eight loads, sharing one VB lead and one VEE lead
+IREF8 VCC IREF8 DC 0.5m
+Xbias8 IREF8 VB8 VCC 0 gripe_bias_1
+VB8L VB8 VB8L DC 0
+VEE8 ee8 0 DC 0
+Xload81 A A_N ya81 yb81 VB8L VCC ee8 gripe_efbuf_1
+Xload82 A A_N ya82 yb82 VB8L VCC ee8 gripe_efbuf_1
+Xload83 A A_N ya83 yb83 VB8L VCC ee8 gripe_efbuf_1
+Xload84 A A_N ya84 yb84 VB8L VCC ee8 gripe_efbuf_1
+Xload85 A A_N ya85 yb85 VB8L VCC ee8 gripe_efbuf_1
+Xload86 A A_N ya86 yb86 VB8L VCC ee8 gripe_efbuf_1
+Xload87 A A_N ya87 yb87 VB8L VCC ee8 gripe_efbuf_1
+Xload88 A A_N ya88 yb88 VB8L VCC ee8 gripe_efbuf_1
+
+.nodeset v(IREF1)=1.9 v(IREF8)=1.9 v(VB1)=1.1 v(VB8)=1.1
+
+.control
+op
+let iref = 0.5e-3
+let itail1 = i(VEE1) - i(VB1L)
+let itail8 = i(VEE8) - i(VB8L)
+let tail_error_pct = 100 * (itail1 / (1 * 4 * iref) - 1)
+print tail_error_pct
+let tail_error_pct = 100 * (itail8 / (8 * 4 * iref) - 1)
+print tail_error_pct
+let vb_v = v(VB1)
+print vb_v
+let vb_v = v(VB8)
+print vb_v
+.endc
+.end

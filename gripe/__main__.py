@@ -1,0 +1,3 @@
+from gripe.cli import main
+
+raise SystemExit(main())

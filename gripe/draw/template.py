@@ -1,0 +1,148 @@
+"""The row template and the standard ways to reach an HBT's pins.
+
+Every row cell is `template.height` tall and a whole number of sites wide.
+Bands, from the bottom: the VEE rail over the ptap1 strip; the low channel
+(resistor bottom heads and Metal1 wires under the HBTs' TRANS); the HBT row
+(every npn13G2's substrate ring starts at `hbt_ring_bottom`, so TRANS spans
+one band in either orientation); the high channel (the Y tracks on Metal2,
+the VB rail on its Metal3 track); the VCC rail.
+
+An HBT is placed R0 (collector bar above the base bar) where its collector
+goes up to VCC, and flipped (MX) where its base goes up to the VB rail.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from gripe.draw.primitives import NPN_R0, Canvas
+from gripe.geometry import box
+
+STRIP = 400         # half-width of a Metal1 or Metal2 strip leaving a pin bar
+RING_TO_RES = 490   # ring pSD edge to resistor GatPoly: EXTB.c + Rppd.d
+RES_TO_RES = 820    # GatPoly to GatPoly: SalBlock beyond each body + Sal.b
+
+
+@dataclass(frozen=True)
+class Bands:
+    low: tuple          # (y1, y2) of the low channel's Metal1 band
+    res_y: int          # body start y of a resistor whose bottom head is in the low band
+    y_track: tuple      # (y1, y2) of the Metal2 signal track in the high channel
+    vb_y: int           # centre of the VB rail
+    vcc_y: int          # bottom edge of the VCC rail
+    vee_y: int          # top edge of the VEE rail
+    ring_w: int         # width of an HBT's ring
+    cy_r0: int          # HBT origin y at R0
+    cy_mx: int          # HBT origin y when flipped
+
+
+def bands(t) -> Bands:
+    tp = t.template
+    h = tp["height"]
+    below, _ = Canvas.res_extent(t, 0, 0)
+    res_y = tp["ptap_strip"]["psd_top"] + t.rule("EXTB.c") + below
+    gap, ca, m1e = t.rule("Rppd.c"), t.rule("Cnt.a"), t.rule("M1.c1")
+    cy = res_y - gap - ca
+    low = (cy - m1e - 20, cy + ca + m1e + 20)
+    ring = NPN_R0["ring"][1]
+    rb = tp["hbt_ring_bottom"]
+    cy_r0 = rb - ring.bottom
+    cy_mx = rb + ring.top
+    trans_top = cy_r0 + NPN_R0["TRANS"][1].top
+    br = tp["bias_rail"]
+    vb_y = br["offset"] + br["track"] * br["pitch"]
+    rails = tp["rails"]
+    vcc = h - next(r["width"] for r in rails.values() if r["edge"] == "top")
+    vee = next(r["width"] for r in rails.values() if r["edge"] == "bottom")
+    y_track = (trans_top + 290, trans_top + 690)
+    return Bands(low, res_y, y_track, vb_y, vcc, vee, ring.width(), cy_r0, cy_mx)
+
+
+def site_width(t, needed: int) -> int:
+    """The least whole number of sites, of even count, that holds `needed`,
+    so a cell's centre line lies on the grid."""
+    s = 2 * t.template["site"]["width"]
+    return -(-needed // s) * s
+
+
+class Row:
+    """Draws one row cell: rails, strip, bias rail and the HBT connections."""
+
+    def __init__(self, t, name):
+        self.t = t
+        self.cv = Canvas(t, name)
+        self.b = bands(t)
+
+    # ---- devices
+    def npn(self, dev, x, flip):
+        return self.cv.npn(dev, x, self.b.cy_mx if flip else self.b.cy_r0, flip)
+
+    def res(self, dev, x, y=None):
+        d = self.t.cells[self.cv.name]["devices"][dev]
+        if d["segments"] != 1:
+            raise NotImplementedError(f"{dev}: {d['segments']} segments are not drawn yet")
+        y = self.b.res_y if y is None else y
+        draw = self.cv.rppd if d["type"] == "rppd" else self.cv.rsil
+        return draw(dev, x, y, d["w"], d["l"])
+
+    def res_w(self, dev):
+        return self.t.cells[self.cv.name]["devices"][dev]["w"]
+
+    # ---- wires
+    def m1(self, x1, y1, x2, y2):
+        return self.cv.rect("Metal1", box(x1, y1, x2, y2))
+
+    def m2(self, x1, y1, x2, y2):
+        return self.cv.rect("Metal2", box(x1, y1, x2, y2))
+
+    def c_down_to(self, q, x_to):
+        """Collector of a flipped HBT down to the low band, then along it to x_to."""
+        lo, hi = self.b.low
+        self.m1(q["x"] - STRIP, lo, q["x"] + STRIP, q["C"].top)
+        self.m1(min(q["x"], x_to), lo, max(q["x"], x_to), hi)
+
+    def c_up_to_vcc(self, q):
+        self.m1(q["x"] - STRIP, q["C"].bottom, q["x"] + STRIP, self.b.vcc_y)
+
+    def b_up_to_vb(self, q):
+        """Base of a flipped HBT up to the VB rail (Via1 and Via2 stacked)."""
+        yc = self.b.vb_y
+        self.m1(q["x"] - STRIP, q["B"].bottom, q["x"] + STRIP, yc)
+        self.cv.via(1, q["x"], yc)
+        self.cv.via(2, q["x"], yc)
+
+    def b_down_to_pin(self, q, net):
+        """Base of an R0 HBT down to the low band, Via1, and a Metal2 pin."""
+        lo, hi = self.b.low
+        self.m1(q["x"] - STRIP, lo, q["x"] + STRIP, q["B"].top)
+        yc = (lo + hi) // 2
+        self.cv.via(1, q["x"], yc)
+        p = self.t.template["pin_grid"]["pitch"]
+        self.cv.pin("Metal2", box(q["x"] - p // 2, self.b.vee_y + 300, q["x"] + p // 2, q["TRANS"].bottom), net)
+
+    def e_side_to(self, q, x_to, y_to):
+        """Emitter plate (Metal2) sideways to x_to, then up or down to y_to,
+        with room for a via at (x_to, y_to)."""
+        e = q["E"]
+        yc = e.center().y
+        yc -= yc % 5
+        self.m2(min(e.left, x_to - 250), yc - 250, max(e.right, x_to + 250), yc + 250)
+        self.riser_m2(x_to, yc, y_to)
+
+    def res_head_via(self, r, which):
+        """A Via1 on a resistor head; returns its centre."""
+        h = r[which]
+        c = h.center()
+        x, y = c.x - c.x % 5, c.y - c.y % 5
+        self.cv.via(1, x, y)
+        return x, y
+
+    def head_to_vee(self, r):
+        h = r["bot"]
+        self.m1(h.left, 0, h.right, h.top)
+
+    def head_to_vcc(self, r):
+        h = r["top"]
+        self.m1(h.left, h.bottom, h.right, self.b.vcc_y)
+
+    def riser_m2(self, x, y1, y2, half=250):
+        self.m2(x - half, min(y1, y2) - half, x + half, max(y1, y2) + half)

@@ -1,0 +1,54 @@
+"""Small klayout.db helpers: boxes in integer dbu, mirror about a vertical axis,
+grid checks. All coordinates are integers in database units (1 dbu = 1 nm)."""
+from __future__ import annotations
+
+import klayout.db as db
+
+
+def box(x1, y1, x2, y2) -> db.Box:
+    """A box from two corners in any order."""
+    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def mirror_x(b: db.Box, axis: int) -> db.Box:
+    """Mirror a box about the vertical line x = axis."""
+    return box(2 * axis - b.right, b.bottom, 2 * axis - b.left, b.top)
+
+
+def on_grid(v: int, grid: int) -> bool:
+    return v % grid == 0
+
+
+def snap_down(v: int, grid: int) -> int:
+    return (v // grid) * grid
+
+
+def snap_up(v: int, grid: int) -> int:
+    return -((-v) // grid) * grid
+
+
+def centred(c: int, w: int, grid: int) -> tuple[int, int]:
+    """An interval of width w centred on c, both ends on the grid."""
+    lo = snap_down(c - w // 2, grid)
+    return lo, lo + w
+
+
+def off_grid_shapes(layout: db.Layout, cell: db.Cell, grid: int) -> list[str]:
+    """Every vertex of the cell's own shapes that is off the grid (for tests)."""
+    bad = []
+    for li in layout.layer_indexes():
+        for s in cell.shapes(li).each():
+            if s.is_box():
+                b = s.box
+                pts = [b.p1, b.p2]
+            elif s.is_polygon() or s.is_simple_polygon():
+                pts = list(s.polygon.each_point_hull())
+            elif s.is_text():
+                pts = [s.text.trans.disp]
+                pts = [db.Point(p.x, p.y) for p in pts]
+            else:
+                continue
+            for p in pts:
+                if p.x % grid or p.y % grid:
+                    bad.append(f"{layout.get_info(li)} {p}")
+    return bad

@@ -1,0 +1,278 @@
+"""The rule table rules/gripe.yaml: its only reader.
+
+load() returns a Table or raises TableError with one line that names the file
+and the key: a garbled file, a missing key, an unknown key, a wrong type, an
+off-grid length and a kit other than the one this library is drawn for each
+fail. Lengths are integers in database units (1 dbu = 0.001 um) on the kit's
+drawing grid; voltages are integers in mV.
+"""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+import yaml
+
+KIT_NAME = "ihp-sg13g2"
+DEFAULT_PATH = Path(__file__).resolve().parent.parent / "rules" / "gripe.yaml"
+
+
+class TableError(Exception):
+    """A table that cannot be used; str() is one line: 'FILE: KEY: cause'."""
+
+
+# ---- leaf kinds -------------------------------------------------------------
+# A schema is a dict of key -> kind (all keys required unless listed under
+# OPTIONAL), a ("list", kind), a ("map", kind) for free keys, or a leaf name.
+
+def _is_int(v):
+    return isinstance(v, int) and not isinstance(v, bool)
+
+
+def _leaf(kind, value, key, ctx):
+    """Check one leaf; return the value. ctx has the grid and the layer names."""
+    if kind == "str":
+        if not isinstance(value, str) or not value:
+            raise ctx.err(key, f"expected a non-empty string, got {value!r}")
+    elif kind == "int":
+        if not _is_int(value):
+            raise ctx.err(key, f"expected an integer, got {value!r}")
+    elif kind == "count":
+        if not _is_int(value) or value < 1:
+            raise ctx.err(key, f"expected a whole count of at least 1, got {value!r}")
+    elif kind in ("dbu", "dbu0"):
+        if not _is_int(value):
+            raise ctx.err(key, f"expected an integer length in dbu, got {value!r}")
+        if value < 0 or (kind == "dbu" and value == 0):
+            raise ctx.err(key, f"length {value} dbu must be {'positive' if kind == 'dbu' else 'non-negative'}")
+        if ctx.grid and value % ctx.grid:
+            raise ctx.err(key, f"{value} dbu is off the {ctx.grid} dbu drawing grid")
+    elif kind == "mv":
+        if not _is_int(value) or value < 0:
+            raise ctx.err(key, f"expected a non-negative integer voltage in mV, got {value!r}")
+    elif kind == "layerpair":
+        if (not isinstance(value, list) or len(value) != 2
+                or not all(_is_int(v) and v >= 0 for v in value)):
+            raise ctx.err(key, f"expected [gds_layer, datatype], got {value!r}")
+        value = tuple(value)
+    elif kind == "layer":
+        if value not in ctx.layers:
+            raise ctx.err(key, f"unknown layer {value!r} (not in kit.layers)")
+    elif kind == "edge":
+        if value not in ("top", "bottom"):
+            raise ctx.err(key, f"expected top or bottom, got {value!r}")
+    elif kind == "direction":
+        if value not in ("INPUT", "OUTPUT", "INOUT"):
+            raise ctx.err(key, f"expected INPUT, OUTPUT or INOUT, got {value!r}")
+    elif kind == "devtype":
+        if value not in ("npn13G2", "rppd", "rsil"):
+            raise ctx.err(key, f"unknown device type {value!r} (npn13G2, rppd, rsil)")
+    elif kind == "level":
+        if not isinstance(value, str) or not value.strip().startswith("vdd"):
+            raise ctx.err(key, f"a level is relative to VCC ('vdd - 0.4'), got {value!r}")
+    else:  # pragma: no cover - a schema error of ours
+        raise AssertionError(kind)
+    return value
+
+
+class _Ctx:
+    def __init__(self, path):
+        self.path = path
+        self.grid = None
+        self.layers = {}
+
+    def err(self, key, msg):
+        return TableError(f"{self.path}: {key}: {msg}")
+
+
+def _check(schema, value, key, ctx, optional=()):
+    if isinstance(schema, dict):
+        if not isinstance(value, dict):
+            raise ctx.err(key, f"expected a mapping, got {type(value).__name__}")
+        for k in value:
+            if k not in schema:
+                raise ctx.err(f"{key}.{k}" if key else k, "unknown key")
+        out = {}
+        opt = schema.get("__optional__", ())
+        for k, sub in schema.items():
+            if k == "__optional__":
+                continue
+            sk = f"{key}.{k}" if key else k
+            if k not in value:
+                if k in opt:
+                    continue
+                raise ctx.err(sk, "missing key")
+            out[k] = _check(sub, value[k], sk, ctx)
+        return out
+    if isinstance(schema, tuple) and schema[0] == "list":
+        if not isinstance(value, list):
+            raise ctx.err(key, f"expected a list, got {type(value).__name__}")
+        return [_check(schema[1], v, f"{key}[{i}]", ctx) for i, v in enumerate(value)]
+    if isinstance(schema, tuple) and schema[0] == "map":
+        if not isinstance(value, dict):
+            raise ctx.err(key, f"expected a mapping, got {type(value).__name__}")
+        return {k: _check(schema[1], v, f"{key}.{k}", ctx) for k, v in value.items()}
+    return _leaf(schema, value, key, ctx)
+
+
+KIT = {
+    "name": "str", "dbu_um": None, "grid": "count", "hbt_gds": "str", "hbt_cell": "str",
+    "layers": ("map", "layerpair"), "pin_purpose": "int", "label_purpose": "int",
+}
+TEMPLATE = {
+    "site": {"name": "str", "width": "dbu"},
+    "height": "dbu",
+    "rails": ("map", {"layer": "layer", "width": "dbu", "edge": "edge"}),
+    "ptap_strip": {"activ_bottom": "dbu", "activ_top": "dbu", "psd_top": "dbu",
+                   "cont_bottom": "dbu", "cont_pitch": "dbu"},
+    "bias_rail": {"net": "str", "layer": "layer", "pitch": "dbu", "offset": "dbu0",
+                  "track": "int", "width": "dbu"},
+    "hbt_ring_bottom": "dbu",
+    "pin_grid": {"layer": "layer", "pitch": "dbu", "offset": "dbu0"},
+    "side": {"activ_in": "dbu", "psd_in_min": "dbu", "extblock_in": "dbu", "metal_in": "dbu"},
+}
+DEVICE_NPN = {"type": "devtype", "nx": "count", "role": "str"}
+DEVICE_RES = {"type": "devtype", "w": "dbu", "l": "dbu", "segments": "count", "role": "str"}
+PAIR = {"devices": ("list", "str"), "axis": "str", "__optional__": ("crossover",),
+        "crossover": ("list", ("list", "int"))}
+CELL = {
+    "ports": ("list", "str"),
+    "directions": ("map", "direction"),
+    "devices": ("map", "str"),  # checked per type in load()
+    "pairs": ("list", PAIR),
+    "matched": ("list", ("list", "str")),
+    "levels": ("map", {"high": "level", "low": "level"}),
+}
+LIMITS = {
+    "SYM.a": "int", "MAT.a": "int", "NX.a": "int", "RAIL.a": "int", "PTAP.a": "dbu",
+    "vce_max_mv": "mv", "vce_max_high_supply_mv": "mv", "vce_min_mv": "mv", "conducting_ua": "int",
+}
+RUNS = {"delay_grid": ("list", "count"), "bisection_steps": "count"}
+TOP = {"kit": None, "drawing": ("map", "dbu"), "template": TEMPLATE, "cells": None,
+       "limits": LIMITS, "runs": RUNS}
+
+
+class Table:
+    """The validated table. Attributes mirror its sections."""
+
+    def __init__(self, path, data):
+        self.path = Path(path)
+        self.kit = data["kit"]
+        self.drawing = data["drawing"]
+        self.template = data["template"]
+        self.cells = data["cells"]
+        self.limits = data["limits"]
+        self.runs = data["runs"]
+
+    def layer(self, name, purpose=None):
+        """(gds_layer, datatype) of a kit layer; purpose overrides the datatype."""
+        try:
+            lay, dt = self.kit["layers"][name]
+        except KeyError:
+            raise TableError(f"{self.path}: kit.layers.{name}: unknown layer") from None
+        return (lay, dt if purpose is None else purpose)
+
+    def rule(self, rid):
+        try:
+            return self.drawing[rid]
+        except KeyError:
+            raise TableError(f"{self.path}: drawing.{rid}: missing key") from None
+
+    def cell(self, name):
+        try:
+            return self.cells[name]
+        except KeyError:
+            raise TableError(f"{self.path}: cells.{name}: unknown cell") from None
+
+    def hbt_gds(self):
+        """The kit's primitive library that holds the fixed npn13G2 cell."""
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise TableError(f"{self.path}: kit.hbt_gds: PDK_ROOT is not set")
+        p = Path(root) / self.kit["hbt_gds"]
+        if not p.is_file():
+            raise TableError(f"{self.path}: kit.hbt_gds: missing kit file {p}")
+        return p
+
+
+def load(path=DEFAULT_PATH) -> Table:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise TableError(f"{path}: (file): cannot read: {e.strerror}") from None
+    try:
+        raw = yaml.safe_load(text)
+    except yaml.YAMLError as e:
+        mark = getattr(e, "problem_mark", None)
+        where = f"line {mark.line + 1}" if mark else "(file)"
+        raise TableError(f"{path}: {where}: garbled YAML: {getattr(e, 'problem', e)}") from None
+    ctx = _Ctx(path)
+    if not isinstance(raw, dict):
+        raise ctx.err("(file)", "the table is not a mapping")
+    for k in raw:
+        if k not in TOP:
+            raise ctx.err(k, "unknown key")
+    for k in TOP:
+        if k not in raw:
+            raise ctx.err(k, "missing key")
+
+    # kit first: it sets the grid and the layer names for the rest.
+    kit = raw["kit"]
+    if not isinstance(kit, dict):
+        raise ctx.err("kit", "expected a mapping")
+    for k in kit:
+        if k not in KIT:
+            raise ctx.err(f"kit.{k}", "unknown key")
+    for k in KIT:
+        if k not in kit:
+            raise ctx.err(f"kit.{k}", "missing key")
+    if kit["name"] != KIT_NAME:
+        raise ctx.err("kit.name", f"this library is drawn for {KIT_NAME}, not {kit['name']!r}")
+    if kit["dbu_um"] != 0.001:
+        raise ctx.err("kit.dbu_um", f"expected 0.001 (1 dbu = 1 nm), got {kit['dbu_um']!r}")
+    out_kit = {k: _check(v, kit[k], f"kit.{k}", ctx) for k, v in KIT.items() if v is not None}
+    out_kit["dbu_um"] = 0.001
+    ctx.grid = out_kit["grid"]
+    ctx.layers = out_kit["layers"]
+
+    data = {"kit": out_kit}
+    for k in ("drawing", "template", "limits", "runs"):
+        data[k] = _check(TOP[k], raw[k], k, ctx)
+
+    cells = raw["cells"]
+    if not isinstance(cells, dict) or not cells:
+        raise ctx.err("cells", "expected a non-empty mapping of cells")
+    data["cells"] = {}
+    for name, c in cells.items():
+        key = f"cells.{name}"
+        devs = c.get("devices") if isinstance(c, dict) else None
+        if not isinstance(c, dict):
+            raise ctx.err(key, "expected a mapping")
+        if "devices" not in c:
+            raise ctx.err(f"{key}.devices", "missing key")
+        cell = _check(CELL, {**c, "devices": {}}, key, ctx)
+        if not isinstance(devs, dict) or not devs:
+            raise ctx.err(f"{key}.devices", "expected a non-empty mapping of devices")
+        cell["devices"] = {}
+        for dn, d in devs.items():
+            dkey = f"{key}.devices.{dn}"
+            if not isinstance(d, dict) or "type" not in d:
+                raise ctx.err(dkey, "a device needs a type")
+            t = _leaf("devtype", d["type"], f"{dkey}.type", ctx)
+            cell["devices"][dn] = _check(DEVICE_NPN if t == "npn13G2" else DEVICE_RES, d, dkey, ctx)
+        for i, p in enumerate(cell["pairs"]):
+            if len(p["devices"]) != 2:
+                raise ctx.err(f"{key}.pairs[{i}].devices", "a pair has two devices")
+            for dn in p["devices"]:
+                if dn not in cell["devices"]:
+                    raise ctx.err(f"{key}.pairs[{i}].devices", f"undeclared device {dn}")
+        for i, grp in enumerate(cell["matched"]):
+            for dn in grp:
+                if dn not in cell["devices"] or cell["devices"][dn]["type"] == "npn13G2":
+                    raise ctx.err(f"{key}.matched[{i}]", f"{dn} is not a declared resistor")
+        for p in list(cell["directions"]) + list(cell["levels"]):
+            if p not in cell["ports"]:
+                raise ctx.err(f"{key}.directions", f"{p} is not a port of the cell")
+        data["cells"][name] = cell
+    return Table(path, data)

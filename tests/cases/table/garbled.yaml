@@ -1,0 +1,4 @@
+kit:
+  name: ihp-sg13g2
+  layers: [1, 0
+    Activ: {
