@@ -4,7 +4,7 @@
 *   QR   reference device; its base is VB, its collector is fed from IREF through RC.
 *   QH   beta helper: emitter follower from IREF onto VB; supplies the base current of QR
 *        and of every tail unit on VB, so that IREF reaches QR's collector almost whole.
-*   RC   IREF to QR collector: takes up about 0.6 V so that QR runs at VCE near 1.1 V
+*   RC   IREF to QR collector: takes up about 0.6 V so that QR runs at VCE 0.85..1.1 V
 *        (2 x rppd w=2 um l=4.37 um, about 1199 ohm).
 *   RE   QR emitter degeneration, about 0.25 V at 0.5 mA (rppd w=2 um l=3.6 um, about 500 ohm).
 *   RH   VCC to QH collector: takes up the surplus supply so that QH stays under 1.4 V

@@ -107,7 +107,8 @@ def test_cell_is_drawn_from_the_table(cell):
     npns = [d for d in devs.values() if d["type"] == "npn13G2"]
     insts = list(cv.top.each_inst())
     assert len(insts) == sum(d["nx"] for d in npns)
-    assert len(list(region(cv, "PolyRes").each())) == len(devs) - len(npns)
+    nres = sum(d["segments"] for d in devs.values() if d["type"] != "npn13G2")
+    assert len(list(region(cv, "PolyRes").each())) == nres
     # no PCell and no library proxy anywhere
     for c in cv.ly.each_cell():
         assert not c.is_pcell_variant() and not c.is_proxy()

@@ -35,7 +35,7 @@ def draw(t):
     re = row.res("RE", x["RE"])
     qr = row.npn("QR", x["QR"] + rw // 2, flip=True)
     rc = row.res("RC", x["RC"])
-    rh = row.res("RH", x["RH"])
+    rh = row.res("RH", x["RH"], first="right")
     qh = row.npn("QH", x["QH"] + rw // 2, flip=True)
 
     # RPD: VB to VEE.

@@ -62,11 +62,13 @@ def draw(t):
         far = qf["x"]
         for (rc, qt, re), names in zip(h["units"], (left[0:3], left[3:6])):
             rcx = span(d[names[0]], row.res_w(rc))[0]
-            r_c = row.res(rc, rcx)
+            # the collector resistor's first body faces its tail; the
+            # emitter resistor's last body faces its tail
+            r_c = row.res(rc, rcx, first="left" if s < 0 else "right")
             qx1, qx2 = span(d[names[1]], rw)
             q = row.npn(qt, (qx1 + qx2) // 2, flip=True)
             rex = span(d[names[2]], row.res_w(re))[0]
-            r_e = row.res(re, rex)
+            r_e = row.res(re, rex, first="left" if s < 0 else "right")
             row.b_up_to_vb(q)
             row.c_down_to(q, r_c["bot"].center().x)
             vx, vy = row.res_head_via(r_e, "top")

@@ -76,16 +76,38 @@ class Row:
     def npn(self, dev, x, flip):
         return self.cv.npn(dev, x, self.b.cy_mx if flip else self.b.cy_r0, flip)
 
-    def res(self, dev, x, y=None):
+    def res(self, dev, x, first="left", y=None):
+        """A resistor of the table drawn as `segments` identical straight
+        bodies side by side from x, joined head to head in series (Metal1
+        jumpers, top then bottom). Its end 'bot' is the bottom head of the
+        first body (at the `first` side); its end 'top' is the last body's
+        top head for an odd count, its bottom head for an even count."""
         d = self.t.cells[self.cv.name]["devices"][dev]
-        if d["segments"] != 1:
-            raise NotImplementedError(f"{dev}: {d['segments']} segments are not drawn yet")
+        n, w, l = d["segments"], d["w"], d["l"]
         y = self.b.res_y if y is None else y
         draw = self.cv.rppd if d["type"] == "rppd" else self.cv.rsil
-        return draw(dev, x, y, d["w"], d["l"])
+        xs = [x + i * (w + RES_TO_RES) for i in range(n)]
+        if first == "right":
+            xs.reverse()
+        bodies = []
+        for i, xi in enumerate(xs):
+            name = dev if n == 1 else f"{dev}_{i + 1}"
+            bodies.append(draw(name, xi, y, w, l))
+        for i in range(n - 1):
+            a, b = bodies[i], bodies[i + 1]
+            k = "top" if i % 2 == 0 else "bot"
+            ha, hb = a[k], b[k]
+            self.m1(min(ha.left, hb.left), ha.bottom, max(ha.right, hb.right), ha.top)
+        end = bodies[-1]["top"] if n % 2 else bodies[-1]["bot"]
+        rec = {"dev": dev, "bodies": bodies, "bot": bodies[0]["bot"], "top": end,
+               "up": n % 2 == 1}
+        self.cv.devices[dev] = rec
+        return rec
 
     def res_w(self, dev):
-        return self.t.cells[self.cv.name]["devices"][dev]["w"]
+        """The width of a resistor's column: all its bodies and their gaps."""
+        d = self.t.cells[self.cv.name]["devices"][dev]
+        return d["segments"] * d["w"] + (d["segments"] - 1) * RES_TO_RES
 
     # ---- wires
     def m1(self, x1, y1, x2, y2):
@@ -141,6 +163,8 @@ class Row:
         self.m1(h.left, 0, h.right, h.top)
 
     def head_to_vcc(self, r):
+        if not r["up"]:
+            raise NotImplementedError(f"{r['dev']}: an even segment count cannot reach VCC on Metal1")
         h = r["top"]
         self.m1(h.left, h.bottom, h.right, self.b.vcc_y)
 

@@ -1,0 +1,47 @@
+# GRIPE
+
+GRIPE is a library of bipolar current-mode (CML) row cells for the IHP SG13G2
+kit, with the layout QA decks that prove them. Each cell is drawn by our own
+klayout.db script from one rule table (`rules/gripe.yaml`), places the kit's
+fixed `npn13G2` unmodified, has a hand-written schematic (`cells/`), a LEF
+abstract (`lef/`), and ngspice benches (`benches/`) run on its extracted
+netlist at the typical and slow corners.
+
+Cells drawn so far: `gripe_bias_1` (the bias cell: 0.5 mA into `IREF` makes
+the tail bias `VB`) and `gripe_efbuf_1` (a differential emitter-follower
+buffer). The CHEF limiting stage, the D-latch, the QA decks, Liberty and the
+routed block are not built yet: `signoff/pending` lists every open item.
+
+## The two commands
+
+    make          # draw every cell, write its views, run the whole sign-off
+    make test     # the tests
+
+`.ci/run` installs what they need (Python packages from PyPI, `make` and
+`patch` from Debian) and runs both. The kit must be under `$PDK_ROOT`
+(`ihp-sg13g2`).
+
+## Sign-off
+
+The project needs the `signoff` command (`signoff help`); `make` runs
+`signoff run signoff/gripe.toml`. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`, with its reason; CI prints that list.
+The specification is `signoff/gripe.limits.toml`, a locked copy that the
+project never edits.
+
+## Layout
+
+    rules/gripe.yaml      the rule table: layers, template, cells, limits
+    gripe/table.py        its only reader
+    gripe/draw/           primitives (npn13G2 instance, rppd, rsil, vias, rails),
+                          the row template, one module a cell
+    gripe/views/lef.py    LEF from the built GDS
+    cells/                hand-written schematics
+    benches/              ngspice decks of the specification's rows
+    signoff/              gripe.toml (paths and benches), the locked limits, pending
+    lef/                  committed LEF, made by `make lef-commit` from build/lef
+    docs/                 the review table, sizing notes
+    tests/                pytest; tests/cases/ holds our own test inputs
+
+One cell alone: `make build/gds/gripe_bias_1.gds`.

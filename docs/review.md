@@ -1,0 +1,30 @@
+# GRIPE review table
+
+Each finding of the design review held before the first issue (the project's
+design review, one round: operation O, limits and errors L, budgets B), with
+the test or run that shows it handled, or, where the part is not built yet,
+the part of the plan and the open item (`signoff/pending`) that will cover it.
+A status says only what has been run.
+
+| # | finding, in short | status | test or run |
+|---|---|---|---|
+| O1 | a cross-coupled storage pair drawn as a plain mirror shorts on the axis; with a real crossover its plain mirror XOR is never zero | not built: no latch yet. The table's pair schema already takes `crossover` boxes. | will be: the clean latch with zero XOR on every pair and crossover and lvs passing; damaged copies (crossover Via2 moved one grid step, crossover drawn as a plain mirror). Open items `gripe:*:gripe_dlatch_1*`, `todo:qa:symmetry`, `todo:cases:symmetry`. |
+| O2 / L1 | a grid-step sliver allowance hides a one-step nudge; float um arithmetic splits a step | handled in the table and the generators: every length is an integer in dbu on the 5 dbu grid; the reader rejects anything else. The symmetry deck is not built. | `tests/test_table.py::test_off_grid_length`, `::test_length_not_integer_dbu`, `::test_resistor_off_grid`; `tests/test_primitives.py::test_cell_is_drawn_from_the_table` (no vertex of a drawn cell off the grid). Deck and gdstk agreement: `todo:qa:symmetry`, `todo:crosscheck:gdstk`. |
+| O3 | counting EmWind per TRANS never differs, so nx never fires | handled in the drawing: a device of Nx emitters is Nx instances of the kit's fixed npn13G2 (no PCell). The nx rule is not built. | `tests/test_primitives.py::test_cell_is_drawn_from_the_table` (instances = the table's summed Nx; no PCell or library proxy; the placed npn13G2 equals the kit's on every layer). Rule and copies: `todo:qa:nx`, `todo:cases:nx`, `todo:fault:nx_changed`. |
+| O4 / L3 | on kit libraries every rule errors for a missing layer or passes without looking | not built. | `todo:report:sg13g2_stdcell`, `todo:report:sg13g2_io`. |
+| O5 / L4 | the CHEF's Q1 under the VCE floor; off devices under any floor; a held latch's op on the balanced point; absolute levels drift with the supply | partly handled: pin levels are stated relative to VCC in the table (`vdd - 0.4`); the EF buffer and bias cell were sized in the VCE window at tt, ss and 3.465 V on the schematic (every device conducting). The VCE check itself is not built. | `docs/sizing.md` (schematic VCE of every device, both input states, tt, ss, 3.465 V, with the commands that made them). VCE benches: `gripe:spec:bias_vce_*`, `gripe:spec:efbuf_vce_*`, `todo:check:vce`. |
+| L2 | a damaged copy caught by the wrong check; a rule that cannot run looks like a catch | not built: no deck and no `[[fault]]` yet. | `todo:fault:*`, `todo:cases:*`. |
+| L5 | pickers of a worst value take NaN; a case-sensitive reader finds no `npn13g2`; VCE between labelled nets; bisection reports the top of its range | partly: the table reader is strict (garbled file, missing and unknown keys, wrong kit, off-grid numbers each fail with one line naming the file and the key). The operating-point reader is not built. | `tests/test_table.py` (one test per kind of bad table). Reader: `todo:check:vce`. |
+| B1 | characterisation plus the upset study can pass CI's time | run counts are in the table's `runs`; no characterisation yet. | CI's time on two cores, in each issue's closing note. |
+| B2 | a fault that patches the table re-characterises everything | per-cell targets exist (`make build/gds/CELL.gds` redraws one cell); no fault yet. | `todo:fault:*`. |
+| B3 | an issue that draws and characterises a cell cannot fit a session | per-cell make targets; this issue drew two cells without characterisation. | closing notes' timings. |
+| B4 | the CHEF needs 221 GHz of gain x bandwidth at ss after layout | not built. | `gripe:spec:chef_*`. |
+| B5 | at ss the divider toggles fast only with too little swing | not built. | `gripe:spec:dlatch_*`. |
+
+## Findings of this project's own runs
+
+| # | finding | status | test or run |
+|---|---|---|---|
+| G1 | the kit's npn13G2 places its base cell mirrored (MX): its collector bar is the upper one and its emitter plate spans y -0.785..0.770 um, not as first assumed | fixed in `gripe/draw/primitives.py` (`NPN_R0`) | `tests/test_primitives.py::test_npn_pins_are_the_kits` reads the kit's cell and compares every pin box |
+| G2 | with RCT drawn as two 1.5 um bodies, the EF buffer's extracted bandwidth at ss was 78.96 GHz, under the 80 GHz row | RCT redrawn as one 1 um body of the same resistance: 82.22 GHz | `signoff run signoff/gripe.toml` (row efbuf_bw); `docs/sizing.md` |
+| G3 | Metal1 carries 1 mA per um of width (SG13G2 Process Specification, Section 2.15, JMAXM1); the 0.6 um VCC and VEE rails carry 0.6 mA, less than one EF buffer draws (2 mA) once its current runs along the rail to a strap | open: the rail width and strap pitch belong to the routed block (the template's rails and the block's straps) | to be shown by the routed block's issue (`gripe:routed`) |
