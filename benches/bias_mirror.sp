@@ -7,8 +7,12 @@ gripe_bias_1 mirror accuracy: tail current with one and with eight gripe_efbuf_1
 * The tail (collector) current of a load is the current out of its VEE lead (the tail
 * emitter currents) less the current into its VB lead (the tail base currents); a 0 V
 * source in each lead measures them.
-* Printed: tail_error_pct (one load, then eight loads; 100 x (sum of tail currents /
-* (loads x 4 x IREF) - 1)), and vb_v (VB of each circuit) for information.
+*   circuits 3 and 4: as circuit 2, with the loads' VEE 10 mV above, then 10 mV below,
+*   the bias cell's: the VEE difference between the bias cell and any tail that the
+*   template allows (the table's limits.vee_drop_mv; rails and straps are sized for it).
+* Printed: tail_error_pct (one load, eight loads, eight loads with VEE +10 mV and with
+* VEE -10 mV; 100 x (sum of tail currents / (loads x 4 x IREF) - 1)), and vb_v (VB of
+* each of the first two circuits) for information.
 
 VCC VCC 0 {vdd}
 VA A VCC DC 0
@@ -35,7 +39,33 @@ Xload86 A A_N ya86 yb86 VB8L VCC ee8 gripe_efbuf_1
 Xload87 A A_N ya87 yb87 VB8L VCC ee8 gripe_efbuf_1
 Xload88 A A_N ya88 yb88 VB8L VCC ee8 gripe_efbuf_1
 
-.nodeset v(IREF1)=1.9 v(IREF8)=1.9 v(VB1)=1.1 v(VB8)=1.1
+* circuits 3 and 4: eight loads whose VEE is 10 mV above / below the bias cell's
+IREFP VCC IREFP DC 0.5m
+XbiasP IREFP VBP VCC 0 gripe_bias_1
+VBPL VBP VBPL DC 0
+VEEP eeP 0 DC 10m
+XloadP1 A A_N yaP1 ybP1 VBPL VCC eeP gripe_efbuf_1
+XloadP2 A A_N yaP2 ybP2 VBPL VCC eeP gripe_efbuf_1
+XloadP3 A A_N yaP3 ybP3 VBPL VCC eeP gripe_efbuf_1
+XloadP4 A A_N yaP4 ybP4 VBPL VCC eeP gripe_efbuf_1
+XloadP5 A A_N yaP5 ybP5 VBPL VCC eeP gripe_efbuf_1
+XloadP6 A A_N yaP6 ybP6 VBPL VCC eeP gripe_efbuf_1
+XloadP7 A A_N yaP7 ybP7 VBPL VCC eeP gripe_efbuf_1
+XloadP8 A A_N yaP8 ybP8 VBPL VCC eeP gripe_efbuf_1
+IREFM VCC IREFM DC 0.5m
+XbiasM IREFM VBM VCC 0 gripe_bias_1
+VBML VBM VBML DC 0
+VEEM eeM 0 DC -10m
+XloadM1 A A_N yaM1 ybM1 VBML VCC eeM gripe_efbuf_1
+XloadM2 A A_N yaM2 ybM2 VBML VCC eeM gripe_efbuf_1
+XloadM3 A A_N yaM3 ybM3 VBML VCC eeM gripe_efbuf_1
+XloadM4 A A_N yaM4 ybM4 VBML VCC eeM gripe_efbuf_1
+XloadM5 A A_N yaM5 ybM5 VBML VCC eeM gripe_efbuf_1
+XloadM6 A A_N yaM6 ybM6 VBML VCC eeM gripe_efbuf_1
+XloadM7 A A_N yaM7 ybM7 VBML VCC eeM gripe_efbuf_1
+XloadM8 A A_N yaM8 ybM8 VBML VCC eeM gripe_efbuf_1
+
+.nodeset v(IREF1)=1.9 v(IREF8)=1.9 v(VB1)=1.1 v(VB8)=1.1 v(IREFP)=1.9 v(VBP)=1.1 v(IREFM)=1.9 v(VBM)=1.1
 
 .control
 op
@@ -45,6 +75,12 @@ let itail8 = i(VEE8) - i(VB8L)
 let tail_error_pct = 100 * (itail1 / (1 * 4 * iref) - 1)
 print tail_error_pct
 let tail_error_pct = 100 * (itail8 / (8 * 4 * iref) - 1)
+print tail_error_pct
+let itailp = i(VEEP) - i(VBPL)
+let tail_error_pct = 100 * (itailp / (8 * 4 * iref) - 1)
+print tail_error_pct
+let itailm = i(VEEM) - i(VBML)
+let tail_error_pct = 100 * (itailm / (8 * 4 * iref) - 1)
 print tail_error_pct
 let vb_v = v(VB1)
 print vb_v

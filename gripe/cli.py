@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 from gripe import table as table_mod
+from gripe.levels import LevelError
 
 
 def _table(args):
@@ -67,6 +68,17 @@ def cmd_site_lef(args):
     print(f"gripe site-lef: {out}")
 
 
+def cmd_levels(args):
+    from gripe.levels import check, parse_verilog
+    t = _table(args)
+    path = args.verilog or t.block["verilog"]
+    findings = check(parse_verilog(path), t, path)
+    for f in findings:
+        print(f)
+    print(f"gripe levels: {path}: {len(findings)} finding(s)")
+    return 1 if findings else 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m gripe")
     ap.add_argument("--table", default=str(table_mod.DEFAULT_PATH))
@@ -80,10 +92,12 @@ def main(argv=None):
     lf.add_argument("--out", default="build/lef")
     sl = sub.add_parser("site-lef", help="the row site's LEF")
     sl.add_argument("--out", default="build/lef/gripe_site.lef")
+    lv = sub.add_parser("levels", help="check the levels of a structural netlist")
+    lv.add_argument("verilog", nargs="?")
     args = ap.parse_args(argv)
     try:
-        {"build": cmd_build, "lef": cmd_lef, "site-lef": cmd_site_lef}[args.cmd](args)
-    except (table_mod.TableError, OSError, ValueError, RuntimeError) as e:
+        cmds = {"build": cmd_build, "lef": cmd_lef, "site-lef": cmd_site_lef, "levels": cmd_levels}
+        return cmds[args.cmd](args) or 0
+    except (table_mod.TableError, OSError, ValueError, RuntimeError, LevelError) as e:
         print(f"gripe {args.cmd}: error: {e}", file=sys.stderr)
         return 2
-    return 0

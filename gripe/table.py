@@ -141,15 +141,17 @@ CELL = {
     "devices": ("map", "str"),  # checked per type in load()
     "pairs": ("list", PAIR),
     "matched": ("list", ("list", "str")),
-    "levels": ("map", {"high": "level", "low": "level"}),
+    "levels": ("map", "str"),
 }
+LEVEL = {"high": "level", "low": "level", "__optional__": ("high", "low")}
+BLOCK = {"name": "str", "verilog": "str", "levels": ("map", "str")}
 LIMITS = {
     "SYM.a": "int", "MAT.a": "int", "NX.a": "int", "RAIL.a": "int", "PTAP.a": "dbu",
-    "vce_max_mv": "mv", "vce_max_high_supply_mv": "mv", "vce_min_mv": "mv", "conducting_ua": "int",
+    "vce_max_mv": "mv", "vce_max_high_supply_mv": "mv", "vce_min_mv": "mv", "conducting_ua": "int", "vee_drop_mv": "mv",
 }
 RUNS = {"delay_grid": ("list", "count"), "bisection_steps": "count"}
-TOP = {"kit": None, "drawing": ("map", "dbu"), "template": TEMPLATE, "cells": None,
-       "limits": LIMITS, "runs": RUNS}
+TOP = {"kit": None, "drawing": ("map", "dbu"), "template": TEMPLATE, "levels": ("map", LEVEL),
+       "block": BLOCK, "cells": None, "limits": LIMITS, "runs": RUNS}
 
 
 class Table:
@@ -163,6 +165,8 @@ class Table:
         self.cells = data["cells"]
         self.limits = data["limits"]
         self.runs = data["runs"]
+        self.levels = data["levels"]
+        self.block = data["block"]
 
     def layer(self, name, purpose=None):
         """(gds_layer, datatype) of a kit layer; purpose overrides the datatype."""
@@ -237,7 +241,7 @@ def load(path=DEFAULT_PATH) -> Table:
     ctx.layers = out_kit["layers"]
 
     data = {"kit": out_kit}
-    for k in ("drawing", "template", "limits", "runs"):
+    for k in ("drawing", "template", "levels", "block", "limits", "runs"):
         data[k] = _check(TOP[k], raw[k], k, ctx)
 
     cells = raw["cells"]
@@ -252,8 +256,8 @@ def load(path=DEFAULT_PATH) -> Table:
         if "devices" not in c:
             raise ctx.err(f"{key}.devices", "missing key")
         cell = _check(CELL, {**c, "devices": {}}, key, ctx)
-        if not isinstance(devs, dict) or not devs:
-            raise ctx.err(f"{key}.devices", "expected a non-empty mapping of devices")
+        if not isinstance(devs, dict):
+            raise ctx.err(f"{key}.devices", "expected a mapping of devices ({} for a filler)")
         cell["devices"] = {}
         for dn, d in devs.items():
             dkey = f"{key}.devices.{dn}"
@@ -271,8 +275,15 @@ def load(path=DEFAULT_PATH) -> Table:
             for dn in grp:
                 if dn not in cell["devices"] or cell["devices"][dn]["type"] == "npn13G2":
                     raise ctx.err(f"{key}.matched[{i}]", f"{dn} is not a declared resistor")
-        for p in list(cell["directions"]) + list(cell["levels"]):
-            if p not in cell["ports"]:
-                raise ctx.err(f"{key}.directions", f"{p} is not a port of the cell")
+        for what in ("directions", "levels"):
+            for p in cell[what]:
+                if p not in cell["ports"]:
+                    raise ctx.err(f"{key}.{what}.{p}", "not a port of the cell")
+        for p, lv in cell["levels"].items():
+            if lv not in data["levels"]:
+                raise ctx.err(f"{key}.levels.{p}", f"unknown level {lv!r}")
         data["cells"][name] = cell
+    for p, lv in data["block"]["levels"].items():
+        if lv not in data["levels"]:
+            raise ctx.err(f"block.levels.{p}", f"unknown level {lv!r}")
     return Table(path, data)

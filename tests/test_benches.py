@@ -46,20 +46,33 @@ def npn_vbe(ic):
     return 1.018 * VT25 * math.log(ic / (4.81e-17 * 0.25)) + ic * 7.13 * 4
 
 
+def hand_tail(vb, re_ohm, dvee=0.0):
+    """One unit's current, I = (VB - VEE - VBE(I)) / RE, by fixed-point steps."""
+    i = 0.5e-3
+    for _ in range(30):
+        i = (vb - dvee - npn_vbe(i)) / re_ohm
+    return i
+
+
 @pytest.mark.slow
 def test_bias_mirror_tail_current_against_hand():
+    """The bench prints four tail errors: one load, eight loads, eight loads
+    with their VEE 10 mV above and 10 mV below the bias cell's. The least is
+    the +10 mV case, the greatest the -10 mV case."""
     f = sim("bias_mirror")
     vb = f["vb_v"][0]
     re_ohm = rppd_ohm(T.cells["gripe_bias_1"]["devices"]["RE"])
     iref = 0.5e-3
-    # solve I = (VB - VBE(I)) / RE by a few fixed-point steps
-    i = iref
-    for _ in range(20):
-        i = (vb - npn_vbe(i)) / re_ohm
-    err_lo, err_hi = f["tail_error_pct"]
-    for e in (err_lo, err_hi):
+    drop = T.limits["vee_drop_mv"] / 1000
+    lo, hi = f["tail_error_pct"]
+    for e, dvee in ((lo, drop), (hi, -drop)):
         i_sim = iref * (1 + e / 100)
-        assert abs(i_sim / i - 1) < 0.10, (i_sim, i)
+        i_hand = hand_tail(vb, re_ohm, dvee)
+        assert abs(i_sim / i_hand - 1) < 0.10, (e, i_sim, i_hand)
+    # the shift the VEE offset makes, against the hand's
+    d_sim = (hi - lo) / 100 * iref
+    d_hand = hand_tail(vb, re_ohm, -drop) - hand_tail(vb, re_ohm, drop)
+    assert 0.7 < d_sim / d_hand < 1.3, (d_sim, d_hand)
 
 
 @pytest.mark.slow

@@ -115,7 +115,8 @@ def test_cell_is_drawn_from_the_table(cell):
     # the kit's npn13G2 is there unmodified: every layer equals the kit's
     kly, kc = kit_npn()
     ours = cv.ly.cell("npn13G2")
-    for li in kly.layer_indexes():
+    assert (ours is None) == (not npns)
+    for li in (kly.layer_indexes() if npns else []):
         info = kly.get_info(li)
         a = db.Region(kc.begin_shapes_rec(li))
         b = db.Region(ours.begin_shapes_rec(cv.ly.layer(info)))
