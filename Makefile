@@ -6,7 +6,9 @@ GDS    := $(CELLS:%=build/gds/%.gds)
 LEF    := $(CELLS:%=build/lef/%.lef) build/lef/gripe_site.lef
 GEN    := $(wildcard gripe/*.py gripe/draw/*.py) rules/gripe.yaml
 
-.PHONY: all build views signoff test lef-commit clean
+include block/Makefile.inc
+
+.PHONY: all build views signoff test levels lef-commit clean
 all: signoff
 
 build: $(GDS)
@@ -21,8 +23,12 @@ build/lef/%.lef: build/gds/%.gds gripe/views/lef.py
 build/lef/gripe_site.lef: rules/gripe.yaml gripe/views/lef.py
 	$(PYTHON) -m gripe site-lef --out $@
 
+# The block's netlist joins pins of one level only.
+levels:
+	$(PYTHON) -m gripe levels
+
 # The whole sign-off; only a last line of SIGNOFF PASS is signed off.
-signoff: build views
+signoff: build views levels block
 	signoff run signoff/gripe.toml
 
 test:

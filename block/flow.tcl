@@ -2,16 +2,18 @@
 # Run from the project root:  openroad -exit -no_init block/flow.tcl
 # Writes build/block/6_final.{odb,def,v}; block/merge.py then writes the GDS.
 
-set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+if {![info exists ::env(PDK_ROOT)]} { error "set PDK_ROOT" }
+set pdk_root $::env(PDK_ROOT)
 set tech_lef [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
 set out build/block
 file mkdir $out
+set start [clock milliseconds]
 
 # ---- 1. libraries and netlist
 read_lef $tech_lef
 read_lef build/lef/gripe_site.lef
-foreach cell {gripe_bias_1 gripe_efbuf_1 gripe_fill_1 gripe_fill_2 gripe_fill_4 gripe_fill_8} {
-  read_lef build/lef/$cell.lef
+foreach lef [lsort [glob build/lef/gripe_*.lef]] {
+  if {$lef ne "build/lef/gripe_site.lef"} { read_lef $lef }
 }
 read_verilog block/gripe_slice.v
 link_design gripe_slice
@@ -24,8 +26,8 @@ proc um {v} { return [expr {round($v * $::dbu)}] }
 # ---- 2. floorplan: three rows of 10.8 um, 135 sites (64.8 um) wide. A row is
 # narrower than the two cells side by side (93.12 um), so they land in
 # different rows and VB has to cross rows. Cells 1005.7 um2 of 2099.5 um2: 48 %.
-set row_h 10.8
-set site_w 0.48
+# row height, site, VB rail: from the rule table (make writes template.tcl)
+source $out/template.tcl
 set rows 3
 set sites 135
 set core_x0 [expr {2 * $row_h}]
@@ -85,8 +87,7 @@ foreach iterm [$vb getITerms] { $iterm setSpecial }
 set m4 [$tech findLayer Metal4]
 set via3 [$tech findVia Via3_YX]
 set vb_w 0.8
-set vb_rail_y 8.82
-# Each row's VB rail centre: 8.82 um above the bottom edge, or below the top edge in a flipped row.
+# Each row's VB rail centre: vb_rail_y above the bottom edge, or below the top edge in a flipped row.
 set rail_ys {}
 foreach row [$block getRows] {
   set y0 [expr {[[$row getBBox] yMin] / double($dbu)}]
@@ -102,8 +103,25 @@ set swire [odb::dbSWire_create $vb ROUTED]
 set gap_mid [expr {$strap_offset + $strap_w + $strap_space + $strap_w \
   + ($strap_pitch - 2 * $strap_w - $strap_space) / 2.0}]
 set vb_xs [list [expr {$core_x0 + $gap_mid}] [expr {$core_x0 + $gap_mid + 3 * $strap_pitch}]]
+# The supply straps pdngen drew on Metal4, to keep the VB straps clear of them.
+set supply_xs {}
+foreach name {VCC VEE} {
+  foreach sw [[$block findNet $name] getSWires] {
+    foreach box [$sw getWires] {
+      if {![$box isVia] && [[$box getTechLayer] getName] eq "Metal4"} {
+        lappend supply_xs [list [$box xMin] [$box xMax]]
+      }
+    }
+  }
+}
 foreach x $vb_xs {
   set x [expr {round($x / 0.48) * 0.48}]
+  foreach span $supply_xs {
+    lassign $span lo hi
+    if {[um [expr {$x + $vb_w / 2 + 1.0}]] > $lo && [um [expr {$x - $vb_w / 2 - 1.0}]] < $hi} {
+      error "VB strap at x = $x um comes within 1 um of a supply strap"
+    }
+  }
   set y_lo [lindex $rail_ys 0]
   set y_hi [lindex $rail_ys end]
   odb::dbSBox_create $swire $m4 [um [expr {$x - $vb_w / 2}]] [um [expr {$y_lo - 0.25}]] \
@@ -125,3 +143,4 @@ check_placement
 write_db $out/6_final.odb
 write_def $out/6_final.def
 write_verilog $out/6_final.v
+puts "flow: done in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"

@@ -20,8 +20,10 @@ SHARED = ["npn13G2"]
 
 
 def kit_paths():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    flow = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    missing = [name for name in ("PDK_ROOT", "FLOW_HOME") if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"merge: set {' and '.join(missing)}")
+    pdk, flow = os.environ["PDK_ROOT"], os.environ["FLOW_HOME"]
     tech_lef = os.path.join(pdk, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
     layer_map = os.path.join(flow, "platforms", "ihp-sg13g2", "sg13g2.map")
     for path in (tech_lef, layer_map):

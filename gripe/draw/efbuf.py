@@ -55,7 +55,7 @@ def draw(t):
         x1, x2 = span(d["QF"], rw)
         qf = row.npn(h["QF"], (x1 + x2) // 2, flip=False)
         row.c_up_to_vcc(qf)
-        row.b_down_to_pin(qf, h["A"])
+        row.b_down_to_pin(qf, h["A"], axis)
         ytr = row.b.y_track
         ymid = (ytr[0] + ytr[1]) // 2
         row.riser_m2(qf["x"], qf["E"].center().y - qf["E"].center().y % 5, ymid)

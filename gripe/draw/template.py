@@ -132,14 +132,21 @@ class Row:
         self.cv.via(1, q["x"], yc)
         self.cv.via(2, q["x"], yc)
 
-    def b_down_to_pin(self, q, net):
-        """Base of an R0 HBT down to the low band, Via1, and a Metal2 pin."""
+    def b_down_to_pin(self, q, net, axis=None):
+        """Base of an R0 HBT down to the low band, Via1, and a Metal2 pin on
+        the pin grid's nearest column (found on the right of `axis`, if one is
+        given, and mirrored, so that a pair's pins mirror each other)."""
         lo, hi = self.b.low
         self.m1(q["x"] - STRIP, lo, q["x"] + STRIP, q["B"].top)
         yc = (lo + hi) // 2
         self.cv.via(1, q["x"], yc)
-        p = self.t.template["pin_grid"]["pitch"]
-        self.cv.pin("Metal2", box(q["x"] - p // 2, self.b.vee_y + 300, q["x"] + p // 2, q["TRANS"].bottom), net)
+        g = self.t.template["pin_grid"]
+        p, off = g["pitch"], g["offset"]
+        x = q["x"] if axis is None or q["x"] >= axis else 2 * axis - q["x"]
+        col = off + ((x - off + p // 2) // p) * p   # the pin's column on the pin grid
+        if axis is not None and q["x"] < axis:
+            col = 2 * axis - col
+        self.cv.pin("Metal2", box(col - p // 2, self.b.vee_y + 300, col + p // 2, q["TRANS"].bottom), net)
 
     def e_side_to(self, q, x_to, y_to):
         """Emitter plate (Metal2) sideways to x_to, then up or down to y_to,

@@ -8,9 +8,11 @@ abstract (`lef/`), and ngspice benches (`benches/`) run on its extracted
 netlist at the typical and slow corners.
 
 Cells drawn so far: `gripe_bias_1` (the bias cell: 0.5 mA into `IREF` makes
-the tail bias `VB`) and `gripe_efbuf_1` (a differential emitter-follower
-buffer). The CHEF limiting stage, the D-latch, the QA decks, Liberty and the
-routed block are not built yet: `signoff/pending` lists every open item.
+the tail bias `VB`), `gripe_efbuf_1` (a differential emitter-follower
+buffer) and the fillers `gripe_fill_1`, `_2`, `_4`, `_8`. They are placed and
+routed in a small block (`block/`, `make block`) by OpenROAD. The CHEF
+limiting stage, the D-latch, the QA decks and Liberty are not built yet:
+`signoff/pending` lists every open item.
 
 ## The two commands
 
@@ -37,11 +39,13 @@ project never edits.
     gripe/draw/           primitives (npn13G2 instance, rppd, rsil, vias, rails),
                           the row template, one module a cell
     gripe/views/lef.py    LEF from the built GDS
+    gripe/levels.py       the level check of a structural netlist (`python -m gripe levels`)
     cells/                hand-written schematics
+    block/                the routed block: netlist, OpenROAD Tcl, KLayout merge
     benches/              ngspice decks of the specification's rows
     signoff/              gripe.toml (paths and benches), the locked limits, pending
     lef/                  committed LEF, made by `make lef-commit` from build/lef
-    docs/                 the review table, sizing notes
+    docs/                 the review table, the template, sizing notes
     tests/                pytest; tests/cases/ holds our own test inputs
 
 One cell alone: `make build/gds/gripe_bias_1.gds`.
