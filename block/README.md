@@ -13,7 +13,7 @@ in a real block, and that the result is clean in the kit's DRC and LVS.
     signoff run signoff/gripe.toml --only routed -v
 
 The top Makefile includes `block/Makefile.inc` after `CELLS`, `LEF` and `GDS`
-are set. By hand, from the project root:
+are set. Step by step, from the project root:
 
     openroad -exit -no_init block/flow.tcl   # build/block/6_final.{odb,def,v}
     python3 block/merge.py                   # build/block/6_final.gds

@@ -147,12 +147,12 @@ ss 3.465 V -0.087..-0.021 %.
 
 Hand calculation, I = (V(VB) - VBE)/RE with VBE of one device at 0.5 mA (table above):
 
-| | V(VB) | VBE | RE | IE by hand | IC by hand (x beta/(beta+1)) | IC simulated, QT1A s1 / s2 |
+| | V(VB) | VBE | RE | IE, hand calculation | IC, hand calculation (x beta/(beta+1)) | IC simulated, QT1A s1 / s2 |
 |---|---:|---:|---:|---:|---:|---:|
 | tt 3.3 V | 1.0955 V | 0.8457 V | 500.2 ohm | 0.4994 mA | 0.4987 mA | 0.5009 / 0.4977 mA |
 | ss 3.135 V | 1.0507 V | 0.7725 V | 554.0 ohm | 0.5022 mA | 0.5001 mA | 0.5000 / 0.4971 mA |
 
-The two input states differ by 3.2 uA (0.65 %) in each unit. By hand this is the unit's
+The two input states differ by 3.2 uA (0.65 %) in each unit. The hand calculation puts this down to the unit's
 self-heating: its VCE moves by 0.39 V, so 0.19 mW x 11.35 K/mW = 2.2 K, about 1.9 mV of
 VBE (0.88 mV/K at 0.5 mA), over RE + re + 1/gm = 500 + 28 + 51 ohm = 3.3 uA. Eight loads
 raise QH's current from 0.269 to 0.327 mA at ss and move VB by 0.2 mV.
@@ -175,7 +175,7 @@ The extracted columns are `signoff sim signoff/gripe.toml efbuf_ac --corner tt|s
 With the first RCT (two bodies of w = 1.5 um) the schematic gave 115.2 GHz (tt) and
 89.3 GHz (ss), and the extracted ss figure was 78.96 GHz (the first whole `signoff run`).
 
-Follower gain by hand, one side, at 1 mA:
+Follower gain, hand calculation, one side, at 1 mA:
 - electrical: the source, base and emitter resistances (100 + 26 + 82 ohm)/beta + re + VT/IC
   = 0.3 + 28.5 + 25.7 ohm work against the tail pair's output resistance (several Mohm with
   500 ohm of degeneration): under 1e-4 of loss; the follower's Early effect adds
