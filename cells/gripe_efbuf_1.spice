@@ -7,23 +7,22 @@
 *   RET*          tail emitter resistors, equal to RE of gripe_bias_1 (rppd w=2 um l=3.6 um, about 500 ohm).
 *   RCT*          tail collector resistors, output to tail collector: each takes up about
 *                 0.94 V at 0.5 mA, so that every tail stays inside VCE 0.5..1.4 V in both
-*                 input states. Each RCT* is two rppd bodies in series (RCT1A_1, RCT1A_2, ...),
-*                 w=1.5 um l=5.21 um each, about 1885 ohm in all.
-* Series bodies of one resistor are named R<name>_1, R<name>_2, ... Every npn13G2 is Nx=1;
+*                 input states. Each RCT* is one rppd body, w=1 um l=7.065 um, about 1885 ohm.
+* Every npn13G2 is Nx=1;
 * the fourth terminal of npn13G2 and rppd is the substrate, tied to VEE.
 .subckt gripe_efbuf_1 A A_N Y Y_N VB VCC VEE
 XQF1 VCC A Y VEE npn13G2 Nx=1
 XQF2 VCC A_N Y_N VEE npn13G2 Nx=1
 XQT1A ct1a VB et1a VEE npn13G2 Nx=1
-XRCT1A Y ct1a VEE rppd w=1e-6 l=6.98e-6
+XRCT1A Y ct1a VEE rppd w=1e-6 l=7.065e-6
 XRET1A et1a VEE VEE rppd w=2e-6 l=3.6e-6
 XQT1B ct1b VB et1b VEE npn13G2 Nx=1
-XRCT1B Y ct1b VEE rppd w=1e-6 l=6.98e-6
+XRCT1B Y ct1b VEE rppd w=1e-6 l=7.065e-6
 XRET1B et1b VEE VEE rppd w=2e-6 l=3.6e-6
 XQT2A ct2a VB et2a VEE npn13G2 Nx=1
-XRCT2A Y_N ct2a VEE rppd w=1e-6 l=6.98e-6
+XRCT2A Y_N ct2a VEE rppd w=1e-6 l=7.065e-6
 XRET2A et2a VEE VEE rppd w=2e-6 l=3.6e-6
 XQT2B ct2b VB et2b VEE npn13G2 Nx=1
-XRCT2B Y_N ct2b VEE rppd w=1e-6 l=6.98e-6
+XRCT2B Y_N ct2b VEE rppd w=1e-6 l=7.065e-6
 XRET2B et2b VEE VEE rppd w=2e-6 l=3.6e-6
 .ends gripe_efbuf_1

@@ -26,7 +26,7 @@ A status says only what has been run.
 | # | finding | status | test or run |
 |---|---|---|---|
 | G1 | the kit's npn13G2 places its base cell mirrored (MX): its collector bar is the upper one and its emitter plate spans y -0.785..0.770 um, not as first assumed | fixed in `gripe/draw/primitives.py` (`NPN_R0`) | `tests/test_primitives.py::test_npn_pins_are_the_kits` reads the kit's cell and compares every pin box |
-| G2 | with RCT drawn as two 1.5 um bodies, the EF buffer's extracted bandwidth at ss was 78.96 GHz, under the 80 GHz row | RCT redrawn as one 1 um body of the same resistance: 82.22 GHz | `signoff run signoff/gripe.toml` (row efbuf_bw); `docs/sizing.md` |
+| G2 | with RCT drawn as two 1.5 um bodies, the EF buffer's extracted bandwidth at ss was 78.96 GHz, under the 80 GHz row | RCT redrawn as one 1 um body of the same resistance (1885 ohm): 82.03 GHz | `signoff run signoff/gripe.toml` (row efbuf_bw); `docs/sizing.md` |
 | G3 | Metal1 carries 1 mA per um of width (SG13G2 Process Specification, Section 2.15, JMAXM1); the 0.6 um VCC and VEE rails carry 0.6 mA, less than one EF buffer draws (2 mA) once its current runs along the rail to a strap | open: the rail width and strap pitch belong to the routed block (the template's rails and the block's straps) | to be shown by the routed block's issue (`gripe:routed`) |
 
 ## Cases of the second review of the plan

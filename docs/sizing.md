@@ -17,16 +17,19 @@ schematic level; none is from an extracted netlist.
 | RC (bias) | 2 (XRC_1, XRC_2; inner net nc_1) | w = 2 um, l = 4.37 um | 2 x 599.6 = 1199 ohm | 2 x 665.7 = 1331 ohm |
 | RH (bias) | 3 (XRH_1..3; inner nets nh_1, nh_2) | w = 1 um, l = 4.79 um | 3 x 1300.4 = 3901 ohm | 3 x 1445.0 = 4335 ohm |
 | RPD (bias) | 3 (XRPD_1..3; inner nets vb_1, vb_2) | w = 1 um, l = 4.46 um | 3 x 1215.7 = 3647 ohm | 3 x 1349.8 = 4049 ohm |
-| RCT1A/1B/2A/2B (efbuf) | 1 (XRCT1A, ...) | w = 1 um, l = 6.98 um | about 1885 ohm | about 2096 ohm |
+| RCT1A/1B/2A/2B (efbuf) | 1 (XRCT1A, ...) | w = 1 um, l = 7.065 um | 1885.2 ohm | 2066.7 ohm |
 
 The body resistances come from `sh probe.sh rppd_probe.sp tt 3.3` and
 `sh probe.sh rppd_probe.sp ss 3.135` (the script and decks are in the appendix).
 Widths and lengths are on the 0.005 um grid; every body is one straight rppd.
 RCT was first sized as two bodies of w = 1.5 um, l = 5.21 um (2 x 942.4 ohm); after the
 first extracted run gave 79.0 GHz at ss (under the 80 GHz row) it was redrawn as one body
-of w = 1 um, l = 6.98 um, the same resistance by the hand formula below with a third
-less area on Y (see the EF buffer section). The VCE and tail figures below are from the
-first RCT; the resistance, and so every operating point, is the same to 0.1 %. For the hand work the kit's rppd is R = 260 ohm/sq x l/(w + 0.012 um)
+of w = 1 um, l = 7.065 um, with a third less area on Y (see the EF buffer section). An
+ngspice operating point of both forms with the kit's rppd model (1 V across, res_typ and
+res_wcs) gives 1885.2 ohm for the new body and 1885.2 ohm for the two old ones at tt, and
+2066.7 against 2064.3 ohm at wcs (0.1 %); the VCE and tail figures below are from the
+first RCT. (A first redraw at l = 6.98 um read 1863.3 ohm, 1.2 % low, and was lengthened.)
+For the hand work the kit's rppd is R = 260 ohm/sq x l/(w + 0.012 um)
 plus 70 ohm.um/w for the two heads (within 0.5 % of the runs above). The highest
 current density in any body is 0.5 mA per um of width (RCT, 0.5 mA in 1 um), under the
 1.2 mA/um of rppd (SG13G2 Process Specification, Section 2.8, IMRPPD).
@@ -141,9 +144,11 @@ currents / (loads x 4 x 0.5 mA) - 1), loads driven with A = VCC, A_N = VCC - 0.4
 | ss 3.465 V | +0.199 | +0.132 | 1.0507 / 1.0505 |
 
 On the extracted netlists (`signoff sim signoff/gripe.toml bias_mirror --corner tt|ss
-[--at vdd=3.465]`), the two figures of each run (one and eight loads) lie in:
-tt 3.3 V -0.381..-0.372 %, ss 3.135 V -0.558..-0.496 %, tt 3.465 V -0.113..-0.104 %,
-ss 3.465 V -0.087..-0.021 %.
+[--at vdd=3.465]`), with the bench's four circuits (one load, eight loads, eight loads
+with their VEE 10 mV above and below the bias cell's), the figures of each run lie in:
+tt 3.3 V -3.650..+2.960 %, ss 3.135 V -3.421..+2.367 %, tt 3.465 V -3.390..+3.235 %,
+ss 3.465 V -2.961..+2.850 %. The table above is of the first two circuits, on the
+schematic, before the VEE circuits were added.
 
 Hand calculation, I = (V(VB) - VBE)/RE with VBE of one device at 0.5 mA (table above):
 
@@ -165,10 +170,10 @@ each output, the buffer biased by gripe_bias_1.
 
 | case | gain_db | bw_ghz | gain_db extracted | bw_ghz extracted |
 |---|---:|---:|---:|---:|
-| tt 3.3 V | -0.0896 | 118.73 | -0.0892 | 105.97 |
-| ss 3.135 V | -0.0907 | 92.16 | -0.0904 | 82.22 |
-| tt 3.465 V | -0.0898 | 118.84 | -0.0894 | 106.09 |
-| ss 3.465 V | -0.0911 | 92.32 | -0.0907 | 82.39 |
+| tt 3.3 V | -0.0896 | 118.76 | -0.0892 | 105.71 |
+| ss 3.135 V | -0.0907 | 92.20 | -0.0904 | 82.03 |
+| tt 3.465 V | -0.0898 | 118.87 | -0.0894 | 105.82 |
+| ss 3.465 V | -0.0911 | 92.36 | -0.0907 | 82.20 |
 
 The extracted columns are `signoff sim signoff/gripe.toml efbuf_ac --corner tt|ss
 [--at vdd=3.465]` on the netlists of `signoff extract signoff/gripe.toml` (RC extraction).
@@ -186,8 +191,8 @@ Follower gain, hand calculation, one side, at 1 mA:
   9.2 mV per volt. Gain 1 - 0.0092 = 0.9908.
 - total about 0.9906, -0.082 dB, against -0.090 dB simulated at tt.
 
-The ss bandwidth after extraction (82.2 GHz) is the figure with the least margin
-(2.2 GHz, 3 %) of the rows here.
+The ss bandwidth after extraction (82.03 GHz) is the figure with the least margin
+(2.03 GHz, 2.5 %) of the rows here.
 
 ## Things seen on the way
 
