@@ -1,0 +1,548 @@
+"""The headroom check: VCE of every npn13G2 of a cell at an ngspice operating
+point, at each static state of the cell, against the rule table's window.
+
+    python3 -m gripe.spice.vce CELL [--netlist F --header F --dir D --vdd V --corner C]
+
+Run as a sign-off bench command, it takes the netlist, the model header, the
+run folder, the supply and the corner from $SIGNOFF_NETLIST, $SIGNOFF_HEADER,
+$SIGNOFF_DIR, $SIGNOFF_VDD and $SIGNOFF_CORNER (the options override them).
+
+1. It reads the cell's subcircuit from the netlist and finds every npn13G2
+   instance (model name matched without regard to case: the extracted netlist
+   writes npn13g2), and holds their count to the schematic's
+   (signoff/gripe.toml [library] schematic).
+2. For each state of the cell (FIXTURES) it writes a deck that places the cell
+   as Xdut in its library surroundings, runs ngspice (one thread) on it for an
+   operating point, and has ngspice write it as an ASCII raw file
+   (gripe.spice.op reads it).
+3. It confirms that the operating point shows the state (the supply at
+   SIGNOFF_VDD, and each node pair of the state's record apart the right way),
+   then reads each device's VCE at its own terminal nodes (the nodes of its
+   line in the netlist, not the labelled nets) and its IC
+   (@q.xdut.<device>.qnpn13g2[ic]).
+4. A device is flagged over the ceiling when VCE > vce_max_mv (or
+   vce_max_high_supply_mv when the supply is above every nominal supply of the
+   specification), and under the floor when it conducts (IC >= conducting_ua)
+   and VCE < vce_min_mv; the limits come from the rule table.
+
+It writes the per-device table vce_<CELL>.csv in the run folder (device, nets,
+VCE, IC, state, corner, verdict), prints it, and prints the worst figures over
+every state: 'vce_max_v = X' (every device) and 'vce_min_v = Y' (conducting
+devices). Exit 0 when the check ran (the specification's rows judge the
+figures; the table names each flagged device), 2 when it cannot run: a missing
+file or variable, an unparsed line, a NaN, a failed simulation, no npn13G2, a
+count unlike the schematic's, or a state the operating point does not show.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from gripe import table
+from gripe.spice import op as oplib
+
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = ROOT / "signoff" / "gripe.toml"
+SPEC = ROOT / "signoff" / "gripe.limits.toml"
+KIT = "ihp-sg13g2"
+DUT = "xdut"
+IREF_A = 0.5e-3        # the bias cell's reference current (cells/gripe_bias_1.spice)
+NGSPICE_MINUTES = 10
+
+
+class VceError(Exception):
+    """The check cannot run; str() is one line naming the file and the cause."""
+
+
+# ---- netlist ---------------------------------------------------------------
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    body: list          # (line number, tokens)
+    path: Path
+    line: int
+
+
+@dataclass
+class Device:
+    name: str
+    c: str
+    b: str
+    e: str
+    s: str
+    line: int
+
+
+def _logical_lines(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise VceError(f"{path}: line 0: cannot read: {e.strerror}") from None
+    except UnicodeDecodeError:
+        raise VceError(f"{path}: line 0: not a text file") from None
+    out = []
+    for k, raw in enumerate(text.splitlines(), 1):
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        s = re.split(r"\s[$;]", s, 1)[0].strip()
+        if s.startswith("+"):
+            if not out:
+                raise VceError(f"{path}: line {k}: continuation with no line before it")
+            out[-1][1].extend(s[1:].split())
+            continue
+        out.append((k, s.split()))
+    return out
+
+
+def read_netlist(path) -> dict:
+    """Subcircuits of a SPICE netlist by lower-case name. The file may hold
+    only comments, subcircuits and .end; anything else is an unparsed line."""
+    path = Path(path)
+    subs, cur = {}, None
+    lines = _logical_lines(path)
+    for k, toks in lines:
+        head = toks[0].lower()
+        if head == ".subckt":
+            if cur is not None:
+                raise VceError(f"{path}: line {k}: .subckt inside .subckt {cur.name}")
+            if len(toks) < 2:
+                raise VceError(f"{path}: line {k}: .subckt with no name")
+            name = toks[1]
+            if name.lower() in subs:
+                raise VceError(f"{path}: line {k}: subcircuit {name} defined twice")
+            cur = Subckt(name, [t for t in toks[2:] if "=" not in t], [], path, k)
+        elif head == ".ends":
+            if cur is None:
+                raise VceError(f"{path}: line {k}: .ends with no .subckt")
+            subs[cur.name.lower()] = cur
+            cur = None
+        elif head == ".end" and cur is None:
+            continue
+        elif cur is not None and head[0].isalpha():
+            cur.body.append((k, toks))
+        else:
+            raise VceError(f"{path}: line {k}: unparsed line: {' '.join(toks)[:60]}")
+    if cur is not None:
+        raise VceError(f"{path}: line {cur.line}: .subckt {cur.name} has no .ends")
+    if not subs:
+        raise VceError(f"{path}: line 1: no subcircuit in the file")
+    return subs
+
+
+def npn_devices(sub: Subckt, subs: dict) -> list:
+    """Every npn13G2 instance of a subcircuit (model name in any case)."""
+    devs, seen = [], set()
+    for k, toks in sub.body:
+        name = toks[0]
+        if name.lower() in seen:
+            raise VceError(f"{sub.path}: line {k}: instance {name} twice in {sub.name}")
+        seen.add(name.lower())
+        kind = name[0].lower()
+        if kind == "q":
+            raise VceError(f"{sub.path}: line {k}: {name} is a bare bipolar device, "
+                           "not the kit's npn13G2 subcircuit")
+        if kind != "x":
+            continue
+        nodes = [t for t in toks[1:] if "=" not in t]
+        if not nodes:
+            raise VceError(f"{sub.path}: line {k}: instance {name} with no model")
+        model = nodes.pop()
+        if model.lower() == "npn13g2":
+            if len(nodes) != 4:
+                raise VceError(f"{sub.path}: line {k}: npn13G2 {name} has {len(nodes)} "
+                               "nodes, not 4 (c b e s)")
+            devs.append(Device(name, *nodes, k))
+        elif model.lower() in subs:
+            raise VceError(f"{sub.path}: line {k}: {name} places {model}: a hierarchical "
+                           "cell is not read (the cells are flat)")
+    return devs
+
+
+def _toml(path):
+    try:
+        import tomllib
+    except ImportError:  # pragma: no cover - Python < 3.11
+        raise VceError(f"{path}: line 0: tomllib (Python 3.11) is needed to read it") from None
+    try:
+        with open(path, "rb") as f:
+            return tomllib.load(f)
+    except OSError as e:
+        raise VceError(f"{path}: line 0: cannot read: {e.strerror}") from None
+    except tomllib.TOMLDecodeError as e:
+        raise VceError(f"{path}: line 0: garbled TOML: {e}") from None
+
+
+def schematic_path(cell, config=CONFIG) -> Path:
+    lib = _toml(config).get("library", {})
+    pat = lib.get("schematic")
+    if not isinstance(pat, str) or "{cell}" not in pat:
+        raise VceError(f"{config}: line 0: no [library] schematic = \"...{{cell}}...\"")
+    return ROOT / pat.format(cell=cell)
+
+
+def cell_devices(netlist, cell, schematic) -> tuple:
+    """(subcircuit, npn13G2 devices, all subcircuits) of CELL in the netlist,
+    the count held to the schematic's."""
+    subs = read_netlist(netlist)
+    sub = subs.get(cell.lower())
+    if sub is None:
+        raise VceError(f"{netlist}: line 0: no .subckt {cell} "
+                       f"(it holds {', '.join(s.name for s in subs.values())})")
+    devs = npn_devices(sub, subs)
+    if not devs:
+        raise VceError(f"{netlist}: line {sub.line}: no npn13G2 found in {cell}")
+    ssubs = read_netlist(schematic)
+    ssub = ssubs.get(cell.lower())
+    if ssub is None:
+        raise VceError(f"{schematic}: line 0: no .subckt {cell} in the schematic")
+    want = len(npn_devices(ssub, ssubs))
+    if len(devs) != want:
+        raise VceError(f"{netlist}: line {sub.line}: {cell} holds {len(devs)} npn13G2, "
+                       f"the schematic {schematic.name} {want}")
+    return sub, devs, subs
+
+
+# ---- limits and supply -----------------------------------------------------
+
+@dataclass
+class Limits:
+    vce_max_mv: int
+    vce_max_high_supply_mv: int
+    vce_min_mv: int
+    conducting_ua: int
+
+    def ceiling_mv(self, high):
+        return self.vce_max_high_supply_mv if high else self.vce_max_mv
+
+
+def limits(tbl=None) -> Limits:
+    tbl = tbl or table.load()
+    L = tbl.limits
+    return Limits(L["vce_max_mv"], L["vce_max_high_supply_mv"], L["vce_min_mv"], L["conducting_ua"])
+
+
+def high_supply(vdd, corner, spec=SPEC) -> bool:
+    """True when vdd is above every corner's nominal supply of the
+    specification (3.465 V against 3.3 V and 3.135 V). The corner must be one
+    of the specification's."""
+    corners = _toml(spec).get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise VceError(f"{spec}: line 0: no [[corner]] entries")
+    names = [c.get("name") for c in corners]
+    if corner not in names:
+        raise VceError(f"{spec}: line 0: corner {corner!r} is not one of the "
+                       f"specification's ({', '.join(map(str, names))})")
+    try:
+        nominal = max(float(c["vdd"]) for c in corners)
+    except (KeyError, TypeError, ValueError):
+        raise VceError(f"{spec}: line 0: a [[corner]] has no numeric vdd") from None
+    return round(float(vdd) * 1e6) > round(nominal * 1e6)
+
+
+# ---- states and fixtures ---------------------------------------------------
+
+@dataclass
+class State:
+    """One state of a cell: what the deck sets, and what the operating point
+    must show before its values are read: each (hi, lo, volts) says that
+    v(hi) - v(lo) >= volts (top-level or hierarchical node names)."""
+    name: str
+    about: str
+    sets: dict = field(default_factory=dict)
+    confirm: list = field(default_factory=list)
+
+
+def confirm_state(op, state, vdd, where=""):
+    """Raise VceError unless the operating point shows the state."""
+    vcc = op.v("vcc")
+    if abs(vcc - float(vdd)) > 1e-3:
+        raise VceError(f"{op.path}: line 0: state {state.name}{where}: v(vcc) = {vcc:.4f} V, "
+                       f"not the supply {float(vdd):g} V")
+    for hi, lo, volts in state.confirm:
+        d = op.v(hi) - op.v(lo)
+        if d < volts:
+            raise VceError(f"{op.path}: line 0: state {state.name}{where} not shown: "
+                           f"v({hi}) - v({lo}) = {d:.4f} V, expected >= {volts:g} V")
+
+
+def _level_offset(tbl, level, side):
+    text = tbl.levels[level][side]
+    m = re.fullmatch(r"\s*vdd\s*(?:([+-])\s*(\d+(?:\.\d+)?))?\s*", text)
+    if not m:
+        raise VceError(f"{tbl.path}: levels.{level}.{side}: cannot read {text!r} as vdd +- volts")
+    return 0.0 if not m.group(1) else float(m.group(1) + m.group(2))
+
+
+def xline(inst, sub, conns):
+    """An instance line of SUB with its ports connected by name."""
+    by = {k.lower(): v for k, v in conns.items()}
+    ports = [p.lower() for p in sub.ports]
+    extra = sorted(set(by) - set(ports))
+    missing = [p for p in sub.ports if p.lower() not in by]
+    if extra or missing:
+        raise VceError(f"{sub.path}: line {sub.line}: {sub.name} ports {' '.join(sub.ports)}: "
+                       f"the bench connects {' '.join(sorted(by))}")
+    return f"{inst} {' '.join(by[p] for p in ports)} {sub.name}"
+
+
+class Fixture:
+    """How a cell is placed for its operating points: the other cells it
+    needs, its states and the deck lines of one state."""
+    needs: tuple = ()
+    conns: dict = {}
+
+    def states(self, tbl):
+        raise NotImplementedError
+
+    def lines(self, state, subs, tbl):
+        raise NotImplementedError
+
+
+class BiasFixture(Fixture):
+    """gripe_bias_1 fed 0.5 mA from VCC into IREF, its VB loaded by one, then
+    eight, gripe_efbuf_1 (A = VCC, A_N = VCC - 0.4 V), as benches/bias_mirror.sp."""
+    needs = ("gripe_efbuf_1",)
+    conns = {"IREF": "IREF", "VB": "VB", "VCC": "VCC", "VEE": "0"}
+
+    def states(self, tbl):
+        return [State("load1", "IREF = 0.5 mA, one gripe_efbuf_1 on VB", {"loads": 1}),
+                State("load8", "IREF = 0.5 mA, eight gripe_efbuf_1 on VB", {"loads": 8})]
+
+    def lines(self, state, subs, tbl):
+        load = subs["gripe_efbuf_1"]
+        hi = _level_offset(tbl, "cml", "high")
+        lo = _level_offset(tbl, "cml", "low")
+        out = ["VCC VCC 0 {vdd}", f"IREF VCC IREF DC {IREF_A:g}",
+               xline("Xdut", subs["gripe_bias_1"], self.conns),
+               f"VA A VCC DC {hi:g}", f"VAN A_N VCC DC {lo:g}"]
+        for n in range(1, state.sets["loads"] + 1):
+            out.append(xline(f"Xload{n}", load, {"A": "A", "A_N": "A_N", "Y": f"y{n}",
+                                                  "Y_N": f"yn{n}", "VB": "VB", "VCC": "VCC",
+                                                  "VEE": "0"}))
+        out.append(".nodeset v(IREF)=1.9 v(VB)=1.1")
+        return out
+
+
+class EfbufFixture(Fixture):
+    """gripe_efbuf_1 biased as in the library: VB from gripe_bias_1 fed 0.5 mA
+    from VCC into IREF; A and A_N at the CML levels (table levels.cml), in both
+    states."""
+    needs = ("gripe_bias_1",)
+    conns = {"A": "A", "A_N": "A_N", "Y": "Y", "Y_N": "Y_N", "VB": "VB", "VCC": "VCC", "VEE": "0"}
+
+    def states(self, tbl):
+        hi = _level_offset(tbl, "cml", "high")
+        lo = _level_offset(tbl, "cml", "low")
+        swing = hi - lo
+        if swing <= 0:
+            raise VceError(f"{tbl.path}: levels.cml: high is not above low")
+        return [State("A_high", "A = CML high, A_N = CML low", {"A": hi, "A_N": lo},
+                      [("a", "a_n", 0.99 * swing), ("y", "y_n", 0.5 * swing)]),
+                State("A_low", "A = CML low, A_N = CML high", {"A": lo, "A_N": hi},
+                      [("a_n", "a", 0.99 * swing), ("y_n", "y", 0.5 * swing)])]
+
+    def lines(self, state, subs, tbl):
+        return ["VCC VCC 0 {vdd}", f"IREF VCC IREF DC {IREF_A:g}",
+                xline("Xbias", subs["gripe_bias_1"], {"IREF": "IREF", "VB": "VB", "VCC": "VCC",
+                                                      "VEE": "0"}),
+                f"VA A VCC DC {state.sets['A']:g}", f"VAN A_N VCC DC {state.sets['A_N']:g}",
+                xline("Xdut", subs["gripe_efbuf_1"], self.conns),
+                ".nodeset v(IREF)=1.9 v(VB)=1.1"]
+
+
+FIXTURES = {"gripe_bias_1": BiasFixture(), "gripe_efbuf_1": EfbufFixture()}
+
+
+# ---- judging ---------------------------------------------------------------
+
+def top_node(node, sub, conns, inst=DUT):
+    """The operating point's name of a node of the cell's subcircuit."""
+    by = {k.lower(): v for k, v in conns.items()}
+    n = node.lower()
+    if n in (p.lower() for p in sub.ports):
+        return by[n].lower()
+    if n in ("0", "gnd"):
+        return "0"
+    return f"{inst}.{n}"
+
+
+@dataclass
+class Row:
+    device: str
+    nets: str
+    vce: float
+    ic: float
+    state: str
+    corner: str
+    verdict: str
+
+
+def judge(devs, sub, conns, ops, lim: Limits, corner, high):
+    """Rows of every device at every (state, op); the worst VCE over all and
+    the least over conducting devices (None when none conducts)."""
+    ceil = lim.ceiling_mv(high)
+    rows = []
+    for state, op in ops:
+        for d in devs:
+            vce = op.v(top_node(d.c, sub, conns)) - op.v(top_node(d.e, sub, conns))
+            ic = op.ic(f"{DUT}.{d.name}")
+            uv = round(vce * 1e6)
+            on = round(ic * 1e9) >= lim.conducting_ua * 1000
+            if uv > ceil * 1000:
+                verdict = f"FLAG over {ceil / 1000:g} V"
+            elif on and uv < lim.vce_min_mv * 1000:
+                verdict = f"FLAG under {lim.vce_min_mv / 1000:g} V"
+            else:
+                verdict = "ok" if on else "ok (off)"
+            rows.append(Row(d.name, f"c={d.c} b={d.b} e={d.e}", vce, ic, state.name, corner, verdict))
+    vmax = max(r.vce for r in rows)
+    on = [r.vce for r in rows if round(r.ic * 1e9) >= lim.conducting_ua * 1000]
+    return rows, vmax, (min(on) if on else None)
+
+
+def write_table(rows, path):
+    with open(path, "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["device", "nets", "vce_v", "ic_ua", "state", "corner", "verdict"])
+        for r in rows:
+            w.writerow([r.device, r.nets, f"{r.vce:.4f}", f"{r.ic * 1e6:.2f}", r.state,
+                        r.corner, r.verdict])
+
+
+def format_rows(rows):
+    out = []
+    for r in rows:
+        out.append(f"  {r.device:<6} {r.nets:<44} VCE {r.vce:7.4f} V  IC {r.ic * 1e6:8.2f} uA  "
+                   f"{r.state:<7} {r.corner}  {r.verdict}")
+    return out
+
+
+# ---- running ---------------------------------------------------------------
+
+# A log line that voids the run. 'Warning: singular matrix' during dynamic gmin
+# stepping is not one: at 125 C the stepping goes on and completes; a failed
+# operating point says 'failed' or 'aborted', and the raw file is read strictly.
+_FAIL = re.compile(r"\berror\b|aborted|failed|no convergence|timestep too small|iteration limit", re.I)
+
+
+def run_state(cell, fx, state, subs, tbl, header, netlist, rundir, devs):
+    """Write and run one state's deck; return its operating point."""
+    stem = f"vce_{cell}_{state.name}"
+    raw = rundir / f"{stem}.raw"
+    log = rundir / f"{stem}.log"
+    for p in (raw, log):
+        if p.exists():
+            p.unlink()
+    saves = " ".join(f"@q.{DUT}.{d.name.lower()}.qnpn13g2[ic]" for d in devs)
+    deck = [f"vce {cell} state {state.name}: {state.about}",
+            f".include {header}", f".include {netlist}",
+            *fx.lines(state, subs, tbl),
+            ".control", "set num_threads=1", "set filetype=ascii", f"save all {saves}",
+            "op", f"write {raw.name}", ".endc", ".end"]
+    sp = rundir / f"{stem}.sp"
+    sp.write_text("\n".join(deck) + "\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT)
+    if not env.get("SPICE_USERINIT_DIR"):
+        init = Path(env.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech/ngspice/.spiceinit"
+        if not init.is_file():
+            raise VceError(f"{init}: line 0: the kit's .spiceinit is missing")
+        shutil.copy(init, rundir / ".spiceinit")
+        env["SPICE_USERINIT_DIR"] = str(rundir)
+    if not shutil.which("ngspice"):
+        raise VceError(f"{sp}: line 0: ngspice is not on PATH")
+    try:
+        p = subprocess.run(["ngspice", "-b", sp.name], cwd=rundir, env=env, capture_output=True,
+                           text=True, timeout=NGSPICE_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise VceError(f"{sp}: line 0: ngspice ran over {NGSPICE_MINUTES} minutes") from None
+    log.write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise VceError(f"{log}: line 0: ngspice exited with {p.returncode}")
+    for k, line in enumerate((p.stdout + p.stderr).splitlines(), 1):
+        if _FAIL.search(line):
+            raise VceError(f"{log}: line {k}: {line.strip()[:80]}")
+    if not raw.is_file():
+        raise VceError(f"{log}: line 0: ngspice wrote no operating point {raw.name}")
+    return oplib.read(raw)
+
+
+def run(cell, netlist, header, rundir, vdd, corner, out=print):
+    """The whole check for one cell at one corner and supply; returns
+    (rows, vce_max_v, vce_min_v)."""
+    tbl = table.load()
+    fx = FIXTURES.get(cell)
+    if fx is None:
+        raise VceError(f"{CONFIG}: line 0: no VCE fixture for cell {cell} "
+                       f"(fixtures: {', '.join(FIXTURES)})")
+    netlist, header, rundir = Path(netlist).resolve(), Path(header).resolve(), Path(rundir).resolve()
+    if not header.is_file():
+        raise VceError(f"{header}: line 0: the model header is missing")
+    rundir.mkdir(parents=True, exist_ok=True)
+    sub, devs, subs = cell_devices(netlist, cell, schematic_path(cell))
+    for need in fx.needs:
+        if need not in subs:
+            raise VceError(f"{netlist}: line 0: the bench needs {need} beside {cell} "
+                           "(bench cell = [...] names both)")
+    lim = limits(tbl)
+    high = high_supply(vdd, corner)
+    label = f"{corner} {float(vdd):g} V"
+    ops = []
+    for st in fx.states(tbl):
+        o = run_state(cell, fx, st, subs, tbl, header, netlist, rundir, devs)
+        confirm_state(o, st, vdd)
+        ops.append((st, o))
+    rows, vmax, vmin = judge(devs, sub, fx.conns, ops, lim, label, high)
+    if vmin is None:
+        raise VceError(f"{netlist}: line {sub.line}: no npn13G2 of {cell} conducts "
+                       f"(IC >= {lim.conducting_ua} uA) in any state")
+    write_table(rows, rundir / f"vce_{cell}.csv")
+    flagged = [r for r in rows if r.verdict.startswith("FLAG")]
+    out(f"VCE of every npn13G2 of {cell} at {label} (ceiling {lim.ceiling_mv(high) / 1000:g} V, "
+        f"floor {lim.vce_min_mv / 1000:g} V at IC >= {lim.conducting_ua} uA); "
+        f"table {rundir / f'vce_{cell}.csv'}")
+    for line in format_rows(rows):
+        out(line)
+    out(f"flagged: {len(flagged)} of {len(rows)}")
+    out(f"vce_max_v = {vmax:.4f}")
+    out(f"vce_min_v = {vmin:.4f}")
+    return rows, vmax, vmin
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m gripe.spice.vce",
+                                 description="VCE of every npn13G2 of a cell at its operating points")
+    ap.add_argument("cell")
+    ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    ap.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    a = ap.parse_args(argv)
+    try:
+        for opt, env in (("netlist", "SIGNOFF_NETLIST"), ("header", "SIGNOFF_HEADER"),
+                         ("dir", "SIGNOFF_DIR"), ("vdd", "SIGNOFF_VDD"), ("corner", "SIGNOFF_CORNER")):
+            if not getattr(a, opt):
+                raise VceError(f"(arguments): line 0: no --{opt} and no ${env}")
+        try:
+            vdd = float(a.vdd)
+        except ValueError:
+            raise VceError(f"(arguments): line 0: supply {a.vdd!r} is not a number") from None
+        run(a.cell, a.netlist, a.header, a.dir, vdd, a.corner)
+    except (VceError, oplib.OpError, table.TableError) as e:
+        print(f"vce: cannot run: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

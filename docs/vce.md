@@ -159,7 +159,7 @@ Y_N to its RCT (15.0 to 16.0 ohm, 7.5 to 8.0 mV). The least margin is the floor 
 
 ## Tests
 
-`python3 -m pytest -q tests/test_vce.py` (36 tests, about 1 s; three of them run ngspice). Cases in
+`python3 -m pytest -q tests/test_vce.py` (36 tests, about 1 s; two of them run ngspice). Cases in
 `tests/cases/vce/`: `six.spice` with `limits.raw` (1.401 V and 1.501 V flagged,
 1.399 V not; 0.499 V conducting flagged, 0.501 V not; at the high supply 1.401 V not
 flagged and 1.501 V flagged; a floating-emitter device at VCE 0.1 V and IC 5 uA not
@@ -168,5 +168,5 @@ both orders, over devices and over states), `nan.raw`, `missing_node.raw`,
 `garbled.raw`, `empty.raw`, `garbled.spice`, `nodev.spice`, `one.spice` (a schematic
 with another count), `garbled.limits.toml`, `latch_not_written.raw` and
 `latch_written.raw`; with no ngspice on PATH, and with a model header that holds no
-models, the check fails. The hand-made operating points were written by a script in the
+models, the check fails. The hand-made operating points are written in the
 form ngspice writes.
