@@ -217,7 +217,7 @@ def test_table_written(tmp_path):
 def test_extracted_vce_against_hand():
     """XQR of the extracted gripe_bias_1 at tt (state load1): its emitter node
     `ner` reaches RE's labelled end `ner__emitter0xt0` through the wire Rw1.
-    By hand, VCE = V(nc) - (V(ner__emitter0xt0) + IE x Rw1), IE = IC (1 + 1/beta),
+    The hand calculation: VCE = V(nc) - (V(ner__emitter0xt0) + IE x Rw1), IE = IC (1 + 1/beta),
     beta = 735 (docs/sizing.md, tt, 0.5 mA); the printed VCE must agree to
     0.15 mV, and lie one wire drop under the labelled net's."""
     net = CASES / "bias_extracted_tt.spice"

@@ -148,7 +148,7 @@ Y_N to its RCT (15.0 to 16.0 ohm, 7.5 to 8.0 mV). The least margin is the floor 
   docs/sizing.md). `tests/test_vce.py::test_schematic_against_sizing` runs the check at
   tt on `cells/*.spice` and holds QR, QH (one and eight loads), QF1, QF2, QT1A and QT2B
   to 1.5 mV of that table.
-- Extracted, by hand: XQR of `gripe_bias_1` at tt, state load1
+- Extracted, hand calculation: XQR of `gripe_bias_1` at tt, state load1
   (`tests/cases/vce/bias_extracted_tt.spice` and `bias_extracted_tt_load1.raw`, the
   netlist and operating point of `signoff sim build/vce_try.toml bias_vce --corner tt`).
   Its emitter node `ner` reaches RE's end `ner__emitter0xt0` through `Rw1` = 13.5617 ohm.
