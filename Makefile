@@ -1,7 +1,7 @@
 # GRIPE: `make` builds every cell, its views and runs the sign-off;
 # `make test` runs the tests. Single cells: `make build/gds/CELL.gds`.
 PYTHON ?= python3
-CELLS  := gripe_bias_1 gripe_efbuf_1 gripe_fill_1 gripe_fill_2 gripe_fill_4 gripe_fill_8
+CELLS  := gripe_bias_1 gripe_efbuf_1 gripe_chef_1 gripe_fill_1 gripe_fill_2 gripe_fill_4 gripe_fill_8
 GDS    := $(CELLS:%=build/gds/%.gds)
 LEF    := $(CELLS:%=build/lef/%.lef) build/lef/gripe_site.lef
 GEN    := $(wildcard gripe/*.py gripe/draw/*.py) rules/gripe.yaml

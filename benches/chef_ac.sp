@@ -8,8 +8,8 @@ gripe_chef_1 differential gain, bandwidth and pole Q, driven and loaded by gripe
 * The gain is that of the CHEF alone: (v(Y) - v(Y_N)) / (v(A) - v(A_N)) at its own pins.
 * gain_db: the low-frequency differential gain, from AC at 1 GHz. Not from AC below about
 *   100 MHz, where ngspice's small-signal model of the npn13G2 self-heating is wrong
-*   (docs/sizing.md); gain_dc_db, the slope of a DC sweep over +-2 mV at A, A_N (thermal
-*   feedback included), is printed for information.
+*   (docs/sizing.md); gain_dc_db, the same ratio as a slope over a DC sweep of the source
+*   over +-2 mV (thermal feedback included), is printed for information.
 * bw_ghz: the first frequency where the AC gain falls 3 dB under gain_db.
 * q, f0_ghz: a second-order all-pole response H = G0 / (1 - x^2 + j x/Q), x = f/f0, fitted to the
 *   magnitude at two points: f1 (gain 1 dB under gain_db) and f3 (3 dB under). With

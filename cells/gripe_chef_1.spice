@@ -12,13 +12,13 @@
 *   R1P/R1N, R2P/R2N  load: VCC - R1 - tap (t1, t2) - R2 - Y (Y_N). R1 rsil, R2 rppd.
 *   Q5, Q6            emitter followers of the taps t1, t2; collectors on vcas.
 *   RFP/RFN           feedback from the follower emitters (e5, e6) to v1, v2 (the paper's Rf).
-*   RBP/RBN           bypass from the tap to v1, v2: lifts v1, v2 by about a quarter of a VBE so
+*   RBP/RBN           bypass from the tap to v1, v2: lifts v1, v2 by about 0.2 V so
 *                     that Q1/Q2 keep VCE >= 0.5 V fully switched (see docs/chef.md).
 *   RCBA, RCBB        VCC to vcas, two equal bodies in parallel (one per side): the followers'
-*                     current (about 4 mA) sets vcas about 0.17 V under VCC, the cascode base.
+*                     current (about 2 mA in all) sets vcas about 0.1 V under VCC: the cascode base.
 *   QT1A..D  tail units of IEE1 (ec1); QT2A..D of IEE2 (ec2); QT5A/B of Q5 (e5); QT6A/B of Q6 (e6).
 *   RET*     tail emitter resistors (rppd w=2 um l=3.6 um, about 500 ohm).
-*   RCT*     tail collector resistors (take up the surplus voltage): RCT1* 220 ohm, RCT2* 480 ohm,
+*   RCT*     tail collector resistors (take up the surplus voltage): RCT1* 700 ohm, RCT2* 840 ohm,
 *            RCT5*/RCT6* 2200 ohm (two bodies in series).
 * Series bodies of one resistor are named R<name>_1, R<name>_2, ... Every npn13G2 is Nx=1;
 * the fourth terminal of npn13G2, rppd and rsil is the substrate, tied to VEE.
@@ -58,28 +58,28 @@ XRCT6B_1 e6 rct6b_1 VEE rppd w=1e-6 l=4.010e-6
 XRCT6B_2 rct6b_1 ct6b VEE rppd w=1e-6 l=4.010e-6
 XRET6B et6b VEE VEE rppd w=2e-6 l=3.6e-6
 XQT1A ct1a VB et1a VEE npn13G2 Nx=1
-XRCT1A ec1 ct1a VEE rppd w=1e-6 l=0.585e-6
+XRCT1A ec1 ct1a VEE rppd w=1e-6 l=2.450e-6
 XRET1A et1a VEE VEE rppd w=2e-6 l=3.6e-6
 XQT1B ct1b VB et1b VEE npn13G2 Nx=1
-XRCT1B ec1 ct1b VEE rppd w=1e-6 l=0.585e-6
+XRCT1B ec1 ct1b VEE rppd w=1e-6 l=2.450e-6
 XRET1B et1b VEE VEE rppd w=2e-6 l=3.6e-6
 XQT1C ct1c VB et1c VEE npn13G2 Nx=1
-XRCT1C ec1 ct1c VEE rppd w=1e-6 l=0.585e-6
+XRCT1C ec1 ct1c VEE rppd w=1e-6 l=2.450e-6
 XRET1C et1c VEE VEE rppd w=2e-6 l=3.6e-6
 XQT1D ct1d VB et1d VEE npn13G2 Nx=1
-XRCT1D ec1 ct1d VEE rppd w=1e-6 l=0.585e-6
+XRCT1D ec1 ct1d VEE rppd w=1e-6 l=2.450e-6
 XRET1D et1d VEE VEE rppd w=2e-6 l=3.6e-6
 XQT2A ct2a VB et2a VEE npn13G2 Nx=1
-XRCT2A ec2 ct2a VEE rppd w=1e-6 l=1.595e-6
+XRCT2A ec2 ct2a VEE rppd w=1e-6 l=2.995e-6
 XRET2A et2a VEE VEE rppd w=2e-6 l=3.6e-6
 XQT2B ct2b VB et2b VEE npn13G2 Nx=1
-XRCT2B ec2 ct2b VEE rppd w=1e-6 l=1.595e-6
+XRCT2B ec2 ct2b VEE rppd w=1e-6 l=2.995e-6
 XRET2B et2b VEE VEE rppd w=2e-6 l=3.6e-6
 XQT2C ct2c VB et2c VEE npn13G2 Nx=1
-XRCT2C ec2 ct2c VEE rppd w=1e-6 l=1.595e-6
+XRCT2C ec2 ct2c VEE rppd w=1e-6 l=2.995e-6
 XRET2C et2c VEE VEE rppd w=2e-6 l=3.6e-6
 XQT2D ct2d VB et2d VEE npn13G2 Nx=1
-XRCT2D ec2 ct2d VEE rppd w=1e-6 l=1.595e-6
+XRCT2D ec2 ct2d VEE rppd w=1e-6 l=2.995e-6
 XRET2D et2d VEE VEE rppd w=2e-6 l=3.6e-6
 XRCBA VCC vcas VEE rppd w=4e-6 l=1.055e-6
 XRCBB VCC vcas VEE rppd w=4e-6 l=1.055e-6

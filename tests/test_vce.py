@@ -295,3 +295,16 @@ def test_failed_simulation_fails(tmp_path):
     cells, header = _schematic_inputs(tmp_path, "* no models\n.param vdd=3.3\n")
     with pytest.raises(vce.VceError, match=r"vce_gripe_efbuf_1_A_high.log: line \d+: "):
         vce.run("gripe_efbuf_1", cells, header, tmp_path / "run", 3.3, "tt", out=lambda s: None)
+
+
+def test_gmin_stepping_failure_and_recovery():
+    """ngspice's dynamic gmin stepping may fail and true gmin stepping then
+    complete: the operating point stands. A stepping failure with nothing
+    completed after it, or any other failure, voids the run."""
+    ok = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+          "Note: Starting true gmin stepping", "Note: True gmin stepping completed"]
+    assert vce.log_failure(ok) is None
+    assert vce.log_failure(ok[:2]) == (2, "Warning: Dynamic gmin stepping failed")
+    after = ok + ["Error: no convergence in transient"]
+    assert vce.log_failure(after)[0] == 5
+    assert vce.log_failure(["Warning: source stepping failed", "true gmin stepping completed"]) is None

@@ -1,5 +1,5 @@
 """Cell generators: one module a cell, each with draw(table) -> Canvas."""
-from gripe.draw import bias, efbuf, fill
+from gripe.draw import bias, chef, efbuf, fill
 
-GENERATORS = {bias.CELL: bias.draw, efbuf.CELL: efbuf.draw}
+GENERATORS = {bias.CELL: bias.draw, efbuf.CELL: efbuf.draw, chef.CELL: chef.draw}
 GENERATORS.update({name: fill.drawer(name) for name in fill.SITES})

@@ -360,7 +360,42 @@ class EfbufFixture(Fixture):
                 ".nodeset v(IREF)=1.9 v(VB)=1.1"]
 
 
-FIXTURES = {"gripe_bias_1": BiasFixture(), "gripe_efbuf_1": EfbufFixture()}
+class ChefFixture(Fixture):
+    """gripe_chef_1 in its chain: driven by a gripe_efbuf_1 whose inputs sit at
+    the CML levels (table levels.cml), in both states, its outputs into a
+    second gripe_efbuf_1; every tail biased by gripe_bias_1 fed 0.5 mA."""
+    needs = ("gripe_efbuf_1", "gripe_bias_1")
+    conns = {"A": "A", "A_N": "A_N", "Y": "Y", "Y_N": "Y_N", "VB": "VB", "VCC": "VCC", "VEE": "0"}
+
+    def states(self, tbl):
+        hi = _level_offset(tbl, "cml", "high")
+        lo = _level_offset(tbl, "cml", "low")
+        swing = hi - lo
+        if swing <= 0:
+            raise VceError(f"{tbl.path}: levels.cml: high is not above low")
+        return [State("A_high", "driver input high: A above A_N, Y above Y_N",
+                      {"DA": hi, "DA_N": lo},
+                      [("a", "a_n", 0.9 * swing), ("y", "y_n", 0.5 * swing)]),
+                State("A_low", "driver input low: A_N above A, Y_N above Y",
+                      {"DA": lo, "DA_N": hi},
+                      [("a_n", "a", 0.9 * swing), ("y_n", "y", 0.5 * swing)])]
+
+    def lines(self, state, subs, tbl):
+        ef = subs["gripe_efbuf_1"]
+        return ["VCC VCC 0 {vdd}", f"IREF VCC IREF DC {IREF_A:g}",
+                xline("Xbias", subs["gripe_bias_1"], {"IREF": "IREF", "VB": "VB", "VCC": "VCC",
+                                                      "VEE": "0"}),
+                f"VDA DA VCC DC {state.sets['DA']:g}", f"VDAN DA_N VCC DC {state.sets['DA_N']:g}",
+                xline("Xdrv", ef, {"A": "DA", "A_N": "DA_N", "Y": "A", "Y_N": "A_N", "VB": "VB",
+                                   "VCC": "VCC", "VEE": "0"}),
+                xline("Xdut", subs["gripe_chef_1"], self.conns),
+                xline("Xload", ef, {"A": "Y", "A_N": "Y_N", "Y": "LY", "Y_N": "LY_N", "VB": "VB",
+                                    "VCC": "VCC", "VEE": "0"}),
+                ".nodeset v(IREF)=1.9 v(VB)=1.1"]
+
+
+FIXTURES = {"gripe_bias_1": BiasFixture(), "gripe_efbuf_1": EfbufFixture(),
+            "gripe_chef_1": ChefFixture()}
 
 
 # ---- judging ---------------------------------------------------------------
@@ -432,7 +467,23 @@ def format_rows(rows):
 # A log line that voids the run. 'Warning: singular matrix' during dynamic gmin
 # stepping is not one: at 125 C the stepping goes on and completes; a failed
 # operating point says 'failed' or 'aborted', and the raw file is read strictly.
+# A failed gmin stepping is one only if no later stepping completes: ngspice
+# goes on from dynamic to true gmin stepping, then to source stepping.
 _FAIL = re.compile(r"\berror\b|aborted|failed|no convergence|timestep too small|iteration limit", re.I)
+_STEP_FAILED = re.compile(r"gmin stepping failed|source stepping failed", re.I)
+_STEP_DONE = re.compile(r"stepping completed", re.I)
+
+
+def log_failure(lines):
+    """The first line of an ngspice log that voids the run, with its number;
+    None if there is none."""
+    for k, line in enumerate(lines, 1):
+        if not _FAIL.search(line):
+            continue
+        if _STEP_FAILED.search(line) and any(_STEP_DONE.search(l) for l in lines[k:]):
+            continue
+        return k, line
+    return None
 
 
 def run_state(cell, fx, state, subs, tbl, header, netlist, rundir, devs):
@@ -468,9 +519,9 @@ def run_state(cell, fx, state, subs, tbl, header, netlist, rundir, devs):
     log.write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         raise VceError(f"{log}: line 0: ngspice exited with {p.returncode}")
-    for k, line in enumerate((p.stdout + p.stderr).splitlines(), 1):
-        if _FAIL.search(line):
-            raise VceError(f"{log}: line {k}: {line.strip()[:80]}")
+    bad = log_failure((p.stdout + p.stderr).splitlines())
+    if bad:
+        raise VceError(f"{log}: line {bad[0]}: {bad[1].strip()[:80]}")
     if not raw.is_file():
         raise VceError(f"{log}: line 0: ngspice wrote no operating point {raw.name}")
     return oplib.read(raw)

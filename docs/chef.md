@@ -1,0 +1,306 @@
+# Schematic-level sizing of gripe_chef_1 (the CHEF limiting stage)
+
+Kit: IHP SG13G2, ngspice models under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models`.
+Devices: `npn13G2` (every one Nx=1), `rppd`, `rsil`. Corners as in `docs/sizing.md`: tt
+(typical, 3.3 V, 25 C), ss (hbt/res/cap wcs, mos ss, 3.135 V, 125 C), and 3.465 V with either
+set. Every figure here is from the schematic; none is from an extracted netlist (the cell is
+not drawn yet).
+
+## Circuit
+
+The Cherry-Hooper amplifier with emitter-follower feedback of Holdenried, Haslett and Lynch
+(Fig. 1), with three changes; names as in `cells/gripe_chef_1.spice`:
+
+- the input pair Q1/Q2 (each side two parallel npn13G2, Q1A/Q1B and Q2A/Q2B, tail IEE1 = 2 mA)
+  drives the second pair Q3/Q4 (IEE2 = 2 mA) at its bases v1/v2;
+- a cascode QC3/QC4 on Q3/Q4, base on vcas (architecture 4a: it holds Q3's VCE under 1.4 V);
+- Q3/Q4's collectors (through the cascodes, nets Y/Y_N) reach VCC through R2 then R1; the
+  followers Q5/Q6 follow the taps t1/t2 and feed back to v1/v2 through RF (the paper's Rf);
+  each follower has a 1 mA pull-down;
+- a bypass resistor RB from each tap t1/t2 straight to v1/v2, beside the follower and RF
+  (see "The input level and the level shift");
+- vcas is made by the followers' own current: Q5 and Q6 have their collectors on vcas, which
+  reaches VCC through RCBA || RCBB (two equal rppd bodies, one per side). Their summed current
+  is about 2 mA in both static states (1.80 + 0.24 mA at tt), so vcas sits 0.088 V (tt) and
+  0.106 V (ss) under VCC; differentially vcas is a virtual ground (the two followers' signal
+  currents cancel there). No extra current and no extra device are spent on it.
+
+Every tail is a stack of tail units (npn13G2 Nx=1, base on VB, emitter resistor RE equal to
+gripe_bias_1's, rppd w = 2 um, l = 3.6 um), 0.5 mA each: IEE1 = 4 units (QT1A..D), IEE2 = 4
+units (QT2A..D), 2 units per follower (QT5A/B, QT6A/B). 12 units, 6 mA; 22 npn13G2 in all.
+Ports: `A A_N Y Y_N VB VCC VEE`, no other bias pin.
+
+Levels: the input A/A_N is at `ef` (a gripe_efbuf_1 output: VCC - 0.817 V high at ss, one
+VBE under `cml`); the output Y/Y_N is at `cml` (high VCC - 0.015 V, low VCC - 0.372 V at tt,
+VCC - 0.408 V at ss, from the VCE probe below). Y follows A. The chain is the preferred one:
+gripe_efbuf_1 -> gripe_chef_1 -> gripe_efbuf_1 -> gripe_chef_1 ...
+
+## The input level and the level shift
+
+Fully switched (A high), Q1's VCE is, with the paper's follower feedback alone (no RB),
+
+    VCE1 = VBE(driver follower) + VBE1 - VBE5 - Rf * IEE1
+
+(v1 = VCC - VBE5 - Rf IEE1; Q1's emitter = VCC - VBE(driver) - VBE1). With the probe's values
+(R1 = 25 ohm rsil, R2 = 175 ohm, Rf = 250 ohm, IEE1 = 1.5 mA, cascode base 0.3 V under VCC,
+input at `ef`) this was 0.359 V at ss (first row of the exploration table), under the
+0.5 V floor, as design-review O5 says.
+
+A shift at the input was tried first: A through a series rppd of 400 ohm to Q1's base, with
+one tail unit (0.5 mA) pulling that base down: 0.2 V of shift. The series resistor and Q1's
+input capacitance (with its Miller part) make a pole inside the band (the paper's eq. (6),
+whose R's then holds the 400 ohm): on the final design it takes the ss bandwidth from 41.5 to
+9.8 GHz and the tt bandwidth from 52.6 to 11.1 GHz (exploration table). A shift made of
+R x I with a smaller R needs a larger I: 100 ohm would need 2 mA a side, 4 mA more, about
+13 mW, against the 25 mW row. No shift at the input was kept.
+
+The shift is made in the feedback network instead: RB from the tap to v1 carries part of
+Q1's collector current around the follower, so the DC drop from t1 to v1 is no longer
+VBE5 + Rf IC1 but a share of it, while for the signal RB sits in parallel with RF + re5 + rd5
+(the feedback resistance of eqs. (9) and (10) becomes (R'f + rd5) || RB). At ss, fully
+switched (the VCE probe's operating point): the t1-to-v1 drop is 1.052 V (1.06 mA in RB,
+0.93 mA in RF, VBE5 0.872 V at 1.9 mA); without RB it would be VBE5 + RF x 2 mA, about
+1.26 V. v1 rises by about 0.2 V in the on state and about 0.18 V in the off state.
+
+The price is headroom above v1: a higher v1 lowers Q3's VCE (Q3's collector sits a VBE under
+vcas), so vcas was brought from 0.3 V to about 0.1 V under VCC, which lowers the cascode's
+VCE when it conducts (its collector is down at VCC - 0.4 V). For the three devices that
+conduct in one static state, Q1, Q4 and QC4 (A high), the sum of their VCEs does not depend
+on RB or vcas. With v2 - v1 the swing at the first stage's collectors and VCC - Y_N the
+output swing:
+
+    VCE1 + VCE4 + VCEc4 = VBE(driver follower) + VBE1 + VBE4 - (v2 - v1) - (VCC - Y_N)
+
+RB and vcas only share it out. At ss it is 0.564 + 0.576 + 0.578 = 1.718 V (v2 - v1 = 0.390 V,
+VCC - Y_N = 0.407 V); each of the three is now 0.06..0.08 V above the floor. This is the
+binding corner: at tt each VBE is about 0.06 V larger and each rppd about 10 % smaller.
+
+## Chosen values
+
+Resistances from `sh run.sh rfin.sp tt 3.3 25` and `sh run.sh rfin.sp ss 3.135 125`
+(appendix). For the hand work: rppd R = 260 ohm/sq x l/(w + 0.012 um) + 70 ohm.um/w (as in
+`docs/sizing.md`); rsil R = 7 ohm/sq x l/(w + 0.01 um) + 8.72 ohm.um/w (fitted to three
+rsil bodies of the kit model, within 0.5 %).
+
+| resistor (instances) | type | bodies | each body | R tt 25 C | R ss 125 C |
+|---|---|---|---|---:|---:|
+| R1 (XR1P, XR1N) | rsil | 1 | w = 2 um, l = 2.195 um | 12.03 ohm | 17.21 ohm |
+| R2 (XR2P, XR2N) | rppd | 1 | w = 2 um, l = 1.045 um | 170.1 ohm | 183.4 ohm |
+| Rf (XRFP, XRFN) | rppd | 1 | w = 2 um, l = 1.12 um | 179.8 ohm | 194.3 ohm |
+| RB (XRBP, XRBN) | rppd | 1 | w = 1 um, l = 3.23 um | 899.8 ohm | 995.1 ohm |
+| RCB (XRCBA, XRCBB, in parallel) | rppd | 2 in parallel | w = 4 um, l = 1.055 um | 85.9 ohm each | 92.7 ohm each |
+| RCT1A..D | rppd | 1 | w = 1 um, l = 2.45 um | 699.5 ohm | 770.2 ohm |
+| RCT2A..D | rppd | 1 | w = 1 um, l = 2.995 um | 839.4 ohm | 927.3 ohm |
+| RCT5A/B, RCT6A/B (_1, _2) | rppd | 2 in series | w = 1 um, l = 4.01 um | 2 x 1100.1 ohm | 2 x 1220.1 ohm |
+| RET* (12) | rppd | 1 | w = 2 um, l = 3.6 um | 500.2 ohm | 554.0 ohm |
+
+Current densities: R2 2 mA in 2 um, RF up to 1 mA in 2 um, RB about 1.1 mA in 1 um,
+RCB about 1 mA in 4 um each, tail collector resistors 0.5 mA in 1 um: all within the
+1.2 mA/um of rppd (SG13G2 Process Specification, Section 2.8, IMRPPD). rsil's current is
+limited by its contacts (Section 2.7); R1 carries up to 2 mA over a 2 um wide head.
+
+Why these (hand numbers at ss; r'd = VT/IC + re, re = 28.5 ohm for Nx=1 from the model card,
+VT = 34.3 mV at 125 C):
+
+- Currents. IEE2 = 2 mA with R1 + R2 = 182 ohm (tt) gives a limiting swing of
+  2 (R1 + R2) IEE2 = 0.73 Vppd at tt (paper, eq. (2)), over the 0.6 row, and the `cml` low
+  level VCC - 0.4 V. IEE1 = 2 mA (4 units) and two Q1 devices a side: the first stage's gain
+  is about (R'f + rd5) / (r'd1 (1 + R1/r'd3)) (eq. (4)), and r'd1 = VT/IC1 + re1 falls from
+  74 ohm (1.5 mA, one device) to 48 ohm (2 mA, two devices, re1 = 14 ohm): the largest
+  gain-bandwidth per milliwatt among the variants tried (exploration table). 1 mA per
+  follower as the brief asks. 6 mA in all: 19.8 mW at tt.
+- Rf and RB. The feedback resistance (Rf + re5 + rd5) || RB is about (194 + 28 + 18) || 995
+  = 193 ohm at ss; RB/(RF + RB) sets how much of the DC drop goes around the follower
+  (previous section): RB = 5 x RF shares the floor headroom out evenly among Q1, Q4 and QC4.
+- R1, R2: with the feedback resistance fixed by the gain, R1 sets Q (eq. (11): Q rises with
+  R1 + r'd3 over r'd3 and falls with R'f and with C1 over CL). The probe's 25 ohm gave Q 0.64
+  at ss; 12 ohm gives 0.597 (ss) and 0.584 (tt). rsil's temperature coefficient (3100 ppm/K,
+  Section 2.7) raises R1 by 43 % at ss against 8 % for rppd, and so lifts the ss Q against
+  tt; with R1 as rppd (two 50 ohm bodies in parallel, w = 4 um) the ss Q fell below tt's
+  instead (exploration rows b, c). Either way the tt-ss difference is about 0.02..0.03.
+- Tail collector resistors: each centres its unit's VCE between the floor at ss 3.135 V and
+  the ceiling at 3.465 V (table below): RCT1 and RCT2 first drew 220 and 480 ohm, which put
+  QT1 at 1.432 V at ss 3.465 V (0.07 V under the 1.5 V ceiling, 0.6 V over the floor at
+  3.135 V); 700 and 840 ohm take 0.24 and 0.18 V more.
+
+Equations (9) and (10) on the circuit's values (printed by benches/chef_ac.sp as q_eq9 and
+f0_eq10_ghz, from replica devices; wiring, the follower's own dynamics and the input pole are
+not in them): q_eq9 = 0.492, f0_eq10 = 71.4 GHz at ss (C1 = 21.1 fF, CL = 7.3 fF); 0.475 and
+91.1 GHz at tt. The fitted response gives Q 0.597 and f0 50.6 GHz at ss: the two-pole
+equations miss about 30 % of the pole frequency here, and read Q low by about 0.1.
+
+## Layout allowance
+
+The EF buffer lost 10.7 % (tt) and 10.8 % (ss) of its bandwidth from schematic to RC
+extraction (`docs/sizing.md`). The CHEF has five internal signal nodes per side (v1, t1, e5,
+x3 and Y) and its devices span a row of about 150 um (22 HBTs at 6.7 um plus resistor
+columns), so its loss should be larger: 15..25 % was taken as the allowance, i.e. a
+schematic bandwidth of 41..47 GHz at ss, and Q near 0.55..0.58, since wiring on Y (CL) raises
+Q and wiring on v1 (C1) lowers it (eq. (11)).
+
+What was reached at ss: 41.5 GHz (18.5 % over 35 GHz), 17.38 dB (1.38 dB over 16 dB), Q 0.597.
+This is inside the allowance's lower half for bandwidth, and Q is 0.02 above the range aimed
+for. Among the variants tried, every one with Q at ss within 0.56..0.60 had 37..42 GHz at
+17.0..17.4 dB; the gain-bandwidth at ss (about 280..310 GHz for these) does not allow both
+20..30 % of bandwidth margin and Q <= 0.58 at >= 16.5 dB. The extracted CHEF has to be measured
+early (design-review B4).
+
+## Results (schematic)
+
+Commands, from the project's root, with `build/chef_try.toml` (signoff/gripe.toml plus the
+`gripe_chef_1` cell and the two [[bench]] entries given in the report):
+`signoff sim build/chef_try.toml chef_ac --schematic --corner tt` (and `--corner ss`, and each
+with `--at vdd=3.465`), the same for `chef_tran`.
+
+| figure | row | tt 3.3 V | ss 3.135 V | tt 3.465 V | ss 3.465 V |
+|---|---|---:|---:|---:|---:|
+| gain_db (AC at 1 GHz) | >= 16 | 20.14 | 17.38 | 20.16 | 17.42 |
+| bw_ghz | >= 35 | 52.56 | 41.48 | 52.66 | 41.65 |
+| q | 0.52..0.64 | 0.584 | 0.597 | 0.585 | 0.598 |
+| f0_ghz | - | 65.93 | 50.62 | 65.95 | 50.63 |
+| gbw_ghz | >= 500 (stretch) | 534.1 | 306.9 | 536.3 | 309.4 |
+| gain_dc_db (DC slope, information) | - | 21.56 | 18.33 | 21.58 | 18.37 |
+| q_eq9 / f0_eq10_ghz (information) | - | 0.475 / 91.1 | 0.492 / 71.4 | 0.475 / 91.1 | 0.491 / 71.5 |
+| swing_vppd | >= 0.6 | 0.711 | 0.774 | 0.713 | 0.778 |
+| tail_error_pct (5 values) | -7..7 | -0.226..0.023 | -0.327..-0.039 | 0.047..0.295 | 0.154..0.452 |
+| power_mw | <= 25 | 19.76 | 18.75 | 20.80 | 20.82 |
+
+The DC slope reads about 1 dB above the 1 GHz gain at both corners: the thermal feedback of
+the self-heated devices, which settles below the thermal pole (about 30 MHz). The bench takes
+gain_db from AC at 1 GHz, the plateau that data above that rate see.
+
+The stretch row (gbw_ghz >= 500) is met at tt and missed at ss (307 GHz).
+
+### VCE of every npn13G2, both input states
+
+Command: `sh run.sh vce.sp CORNER VDD TEMP cells/gripe_chef_1.spice` (appendix; vce.sp is
+written by `python3 mkvce.py cells/gripe_chef_1.spice > vce.sp`). The CHEF is driven by a
+gripe_efbuf_1 from ideal `cml` levels (state 1: its input A side at VCC, A_N side at
+VCC - 0.4 V; state 2 the reverse) and loaded by a gripe_efbuf_1; gripe_bias_1 makes VB.
+VCE at the instance's own C and E nets; IC from the device. Devices of one group read alike
+(Q1A = Q1B, QT1A = ... = QT1D, ...); by symmetry state 2 is state 1 with the sides swapped.
+
+| device | tt 3.3 V s1: VCE / IC | ss 3.135 V s1 | tt 3.465 V s1 | ss 3.465 V s1 |
+|---|---:|---:|---:|---:|
+| Q1A, Q1B | 0.682 V / 0.995 mA | 0.564 / 0.993 | 0.682 / 0.998 | 0.563 / 0.997 |
+| Q2A, Q2B (off) | 1.043 / 0 | 0.954 / 0 | 1.043 / 0 | 0.954 / 0 |
+| Q3 (off) | 0.990 / 0 | 0.965 / 0 | 0.990 / 0 | 0.966 / 0 |
+| Q4 | 0.629 / 1.991 | 0.576 / 1.982 | 0.629 / 1.997 | 0.576 / 1.992 |
+| QC3 (off) | 0.642 / 0 | 0.577 / 0 | 0.642 / 0 | 0.576 / 0 |
+| QC4 | 0.646 / 1.987 | 0.578 / 1.970 | 0.645 / 1.993 | 0.577 / 1.979 |
+| Q5 | 0.844 / 1.804 | 0.785 / 1.912 | 0.844 / 1.811 | 0.785 / 1.924 |
+| Q6 | 0.765 / 0.243 | 0.697 / 0.369 | 0.765 / 0.245 | 0.697 / 0.373 |
+| QT5A, QT5B | 1.020 / 0.499 | 0.752 / 0.498 | 1.181 / 0.500 | 1.074 / 0.500 |
+| QT6A, QT6B | 1.097 / 0.500 | 0.838 / 0.499 | 1.258 / 0.501 | 1.160 / 0.501 |
+| QT1A..D | 0.942 / 0.498 | 0.839 / 0.499 | 1.105 / 0.500 | 1.165 / 0.501 |
+| QT2A..D | 0.985 / 0.499 | 0.834 / 0.499 | 1.148 / 0.500 | 1.159 / 0.501 |
+
+Extremes against the window:
+
+| limit | worst device and case | value | margin |
+|---|---|---:|---:|
+| VCE <= 1.4 V (tt, ss) | QT6A/B (s1; QT5A/B in s2), tt 3.3 V | 1.097 V | 0.303 V |
+| VCE <= 1.5 V (3.465 V) | QT6A/B, tt 3.465 V | 1.258 V | 0.242 V |
+| VCE >= 0.5 V, conducting | Q1A/B (fully on), ss 3.135 V | 0.563 V | 0.063 V |
+
+Every device conducts in one state or the other; the ones off in a state (Q2, Q3, QC3 in s1)
+are held by the ceiling only, which they meet. The floor margins of Q1, Q4 and QC4 at ss are
+0.063..0.078 V: the headroom stack of the level-shift section; layout wiring in the VCC and
+VEE rails and in the tail paths will take from them.
+
+## Exploration (scratch runs, schematic)
+
+Each row is a variant of the cell written by a scratch generator, simulated with the chain
+and the fit of `benches/chef_ac.sp` (100 points a decade instead of 200; no eqs. (9), (10))
+and with vce.sp at ss 3.135 V for the least VCE of a conducting device. Command for each:
+`sh run.sh ac.sp ss 3.135 125 VARIANT.spice` and `sh run.sh ac.sp tt 3.3 25 VARIANT.spice`.
+Common to all rows but the first: IEE2 = 2 mA, vcas 0.1 V under VCC (RCB 43 ohm).
+
+| row | variant | ss gain dB / bw GHz / Q | tt gain dB / bw GHz / Q | least VCE at ss |
+|---|---|---|---|---|
+| probe | R1 25 rsil, R2 175, Rf 250, IEE1 1.5 mA, no RB, vcas 0.3 V under VCC | 16.81 / 45.3 / 0.640 | 19.41 / 55.4 / 0.598 | Q1 0.359 |
+| a | as probe, Rf 300, RB 1500, R1 25 rppd | 16.95 / 39.2 / 0.571 | 19.17 / 54.9 / 0.593 | Q1 0.516 |
+| a1 | a, IEE1 2 mA | 18.15 / 39.1 / 0.575 | 20.29 / 54.8 / 0.598 | Q1 0.396 |
+| b6 | a1, two Q1 devices, Rf 250, RB 1000, R1 20 rppd | 19.39 / 36.9 / 0.582 | 21.81 / 51.0 / 0.605 | Q1 0.476 |
+| c8 | b6, R1 15 rsil, R2 160, Rf 180, RB 900 | 16.72 / 44.5 / 0.618 | 19.49 / 56.0 / 0.600 | Q1 0.558 |
+| d1 | c8, R1 10 rsil | 17.01 / 39.9 / 0.569 | 19.78 / 50.8 / 0.560 | Q1 0.565 |
+| d4 (chosen) | d1, R1 12 rsil, R2 170 (RCT1, RCT2 still 220, 480 ohm) | 17.41 / 41.5 / 0.597 | 20.17 / 52.6 / 0.584 | Q1 0.562 |
+| d4 + input shift | d4, A to Q1 through 400 ohm rppd, 0.5 mA pull-down on Q1's base | 17.00 / 9.8 / 0.357 | 19.95 / 11.1 / 0.346 | Q3 0.576 |
+
+Other variants run (IEE2 2.5 mA with R2 140 ohm; two Q3 devices a side; two cascode devices a
+side; one tail unit per follower; two follower devices) each gave at most the gain x
+bandwidth at ss of the variant they were taken from (row a, 276 GHz, or the same with R1 as
+25 ohm rsil, 303 GHz): 247..287 GHz.
+
+## Things seen on the way
+
+- At 125 C every deck here needed dynamic gmin stepping for the operating point, as in
+  `docs/sizing.md`; the benches carry .nodeset values for IREF and VB.
+- A tail error from emitter voltages (chef_tran) compares each unit's emitter current with
+  the bias cell's reference device through equal emitter resistors; a VEE drop along the
+  rail under a unit counts in it with the wrong sign (a unit whose local VEE is 10 mV high
+  carries less current but reads a higher emitter voltage). The last tail_error_pct line
+  (all 12 units from the VEE and VB pin currents) has no such error.
+
+## Appendix: scripts and decks
+
+`run.sh` (run from the folder that holds it and a copy of the kit's `.spiceinit`):
+
+```sh
+#!/bin/sh
+# usage: sh run.sh DECK tt|ss VDD TEMP CELLFILE
+M=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+case $2 in
+  tt) S="hbt_typ res_typ cap_typ mos_tt";;
+  ss) S="hbt_wcs res_wcs cap_wcs mos_ss";;
+esac
+T=$4; CELL=$5; OUT=run_$(basename $1 .sp)_$2_$3.sp
+set -- "$1" "$2" "$3" $S
+{ head -n 1 "$1"
+  echo ".lib $M/cornerHBT.lib $4"; echo ".lib $M/cornerRES.lib $5"
+  echo ".lib $M/cornerCAP.lib $6"; echo ".lib $M/cornerMOSlv.lib $7"
+  echo ".temp $T"; echo ".param vdd=$3"
+  cat cells/gripe_bias_1.spice cells/gripe_efbuf_1.spice $CELL
+  tail -n +2 "$1"; } > $OUT
+SPICE_USERINIT_DIR=. PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $OUT
+```
+
+(`cells/...` paths are the project's; CELLFILE is the CHEF netlist.)
+
+`mkvce.py`, which writes vce.sp from the CHEF netlist:
+
+```python
+import sys
+cell = open(sys.argv[1]).read()
+devs = [l.split() for l in cell.splitlines() if l.startswith('XQ')]
+pins = ('vcc', 'vee', 'y', 'y_n', 'a', 'a_n', 'vb')
+def node(x):
+    return 'v(%s)' % (x if x in pins else 'xdut.' + x)
+print('''chef vce probe
+VCC VCC 0 {vdd}
+IREF VCC IREF DC 0.5m
+Xbias IREF VB VCC 0 gripe_bias_1
+VA ia VCC DC 0
+VAN ian VCC DC -0.4
+Xdrv ia ian A A_N VB VCC 0 gripe_efbuf_1
+Xdut A A_N Y Y_N VB VCC 0 gripe_chef_1
+Xload Y Y_N la lan VB VCC 0 gripe_efbuf_1
+.nodeset v(IREF)=1.9 v(VB)=1.1
+.control
+foreach st 1 2
+  if $st = 2
+    alter VA dc = -0.4
+    alter VAN dc = 0
+  end
+  op''')
+for d in devs:
+    n = d[0][1:].lower(); c, e = d[1].lower(), d[3].lower()
+    print(f'  let vce = {node(c)} - {node(e)}')
+    print(f'  let ic = 1e3*@q.xdut.x{n}.qnpn13g2[ic]')
+    print(f'  echo "VCE $st {n} $&vce $&ic"')
+print('end\n.endc\n.end')
+```
+
+`rfin.sp`: one body of each chosen geometry (rsil w=2 l=2.195; rppd w=2 l=1.045, w=2 l=1.12,
+w=1 l=3.23, w=4 l=1.055, w=1 l=2.45, w=1 l=2.995, w=1 l=4.01, um), each from a 1 V source
+through a 0 V ammeter to ground (substrate at 0), `op`, and 1/i printed for each.
