@@ -46,11 +46,11 @@ Xnl ny nyn nla nlan VB VCC 0 gripe_efbuf_1
 * replicas for equations (9) and (10), each with its own supply; not connected to the chain
 VRR rr 0 DC 1
 VR1 rr r1a 0
-XRR1 r1a 0 0 rsil w=2e-6 l=2.195e-6
+XRR1 r1a 0 0 rsil w=2e-6 l=2.8e-6
 VR2 rr r2a 0
-XRR2 r2a 0 0 rppd w=2e-6 l=1.045e-6
+XRR2 r2a 0 0 rppd w=2e-6 l=0.9e-6
 VRF rr rfa 0
-XRRF rfa 0 0 rppd w=2e-6 l=1.120e-6
+XRRF rfa 0 0 rppd w=2e-6 l=0.9e-6
 VRB rr rba 0
 XRRB rba 0 0 rppd w=1e-6 l=3.230e-6
 * VT: two diode-connected npn13G2 at 1 uA and 10 uA

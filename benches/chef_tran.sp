@@ -7,11 +7,13 @@ gripe_chef_1 limiting swing, tail currents and power, driven and loaded by gripe
 * the CHEF sees about +-0.4 V differential: far beyond its linear range (a few tens of mV).
 * swing_vppd: the mean of v(Y) - v(Y_N) over 400..490 ps of the last period (A high), less
 *   its mean over 150..240 ps of the same period (A low); each window ends before an edge.
-* tail_error_pct, one line per tail (IEE1: QT1A..D, IEE2: QT2A..D, follower of Y: QT5A/B,
-*   follower of Y_N: QT6A/B): 100 x (mean emitter voltage of its units / emitter voltage of
-*   QR in gripe_bias_1 - 1), over one whole period: each unit's emitter current against the
-*   reference device's (equal emitter resistors), i.e. against 0.5 mA a unit. The last line is
-*   all 12 units from the pins: 100 x ((current out of VEE - current into VB) / 6 mA - 1).
+* tail_error_pct: the total tail collector current of the CHEF from its pins only, against
+*   its design value of 12 units x 0.5 mA: 100 x ((mean current out of its VEE pin - mean
+*   current into its VB pin) / 6 mA - 1), over one whole period (0 V sources VDEE and VDVB in
+*   those leads). The VEE pin carries every tail unit's emitter current (collector plus base
+*   current) and the VB pin every unit's base current, so their difference is the sum of the
+*   units' collector currents. Inner nets (the units' emitters) are not probed: extraction
+*   does not keep their names (the tail units are permutable).
 * power_mw: vdd x the mean current into the CHEF's VCC pin over one whole period (the CHEF
 *   alone: not the bias cell, the driver or the load; its inputs draw only base currents).
 
@@ -45,30 +47,9 @@ meas tran vlo avg vout from=1.65n to=1.74n
 meas tran vhi avg vout from=1.90n to=1.99n
 let swing_vppd = abs(vhi - vlo)
 print swing_vppd
-meas tran ve1a avg v(xdut.et1a) from=1.5n to=2n
-meas tran ve1b avg v(xdut.et1b) from=1.5n to=2n
-meas tran ve1c avg v(xdut.et1c) from=1.5n to=2n
-meas tran ve1d avg v(xdut.et1d) from=1.5n to=2n
-meas tran ve2a avg v(xdut.et2a) from=1.5n to=2n
-meas tran ve2b avg v(xdut.et2b) from=1.5n to=2n
-meas tran ve2c avg v(xdut.et2c) from=1.5n to=2n
-meas tran ve2d avg v(xdut.et2d) from=1.5n to=2n
-meas tran ve5a avg v(xdut.et5a) from=1.5n to=2n
-meas tran ve5b avg v(xdut.et5b) from=1.5n to=2n
-meas tran ve6a avg v(xdut.et6a) from=1.5n to=2n
-meas tran ve6b avg v(xdut.et6b) from=1.5n to=2n
-meas tran vref avg v(xbias.ner) from=1.5n to=2n
 meas tran iee avg i(VDEE) from=1.5n to=2n
 meas tran ivb avg i(VDVB) from=1.5n to=2n
 meas tran icc avg i(VDCC) from=1.5n to=2n
-let tail_error_pct = 100*((ve1a + ve1b + ve1c + ve1d)/(4*vref) - 1)
-print tail_error_pct
-let tail_error_pct = 100*((ve2a + ve2b + ve2c + ve2d)/(4*vref) - 1)
-print tail_error_pct
-let tail_error_pct = 100*((ve5a + ve5b)/(2*vref) - 1)
-print tail_error_pct
-let tail_error_pct = 100*((ve6a + ve6b)/(2*vref) - 1)
-print tail_error_pct
 let tail_error_pct = 100*((iee - ivb)/(12*0.5e-3) - 1)
 print tail_error_pct
 let vdd_v = v(VCC)[0]

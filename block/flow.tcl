@@ -23,13 +23,14 @@ set tech [ord::get_db_tech]
 set dbu [$tech getDbUnitsPerMicron]
 proc um {v} { return [expr {round($v * $::dbu)}] }
 
-# ---- 2. floorplan: three rows of 10.8 um, 135 sites (64.8 um) wide. A row is
-# narrower than the two cells side by side (93.12 um), so they land in
-# different rows and VB has to cross rows. Cells 1005.7 um2 of 2099.5 um2: 48 %.
+# ---- 2. floorplan: three rows of 10.8 um, 560 sites (268.8 um) wide: a row
+# holds the widest cell (the CHEF stage, 234.24 um) but not all four cells, so
+# they land in different rows and VB has to cross rows. Cells 4178.8 um2 of
+# 8709.1 um2: 48 %.
 # row height, site, VB rail: from the rule table (make writes template.tcl)
 source $out/template.tcl
 set rows 3
-set sites 135
+set sites 560
 set core_x0 [expr {2 * $row_h}]
 set core_y0 [expr {2 * $row_h}]
 set core_x1 [expr {$core_x0 + $sites * $site_w}]

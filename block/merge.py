@@ -32,10 +32,30 @@ def kit_paths():
     return tech_lef, layer_map
 
 
+def _content(layout, cell):
+    """A cell's content for comparison: per layer (GDS layer/datatype), its
+    merged flattened shapes and its texts; and its instances by name and
+    transformation."""
+    out = {}
+    for li in layout.layer_indexes():
+        info = layout.get_info(li)
+        key = (info.layer, info.datatype)
+        region = db.Region(cell.begin_shapes_rec(li)).merged()
+        texts = sorted(str(t) for t in db.Texts(cell.begin_shapes_rec(li)).each())
+        if not region.is_empty() or texts:
+            out[key] = (region, texts)
+    insts = sorted((i.cell.name, str(i.cplx_trans)) for i in cell.each_inst())
+    return out, insts
+
+
 def same_cell(first, second, name):
-    """True when the cell NAME is the same in both layouts, subcells included."""
-    diff = db.LayoutDiff()
-    return diff.compare(first.cell(name), second.cell(name), db.LayoutDiff.SmartCellMapping)
+    """True when the cell NAME has the same shapes and texts on every layer,
+    flattened, and the same instances, in both layouts. A layer that one
+    layout has and the other lacks counts only if it holds shapes."""
+    (a, ia), (b, ib) = _content(first, first.cell(name)), _content(second, second.cell(name))
+    if ia != ib or set(a) != set(b):
+        return False
+    return all((a[k][0] ^ b[k][0]).is_empty() and a[k][1] == b[k][1] for k in a)
 
 
 def main():

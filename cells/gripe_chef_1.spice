@@ -19,7 +19,7 @@
 *   QT1A..D  tail units of IEE1 (ec1); QT2A..D of IEE2 (ec2); QT5A/B of Q5 (e5); QT6A/B of Q6 (e6).
 *   RET*     tail emitter resistors (rppd w=2 um l=3.6 um, about 500 ohm).
 *   RCT*     tail collector resistors (take up the surplus voltage): RCT1* 700 ohm, RCT2* 840 ohm,
-*            RCT5*/RCT6* 2200 ohm (two bodies in series).
+*            RCT5*/RCT6* 2200 ohm (two bodies of w=0.6 um in series).
 * Series bodies of one resistor are named R<name>_1, R<name>_2, ... Every npn13G2 is Nx=1;
 * the fourth terminal of npn13G2, rppd and rsil is the substrate, tied to VEE.
 .subckt gripe_chef_1 A A_N Y Y_N VB VCC VEE
@@ -27,35 +27,35 @@ XQ1A v1 A ec1 VEE npn13G2 Nx=1
 XQ1B v1 A ec1 VEE npn13G2 Nx=1
 XQ3 x3 v1 ec2 VEE npn13G2 Nx=1
 XQC3 Y vcas x3 VEE npn13G2 Nx=1
-XR2P Y t1 VEE rppd w=2e-6 l=1.045e-6
-XR1P t1 VCC VEE rsil w=2e-6 l=2.195e-6
+XR2P Y t1 VEE rppd w=2e-6 l=0.9e-6
+XR1P t1 VCC VEE rsil w=2e-6 l=2.8e-6
 XQ5 vcas t1 e5 VEE npn13G2 Nx=1
-XRFP e5 v1 VEE rppd w=2e-6 l=1.120e-6
-XRBP t1 v1 VEE rppd w=1e-6 l=3.230e-6
+XRFP e5 v1 VEE rppd w=2e-6 l=0.9e-6
+XRBP t1 v1 VEE rppd w=1e-6 l=3.23e-6
 XQT5A ct5a VB et5a VEE npn13G2 Nx=1
-XRCT5A_1 e5 rct5a_1 VEE rppd w=1e-6 l=4.010e-6
-XRCT5A_2 rct5a_1 ct5a VEE rppd w=1e-6 l=4.010e-6
+XRCT5A_1 e5 rct5a_1 VEE rppd w=0.6e-6 l=2.315e-6
+XRCT5A_2 rct5a_1 ct5a VEE rppd w=0.6e-6 l=2.315e-6
 XRET5A et5a VEE VEE rppd w=2e-6 l=3.6e-6
 XQT5B ct5b VB et5b VEE npn13G2 Nx=1
-XRCT5B_1 e5 rct5b_1 VEE rppd w=1e-6 l=4.010e-6
-XRCT5B_2 rct5b_1 ct5b VEE rppd w=1e-6 l=4.010e-6
+XRCT5B_1 e5 rct5b_1 VEE rppd w=0.6e-6 l=2.315e-6
+XRCT5B_2 rct5b_1 ct5b VEE rppd w=0.6e-6 l=2.315e-6
 XRET5B et5b VEE VEE rppd w=2e-6 l=3.6e-6
 XQ2A v2 A_N ec1 VEE npn13G2 Nx=1
 XQ2B v2 A_N ec1 VEE npn13G2 Nx=1
 XQ4 x4 v2 ec2 VEE npn13G2 Nx=1
 XQC4 Y_N vcas x4 VEE npn13G2 Nx=1
-XR2N Y_N t2 VEE rppd w=2e-6 l=1.045e-6
-XR1N t2 VCC VEE rsil w=2e-6 l=2.195e-6
+XR2N Y_N t2 VEE rppd w=2e-6 l=0.9e-6
+XR1N t2 VCC VEE rsil w=2e-6 l=2.8e-6
 XQ6 vcas t2 e6 VEE npn13G2 Nx=1
-XRFN e6 v2 VEE rppd w=2e-6 l=1.120e-6
-XRBN t2 v2 VEE rppd w=1e-6 l=3.230e-6
+XRFN e6 v2 VEE rppd w=2e-6 l=0.9e-6
+XRBN t2 v2 VEE rppd w=1e-6 l=3.23e-6
 XQT6A ct6a VB et6a VEE npn13G2 Nx=1
-XRCT6A_1 e6 rct6a_1 VEE rppd w=1e-6 l=4.010e-6
-XRCT6A_2 rct6a_1 ct6a VEE rppd w=1e-6 l=4.010e-6
+XRCT6A_1 e6 rct6a_1 VEE rppd w=0.6e-6 l=2.315e-6
+XRCT6A_2 rct6a_1 ct6a VEE rppd w=0.6e-6 l=2.315e-6
 XRET6A et6a VEE VEE rppd w=2e-6 l=3.6e-6
 XQT6B ct6b VB et6b VEE npn13G2 Nx=1
-XRCT6B_1 e6 rct6b_1 VEE rppd w=1e-6 l=4.010e-6
-XRCT6B_2 rct6b_1 ct6b VEE rppd w=1e-6 l=4.010e-6
+XRCT6B_1 e6 rct6b_1 VEE rppd w=0.6e-6 l=2.315e-6
+XRCT6B_2 rct6b_1 ct6b VEE rppd w=0.6e-6 l=2.315e-6
 XRET6B et6b VEE VEE rppd w=2e-6 l=3.6e-6
 XQT1A ct1a VB et1a VEE npn13G2 Nx=1
 XRCT1A ec1 ct1a VEE rppd w=1e-6 l=2.450e-6

@@ -24,12 +24,15 @@ PITCH = 5800  # npnG2.f: neighbouring substrate rings are shared
 # resistors stand between the second pair and the follower, the loads between
 # the follower and the cascode; then the cascode-bias resistor and the tail
 # units, the follower's own first (collector resistor, tail, emitter resistor).
-COLUMNS = (("Q1A", False), ("Q1B", False), ("Q3", False), "RFP", "RBP", ("Q5", False),
+COLUMNS = (("Q1A", False), ("Q1B", False), ("Q3", True), "RFP", "RBP", ("Q5", False),
            "R2P", "R1P", ("QC3", False), "RCBA",
            "RCT5A", ("QT5A", True), "RET5A", "RCT5B", ("QT5B", True), "RET5B",
            "RCT1A", ("QT1A", True), "RET1A", "RCT1B", ("QT1B", True), "RET1B",
            "RCT2A", ("QT2A", True), "RET2A", "RCT2B", ("QT2B", True), "RET2B")
 PORTS = ("A", "A_N", "Y", "Y_N")
+# Nets drawn on the low band's Metal1 where they can be (no via in the path):
+# the load tap, whose wiring adds to the 12 ohm R1 and raises the pole Q.
+LOW_NETS = ("t1", "t2")
 
 
 def plan(row):
@@ -95,8 +98,9 @@ def draw(t):
                 x1, _ = span(dist, row.res_w(dev))
                 r = row.res(dev, x1, first="left" if s < 0 else "right")
                 a, b = conn[dev]["a"], conn[dev]["b"]
-                # supplies take the end that reaches their rail
-                bot, top = (b, a) if a in ("VCC",) or b in ("VEE",) else (a, b)
+                # supplies take the end that reaches their rail; a low-band
+                # net takes the bottom end
+                bot, top = (b, a) if a in ("VCC",) or b in ("VEE",) or b in LOW_NETS else (a, b)
                 router.res(bot, r, "bot")
                 router.res(top, r, "top")
             if s < 0:

@@ -23,6 +23,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from gripe.draw.primitives import NPN_R0
 from gripe.geometry import box
 
 LANE = 1500      # an HBT's emitter and reverse lanes, from its centre
@@ -46,6 +47,7 @@ class Pin:
     y: int             # where its riser starts
     draw: object       # draw(y_track) -> the shapes from the pin to the track
     up: bool = True    # a centre pin: whether it leaves its bar upwards
+    low: object = None  # its Metal1 in the low band (a bottom head, a strip leaving downwards)
 
 
 def tracks(row):
@@ -119,9 +121,9 @@ class Router:
         revs = (cx - s * LANE, cx + s * (LANE + 600))
         m1 = self.row.m1
         if up:
-            m1(cx - 300, bar.bottom, cx + 300, ey + 145)
+            strip = m1(cx - 300, bar.bottom, cx + 300, ey + 145)
         else:
-            m1(cx - 300, ey - 145, cx + 300, bar.top)
+            strip = m1(cx - 300, ey - 145, cx + 300, bar.top)
 
         def draw(yt, cx=cx, ey=ey, up=up, revs=revs):
             """Alternatives: the centre lane, else either reverse lane."""
@@ -130,7 +132,7 @@ class Router:
             return [[self.riser(rev, ey, yt), self.via(1, cx, ey), self.via(2, rev, yt),
                      self.m2(box(min(cx, rev) - RISER, ey - RISER, max(cx, rev) + RISER, ey + RISER))]
                     for rev in revs]
-        self.add(Pin(net, q["dev"], "centre", (cx,) + revs, ey, draw, up))
+        self.add(Pin(net, q["dev"], "centre", (cx,) + revs, ey, draw, up, None if up else strip))
 
     def _hbt_supply(self, net, q, term):
         up = q[term].center().y > q["y"]
@@ -161,7 +163,8 @@ class Router:
 
         def draw(yt, lane=lane, hy=hy):
             return [[self.riser(lane, hy, yt), self.via(1, lane, hy), self.via(2, lane, yt)]]
-        self.add(Pin(net, r["dev"], "head", (lane,), hy, draw))
+        low = h if h.bottom < self.row.b.low[1] else None   # a bottom head (rsil sits a little higher)
+        self.add(Pin(net, r["dev"], "head", (lane,), hy, draw, low=low))
 
     # ---- tracks
     def _span(self, net):
@@ -185,6 +188,13 @@ class Router:
             group = [net] + ([mirror[net]] if net in mirror and mirror[net] in self.pins else [])
             if len(self.pins[net]) < 2 and net not in ports:
                 raise RouteError(f"{self.cv.name}: net {net} has one pin")
+            straps = {n: self._strap(n) for n in group if n not in ports}
+            if len(straps) == len(group) and all(straps.values()):
+                for n in group:
+                    self.cv.rect("Metal1", straps[n])
+                    self.assigned[n] = "Metal1 low band"
+                    done.add(n)
+                continue
             spans = [self._span(n) for n in group]
             cands = []
             for y in self.tracks:
@@ -211,6 +221,28 @@ class Router:
                 done.add(n)
         return self.assigned
 
+
+    def _strap(self, net, space=220):
+        """A Metal1 strap along the low band that joins every pin of the net
+        with no via, if all its pins lie in the low band and no other Metal1
+        comes within `space` (M1.e) of the strap; else None."""
+        pins = self.pins[net]
+        if any(p.low is None for p in pins):
+            return None
+        own = [p.low for p in pins]
+        lo = self.row.b.vee_y + space
+        below_trans = self.row.b.cy_r0 + NPN_R0["TRANS"][1].bottom   # TRANS's band, either way up
+        hi = max(min(b.top, below_trans - 30) for b in own)
+        strap = box(min(b.left for b in own), lo, max(b.right for b in own), hi)
+        probe = strap.enlarged(space, space)
+        li = self.cv.li("Metal1")
+        for sh in self.cv.top.shapes(li).each_overlapping(probe):
+            b = sh.bbox()
+            if b in own or b.top <= lo - space:     # the net's own pins; the VEE rail below
+                continue
+            if b.enlarged(space, space).overlaps(strap):
+                return None
+        return strap
 
     def _plan(self, net, y):
         """For each pin of the net, the first alternative that keeps clear of
@@ -244,7 +276,7 @@ class Router:
             if layer != "Metal2":
                 continue
             for nb, b in others:
-                if nb != net and a.enlarged(space - 1, space - 1).overlaps(b):
+                if nb != net and a.enlarged(space, space).overlaps(b):
                     return False
         return True
 
@@ -258,5 +290,5 @@ class Router:
             for nb, b in items[i + 1:]:
                 if b.left > a.right + space:
                     break
-                if na != nb and a.enlarged(space - 1, space - 1).overlaps(b):
+                if na != nb and a.enlarged(space, space).overlaps(b):
                     raise RouteError(f"{self.cv.name}: Metal2 of {na} {a} and of {nb} {b} are too close")

@@ -283,6 +283,15 @@ def _level_offset(tbl, level, side):
     return 0.0 if not m.group(1) else float(m.group(1) + m.group(2))
 
 
+def _cml(tbl):
+    """The CML level's high and low (relative to VCC) and its swing."""
+    hi = _level_offset(tbl, "cml", "high")
+    lo = _level_offset(tbl, "cml", "low")
+    if hi - lo <= 0:
+        raise VceError(f"{tbl.path}: levels.cml: high is not above low")
+    return hi, lo, hi - lo
+
+
 def xline(inst, sub, conns):
     """An instance line of SUB with its ports connected by name."""
     by = {k.lower(): v for k, v in conns.items()}
@@ -341,11 +350,7 @@ class EfbufFixture(Fixture):
     conns = {"A": "A", "A_N": "A_N", "Y": "Y", "Y_N": "Y_N", "VB": "VB", "VCC": "VCC", "VEE": "0"}
 
     def states(self, tbl):
-        hi = _level_offset(tbl, "cml", "high")
-        lo = _level_offset(tbl, "cml", "low")
-        swing = hi - lo
-        if swing <= 0:
-            raise VceError(f"{tbl.path}: levels.cml: high is not above low")
+        hi, lo, swing = _cml(tbl)
         return [State("A_high", "A = CML high, A_N = CML low", {"A": hi, "A_N": lo},
                       [("a", "a_n", 0.99 * swing), ("y", "y_n", 0.5 * swing)]),
                 State("A_low", "A = CML low, A_N = CML high", {"A": lo, "A_N": hi},
@@ -368,11 +373,7 @@ class ChefFixture(Fixture):
     conns = {"A": "A", "A_N": "A_N", "Y": "Y", "Y_N": "Y_N", "VB": "VB", "VCC": "VCC", "VEE": "0"}
 
     def states(self, tbl):
-        hi = _level_offset(tbl, "cml", "high")
-        lo = _level_offset(tbl, "cml", "low")
-        swing = hi - lo
-        if swing <= 0:
-            raise VceError(f"{tbl.path}: levels.cml: high is not above low")
+        hi, lo, swing = _cml(tbl)
         return [State("A_high", "driver input high: A above A_N, Y above Y_N",
                       {"DA": hi, "DA_N": lo},
                       [("a", "a_n", 0.9 * swing), ("y", "y_n", 0.5 * swing)]),

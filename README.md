@@ -9,10 +9,11 @@ netlist at the typical and slow corners.
 
 Cells drawn so far: `gripe_bias_1` (the bias cell: 0.5 mA into `IREF` makes
 the tail bias `VB`), `gripe_efbuf_1` (a differential emitter-follower
-buffer) and the fillers `gripe_fill_1`, `_2`, `_4`, `_8`. They are placed and
-routed in a small block (`block/`, `make block`) by OpenROAD. The CHEF
-limiting stage, the D-latch, the QA decks and Liberty are not built yet:
-`signoff/pending` lists every open item.
+buffer), `gripe_chef_1` (a Cherry–Hooper limiting stage with emitter-follower
+feedback) and the fillers `gripe_fill_1`, `_2`, `_4`, `_8`. They are placed
+and routed in a small receiver slice (`block/`, `make block`) by OpenROAD.
+The D-latch, the QA decks and Liberty are not built yet: `signoff/pending`
+lists every open item.
 
 ## The two commands
 
@@ -37,7 +38,8 @@ project never edits.
     rules/gripe.yaml      the rule table: layers, template, cells, limits
     gripe/table.py        its only reader
     gripe/draw/           primitives (npn13G2 instance, rppd, rsil, vias, rails),
-                          the row template, one module a cell
+                          the row template, the in-cell router, one module a cell
+    gripe/spice/          the operating-point reader and the VCE check
     gripe/views/lef.py    LEF from the built GDS
     gripe/levels.py       the level check of a structural netlist (`python -m gripe levels`)
     cells/                hand-written schematics

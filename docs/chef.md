@@ -3,8 +3,9 @@
 Kit: IHP SG13G2, ngspice models under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models`.
 Devices: `npn13G2` (every one Nx=1), `rppd`, `rsil`. Corners as in `docs/sizing.md`: tt
 (typical, 3.3 V, 25 C), ss (hbt/res/cap wcs, mos ss, 3.135 V, 125 C), and 3.465 V with either
-set. Every figure here is from the schematic; none is from an extracted netlist (the cell is
-not drawn yet).
+set. Every figure up to "Extracted sizing" is from the schematic, made with the values of
+"Chosen values" (the first sizing); "Extracted sizing" gives the figures of the drawn
+cell's RC-extracted netlist, and its last part, "Final values", the values the cell has now.
 
 ## Circuit
 
@@ -76,6 +77,8 @@ VCC - Y_N = 0.407 V); each of the three is now 0.06..0.08 V above the floor. Thi
 binding corner: at tt each VBE is about 0.06 V larger and each rppd about 10 % smaller.
 
 ## Chosen values
+
+(The first sizing, on the schematic. The cell's values now are under "Final values".)
 
 Resistances from `sh run.sh rfin.sp tt 3.3 25` and `sh run.sh rfin.sp ss 3.135 125`
 (appendix). For the hand work: rppd R = 260 ohm/sq x l/(w + 0.012 um) + 70 ohm.um/w (as in
@@ -162,7 +165,7 @@ with `--at vdd=3.465`), the same for `chef_tran`.
 | gain_dc_db (DC slope, information) | - | 21.56 | 18.33 | 21.58 | 18.37 |
 | q_eq9 / f0_eq10_ghz (information) | - | 0.475 / 91.1 | 0.492 / 71.4 | 0.475 / 91.1 | 0.491 / 71.5 |
 | swing_vppd | >= 0.6 | 0.711 | 0.774 | 0.713 | 0.778 |
-| tail_error_pct (5 values) | -7..7 | -0.226..0.023 | -0.327..-0.039 | 0.047..0.295 | 0.154..0.452 |
+| tail_error_pct (5 values, earlier chef_tran: one a tail and one from the pins) | -7..7 | -0.226..0.023 | -0.327..-0.039 | 0.047..0.295 | 0.154..0.452 |
 | power_mw | <= 25 | 19.76 | 18.75 | 20.80 | 20.82 |
 
 The DC slope reads about 1 dB above the 1 GHz gain at both corners: the thermal feedback of
@@ -208,6 +211,95 @@ are held by the ceiling only, which they meet. The floor margins of Q1, Q4 and Q
 0.063..0.078 V: the headroom stack of the level-shift section; layout wiring in the VCC and
 VEE rails and in the tail paths will take from them.
 
+## Extracted sizing
+
+The drawn cell (`gripe/draw/chef.py`), RC extraction. Commands, from the project's root, for
+each trial: `make build/gds/gripe_chef_1.gds`, `python3 -m gripe lef gripe_chef_1`,
+`signoff extract signoff/gripe.toml gripe_chef_1`, then `signoff sim signoff/gripe.toml
+chef_ac --corner ss` (and `--corner tt`), the same for `chef_tran` and `chef_vce` (whose runs
+include `--at vdd=3.465`); DRC and LVS with `signoff run build/chef_x.toml --only drc,lvs`
+(build/chef_x.toml: signoff/gripe.toml with name = "chef_x").
+
+chef_tran's `tail_error_pct` is now taken from the cell's pins only: 100 x ((mean current out
+of its VEE pin - mean current into its VB pin) / (12 x 0.5 mA) - 1), 0 V sources VDEE and
+VDVB in those leads. The per-tail lines probed the units' emitter nets, which the extracted
+netlist does not name (the tail units are permutable), so the bench failed on it.
+
+### The cell as committed (values of "Chosen values")
+
+| figure | row | tt 3.3 V | ss 3.135 V |
+|---|---|---:|---:|
+| gain_db | >= 16 | 21.03 | 18.48 |
+| bw_ghz | >= 35 | 46.52 | 36.38 |
+| q | 0.52..0.64 | 0.746 (missed) | 0.733 (missed) |
+| f0_ghz | - | 44.26 | 35.16 |
+| gbw_ghz | >= 500 (stretch) | 524.1 | 305.3 |
+| swing_vppd | >= 0.6 | 0.859 | 0.923 |
+| tail_error_pct | -7..7 | -4.17 | -3.82 |
+| power_mw | <= 25 | 18.98 | 18.10 |
+| vce_min_v (conducting) | >= 0.5 | 0.536 | 0.470 (missed) |
+| vce_max_v | <= 1.4 | 1.069 | 1.042 |
+| vce_max_v at 3.465 V | <= 1.5 | 1.193 | 1.112 |
+
+At ss the least VCE is the conducting cascode (XQC4 with A high, XQC3 with A low), 0.470 V,
+then the input pair, 0.491 V (`vce_gripe_chef_1.csv`). The extracted load is larger than the
+drawn bodies: the net t1 is a star of three wire branches (R1's end 23.1 ohm, R2's end 20.7
+ohm, RB's end and Q5's base 27.0 ohm; one Via1 and one Via2 each), and Y has 12.6 ohm more. So
+R1 acts as about 35 ohm instead of 12 and the output swing is 0.92 Vppd at ss (0.77
+schematic), which takes VCE from the stack Q1 + Q4 + QC4.
+
+### Sensitivity on the committed extraction (scratch)
+
+A scratch script (not kept in the project) took the extracted `gripe_chef_1`
+from the chef_ac run's `cells.spice`, changed w and l of resistor instances, zeroed named
+wire resistors or dropped the coupling capacitors of a net, and ran the chef_ac decks of
+`signoff sim` at ss and tt and an `op` deck of the VCE probe's circuit (A high) at ss, each
+ngspice with one thread. The wiring stays that of the committed layout, so these are
+estimates. Figures: ss gain dB / bw GHz / Q, tt Q, least VCE of a conducting device at ss.
+
+| variant (tt ohm of the drawn body) | ss | tt Q | least VCE ss |
+|---|---|---:|---:|
+| committed | 18.48 / 36.4 / 0.733 | 0.746 | 0.470 |
+| t1 star's R1 branch (23.1 ohm) set to 0 | 19.35 / 27.0 / 0.546 | 0.515 | 0.516 |
+| wiring capacitance of v1, v2 removed | 18.48 / 44.2 / 0.820 | 0.856 | - |
+| wiring capacitance of e5, e6 removed | 18.48 / 36.9 / 0.717 | 0.726 | - |
+| R1 rsil w 2 l 0.5 (6.1) | 18.78 / 33.2 / 0.663 | 0.688 | 0.491 |
+| R1 rsil w 8 l 0.5 (1.5), RF w 2 l 0.9 (151), R2 w 2 l 0.81 (140) | 16.92 / 33.4 / 0.608 | 0.641 | 0.530 |
+| R1 w 8 l 0.5, RF l 0.7 (125), R2 l 0.81 | 16.16 / 35.7 / 0.630 | 0.665 | 0.551 |
+| R1 w 8 l 0.5, RF l 0.75, R2 l 0.65 (119), RB w 1 l 2.2 (635) | 15.01 / 35.9 / 0.601 | 0.630 | 0.587 |
+| R1 w 8 l 0.5, RF l 0.5 (100), R2 l 0.95 (158), RB w 2 l 3.45 (481), RCB l 1.5 | 16.02 / 35.5 / 0.630 | 0.620 | 0.503 |
+| as the last, R2 l 0.9 (151) | 15.73 / 35.8 / 0.625 | 0.613 | 0.517 |
+| IEE1 6 units, followers 1 unit each, R1 w 8 l 0.5, RF l 0.6, R2 l 0.65, RB w 1 l 1.8 (units added or removed in the netlist) | 16.74 / 35.6 / 0.608 | 0.614 | Q4 0.315 |
+
+The resistance from VCC to the t1 star's centre sets Q most: about -0.008 in Q and -0.4 GHz
+a ohm at ss. Along resistor values alone the points with Q <= 0.64 at both corners and
+bw >= 35 GHz at ss have 15.0..16.0 dB at ss: the row set is met, if at all, only at its edges.
+
+### Trials on the drawn cell
+
+Each trial changed the table and the schematic together (and the replica bodies of
+benches/chef_ac.sp); other devices as committed.
+
+| trial | values (rsil / rppd, w x l um) | ss gain / bw / Q | tt gain / bw / Q | other rows |
+|---|---|---|---|---|
+| 1 | R1 8 x 0.5, R2 2 x 0.95, RF 2 x 0.5, RB 2 x 3.45, RCBA/B 4 x 1.5 | 14.44 / 44.0 / 0.842 | 17.22 / 56.2 / 0.884 | swing 0.830 (ss), 0.782 (tt); tail -3.74, -4.01 %; power 18.11, 19.01 mW; VCE min 0.504 (ss), 0.502 (tt); max 1.007, 1.262; at 3.465 V 1.221 (ss), 1.422 (tt); DRC and LVS of gripe_chef_1 clean |
+| 2 | as 1, R1 2 x 0.5 | 15.03 / 40.4 / 0.730 | - | - |
+| 3 | as 1, R1 8 x 2.195 | 14.38 / 44.6 / 0.862 | - | - |
+
+(The chef_x run of trial 1 fails only on gripe_dlatch_1, which has no schematic or LEF yet.)
+
+None holds the rows. Trial 1 lost 1.6 dB of gain and gained 0.21 of Q against the estimate
+made on the committed wiring (16.02 / 35.5 / 0.630): the drawn resistors move the wiring.
+In trial 2 the short R1 no longer reaches the VCC rail directly: its VCC end has 6.7 ohm of
+wire (3.7 + 2.9), so R1 with its wiring is again about 36 ohm and Q stays at 0.73. A wide R1
+(trials 1 and 3) raised Q further; why was not found.
+
+The committed values were put back. With them, against the rows: Q is over the 0.64 limit
+by 0.093 (ss) and 0.106 (tt), and the least VCE of a conducting device at ss is 0.030 V
+under 0.5 V (0.031 V at ss 3.465 V); every other row holds. Not tried: moving tail units
+between the tails on the drawn cell (the table, schematic and COLUMNS would all change; the
+estimate above gains little and leaves Q4 at 0.315 V), and any change of the generator.
+
 ## Exploration (scratch runs, schematic)
 
 Each row is a variant of the cell written by a scratch generator, simulated with the chain
@@ -236,11 +328,12 @@ bandwidth at ss of the variant they were taken from (row a, 276 GHz, or the same
 
 - At 125 C every deck here needed dynamic gmin stepping for the operating point, as in
   `docs/sizing.md`; the benches carry .nodeset values for IREF and VB.
-- A tail error from emitter voltages (chef_tran) compares each unit's emitter current with
-  the bias cell's reference device through equal emitter resistors; a VEE drop along the
-  rail under a unit counts in it with the wrong sign (a unit whose local VEE is 10 mV high
-  carries less current but reads a higher emitter voltage). The last tail_error_pct line
-  (all 12 units from the VEE and VB pin currents) has no such error.
+- A tail error from emitter voltages compares each unit's emitter current with the bias
+  cell's reference device through equal emitter resistors; a VEE drop along the rail under a
+  unit counts in it with the wrong sign (a unit whose local VEE is 10 mV high carries less
+  current but reads a higher emitter voltage). The schematic table above was made with a
+  chef_tran that printed that error for each tail and the one from the pins; chef_tran now
+  prints only the one from the pins (see "Extracted sizing"), which has no such error.
 
 ## Appendix: scripts and decks
 
@@ -304,3 +397,66 @@ print('end\n.endc\n.end')
 `rfin.sp`: one body of each chosen geometry (rsil w=2 l=2.195; rppd w=2 l=1.045, w=2 l=1.12,
 w=1 l=3.23, w=4 l=1.055, w=1 l=2.45, w=1 l=2.995, w=1 l=4.01, um), each from a 1 V source
 through a 0 V ammeter to ground (substrate at 0), `op`, and 1/i printed for each.
+
+### Final values: the layout changed, then the load and feedback re-sized
+
+Three changes to the drawing, each measured on the extracted netlist at ss with the first
+values (`signoff sim signoff/gripe.toml chef_ac --corner ss` after a rebuild and
+`signoff extract`):
+
+1. The load tap t1 (t2) is drawn on the low band's Metal1 from RB's bottom head under Q5's
+   base strip to R2's and R1's bottom heads, with no via (`LOW_NETS` in gripe/draw/chef.py;
+   the router's `_strap`): its three wire branches of 21 to 27 ohm are gone. Q fell from 0.73
+   to 0.57 and the least VCE at ss rose to 0.534 V; bandwidth fell to 29.4 GHz.
+2. Q3 (Q4) is placed flipped, so that its base leaves upwards beside the input pair's
+   collectors: v1 (v2) no longer runs down a reverse lane through Q3's TRANS. With the
+   resistors of step 3's first try, bandwidth at ss rose from 35.5 to 38.8 GHz. (A scratch
+   run with v1's wiring capacitance removed had given 44.3 GHz: v1 is the node that layout
+   costs most.)
+3. The follower tail collector resistors RCT5*/RCT6* are drawn at w = 0.6 um, l = 2.315 um
+   (two bodies, 2200.4 ohm, as the 1 um bodies' 2200.5 ohm: an operating point of both with
+   the kit's model), a third of the area on e5. Bandwidth moved by 0.01 GHz.
+
+Then R1, R2 and Rf, each pair edited in the table and the schematic together,
+the cell rebuilt and extracted each time (chef_ac and chef_vce at tt and ss; first three with
+the layout of steps 1 and 3, the rest with step 2 too):
+
+| R2 l | Rf l | R1 l | ss gain / bw / Q | tt gain / bw / Q | least VCE ss |
+|---:|---:|---:|---|---|---:|
+| 0.85 | 1.0 | 2.195 | 16.69 / 30.9 / 0.551 | 19.53 / 36.8 / 0.523 | 0.546 |
+| 0.85 | 1.0 | 4.0 | 16.40 / 35.5 / 0.633 | 19.22 / 41.8 / 0.591 | 0.536 |
+| 0.9 | 0.9 | 3.6 | 16.44 / 35.5 / 0.632 | 19.27 / 41.9 / 0.593 | 0.548 |
+| 0.9 | 0.9 | 3.6 (Q3 flipped) | 16.44 / 38.8 / 0.665 | 19.27 / 46.6 / 0.629 | 0.548 |
+| 0.9 | 0.9 | 3.0 | 16.54 / 37.1 / 0.635 | 19.37 / 44.8 / 0.605 | 0.552 |
+| 0.9 | 0.9 | 2.8 | **16.57 / 36.6 / 0.625** | **19.41 / 44.1 / 0.597** | 0.553 |
+
+(R1 rsil w = 2 um; R2 and Rf rppd w = 2 um; lengths in um.) Two placements with the cascode
+moved were tried and dropped: cascode between RB and the follower (its base strip cut the
+t1 strap: ss 17.80 / 44.1 / 0.817, least VCE 0.458) and cascode between the input pair and
+Q3 (ss 17.71 / 27.3 / 0.493).
+
+Final values: R1 rsil w 2 l 2.8 um (14.20 ohm at tt), R2 and Rf rppd w 2 l 0.9 um (151.4 ohm
+each at tt), RCT5*/RCT6* as in step 3; the rest as in "Chosen values" (resistances by an
+ngspice operating point with the kit's models, res_typ). The extracted figures of the final
+cell, `signoff sim signoff/gripe.toml chef_ac|chef_tran|chef_vce --corner tt|ss`
+(chef_vce also `--at vdd=3.465`):
+
+| figure | row | tt 3.3 V | ss 3.135 V |
+|---|---|---:|---:|
+| gain_db | >= 16 | 19.41 | 16.57 |
+| bw_ghz | >= 35 | 44.15 | 36.56 |
+| q | 0.52..0.64 | 0.597 | 0.625 |
+| f0_ghz | - | 53.84 | 42.01 |
+| gbw_ghz | >= 500 (stretch) | 412.4 | 246.4 |
+| q_eq9, f0_eq10_ghz (information) | - | 0.493, 98.1 | 0.513, 77.6 |
+| swing_vppd | >= 0.6 | 0.667 | 0.726 |
+| tail_error_pct | -7..7 | -4.12 | -3.77 |
+| power_mw | <= 25 | 18.99 | 18.10 |
+| vce_min_v (conducting) | >= 0.5 | 0.653 | 0.553 |
+| vce_max_v | <= 1.4 | 1.092 | 0.980 |
+| vce_max_v at 3.465 V | <= 1.5 | 1.253 | 1.159 |
+
+Every row holds at both corners; the margins are small at ss: gain 0.57 dB, bandwidth
+1.56 GHz, Q 0.015 under its ceiling. The gain x bandwidth goal (a stretch row) is missed:
+246 GHz at ss. The eqs. (9) and (10) figures, evaluated on replica devices and bodies
+without wiring, read Q about 0.1 low and f0 about 1.8 times the fitted f0.

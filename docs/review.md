@@ -18,7 +18,7 @@ A status says only what has been run.
 | B1 | characterisation plus the upset study can pass CI's time | run counts are in the table's `runs`; no characterisation yet. | CI's time on two cores, in each issue's closing note. |
 | B2 | a fault that patches the table re-characterises everything | per-cell targets exist (`make build/gds/CELL.gds` redraws one cell); no fault yet. | `todo:fault:*`. |
 | B3 | an issue that draws and characterises a cell cannot fit a session | per-cell make targets; this issue drew two cells without characterisation. | closing notes' timings. |
-| B4 | the CHEF needs 221 GHz of gain x bandwidth at ss after layout | not built. | `gripe:spec:chef_*`. |
+| B4 | the CHEF needs 221 GHz of gain x bandwidth at ss after layout | sized at ss on the schematic first (41.5 GHz, Q 0.597), measured extracted early: 27.5 GHz with the first placement; placement, a via-free load tap and a re-sizing on the extracted netlist brought it to 16.57 dB, 36.56 GHz, Q 0.625 at ss (246 GHz of gain x bandwidth) | `docs/chef.md` (every attempt with its figures); rows chef_gain, chef_bw, chef_q of `signoff run` |
 | B5 | at ss the divider toggles fast only with too little swing | not built. | `gripe:spec:dlatch_*`. |
 
 ## Findings of this project's own runs
@@ -27,6 +27,8 @@ A status says only what has been run.
 |---|---|---|---|
 | G1 | the kit's npn13G2 places its base cell mirrored (MX): its collector bar is the upper one and its emitter plate spans y -0.785..0.770 um, not as first assumed | fixed in `gripe/draw/primitives.py` (`NPN_R0`) | `tests/test_primitives.py::test_npn_pins_are_the_kits` reads the kit's cell and compares every pin box |
 | G2 | with RCT drawn as two 1.5 um bodies, the EF buffer's extracted bandwidth at ss was 78.96 GHz, under the 80 GHz row | RCT redrawn as one 1 um body of the same resistance (1885 ohm): 82.03 GHz | `signoff run signoff/gripe.toml` (row efbuf_bw); `docs/sizing.md` |
+| G4 | the CHEF stage's extracted bandwidth at ss fell from 41.5 GHz (schematic) to 27.5 GHz with the first placement: wiring capacitance on v1, e5, t1 and Y, and via resistance in the 12 ohm R1 path (gain up 1 dB, Q up) | placement changed so the fast nets stay short (36.4 GHz, Q 0.73 at ss); the stage re-sized on its extracted netlist (docs/chef.md) | `signoff sim signoff/gripe.toml chef_ac --corner ss` on the extracted netlist; the whole `signoff run` (rows chef_*) |
+| G5 | the router's own Metal2 spacing check let two nets' pieces 0.209 um apart pass (a box grown by 0.209 um only touched the other) | fixed: grown by the full 0.21 um | `tests/test_route.py::test_metal2_of_two_nets_too_close_fails` |
 | G3 | Metal1 carries 1 mA per um of width (SG13G2 Process Specification, Section 2.15, JMAXM1); the 0.6 um VCC and VEE rails carry 0.6 mA, less than one EF buffer draws (2 mA) once its current runs along the rail to a strap | open: the rail width and strap pitch belong to the routed block (the template's rails and the block's straps) | to be shown by the routed block's issue (`gripe:routed`) |
 
 ## Cases of the second review of the plan
@@ -36,5 +38,5 @@ and what was run for it.
 
 | # | case | status | test or run |
 |---|---|---|---|
-| R2-1 | pins joined across a VBE of level: CHEF to CHEF and EF output to latch data; each cell's bench passes on its own levels while the slice's devices saturate or break down | the rule is in place: the table names a level for every signal and bias pin (`levels`: `cml` high VCC, low VCC - 0.4 V; `ef` one VBE below; `bias`), the block's ports have levels too, and `python -m gripe levels` fails on any connection of two levels and on a net with other than one driver. The CHEF and the latch are not drawn: their pins get their levels, and a level-shifting EF between CHEF stages where needed, when they are. A VCE run on the whole slice's operating point is not built (the VCE check is open). | `tests/test_levels.py` (the block is clean; an EF output into an EF input is caught, both pins; two drivers; unknown pin, garbled and missing files fail to run); open items `gripe:*:gripe_chef_1*`, `gripe:*:gripe_dlatch_1*`, `todo:check:vce` |
+| R2-1 | pins joined across a VBE of level: CHEF to CHEF and EF output to latch data; each cell's bench passes on its own levels while the slice's devices saturate or break down | the rule is in place: the table names a level for every signal and bias pin (`levels`: `cml` high VCC, low VCC - 0.4 V; `ef` one VBE below; `bias`), the block's ports have levels too, and `python -m gripe levels` fails on any connection of two levels and on a net with other than one driver. The CHEF stage is drawn with its input at the `ef` level and its output at `cml`, and the routed slice is EF buffer, CHEF, EF buffer; its VCE bench runs the CHEF in that chain (an EF buffer drives it, another loads it). The latch is not drawn: its data pins get their levels when it is. A VCE run on the whole routed slice's operating point is not built. | `tests/test_levels.py` (the block is clean; an EF output into an EF input is caught, both pins; two drivers; unknown pin, garbled and missing files fail to run); `make levels` on the block in every `make`; the chef_vce rows of `signoff run`; open items `gripe:*:gripe_dlatch_1*`, `todo:check:vce:gripe_dlatch_1` |
 | R2-2 | the VEE rail drop between the bias cell and a tail has no budget: 10 mV moves a tail by 3.6 %, and a CHEF's current along a 1 um Metal1 rail can drop tens of mV between straps | budget set: at most 10 mV between the bias cell and any tail it feeds (`limits.vee_drop_mv`). `bias_mirror` now also runs eight loads with their VEE 10 mV above and 10 mV below the bias cell's, and those figures are judged by the same row (bias_tail_error, ±5 %). The rails were widened from 0.6 to 1.0 um. | schematic, `signoff sim signoff/gripe.toml bias_mirror --schematic --corner tt|ss`: -3.52 % and +3.25 % at tt, -3.29 % and +2.62 % at ss; the hand value of the shift agrees within 2 % (`tests/test_benches.py::test_bias_mirror_tail_current_against_hand`). The strap pitch that keeps the block inside the budget: `docs/template.md`. |

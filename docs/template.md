@@ -78,3 +78,25 @@ stacks put Metal2 and Metal3 pads up to 0.865 um from a row edge; cells keep
 their Metal2 at least 1.3 um from the bottom edge and 1.47 um from the top. Every
 port is labelled on its metal (label purpose 25) with a pin shape (purpose 2),
 as the kit's cells are.
+
+## Routing inside a cell
+
+The EF buffer and the bias cell are routed by their generators directly. The
+CHEF stage (56 devices) is routed by `gripe/draw/route.py` from its
+schematic's nets: each net on one Metal3 track (a 0.42 um pitch from 1.29 um
+above the bottom edge up to under the VB rail, and one track above it), each
+pin on a Metal2 riser of a lane of its own (an HBT's centre lane, its emitter
+lane and two reverse lanes; a resistor column's two edge lanes), with a Via2
+where a riser meets its track. Tracks are chosen widest net first, a net and
+its mirror twin together, for the least riser length and no Metal2 within
+0.21 um of another net's; supplies go straight to their rails. The router
+checks its own Metal2 spacing before the kit's DRC sees the cell
+(`tests/test_route.py`).
+
+Placement decides the fast nets' wiring: with the signal HBTs first and the
+feedback, bypass and load resistors beyond them, the CHEF's extracted
+bandwidth at ss was 27.5 GHz; with the feedback and bypass resistors between
+the second pair and the follower, the loads between the follower and the
+cascode, and the follower's own tail units first, 36.4 GHz (both
+`signoff sim signoff/gripe.toml chef_ac --corner ss` on the extracted netlist,
+before the CHEF was re-sized for its extracted figures).
