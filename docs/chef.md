@@ -225,6 +225,17 @@ of its VEE pin - mean current into its VB pin) / (12 x 0.5 mA) - 1), 0 V sources
 VDVB in those leads. The per-tail lines probed the units' emitter nets, which the extracted
 netlist does not name (the tail units are permutable), so the bench failed on it.
 
+### The first extracted measurement
+
+The first drawing placed the signal HBTs first (input pair, second pair, cascode, follower),
+then the load, feedback, bypass and cascode-bias resistors, then the tail units with the
+follower's last. `signoff sim signoff/gripe.toml chef_ac --corner tt|ss` on its extracted
+netlist (a working-tree version of gripe/draw/chef.py before its first commit):
+tt 22.08 dB / 32.10 GHz / Q 0.523, ss 19.43 dB / 27.51 GHz / Q 0.557; `chef_vce`: least VCE
+of a conducting device 0.4915 V (tt) and 0.4264 V (ss, the cascodes). Against the schematic's
+41.5 GHz at ss, layout took a third of the bandwidth. The placement of the next part (fast
+nets short) is the one committed.
+
 ### The cell as committed (values of "Chosen values")
 
 | figure | row | tt 3.3 V | ss 3.135 V |
