@@ -44,3 +44,10 @@ def test_command_exit_codes():
     assert run().returncode == 0
     assert run(str(CASES / "ef_into_ef.v")).returncode == 1
     assert run(str(CASES / "garbled.v")).returncode == 2
+
+
+def test_chef_into_chef_is_caught():
+    """A CHEF output (cml) into a CHEF input (ef): both pins of the pair."""
+    f = check(parse_verilog(CASES / "chef_into_chef.v"), T)
+    assert f == ["LVL.a c1: u_chef1.Y (cml) drives u_chef2.A (ef)",
+                 "LVL.a c1_n: u_chef1.Y_N (cml) drives u_chef2.A_N (ef)"]

@@ -308,3 +308,23 @@ def test_gmin_stepping_failure_and_recovery():
     after = ok + ["Error: no convergence in transient"]
     assert vce.log_failure(after)[0] == 5
     assert vce.log_failure(["Warning: source stepping failed", "true gmin stepping completed"]) is None
+
+
+def test_chain_instance_names_its_devices_and_reads_its_own_nodes():
+    """A chain member other than the cell under test: its rows are named
+    INSTANCE.DEVICE, and its nodes are read under its instance, so an
+    operating point that lacks them fails rather than reading the DUT's."""
+    sub, devs = cell("two.spice")
+    op = oplib.read(CASES / "order_a.raw")
+    rows, _, _ = vce.judge(devs, sub, CONNS, [(S1, op)], LIM, "tt 3.3 V", False, inst=vce.DUT)
+    assert all("." not in r.device for r in rows)
+    with pytest.raises(oplib.OpError):
+        vce.judge(devs, sub, CONNS, [(S1, op)], LIM, "tt 3.3 V", False, inst="xdrv")
+
+
+def test_chain_needs_a_chain_fixture(tmp_path):
+    """--chain on a cell whose fixture is no chain cannot run."""
+    cells, header = _schematic_inputs(tmp_path, "* no models\n.param vdd=3.3\n")
+    with pytest.raises(vce.VceError, match="no chain"):
+        vce.run("gripe_efbuf_1", cells, header, tmp_path / "run", 3.3, "tt", out=lambda s: None,
+                chain=True)

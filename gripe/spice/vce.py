@@ -381,6 +381,15 @@ class ChefFixture(Fixture):
                       {"DA": lo, "DA_N": hi},
                       [("a_n", "a", 0.9 * swing), ("y_n", "y", 0.5 * swing)])]
 
+    def members(self):
+        """Every cell instance of the chain: (instance, cell, its connections);
+        the cell under test first. The chain is the routed slice's."""
+        ef = {"VB": "VB", "VCC": "VCC", "VEE": "0"}
+        return [(DUT, "gripe_chef_1", self.conns),
+                ("xdrv", "gripe_efbuf_1", {"A": "DA", "A_N": "DA_N", "Y": "A", "Y_N": "A_N", **ef}),
+                ("xload", "gripe_efbuf_1", {"A": "Y", "A_N": "Y_N", "Y": "LY", "Y_N": "LY_N", **ef}),
+                ("xbias", "gripe_bias_1", {"IREF": "IREF", "VB": "VB", "VCC": "VCC", "VEE": "0"})]
+
     def lines(self, state, subs, tbl):
         ef = subs["gripe_efbuf_1"]
         return ["VCC VCC 0 {vdd}", f"IREF VCC IREF DC {IREF_A:g}",
@@ -423,15 +432,17 @@ class Row:
     verdict: str
 
 
-def judge(devs, sub, conns, ops, lim: Limits, corner, high):
-    """Rows of every device at every (state, op); the worst VCE over all and
-    the least over conducting devices (None when none conducts)."""
+def judge(devs, sub, conns, ops, lim: Limits, corner, high, inst=DUT):
+    """Rows of every device of one instance (`inst`) at every (state, op);
+    the worst VCE over all and the least over conducting devices (None when
+    none conducts). Devices of an instance other than the cell under test are
+    named INSTANCE.DEVICE."""
     ceil = lim.ceiling_mv(high)
     rows = []
     for state, op in ops:
         for d in devs:
-            vce = op.v(top_node(d.c, sub, conns)) - op.v(top_node(d.e, sub, conns))
-            ic = op.ic(f"{DUT}.{d.name}")
+            vce = op.v(top_node(d.c, sub, conns, inst)) - op.v(top_node(d.e, sub, conns, inst))
+            ic = op.ic(f"{inst}.{d.name}")
             uv = round(vce * 1e6)
             on = round(ic * 1e9) >= lim.conducting_ua * 1000
             if uv > ceil * 1000:
@@ -440,7 +451,8 @@ def judge(devs, sub, conns, ops, lim: Limits, corner, high):
                 verdict = f"FLAG under {lim.vce_min_mv / 1000:g} V"
             else:
                 verdict = "ok" if on else "ok (off)"
-            rows.append(Row(d.name, f"c={d.c} b={d.b} e={d.e}", vce, ic, state.name, corner, verdict))
+            name = d.name if inst == DUT else f"{inst}.{d.name}"
+            rows.append(Row(name, f"c={d.c} b={d.b} e={d.e}", vce, ic, state.name, corner, verdict))
     vmax = max(r.vce for r in rows)
     on = [r.vce for r in rows if round(r.ic * 1e9) >= lim.conducting_ua * 1000]
     return rows, vmax, (min(on) if on else None)
@@ -487,15 +499,18 @@ def log_failure(lines):
     return None
 
 
-def run_state(cell, fx, state, subs, tbl, header, netlist, rundir, devs):
-    """Write and run one state's deck; return its operating point."""
+def run_state(cell, fx, state, subs, tbl, header, netlist, rundir, devs, saves_of=None):
+    """Write and run one state's deck; return its operating point. saves_of:
+    (instance, devices) whose collector currents are saved (default: the
+    cell under test's)."""
     stem = f"vce_{cell}_{state.name}"
     raw = rundir / f"{stem}.raw"
     log = rundir / f"{stem}.log"
     for p in (raw, log):
         if p.exists():
             p.unlink()
-    saves = " ".join(f"@q.{DUT}.{d.name.lower()}.qnpn13g2[ic]" for d in devs)
+    saves_of = saves_of or [(DUT, devs)]
+    saves = " ".join(f"@q.{i}.{d.name.lower()}.qnpn13g2[ic]" for i, ds in saves_of for d in ds)
     deck = [f"vce {cell} state {state.name}: {state.about}",
             f".include {header}", f".include {netlist}",
             *fx.lines(state, subs, tbl),
@@ -528,9 +543,10 @@ def run_state(cell, fx, state, subs, tbl, header, netlist, rundir, devs):
     return oplib.read(raw)
 
 
-def run(cell, netlist, header, rundir, vdd, corner, out=print):
+def run(cell, netlist, header, rundir, vdd, corner, out=print, chain=False):
     """The whole check for one cell at one corner and supply; returns
-    (rows, vce_max_v, vce_min_v)."""
+    (rows, vce_max_v, vce_min_v). With chain, every device of every cell of
+    the fixture's chain is judged (the routed slice's operating point)."""
     tbl = table.load()
     fx = FIXTURES.get(cell)
     if fx is None:
@@ -548,20 +564,37 @@ def run(cell, netlist, header, rundir, vdd, corner, out=print):
     lim = limits(tbl)
     high = high_supply(vdd, corner)
     label = f"{corner} {float(vdd):g} V"
+    members = [(DUT, cell, fx.conns)]
+    if chain:
+        if not hasattr(fx, "members"):
+            raise VceError(f"{CONFIG}: line 0: the fixture of {cell} is no chain")
+        members = fx.members()
+    parts = []
+    for inst, mcell, conns in members:
+        msub, mdevs, _ = (sub, devs, subs) if inst == DUT else \
+            cell_devices(netlist, mcell, schematic_path(mcell))
+        parts.append((inst, mcell, msub, mdevs, conns))
     ops = []
     for st in fx.states(tbl):
-        o = run_state(cell, fx, st, subs, tbl, header, netlist, rundir, devs)
+        o = run_state(cell, fx, st, subs, tbl, header, netlist, rundir, devs,
+                      [(p[0], p[3]) for p in parts])
         confirm_state(o, st, vdd)
         ops.append((st, o))
-    rows, vmax, vmin = judge(devs, sub, fx.conns, ops, lim, label, high)
-    if vmin is None:
-        raise VceError(f"{netlist}: line {sub.line}: no npn13G2 of {cell} conducts "
-                       f"(IC >= {lim.conducting_ua} uA) in any state")
-    write_table(rows, rundir / f"vce_{cell}.csv")
+    rows, vmax, vmin = [], None, None
+    for inst, mcell, msub, mdevs, conns in parts:
+        r, hi, lo = judge(mdevs, msub, conns, ops, lim, label, high, inst)
+        if lo is None:
+            raise VceError(f"{netlist}: line {msub.line}: no npn13G2 of {mcell} ({inst}) conducts "
+                           f"(IC >= {lim.conducting_ua} uA) in any state")
+        rows += r
+        vmax = hi if vmax is None else max(vmax, hi)
+        vmin = lo if vmin is None else min(vmin, lo)
+    what = f"{cell}_chain" if chain else cell
+    write_table(rows, rundir / f"vce_{what}.csv")
     flagged = [r for r in rows if r.verdict.startswith("FLAG")]
-    out(f"VCE of every npn13G2 of {cell} at {label} (ceiling {lim.ceiling_mv(high) / 1000:g} V, "
+    out(f"VCE of every npn13G2 of {what} at {label} (ceiling {lim.ceiling_mv(high) / 1000:g} V, "
         f"floor {lim.vce_min_mv / 1000:g} V at IC >= {lim.conducting_ua} uA); "
-        f"table {rundir / f'vce_{cell}.csv'}")
+        f"table {rundir / f'vce_{what}.csv'}")
     for line in format_rows(rows):
         out(line)
     out(f"flagged: {len(flagged)} of {len(rows)}")
@@ -574,6 +607,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m gripe.spice.vce",
                                  description="VCE of every npn13G2 of a cell at its operating points")
     ap.add_argument("cell")
+    ap.add_argument("--chain", action="store_true",
+                    help="judge every cell of the fixture's chain, not the cell alone")
     ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
@@ -589,7 +624,7 @@ def main(argv=None):
             vdd = float(a.vdd)
         except ValueError:
             raise VceError(f"(arguments): line 0: supply {a.vdd!r} is not a number") from None
-        run(a.cell, a.netlist, a.header, a.dir, vdd, a.corner)
+        run(a.cell, a.netlist, a.header, a.dir, vdd, a.corner, chain=a.chain)
     except (VceError, oplib.OpError, table.TableError) as e:
         print(f"vce: cannot run: {e}", file=sys.stderr)
         return 2

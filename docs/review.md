@@ -38,5 +38,5 @@ and what was run for it.
 
 | # | case | status | test or run |
 |---|---|---|---|
-| R2-1 | pins joined across a VBE of level: CHEF to CHEF and EF output to latch data; each cell's bench passes on its own levels while the slice's devices saturate or break down | the rule is in place: the table names a level for every signal and bias pin (`levels`: `cml` high VCC, low VCC - 0.4 V; `ef` one VBE below; `bias`), the block's ports have levels too, and `python -m gripe levels` fails on any connection of two levels and on a net with other than one driver. The CHEF stage is drawn with its input at the `ef` level and its output at `cml`, and the routed slice is EF buffer, CHEF, EF buffer; its VCE bench runs the CHEF in that chain (an EF buffer drives it, another loads it). The latch is not drawn: its data pins get their levels when it is. A VCE run on the whole routed slice's operating point is not built. | `tests/test_levels.py` (the block is clean; an EF output into an EF input is caught, both pins; two drivers; unknown pin, garbled and missing files fail to run); `make levels` on the block in every `make`; the chef_vce rows of `signoff run`; open items `gripe:*:gripe_dlatch_1*`, `todo:check:vce:gripe_dlatch_1` |
+| R2-1 | pins joined across a VBE of level: CHEF to CHEF and EF output to latch data; each cell's bench passes on its own levels while the slice's devices saturate or break down | the rule is in place: the table names a level for every signal and bias pin (`levels`: `cml` high VCC, low VCC - 0.4 V; `ef` one VBE below; `bias`), the block's ports have levels too, and `python -m gripe levels` fails on any connection of two levels and on a net with other than one driver. The CHEF stage is drawn with its input at the `ef` level and its output at `cml`, and the routed slice is EF buffer, CHEF, EF buffer; its VCE bench runs the CHEF in that chain (an EF buffer drives it, another loads it). The latch is not drawn: its data pins get their levels when it is. The slice's chain (bias cell, EF buffer, CHEF stage, EF buffer) has its own VCE bench and rows in the project's configuration: every npn13G2 of every cell judged. The case itself, run on the schematic with a CHEF stage driving a second one directly (a scratch deck, `signoff sim` at tt and ss): the second stage's input pair sat at VCE 0.085 V (tt) and 0.097 V (ss), saturated, as the case said; the level check refuses that connection. | `tests/test_levels.py` (the block is clean; an EF output into an EF input is caught, both pins; two drivers; unknown pin, garbled and missing files fail to run); `tests/test_levels.py::test_chef_into_chef_is_caught`; `make levels` on the block in every `make`; the chef_vce rows and the rows slice_vce_max, slice_vce_max_high_supply and slice_vce_min of `signoff run` (met: least 0.553 V at ss, greatest 1.275 V at tt, 1.376 V at tt 3.465 V); open items `gripe:*:gripe_dlatch_1*`, `todo:check:vce:gripe_dlatch_1` |
 | R2-2 | the VEE rail drop between the bias cell and a tail has no budget: 10 mV moves a tail by 3.6 %, and a CHEF's current along a 1 um Metal1 rail can drop tens of mV between straps | budget set: at most 10 mV between the bias cell and any tail it feeds (`limits.vee_drop_mv`). `bias_mirror` now also runs eight loads with their VEE 10 mV above and 10 mV below the bias cell's, and those figures are judged by the same row (bias_tail_error, ±5 %). The rails were widened from 0.6 to 1.0 um. | schematic, `signoff sim signoff/gripe.toml bias_mirror --schematic --corner tt|ss`: -3.52 % and +3.25 % at tt, -3.29 % and +2.62 % at ss; the hand value of the shift agrees within 2 % (`tests/test_benches.py::test_bias_mirror_tail_current_against_hand`). The strap pitch that keeps the block inside the budget: `docs/template.md`. |

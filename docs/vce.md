@@ -170,3 +170,16 @@ with another count), `garbled.limits.toml`, `latch_not_written.raw` and
 `latch_written.raw`; with no ngspice on PATH, and with a model header that holds no
 models, the check fails. The hand-made operating points are written in the
 form ngspice writes.
+
+## The slice's chain (`--chain`)
+
+`python3 -m gripe.spice.vce gripe_chef_1 --chain` (bench `slice_vce`) runs the CHEF
+stage's fixture, the routed slice's chain (gripe_bias_1 fed 0.5 mA; a gripe_efbuf_1 whose
+inputs sit at the CML levels, both states; the CHEF stage; the gripe_efbuf_1 it drives),
+and judges every npn13G2 of every cell of it, each held to its own schematic's count; a
+device of another instance than the CHEF is named INSTANCE.DEVICE in the table
+`vce_gripe_chef_1_chain.csv`. Its rows (slice_vce_max, slice_vce_max_high_supply,
+slice_vce_min) are the project's own, in signoff/gripe.toml. `signoff sim
+signoff/gripe.toml slice_vce --corner tt|ss` on the extracted netlists: greatest VCE
+1.275 V (tt), 1.212 V (ss), 1.376 V (tt, 3.465 V), 1.301 V (ss, 3.465 V); least of a
+conducting device 0.653 V (tt), 0.553 V (ss).
