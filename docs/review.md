@@ -29,7 +29,7 @@ A status says only what has been run.
 | G2 | with RCT drawn as two 1.5 um bodies, the EF buffer's extracted bandwidth at ss was 78.96 GHz, under the 80 GHz row | RCT redrawn as one 1 um body of the same resistance (1885 ohm): 82.03 GHz | `signoff run signoff/gripe.toml` (row efbuf_bw); `docs/sizing.md` |
 | G4 | the CHEF stage's extracted bandwidth at ss fell from 41.5 GHz (schematic) to 27.5 GHz with the first placement: wiring capacitance on v1, e5, t1 and Y, and via resistance in the 12 ohm R1 path (gain up 1 dB, Q up) | placement changed so the fast nets stay short (36.4 GHz, Q 0.73 at ss); the stage re-sized on its extracted netlist (docs/chef.md) | `signoff sim signoff/gripe.toml chef_ac --corner ss` on the extracted netlist; the whole `signoff run` (rows chef_*) |
 | G5 | the router's own Metal2 spacing check let two nets' pieces 0.209 um apart pass (a box grown by 0.209 um only touched the other) | fixed: grown by the full 0.21 um | `tests/test_route.py::test_metal2_of_two_nets_too_close_fails` |
-| G3 | Metal1 carries 1 mA per um of width (SG13G2 Process Specification, Section 2.15, JMAXM1); the 0.6 um VCC and VEE rails carry 0.6 mA, less than one EF buffer draws (2 mA) once its current runs along the rail to a strap | open: the rail width and strap pitch belong to the routed block (the template's rails and the block's straps) | to be shown by the routed block's issue (`gripe:routed`) |
+| G3 | Metal1 carries 1 mA per um of width (SG13G2 Process Specification, Section 2.15, JMAXM1); the first 0.6 um VCC and VEE rails carried 0.6 mA, less than one EF buffer draws (2 mA) once its current runs along the rail to a strap | rails widened to 1.0 um; the routed block straps VCC and VEE on Metal4 every 14.4 um; the drop between straps and through the via stacks is estimated against the 10 mV VEE budget in `docs/template.md` (a hand calculation, not a simulation of the block's grid) | `docs/template.md` ("Rails: width and the VEE budget"); the routed block passes `routed` in `signoff run` |
 
 ## Cases of the second review of the plan
 

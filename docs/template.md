@@ -61,11 +61,13 @@ two cells abut in any flip (sign-off's abutment check, every pair and flip).
 
 ## Pins
 
-Signal pins are on Metal2: inputs below an HBT (low band), each centred on a
-column of the pin grid (0.24 um + k x 0.48 um; a pair's pins mirror each
-other about the cell's centre line); outputs and IREF on the Y track, a
-horizontal Metal2 piece across several columns; VB on its Metal3 rail; VCC and
-VEE on their Metal1 rails.
+Signal pins are on Metal2. In the EF buffer and the bias cell: inputs below
+an HBT (low band), each centred on a column of the pin grid (0.24 um + k x
+0.48 um; a pair's pins mirror each other about the cell's centre line);
+outputs and IREF on the Y track, a horizontal Metal2 piece across several
+columns. In the CHEF stage each port is a Metal2 riser of its net (see
+"Routing inside a cell"), not on the pin grid; the block's router reached them
+off its tracks. VB is on its Metal3 rail, VCC and VEE on their Metal1 rails.
 
 ## What the router needed
 
