@@ -116,7 +116,11 @@ def main(argv=None):
     tt = sub.add_parser("template-tcl", help="the template's numbers as Tcl")
     tt.add_argument("--out", default="build/block/template.tcl")
     args = ap.parse_args(argv)
-    args.table_rel = "rules/gripe.yaml"
+    tp = Path(args.table).resolve()
+    try:
+        args.table_rel = str(tp.relative_to(Path.cwd().resolve()))
+    except ValueError:
+        args.table_rel = str(tp)
     try:
         cmds = {"build": cmd_build, "lef": cmd_lef, "site-lef": cmd_site_lef, "levels": cmd_levels,
                 "template-tcl": cmd_template_tcl}

@@ -1,5 +1,5 @@
-"""Small klayout.db helpers: boxes in integer dbu, mirror about a vertical axis,
-grid checks. All coordinates are integers in database units (1 dbu = 1 nm)."""
+"""Small klayout.db helpers: boxes in integer dbu and a grid check.
+All coordinates are integers in database units (1 dbu = 1 nm)."""
 from __future__ import annotations
 
 import klayout.db as db
@@ -8,29 +8,6 @@ import klayout.db as db
 def box(x1, y1, x2, y2) -> db.Box:
     """A box from two corners in any order."""
     return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-def mirror_x(b: db.Box, axis: int) -> db.Box:
-    """Mirror a box about the vertical line x = axis."""
-    return box(2 * axis - b.right, b.bottom, 2 * axis - b.left, b.top)
-
-
-def on_grid(v: int, grid: int) -> bool:
-    return v % grid == 0
-
-
-def snap_down(v: int, grid: int) -> int:
-    return (v // grid) * grid
-
-
-def snap_up(v: int, grid: int) -> int:
-    return -((-v) // grid) * grid
-
-
-def centred(c: int, w: int, grid: int) -> tuple[int, int]:
-    """An interval of width w centred on c, both ends on the grid."""
-    lo = snap_down(c - w // 2, grid)
-    return lo, lo + w
 
 
 def off_grid_shapes(layout: db.Layout, cell: db.Cell, grid: int) -> list[str]:

@@ -85,7 +85,7 @@ class _Ctx:
         return TableError(f"{self.path}: {key}: {msg}")
 
 
-def _check(schema, value, key, ctx, optional=()):
+def _check(schema, value, key, ctx):
     if isinstance(schema, dict):
         if not isinstance(value, dict):
             raise ctx.err(key, f"expected a mapping, got {type(value).__name__}")
