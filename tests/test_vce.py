@@ -1,25 +1,11 @@
-"""The headroom check (gripe.spice.vce) and its operating-point reader
-(gripe.spice.op), on our own cases in tests/cases/vce:
-
-- six.spice + limits.raw: one device just past and one just inside each limit
-  (1.401 / 1.399 V, 0.499 / 0.501 V conducting, 1.501 V at the high supply),
-  and a floating-emitter device that is off (VCE 0.1 V, IC 5 uA);
-- two.spice + order_a.raw / order_b.raw: unequal VCE in both orders;
-- nan.raw, missing_node.raw, garbled.raw, empty.raw, garbled.spice,
-  nodev.spice, one.spice (a schematic whose count differs): each must fail;
-- latch_not_written.raw: a state record that the operating point does not show;
-- bias_extracted_tt.spice + bias_extracted_tt_load1.raw: the netlist and the
-  operating point of `signoff sim build/vce_try.toml bias_vce --corner tt`
-  (extracted gripe_bias_1, state load1), cut down to what the hand
-  calculation reads.
-
-One test runs the whole check with ngspice on the schematics at tt and
-compares it with docs/sizing.md.
-"""
+import itertools
+import os
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
+import yaml
 
 from gripe import table
 from gripe.spice import op as oplib
@@ -46,12 +32,32 @@ def judge(netlist, raws, high=False):
     return {(r.device.lower(), r.state): r for r in rows}, vmax, vmin
 
 
-# ---- limits ----------------------------------------------------------------
+# LIMITS
 
-def test_limits_come_from_the_table():
-    L = table.load().limits
-    assert (LIM.vce_max_mv, LIM.vce_max_high_supply_mv, LIM.vce_min_mv, LIM.conducting_ua) == (
-        L["vce_max_mv"], L["vce_max_high_supply_mv"], L["vce_min_mv"], L["conducting_ua"])
+def test_limits_held_to_the_specification():
+    """The rule table's VCE window against the specification's rows: the
+    ceiling of every vce_max_v row at any supply, the ceiling of every
+    vce_max_v row at the high supply and the floor of every vce_min_v row."""
+    rules = yaml.safe_load((ROOT / "rules" / "gripe.yaml").read_text())["limits"]
+    with open(vce.SPEC, "rb") as f:
+        spec = tomllib.load(f)
+    groups = {"vce_max_mv": [], "vce_max_high_supply_mv": [], "vce_min_mv": []}
+    for r in spec["spec"]:
+        if r["figure"].endswith(".vce_max_v"):
+            groups["vce_max_high_supply_mv" if "at" in r else "vce_max_mv"].append((r, r["max"]))
+        elif r["figure"].endswith(".vce_min_v"):
+            groups["vce_min_mv"].append((r, r["min"]))
+    for key, found in groups.items():
+        assert found, key
+        for r, volts in found:
+            assert r["unit"] == "V" and round(volts * 1000, 6) == rules[key], (r["name"], key)
+    benches = [{r["figure"].split(".")[0] for r, _ in found} for found in groups.values()]
+    assert benches[0] == benches[1] == benches[2]
+    for r, _ in groups["vce_max_high_supply_mv"]:
+        assert set(r["at"]) == {"vdd"}, r["name"]
+        assert all(vce.high_supply(r["at"]["vdd"], c["name"]) for c in spec["corner"]), r["name"]
+    assert (LIM.vce_max_mv, LIM.vce_max_high_supply_mv, LIM.vce_min_mv) == (
+        rules["vce_max_mv"], rules["vce_max_high_supply_mv"], rules["vce_min_mv"])
 
 
 def test_just_past_and_just_inside_each_limit():
@@ -82,6 +88,27 @@ def test_floating_emitter_off_device_not_flagged_for_floor():
     assert vmin == pytest.approx(0.499, abs=1e-9)    # not 0.1: an off device is no floor case
 
 
+def test_conducting_threshold():
+    """Both devices under the floor: XQ1 at 9.99 uA is off, XQ2 at exactly the
+    table's conducting current is flagged, and only XQ2 sets the least VCE."""
+    rows, _, vmin = judge("two.spice", [(S1, "threshold.raw")])
+    off, on = rows[("xq1", "s1")], rows[("xq2", "s1")]
+    assert on.ic * 1e6 == pytest.approx(LIM.conducting_ua, abs=1e-9)
+    assert off.ic == pytest.approx(9.99e-6, abs=1e-12) and off.vce == pytest.approx(0.29, abs=1e-9)
+    assert off.verdict == "ok (off)"
+    assert on.verdict.startswith("FLAG under 0.5")   # 0.30 V
+    assert vmin == pytest.approx(0.30, abs=1e-9)
+
+
+def test_just_inside_the_high_supply_ceiling():
+    rows, vmax, _ = judge("two.spice", [(S1, "high.raw")], high=True)
+    assert rows[("xq1", "s1")].verdict == "ok"                   # 1.499 V
+    assert rows[("xq2", "s1")].verdict.startswith("FLAG over 1.5")   # 1.501 V
+    assert vmax == pytest.approx(1.501, abs=1e-9)
+    rows, _, _ = judge("two.spice", [(S1, "high.raw")])
+    assert rows[("xq1", "s1")].verdict.startswith("FLAG over 1.4")   # the same 1.499 V at 3.3 V
+
+
 @pytest.mark.parametrize("raws", [
     [(S1, "order_a.raw")], [(S1, "order_b.raw")],
     [(S1, "order_a.raw"), (S2, "order_b.raw")], [(S2, "order_b.raw"), (S1, "order_a.raw")]])
@@ -101,7 +128,16 @@ def test_worst_over_states_in_both_orders():
         assert (vmax, vmin) == (pytest.approx(1.30, abs=1e-9), pytest.approx(1.20, abs=1e-9))
 
 
-# ---- the netlist -----------------------------------------------------------
+@pytest.mark.parametrize("figures", [
+    *itertools.permutations([(1.30, 0.70), (1.20, 0.60), (1.25, 0.65)]),
+    *itertools.permutations([(1.30, 0.60), (1.20, 0.70)])])
+def test_chain_worst_in_every_order_of_members(figures):
+    """The greatest and the least over a chain's members, each first, in the
+    middle and last, held by one member or by two."""
+    assert vce.chain_worst(figures) == (1.30, 0.60)
+
+
+# NETLIST
 
 def test_model_name_in_either_case():
     _, devs = cell("six.spice")
@@ -129,20 +165,20 @@ def test_missing_netlist_fails():
         cell("absent.spice")
 
 
-# ---- the operating point ---------------------------------------------------
+# OPERATING POINT
 
 def test_nan_fails():
-    with pytest.raises(oplib.OpError, match=r"nan.raw: line 26: value is nan"):
+    with pytest.raises(oplib.OpError, match=r"nan.raw: line 25: value is nan"):
         oplib.read(CASES / "nan.raw")
 
 
 def test_missing_node_fails():
-    with pytest.raises(oplib.OpError, match=r"missing_node.raw: line 8: no variable v\(xdut.e2\)"):
+    with pytest.raises(oplib.OpError, match=r"missing_node.raw: line 7: no variable v\(xdut.e2\)"):
         judge("two.spice", [(S1, "missing_node.raw")])
 
 
 def test_unparsed_line_fails():
-    with pytest.raises(oplib.OpError, match=r"garbled.raw: line 21: unparsed value line"):
+    with pytest.raises(oplib.OpError, match=r"garbled.raw: line 20: unparsed value line"):
         oplib.read(CASES / "garbled.raw")
 
 
@@ -156,7 +192,7 @@ def test_missing_op_fails():
         oplib.read(CASES / "absent.raw")
 
 
-# ---- states ----------------------------------------------------------------
+# STATES
 
 LATCH_Q_HIGH = vce.State("q_high", "Q written high by a clock edge", confirm=[("q", "q_n", 0.2)])
 
@@ -176,7 +212,7 @@ def test_state_at_another_supply_detected():
         vce.confirm_state(oplib.read(CASES / "latch_written.raw"), LATCH_Q_HIGH, 3.465)
 
 
-# ---- the supply ------------------------------------------------------------
+# SUPPLY
 
 @pytest.mark.parametrize("vdd,corner,high", [
     (3.465, "tt", True), (3.465, "ss", True), (3.3, "tt", False), (3.3, "ss", False),
@@ -212,14 +248,16 @@ def test_table_written(tmp_path):
     assert lines[1] == "XQA,c=ca b=A e=ea,1.4010,500.00,s1,tt 3.3 V,FLAG over 1.4 V"
 
 
-# ---- against a hand calculation and a second simulation --------------------
+# AGAINST A HAND CALCULATION AND A SECOND SIMULATION
 
 def test_extracted_vce_against_hand():
-    """XQR of the extracted gripe_bias_1 at tt (state load1): its emitter node
-    `ner` reaches RE's labelled end `ner__emitter0xt0` through the wire Rw1.
-    The hand calculation: VCE = V(nc) - (V(ner__emitter0xt0) + IE x Rw1), IE = IC (1 + 1/beta),
-    beta = 735 (docs/sizing.md, tt, 0.5 mA); the printed VCE must agree to
-    0.15 mV, and lie one wire drop under the labelled net's."""
+    """XQR at the operating point of the bias_vce bench at tt on the extracted
+    gripe_bias_1, state load1, both cut down to what the hand calculation
+    reads. The emitter node `ner` reaches RE's labelled end `ner__emitter0xt0`
+    through the wire Rw1, so VCE = V(nc) - (V(ner__emitter0xt0) + IE x Rw1)
+    with IE = IC (1 + 1/beta) and beta = 735 at 0.5 mA ("Sizing of the bias
+    cell and the EF buffer", Reasoning). The printed VCE must agree to 0.15 mV
+    and lie one wire drop under the labelled net's."""
     net = CASES / "bias_extracted_tt.spice"
     sub, devs, _ = vce.cell_devices(net, "gripe_bias_1", ROOT / "cells" / "gripe_bias_1.spice")
     op = oplib.read(CASES / "bias_extracted_tt_load1.raw")
@@ -249,10 +287,10 @@ TT_HEADER = """* tt, written by tests/test_vce.py
 
 
 def test_schematic_against_sizing(tmp_path):
-    """The whole check with ngspice on cells/*.spice at tt 3.3 V against the
-    VCE table of docs/sizing.md (figures to 1 mV)."""
-    import os
-    m = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    """The whole check with ngspice on the schematics at tt 3.3 V against the
+    VCE table of "Sizing of the bias cell and the EF buffer" (Results), whose
+    figures are given to 1 mV."""
+    m = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     header = tmp_path / "header.spice"
     header.write_text(TT_HEADER.format(m=m))
     cells = tmp_path / "cells.spice"
@@ -328,3 +366,52 @@ def test_chain_needs_a_chain_fixture(tmp_path):
     with pytest.raises(vce.VceError, match="no chain"):
         vce.run("gripe_efbuf_1", cells, header, tmp_path / "run", 3.3, "tt", out=lambda s: None,
                 chain=True)
+
+
+def test_missing_pdk_root_fails(tmp_path, monkeypatch, capsys):
+    cells, header = _schematic_inputs(tmp_path, "* no models\n.param vdd=3.3\n")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(vce.VceError, match=r"vce_gripe_efbuf_1_A_high.sp: line 0: PDK_ROOT is not set"):
+        vce.run("gripe_efbuf_1", cells, header, tmp_path / "run", 3.3, "tt", out=lambda s: None)
+    args = ["gripe_efbuf_1", "--netlist", str(cells), "--header", str(header),
+            "--dir", str(tmp_path / "run"), "--vdd", "3.3", "--corner", "tt"]
+    assert vce.main(args) == 2
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and "PDK_ROOT is not set" in err
+
+
+def test_chain_deck_places_every_member_once():
+    """The chain's deck places exactly the members, each connected as listed."""
+    fx = vce.FIXTURES["gripe_chef_1"]
+    subs = {}
+    for c in ("gripe_chef_1", "gripe_efbuf_1", "gripe_bias_1"):
+        subs.update(vce.read_netlist(ROOT / "cells" / f"{c}.spice"))
+    tbl = table.load()
+    for state in fx.states(tbl):
+        placed = [l for l in fx.lines(state, subs, tbl) if l[0] in "Xx"]
+        assert placed == [vce.xline(i, subs[c], conns) for i, c, conns in fx.members()]
+        assert len({l.split()[0].lower() for l in placed}) == len(placed)
+
+
+def test_chain_on_the_schematics(tmp_path):
+    """--chain at tt 3.3 V on the schematics: rows of every member, and the
+    printed figures are the greatest VCE and the least conducting VCE of them."""
+    m = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    header = tmp_path / "header.spice"
+    header.write_text(TT_HEADER.format(m=m))
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "cells" / f"{c}.spice").read_text()
+                             for c in ("gripe_bias_1", "gripe_efbuf_1", "gripe_chef_1")))
+    printed = []
+    rows, vmax, vmin = vce.run("gripe_chef_1", cells, header, tmp_path / "run", 3.3, "tt",
+                               out=printed.append, chain=True)
+    tbl = table.load()
+    for inst, c, _ in vce.FIXTURES["gripe_chef_1"].members():
+        npn = [d for d, spec in tbl.cell(c)["devices"].items() if spec["type"] == "npn13G2"]
+        prefix = "" if inst == vce.DUT else f"{inst}."
+        mine = [r for r in rows if r.device.startswith(prefix) and "." not in r.device[len(prefix):]]
+        assert len(mine) == 2 * len(npn), inst
+    on = [r.vce for r in rows if r.ic * 1e6 >= LIM.conducting_ua]
+    assert vmax == max(r.vce for r in rows) and vmin == min(on)
+    assert f"vce_max_v = {vmax:.4f}" in printed and f"vce_min_v = {vmin:.4f}" in printed

@@ -1,18 +1,5 @@
-"""Strict reader of an ngspice operating point.
-
-The form read is the ASCII raw file that ngspice writes with
-
-    set filetype=ascii
-    op
-    write FILE.raw
-
-(one plot, 'Plotname: Operating Point', 'Flags: real', 'No. Points: 1').
-Every line must be one of the header lines, a variable line or a value line;
-anything else, an empty file, a second plot, a value that is not a finite
-number (NaN, inf), a count that disagrees with the lines, or a node asked for
-that the file does not hold raises OpError, whose str() is one line naming
-the file and the line.
-"""
+"""Strict reader of an ngspice operating point written as an ASCII raw file
+(`set filetype=ascii`, `op`, `write FILE.raw`)."""
 from __future__ import annotations
 
 import math

@@ -1,38 +1,5 @@
-"""The headroom check: VCE of every npn13G2 of a cell at an ngspice operating
-point, at each static state of the cell, against the rule table's window.
-
-    python3 -m gripe.spice.vce CELL [--netlist F --header F --dir D --vdd V --corner C]
-
-Run as a sign-off bench command, it takes the netlist, the model header, the
-run folder, the supply and the corner from $SIGNOFF_NETLIST, $SIGNOFF_HEADER,
-$SIGNOFF_DIR, $SIGNOFF_VDD and $SIGNOFF_CORNER (the options override them).
-
-1. It reads the cell's subcircuit from the netlist and finds every npn13G2
-   instance (model name matched without regard to case: the extracted netlist
-   writes npn13g2), and holds their count to the schematic's
-   (signoff/gripe.toml [library] schematic).
-2. For each state of the cell (FIXTURES) it writes a deck that places the cell
-   as Xdut in its library surroundings, runs ngspice (one thread) on it for an
-   operating point, and has ngspice write it as an ASCII raw file
-   (gripe.spice.op reads it).
-3. It confirms that the operating point shows the state (the supply at
-   SIGNOFF_VDD, and each node pair of the state's record apart the right way),
-   then reads each device's VCE at its own terminal nodes (the nodes of its
-   line in the netlist, not the labelled nets) and its IC
-   (@q.xdut.<device>.qnpn13g2[ic]).
-4. A device is flagged over the ceiling when VCE > vce_max_mv (or
-   vce_max_high_supply_mv when the supply is above every nominal supply of the
-   specification), and under the floor when it conducts (IC >= conducting_ua)
-   and VCE < vce_min_mv; the limits come from the rule table.
-
-It writes the per-device table vce_<CELL>.csv in the run folder (device, nets,
-VCE, IC, state, corner, verdict), prints it, and prints the worst figures over
-every state: 'vce_max_v = X' (every device) and 'vce_min_v = Y' (conducting
-devices). Exit 0 when the check ran (the specification's rows judge the
-figures; the table names each flagged device), 2 when it cannot run: a missing
-file or variable, an unparsed line, a NaN, a failed simulation, no npn13G2, a
-count unlike the schematic's, or a state the operating point does not show.
-"""
+"""The headroom check: VCE of every npn13G2 of a cell at each of its static
+states, against the rule table's window."""
 from __future__ import annotations
 
 import argparse
@@ -46,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from gripe import table
+from gripe.spice import netlist as netlib
 from gripe.spice import op as oplib
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -53,7 +21,7 @@ CONFIG = ROOT / "signoff" / "gripe.toml"
 SPEC = ROOT / "signoff" / "gripe.limits.toml"
 KIT = "ihp-sg13g2"
 DUT = "xdut"
-IREF_A = 0.5e-3        # the bias cell's reference current (cells/gripe_bias_1.spice)
+IREF_A = 0.5e-3        # reference current of gripe_bias_1
 NGSPICE_MINUTES = 10
 
 
@@ -61,16 +29,7 @@ class VceError(Exception):
     """The check cannot run; str() is one line naming the file and the cause."""
 
 
-# ---- netlist ---------------------------------------------------------------
-
-@dataclass
-class Subckt:
-    name: str
-    ports: list
-    body: list          # (line number, tokens)
-    path: Path
-    line: int
-
+# NETLIST
 
 @dataclass
 class Device:
@@ -82,89 +41,32 @@ class Device:
     line: int
 
 
-def _logical_lines(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as e:
-        raise VceError(f"{path}: line 0: cannot read: {e.strerror}") from None
-    except UnicodeDecodeError:
-        raise VceError(f"{path}: line 0: not a text file") from None
-    out = []
-    for k, raw in enumerate(text.splitlines(), 1):
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        s = re.split(r"\s[$;]", s, 1)[0].strip()
-        if s.startswith("+"):
-            if not out:
-                raise VceError(f"{path}: line {k}: continuation with no line before it")
-            out[-1][1].extend(s[1:].split())
-            continue
-        out.append((k, s.split()))
-    return out
-
-
 def read_netlist(path) -> dict:
-    """Subcircuits of a SPICE netlist by lower-case name. The file may hold
-    only comments, subcircuits and .end; anything else is an unparsed line."""
-    path = Path(path)
-    subs, cur = {}, None
-    lines = _logical_lines(path)
-    for k, toks in lines:
-        head = toks[0].lower()
-        if head == ".subckt":
-            if cur is not None:
-                raise VceError(f"{path}: line {k}: .subckt inside .subckt {cur.name}")
-            if len(toks) < 2:
-                raise VceError(f"{path}: line {k}: .subckt with no name")
-            name = toks[1]
-            if name.lower() in subs:
-                raise VceError(f"{path}: line {k}: subcircuit {name} defined twice")
-            cur = Subckt(name, [t for t in toks[2:] if "=" not in t], [], path, k)
-        elif head == ".ends":
-            if cur is None:
-                raise VceError(f"{path}: line {k}: .ends with no .subckt")
-            subs[cur.name.lower()] = cur
-            cur = None
-        elif head == ".end" and cur is None:
-            continue
-        elif cur is not None and head[0].isalpha():
-            cur.body.append((k, toks))
-        else:
-            raise VceError(f"{path}: line {k}: unparsed line: {' '.join(toks)[:60]}")
-    if cur is not None:
-        raise VceError(f"{path}: line {cur.line}: .subckt {cur.name} has no .ends")
-    if not subs:
-        raise VceError(f"{path}: line 1: no subcircuit in the file")
-    return subs
+    try:
+        return netlib.read(path)
+    except netlib.NetlistError as e:
+        raise VceError(str(e)) from None
 
 
-def npn_devices(sub: Subckt, subs: dict) -> list:
-    """Every npn13G2 instance of a subcircuit (model name in any case)."""
-    devs, seen = [], set()
-    for k, toks in sub.body:
-        name = toks[0]
-        if name.lower() in seen:
-            raise VceError(f"{sub.path}: line {k}: instance {name} twice in {sub.name}")
-        seen.add(name.lower())
-        kind = name[0].lower()
-        if kind == "q":
-            raise VceError(f"{sub.path}: line {k}: {name} is a bare bipolar device, "
+def npn_devices(sub: netlib.Subckt, subs: dict) -> list:
+    """Every npn13G2 instance of a subcircuit. The model name is matched in
+    any case because the extracted netlist writes npn13g2."""
+    devs = []
+    for el in sub.body:
+        if el.kind == "q":
+            raise VceError(f"{sub.path}: line {el.line}: {el.name} is a bare bipolar device, "
                            "not the kit's npn13G2 subcircuit")
-        if kind != "x":
+        if el.kind != "x":
             continue
-        nodes = [t for t in toks[1:] if "=" not in t]
-        if not nodes:
-            raise VceError(f"{sub.path}: line {k}: instance {name} with no model")
-        model = nodes.pop()
-        if model.lower() == "npn13g2":
-            if len(nodes) != 4:
-                raise VceError(f"{sub.path}: line {k}: npn13G2 {name} has {len(nodes)} "
-                               "nodes, not 4 (c b e s)")
-            devs.append(Device(name, *nodes, k))
-        elif model.lower() in subs:
-            raise VceError(f"{sub.path}: line {k}: {name} places {model}: a hierarchical "
-                           "cell is not read (the cells are flat)")
+        model = el.model.lower()
+        if model == "npn13g2":
+            if len(el.nodes) != 5:
+                raise VceError(f"{sub.path}: line {el.line}: npn13G2 {el.name} has "
+                               f"{len(el.nodes) - 1} nodes, not 4 (c b e s)")
+            devs.append(Device(el.name, *el.nodes[:4], el.line))
+        elif model in subs:
+            raise VceError(f"{sub.path}: line {el.line}: {el.name} places {el.model}: a "
+                           "hierarchical cell is not read (the cells are flat)")
     return devs
 
 
@@ -212,7 +114,7 @@ def cell_devices(netlist, cell, schematic) -> tuple:
     return sub, devs, subs
 
 
-# ---- limits and supply -----------------------------------------------------
+# LIMITS AND SUPPLY
 
 @dataclass
 class Limits:
@@ -249,7 +151,7 @@ def high_supply(vdd, corner, spec=SPEC) -> bool:
     return round(float(vdd) * 1e6) > round(nominal * 1e6)
 
 
-# ---- states and fixtures ---------------------------------------------------
+# STATES AND FIXTURES
 
 @dataclass
 class State:
@@ -319,7 +221,8 @@ class Fixture:
 
 class BiasFixture(Fixture):
     """gripe_bias_1 fed 0.5 mA from VCC into IREF, its VB loaded by one, then
-    eight, gripe_efbuf_1 (A = VCC, A_N = VCC - 0.4 V), as benches/bias_mirror.sp."""
+    eight, gripe_efbuf_1 (A = VCC, A_N = VCC - 0.4 V), as in the bias_mirror
+    bench."""
     needs = ("gripe_efbuf_1",)
     conns = {"IREF": "IREF", "VB": "VB", "VCC": "VCC", "VEE": "0"}
 
@@ -382,8 +285,8 @@ class ChefFixture(Fixture):
                       [("a_n", "a", 0.9 * swing), ("y_n", "y", 0.5 * swing)])]
 
     def members(self):
-        """Every cell instance of the chain: (instance, cell, its connections);
-        the cell under test first. The chain is the routed slice's."""
+        """Every cell instance of the chain, the routed slice's: (instance,
+        cell, its connections), the cell under test first."""
         ef = {"VB": "VB", "VCC": "VCC", "VEE": "0"}
         return [(DUT, "gripe_chef_1", self.conns),
                 ("xdrv", "gripe_efbuf_1", {"A": "DA", "A_N": "DA_N", "Y": "A", "Y_N": "A_N", **ef}),
@@ -391,16 +294,9 @@ class ChefFixture(Fixture):
                 ("xbias", "gripe_bias_1", {"IREF": "IREF", "VB": "VB", "VCC": "VCC", "VEE": "0"})]
 
     def lines(self, state, subs, tbl):
-        ef = subs["gripe_efbuf_1"]
         return ["VCC VCC 0 {vdd}", f"IREF VCC IREF DC {IREF_A:g}",
-                xline("Xbias", subs["gripe_bias_1"], {"IREF": "IREF", "VB": "VB", "VCC": "VCC",
-                                                      "VEE": "0"}),
                 f"VDA DA VCC DC {state.sets['DA']:g}", f"VDAN DA_N VCC DC {state.sets['DA_N']:g}",
-                xline("Xdrv", ef, {"A": "DA", "A_N": "DA_N", "Y": "A", "Y_N": "A_N", "VB": "VB",
-                                   "VCC": "VCC", "VEE": "0"}),
-                xline("Xdut", subs["gripe_chef_1"], self.conns),
-                xline("Xload", ef, {"A": "Y", "A_N": "Y_N", "Y": "LY", "Y_N": "LY_N", "VB": "VB",
-                                    "VCC": "VCC", "VEE": "0"}),
+                *(xline(inst, subs[cell], conns) for inst, cell, conns in self.members()),
                 ".nodeset v(IREF)=1.9 v(VB)=1.1"]
 
 
@@ -408,7 +304,7 @@ FIXTURES = {"gripe_bias_1": BiasFixture(), "gripe_efbuf_1": EfbufFixture(),
             "gripe_chef_1": ChefFixture()}
 
 
-# ---- judging ---------------------------------------------------------------
+# JUDGING
 
 def top_node(node, sub, conns, inst=DUT):
     """The operating point's name of a node of the cell's subcircuit."""
@@ -441,6 +337,8 @@ def judge(devs, sub, conns, ops, lim: Limits, corner, high, inst=DUT):
     rows = []
     for state, op in ops:
         for d in devs:
+            # The nodes of the device's own line, not the labelled nets: in an
+            # extracted netlist a wire resistance lies between them.
             vce = op.v(top_node(d.c, sub, conns, inst)) - op.v(top_node(d.e, sub, conns, inst))
             ic = op.ic(f"{inst}.{d.name}")
             uv = round(vce * 1e6)
@@ -456,6 +354,13 @@ def judge(devs, sub, conns, ops, lim: Limits, corner, high, inst=DUT):
     vmax = max(r.vce for r in rows)
     on = [r.vce for r in rows if round(r.ic * 1e9) >= lim.conducting_ua * 1000]
     return rows, vmax, (min(on) if on else None)
+
+
+def chain_worst(figures):
+    """The greatest VCE and the least conducting VCE over the members of a
+    chain, from each member's (greatest, least)."""
+    figures = list(figures)
+    return max(hi for hi, _ in figures), min(lo for _, lo in figures)
 
 
 def write_table(rows, path):
@@ -475,7 +380,7 @@ def format_rows(rows):
     return out
 
 
-# ---- running ---------------------------------------------------------------
+# RUNNING
 
 # A log line that voids the run. 'Warning: singular matrix' during dynamic gmin
 # stepping is not one: at 125 C the stepping goes on and completes; a failed
@@ -520,7 +425,10 @@ def run_state(cell, fx, state, subs, tbl, header, netlist, rundir, devs, saves_o
     sp.write_text("\n".join(deck) + "\n")
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT)
     if not env.get("SPICE_USERINIT_DIR"):
-        init = Path(env.get("PDK_ROOT", "/opt/pdk")) / KIT / "libs.tech/ngspice/.spiceinit"
+        if not env.get("PDK_ROOT"):
+            raise VceError(f"{sp}: line 0: PDK_ROOT is not set (the kit's .spiceinit is read "
+                           "from it)")
+        init = Path(env["PDK_ROOT"]) / KIT / "libs.tech/ngspice/.spiceinit"
         if not init.is_file():
             raise VceError(f"{init}: line 0: the kit's .spiceinit is missing")
         shutil.copy(init, rundir / ".spiceinit")
@@ -580,15 +488,15 @@ def run(cell, netlist, header, rundir, vdd, corner, out=print, chain=False):
                       [(p[0], p[3]) for p in parts])
         confirm_state(o, st, vdd)
         ops.append((st, o))
-    rows, vmax, vmin = [], None, None
+    rows, figures = [], []
     for inst, mcell, msub, mdevs, conns in parts:
         r, hi, lo = judge(mdevs, msub, conns, ops, lim, label, high, inst)
         if lo is None:
             raise VceError(f"{netlist}: line {msub.line}: no npn13G2 of {mcell} ({inst}) conducts "
                            f"(IC >= {lim.conducting_ua} uA) in any state")
         rows += r
-        vmax = hi if vmax is None else max(vmax, hi)
-        vmin = lo if vmin is None else min(vmin, lo)
+        figures.append((hi, lo))
+    vmax, vmin = chain_worst(figures)
     what = f"{cell}_chain" if chain else cell
     write_table(rows, rundir / f"vce_{what}.csv")
     flagged = [r for r in rows if r.verdict.startswith("FLAG")]
@@ -603,6 +511,8 @@ def run(cell, netlist, header, rundir, vdd, corner, out=print, chain=False):
     return rows, vmax, vmin
 
 
+# Exit 0 when the check ran, whatever it flagged: the specification's rows
+# judge the printed figures. Exit 2 when it cannot run.
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m gripe.spice.vce",
                                  description="VCE of every npn13G2 of a cell at its operating points")
