@@ -1,20 +1,22 @@
-# GRIPE: `make` builds every cell, its views and runs the sign-off;
-# `make test` runs the tests. Single cells: `make build/gds/CELL.gds`.
+# GRIPE: `make` draws every cell, writes its views, checks the block's levels,
+# routes the block and runs the whole sign-off; `make test` runs the tests.
 PYTHON ?= python3
 CELLS  := gripe_bias_1 gripe_efbuf_1 gripe_chef_1 gripe_fill_1 gripe_fill_2 gripe_fill_4 gripe_fill_8
 GDS    := $(CELLS:%=build/gds/%.gds)
 LEF    := $(CELLS:%=build/lef/%.lef) build/lef/gripe_site.lef
-GEN    := $(wildcard gripe/*.py gripe/draw/*.py) rules/gripe.yaml
+GEN    := $(wildcard gripe/*.py gripe/draw/*.py gripe/spice/netlist.py) rules/gripe.yaml
+
+.PHONY: all build views signoff test levels lef-commit kit clean
+all: signoff
 
 include block/Makefile.inc
-
-.PHONY: all build views signoff test levels lef-commit clean
-all: signoff
 
 build: $(GDS)
 views: $(LEF)
 
-build/gds/%.gds: $(GEN)
+# A generator may read its cell's schematic (the CHEF routes its nets by name).
+.SECONDEXPANSION:
+build/gds/%.gds: $(GEN) $$(wildcard cells/$$*.spice) | kit
 	$(PYTHON) -m gripe build $*
 
 build/lef/%.lef: build/gds/%.gds gripe/views/lef.py
@@ -22,6 +24,11 @@ build/lef/%.lef: build/gds/%.gds gripe/views/lef.py
 
 build/lef/gripe_site.lef: rules/gripe.yaml gripe/views/lef.py
 	$(PYTHON) -m gripe site-lef --out $@
+
+# The kit and the flow's platform files are read from these two folders.
+kit:
+	@[ -n "$$PDK_ROOT" ] || { echo "make: PDK_ROOT is not set (the folder that holds ihp-sg13g2)"; exit 1; }
+	@[ -n "$$FLOW_HOME" ] || { echo "make: FLOW_HOME is not set (OpenROAD-flow-scripts' flow folder)"; exit 1; }
 
 # The block's netlist joins pins of one level only.
 levels:
@@ -31,7 +38,7 @@ levels:
 signoff: build views levels block
 	signoff run signoff/gripe.toml
 
-test:
+test: | kit
 	$(PYTHON) -m pytest -q tests
 
 # Refresh the committed LEF from the built one ([[rebuilt]] holds them equal).
