@@ -10,6 +10,11 @@ def box(x1, y1, x2, y2) -> db.Box:
     return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
+def snap(v: int, grid: int) -> int:
+    """v rounded down onto the grid."""
+    return v - v % grid
+
+
 def off_grid_shapes(layout: db.Layout, cell: db.Cell, grid: int) -> list[str]:
     """Every vertex of the cell's own shapes that is off the grid (for tests)."""
     bad = []

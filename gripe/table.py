@@ -128,6 +128,8 @@ TEMPLATE = {
     "bias_rail": {"net": "str", "layer": "layer", "pitch": "dbu", "offset": "dbu0",
                   "track": "int", "width": "dbu"},
     "hbt_ring_bottom": "dbu",
+    "hbt_pitch": "dbu",
+    "signal_tracks": {"first": "dbu", "pitch": "dbu"},
     "pin_grid": {"layer": "layer", "pitch": "dbu", "offset": "dbu0"},
     "side": {"activ_in": "dbu", "psd_in_min": "dbu", "extblock_in": "dbu", "metal_in": "dbu"},
 }

@@ -67,7 +67,7 @@ def test_rppd_sizes(w, l):
 
 def test_rppd_under_minimum_width_fails():
     cv = Canvas(T, "t")
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="R: width 495 under Rppd.a"):
         cv.rppd("R", 0, 2000, 495, 1000)
 
 

@@ -115,3 +115,71 @@ def test_the_chef_routes_mirror_symmetric():
         reg = db.Region(cv.top.begin_shapes_rec(cv.li(layer))).merged()
         mir = reg.transformed(db.Trans(db.Trans.M90, w, 0))
         assert (reg ^ mir).is_empty(), layer
+
+
+def test_metal2_near_an_emitter_plate_of_another_net_fails():
+    row, a, b = two_resistor_row()
+    r = Router(row, axis=4800)
+    r.plates = [("e1", box(0, 0, 1850, 1555))]
+    r.drawn = [("n1", box(2059, 0, 2359, 1000))]
+    with pytest.raises(RouteError, match="Metal2 of e1 .* and of n1 .* are too close"):
+        r.check()
+    r.drawn = [("n1", box(2060, 0, 2360, 1000))]
+    r.check()
+    r.drawn = [("e1", box(1000, 0, 1300, 3000))]     # its own net may touch it
+    r.check()
+
+
+def test_via1_on_metal1_of_another_net_fails():
+    row, a, b = two_resistor_row()
+    r = Router(row, axis=4800)
+    r.metal1 = [("n1", box(0, 0, 600, 600)), ("n2", box(700, 0, 1300, 600))]
+    r.vias = [("n1", box(200, 200, 390, 390))]
+    r.check()
+    r.vias = [("n1", box(900, 200, 1090, 390))]
+    with pytest.raises(RouteError, match="Via1 of n1 .* lands on Metal1 of n2"):
+        r.check()
+
+
+def test_via1_off_its_own_metal1_fails():
+    row, a, b = two_resistor_row()
+    r = Router(row, axis=4800)
+    r.metal1 = [("n1", box(0, 0, 600, 600))]
+    r.vias = [("n1", box(500, 200, 690, 390))]     # half off the strip
+    with pytest.raises(RouteError, match="lands on no Metal1 of its net"):
+        r.check()
+
+
+def _unit_window(cv, q, re):
+    """Metal1, Metal2, Via1 and Cont from the tail's centre over its emitter
+    resistor, above the ptap1 strip and up to the top of TRANS, moved so that the tail's centre is at 0 and
+    the resistor lies to its right."""
+    rec = cv.devices
+    qx = rec[q]["x"]
+    body = db.Region([b["outline"] for b in rec[re]["bodies"]]).bbox()
+    right = body.center().x > qx
+    x2 = body.right if right else body.left
+    win = box(qx, T.template["ptap_strip"]["psd_top"], x2, rec[q]["TRANS"].top)
+    out = {}
+    for layer in ("Metal1", "Metal2", "Via1", "Cont"):
+        reg = db.Region(cv.top.begin_shapes_rec(cv.li(layer))) & db.Region(win)
+        tr = db.Trans(-qx, 0) if right else db.Trans(db.Trans.M90, qx, 0)
+        out[layer] = reg.transformed(tr).merged()
+    return out
+
+
+def test_every_tail_unit_is_drawn_alike():
+    """The emitter path of every tail unit (tail, strap, emitter resistor and
+    its tie to VEE) equals the bias cell's reference device's, in every cell."""
+    ref = _unit_window(GENERATORS["gripe_bias_1"](T), "QR", "RE")
+    units = {"gripe_efbuf_1": [("QT1A", "RET1A"), ("QT1B", "RET1B"), ("QT2A", "RET2A"),
+                               ("QT2B", "RET2B")],
+             "gripe_chef_1": [(f"QT{n}", f"RET{n}") for n in
+                              ("1A", "1B", "1C", "1D", "2A", "2B", "2C", "2D", "5A", "5B",
+                               "6A", "6B")]}
+    for cell, pairs in units.items():
+        cv = GENERATORS[cell](T)
+        for q, re in pairs:
+            got = _unit_window(cv, q, re)
+            for layer, reg in ref.items():
+                assert (got[layer] ^ reg).is_empty(), (cell, q, layer)

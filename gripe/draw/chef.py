@@ -12,23 +12,23 @@ the schematic, each routed on its own Metal3 track (gripe/draw/route.py).
 from __future__ import annotations
 
 from gripe.draw import schematic
-from gripe.draw.route import Router
-from gripe.draw.template import RES_TO_RES, RING_TO_RES, Row, site_width
+from gripe.draw.route import RouteError, Router
+from gripe.draw.template import Row, site_width
 
 CELL = "gripe_chef_1"
-PITCH = 5800  # npnG2.f: neighbouring substrate rings are shared
 
 # The left half, from the centre line outward: columns of HBTs (name, flipped)
 # and resistors, placed so that the fast nets (v1, t1, e5, Y) stay short: the
 # input pair and the second pair share rings, the feedback and bypass
 # resistors stand between the second pair and the follower, the loads between
-# the follower and the cascode; then the cascode-bias resistor and the tail
-# units, the follower's own first (collector resistor, tail, emitter resistor).
+# the follower and the cascode; then the cascode-bias resistor.
 COLUMNS = (("Q1A", False), ("Q1B", False), ("Q3", True), "RFP", "RBP", ("Q5", False),
-           "R2P", "R1P", ("QC3", False), "RCBA",
-           "RCT5A", ("QT5A", True), "RET5A", "RCT5B", ("QT5B", True), "RET5B",
-           "RCT1A", ("QT1A", True), "RET1A", "RCT1B", ("QT1B", True), "RET1B",
-           "RCT2A", ("QT2A", True), "RET2A", "RCT2B", ("QT2B", True), "RET2B")
+           "R2P", "R1P", ("QC3", False), "RCBA")
+# Then the tail units (collector resistor, tail, emitter resistor), the
+# follower's own first.
+UNITS = (("RCT5A", "QT5A", "RET5A"), ("RCT5B", "QT5B", "RET5B"),
+         ("RCT1A", "QT1A", "RET1A"), ("RCT1B", "QT1B", "RET1B"),
+         ("RCT2A", "QT2A", "RET2A"), ("RCT2B", "QT2B", "RET2B"))
 PORTS = ("A", "A_N", "Y", "Y_N")
 # Nets drawn on the low band's Metal1 where they can be (no via in the path):
 # the load tap, whose wiring adds to the 12 ohm R1 and raises the pole Q.
@@ -36,27 +36,40 @@ LOW_NETS = ("t1", "t2")
 
 
 def plan(row):
-    """Distance from the centre line of each left column's inner edge; HBT
-    neighbours share their substrate rings (PITCH apart)."""
-    rw = row.b.ring_w
+    """Distance from the centre line of each left column's and tail unit's
+    inner edge; HBT neighbours share their substrate rings."""
+    rw, pitch = row.b.ring_w, row.t.template["hbt_pitch"]
     d = {}
-    at = PITCH // 2 - rw // 2
+    at = pitch // 2 - rw // 2
     prev = None
     for col in COLUMNS:
         hbt = isinstance(col, tuple)
         name = col[0] if hbt else col
         if prev is not None:
             if hbt and prev == "hbt":
-                at += PITCH - rw
+                at += pitch - rw
             elif hbt or prev == "hbt":
-                at += RING_TO_RES
+                at += row.b.ring_to_res
             else:
-                at += RES_TO_RES
+                at += row.b.res_to_res
         d[name] = at
         at += rw if hbt else row.res_w(name)
         prev = "hbt" if hbt else "res"
-    d["edge"] = at + RING_TO_RES
+    for rc, qt, re in UNITS:
+        at += row.b.res_to_res
+        d[qt] = at
+        at += row.tail_unit_w(rc, re)
+    d["edge"] = at + row.b.ring_to_res
     return d
+
+
+def unit_output(conn, rc, qt, re):
+    """The net on RC's free end; the unit's own nets must be the schematic's."""
+    c, b, e = conn[qt]["C"], conn[qt]["B"], conn[qt]["E"]
+    ends_c, ends_e = conn[rc], conn[re]
+    if b != "VB" or c not in ends_c.values() or sorted(ends_e.values()) != sorted((e, "VEE")):
+        raise RouteError(f"{CELL}: tail unit {rc} {qt} {re} is not wired as a unit in the schematic")
+    return ends_c["a"] if ends_c["b"] == c else ends_c["b"]
 
 
 def draw(t):
@@ -84,18 +97,16 @@ def draw(t):
         def span(dist, w):
             return (axis + dist, axis + dist + w) if s > 0 else (axis - dist - w, axis - dist)
 
-        for left, dist in d.items():
-            if left == "edge":
-                continue
+        for col in COLUMNS:
+            left = col[0] if isinstance(col, tuple) else col
             dev = name(left)
-            spec = devs[dev]
-            if spec["type"] == "npn13G2":
-                x1, x2 = span(dist, rw)
+            if devs[dev]["type"] == "npn13G2":
+                x1, x2 = span(d[left], rw)
                 q = row.npn(dev, (x1 + x2) // 2, flip=flips[left])
                 for term in ("C", "B", "E"):
                     router.hbt(conn[dev][term], q, term)
             else:
-                x1, _ = span(dist, row.res_w(dev))
+                x1, _ = span(d[left], row.res_w(dev))
                 r = row.res(dev, x1, first="left" if s < 0 else "right")
                 a, b = conn[dev]["a"], conn[dev]["b"]
                 # supplies take the end that reaches their rail; a low-band
@@ -103,11 +114,17 @@ def draw(t):
                 bot, top = (b, a) if a in ("VCC",) or b in ("VEE",) or b in LOW_NETS else (a, b)
                 router.res(bot, r, "bot")
                 router.res(top, r, "top")
-            if s < 0:
-                for k, v in conn[dev].items():
-                    w = conn[twin[dev]][k]
-                    if v != w:
-                        mirror[v] = w
+        for left in UNITS:
+            rc, qt, re = (name(dev) for dev in left)
+            x1, _ = span(d[left[1]], row.tail_unit_w(rc, re))
+            unit = row.tail_unit(rc, qt, re, x1, rc_left=s > 0)
+            router.res(unit_output(conn, rc, qt, re), unit["rc"], "top")
+    lefts = [c[0] if isinstance(c, tuple) else c for c in COLUMNS] + [dev for u in UNITS for dev in u]
+    for dev in lefts:
+        for k, v in conn[dev].items():
+            w = conn[twin[dev]][k]
+            if v != w:
+                mirror[v] = w
     router.route(mirror=mirror, ports=PORTS)
     router.check()
     return row.cv

@@ -13,7 +13,7 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from gripe.geometry import box
+from gripe.geometry import box, snap
 
 # The kit's npn13G2 as placed at R0 about its origin (read off the kit's cell
 # and checked against it by tests/test_primitives.py): pin metal, TRANS and
@@ -103,7 +103,7 @@ class Canvas:
         a, s = self.t.rule("Cnt.a"), self.t.rule("Cnt.b")
         n = max(1, (x2 - x1 + s) // (a + s))
         span = n * a + (n - 1) * s
-        x = x1 + ((x2 - x1 - span) // 2 // 5) * 5
+        x = x1 + snap((x2 - x1 - span) // 2, self.t.kit["grid"])
         for i in range(n):
             self.rect("Cont", box(x + i * (a + s), y, x + i * (a + s) + a, y + a))
 
@@ -186,11 +186,13 @@ class Canvas:
         self.rect("Activ", box(side, s["activ_bottom"], width - side, s["activ_top"]))
         self.rect("pSD", box(0, 0, width, s["psd_top"]))
         self.rect("Substrate", box(side, s["activ_bottom"], width - side, s["activ_top"]))
-        ca = self.t.rule("Cnt.a")
-        x = side + self.t.rule("Cnt.c") + 40
-        while x + ca <= width - side - self.t.rule("Cnt.c"):
-            self.rect("Cont", box(x, s["cont_bottom"], x + ca, s["cont_bottom"] + ca))
-            x += s["cont_pitch"]
+        # contact row centred on the cell, so a cell and its reflection agree
+        ca, pitch = self.t.rule("Cnt.a"), s["cont_pitch"]
+        room = width - 2 * (side + self.t.rule("Cnt.c"))
+        n = (room - ca) // pitch + 1
+        x = (width - (n - 1) * pitch - ca) // 2
+        for i in range(n):
+            self.rect("Cont", box(x + i * pitch, s["cont_bottom"], x + i * pitch + ca, s["cont_bottom"] + ca))
         br = tp["bias_rail"]
         yc = br["offset"] + br["track"] * br["pitch"]
         self.pin(br["layer"], box(0, yc - br["width"] // 2, width, yc + br["width"] // 2), br["net"])

@@ -14,9 +14,8 @@ A pin's lane is a vertical strip that belongs to that pin alone:
 The lanes of the right half mirror those of the left half (`side`), so a
 pair drawn as a device and its mirror routes as one.
 
-Nets go on Metal3 tracks at a 0.42 um pitch, from 1.29 um above the bottom
-edge (clear of the block's supply via pads) to under the VB rail, plus one
-track above it. Tracks are given to nets widest span first, each pair of
+Nets go on the template's Metal3 signal tracks, from the first (clear of the
+block's supply via pads) to under the VB rail, plus one track above it. Tracks are given to nets widest span first, each pair of
 mirror nets onto one track, choosing the track that needs the least riser
 (a centre pin turned back across its device counts as a long one) and keeps
 every Metal2 piece 0.21 um from other nets'. A net whose pins all lie in the
@@ -29,13 +28,12 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from gripe.draw.primitives import NPN_R0
-from gripe.geometry import box
+from gripe.geometry import box, snap
 
 LANE = 1500      # an HBT's emitter and reverse lanes, from its centre
 RISER = 150      # half-width of a Metal2 riser
 TRACK = 100      # half-width of a Metal3 track (Mn.a), a Via2 inside it by Vn.c
 END = 200        # a riser or track beyond its last via's centre
-TRACK_PITCH = 420
 SUPPLY = ("VCC", "VEE", "VB")
 
 
@@ -58,14 +56,16 @@ class Pin:
 def tracks(row):
     """Metal3 track centres of the template, bottom to top."""
     br = row.t.template["bias_rail"]
+    st = row.t.template["signal_tracks"]
+    wide = row.t.rule("Mn.e")     # the VB rail is a wide line
     vb_lo = row.b.vb_y - br["width"] // 2
     vb_hi = row.b.vb_y + br["width"] // 2
     out = []
-    y = 1290
-    while y + TRACK + 240 <= vb_lo:
+    y = st["first"]
+    while y + TRACK + wide <= vb_lo:
         out.append(y)
-        y += TRACK_PITCH
-    out.append(vb_hi + 240 + TRACK)
+        y += st["pitch"]
+    out.append(vb_hi + wide + TRACK)
     return out
 
 
@@ -78,6 +78,9 @@ class Router:
         self.tracks = tracks(row)
         self.used: dict[int, list] = {y: [] for y in self.tracks}
         self.drawn: list = []      # (net, Metal2 box) of every riser, stub and jog
+        self.vias: list = []       # (net, Via1 box) drawn by the router
+        self.plates: list = []     # (net, Metal2 box) of every HBT's emitter plate
+        self.metal1: list = []     # (net, Metal1 box) of pin bars, strips and heads
 
     # ---- geometry helpers
     def side(self, x):
@@ -105,12 +108,16 @@ class Router:
         """A pin on an HBT: term is C, B or E."""
         s = self.side(q["x"])
         cx, tr = q["x"], q["TRANS"]
+        if term == "E":
+            self.plates.append((net, q["E"]))
+        else:
+            self.metal1.append((net, q[term]))
         if net in SUPPLY:
             return self._hbt_supply(net, q, term)
         if term == "E":
             e = q["E"]
             lane = cx + s * LANE    # the emitter lane: on the side away from the axis
-            yc = e.center().y - e.center().y % 5
+            yc = snap(e.center().y, self.row.grid)
 
             def draw(yt, lane=lane, yc=yc):
                 return [[self.riser(lane, yc, yt), self.via(2, lane, yt),
@@ -121,7 +128,7 @@ class Router:
         bar = q[term]
         up = bar.center().y > q["y"]           # the bar lies above the origin: it leaves upwards
         ey = tr.top + 300 if up else tr.bottom - 300
-        ey -= ey % 5
+        ey = snap(ey, self.row.grid)
         # two reverse lanes: towards the axis, and beyond the emitter lane
         revs = (cx - s * LANE, cx + s * (LANE + 600))
         m1 = self.row.m1
@@ -129,6 +136,7 @@ class Router:
             strip = m1(cx - 300, bar.bottom, cx + 300, ey + 145)
         else:
             strip = m1(cx - 300, ey - 145, cx + 300, bar.top)
+        self.metal1.append((net, strip))
 
         def draw(yt, cx=cx, ey=ey, up=up, revs=revs):
             """Alternatives: the centre lane, else either reverse lane."""
@@ -164,7 +172,8 @@ class Router:
         at_left = outer_left if end == "bot" else not outer_left
         lane = x1 + RISER if at_left else x2 - RISER
         h = r[end]
-        hy = h.center().y - h.center().y % 5
+        hy = snap(h.center().y, self.row.grid)
+        self.metal1.append((net, h))
 
         def draw(yt, lane=lane, hy=hy):
             return [[self.riser(lane, hy, yt), self.via(1, lane, hy), self.via(2, lane, yt)]]
@@ -220,6 +229,8 @@ class Router:
                         self.cv.rect(layer, b)
                         if layer == "Metal2":
                             self.drawn.append((n, b))
+                        elif layer == "Via1":
+                            self.vias.append((n, b))
                     if k == 0 and n in ports:
                         self.cv.pin("Metal2", pl[0][1], n)
                 self.assigned[n] = y
@@ -276,7 +287,8 @@ class Router:
         """No Metal2 piece of `net` comes within `space` of another net's
         (own=True), or of the pieces in `extra` (another pin of the net, which
         may touch it only on the track, so no riser runs along another)."""
-        others = self.drawn if own else [(None, b) for alt in extra for l, b in alt if l == "Metal2"]
+        others = self.drawn + self.plates if own else \
+            [(None, b) for alt in extra for l, b in alt if l == "Metal2"]
         for layer, a in shapes:
             if layer != "Metal2":
                 continue
@@ -286,14 +298,23 @@ class Router:
         return True
 
     def check(self, space=210):
-        """No two nets' Metal2 pieces touch or come closer than `space`
-        (Mn.b), nor does a net's Metal2 touch an E plate or pin bar of a
-        device it does not belong to: a short or a spacing error here is a
-        fault of the routing, caught before the kit's DRC and LVS."""
-        items = sorted(self.drawn, key=lambda nb: nb[1].left)
+        """No Metal2 piece of one net touches or comes closer than `space`
+        (Mn.b) to another net's piece or to the emitter plate of an HBT on
+        another net, and every Via1 drawn here lands on Metal1 of its own net
+        and on no pin bar, strip or head of another: a short or a spacing
+        error here is a fault of the routing, caught before the kit's DRC
+        and LVS."""
+        items = sorted(self.drawn + self.plates, key=lambda nb: nb[1].left)
         for i, (na, a) in enumerate(items):
             for nb, b in items[i + 1:]:
                 if b.left > a.right + space:
                     break
                 if na != nb and a.enlarged(space, space).overlaps(b):
                     raise RouteError(f"{self.cv.name}: Metal2 of {na} {a} and of {nb} {b} are too close")
+        for net, v in self.vias:
+            under = [n for n, m in self.metal1 if m.overlaps(v)]
+            if any(n != net for n in under):
+                other = next(n for n in under if n != net)
+                raise RouteError(f"{self.cv.name}: Via1 of {net} at {v.center()} lands on Metal1 of {other}")
+            if not any(m.contains(v.p1) and m.contains(v.p2) for n, m in self.metal1 if n == net):
+                raise RouteError(f"{self.cv.name}: Via1 of {net} at {v.center()} lands on no Metal1 of its net")

@@ -1,6 +1,5 @@
 """The row template and the standard ways to reach an HBT's pins.
 
-Every row cell is `template.height` tall and a whole number of sites wide.
 Bands, from the bottom: the VEE rail over the ptap1 strip; the low channel
 (resistor bottom heads and Metal1 wires under the HBTs' TRANS); the HBT row
 (every npn13G2's substrate ring starts at `hbt_ring_bottom`, so TRANS spans
@@ -15,11 +14,9 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from gripe.draw.primitives import NPN_R0, Canvas
-from gripe.geometry import box
+from gripe.geometry import box, snap
 
 STRIP = 400         # half-width of a Metal1 or Metal2 strip leaving a pin bar
-RING_TO_RES = 490   # ring pSD edge to resistor GatPoly: EXTB.c + Rppd.d
-RES_TO_RES = 820    # GatPoly to GatPoly: SalBlock beyond each body + Sal.b
 
 
 @dataclass(frozen=True)
@@ -33,6 +30,8 @@ class Bands:
     ring_w: int         # width of an HBT's ring
     cy_r0: int          # HBT origin y at R0
     cy_mx: int          # HBT origin y when flipped
+    ring_to_res: int    # ring pSD edge to resistor GatPoly: EXTB.c + Rppd.d
+    res_to_res: int     # GatPoly to GatPoly: SalBlock beyond each body + Sal.b
 
 
 def bands(t) -> Bands:
@@ -54,7 +53,8 @@ def bands(t) -> Bands:
     vcc = h - next(r["width"] for r in rails.values() if r["edge"] == "top")
     vee = next(r["width"] for r in rails.values() if r["edge"] == "bottom")
     y_track = (trans_top + 290, trans_top + 690)
-    return Bands(low, res_y, y_track, vb_y, vcc, vee, ring.width(), cy_r0, cy_mx)
+    return Bands(low, res_y, y_track, vb_y, vcc, vee, ring.width(), cy_r0, cy_mx,
+                 t.rule("EXTB.c") + t.rule("Rppd.d"), 2 * t.rule("Sal.c") + t.rule("Sal.b"))
 
 
 def site_width(t, needed: int) -> int:
@@ -71,6 +71,7 @@ class Row:
         self.t = t
         self.cv = Canvas(t, name)
         self.b = bands(t)
+        self.grid = t.kit["grid"]
 
     # ---- devices
     def npn(self, dev, x, flip):
@@ -86,7 +87,7 @@ class Row:
         n, w, l = d["segments"], d["w"], d["l"]
         y = self.b.res_y if y is None else y
         draw = self.cv.rppd if d["type"] == "rppd" else self.cv.rsil
-        xs = [x + i * (w + RES_TO_RES) for i in range(n)]
+        xs = [x + i * (w + self.b.res_to_res) for i in range(n)]
         if first == "right":
             xs.reverse()
         bodies = []
@@ -107,7 +108,34 @@ class Row:
     def res_w(self, dev):
         """The width of a resistor's column: all its bodies and their gaps."""
         d = self.t.cells[self.cv.name]["devices"][dev]
-        return d["segments"] * d["w"] + (d["segments"] - 1) * RES_TO_RES
+        return d["segments"] * d["w"] + (d["segments"] - 1) * self.b.res_to_res
+
+    def tail_unit(self, rc, q, re, x, rc_left):
+        """A tail unit from x: RC | Q | RE (rc_left) or RE | Q | RC. Q is
+        flipped, its base up to VB; a Metal2 strap takes its emitter to RE's
+        top head, whose bottom head sits on VEE; its collector runs along the
+        low band to RC's first body. Every tail unit, and the bias cell's
+        reference device, is drawn by this, so their emitter paths extract
+        alike. RC's 'top' end is left for the cell to route."""
+        rw, gap = self.b.ring_w, self.b.ring_to_res
+        order = [self.res_w(rc), rw, self.res_w(re)]
+        if not rc_left:
+            order.reverse()
+        starts = [x, x + order[0] + gap, x + order[0] + rw + 2 * gap]
+        xc, xq, xe = starts if rc_left else starts[::-1]
+        first = "right" if rc_left else "left"   # RC's first and RE's last body face Q
+        r_c = self.res(rc, xc, first=first)
+        unit = self.npn(q, xq + rw // 2, flip=True)
+        r_e = self.res(re, xe, first=first)
+        self.b_up_to_vb(unit)
+        self.c_down_to(unit, r_c["bot"].center().x)
+        vx, vy = self.res_head_via(r_e, "top")
+        self.e_side_to(unit, vx, vy)
+        self.head_to_vee(r_e)
+        return {"q": unit, "rc": r_c, "re": r_e, "width": sum(order) + 2 * gap}
+
+    def tail_unit_w(self, rc, re):
+        return self.res_w(rc) + self.b.ring_w + self.res_w(re) + 2 * self.b.ring_to_res
 
     # ---- wires
     def m1(self, x1, y1, x2, y2):
@@ -152,8 +180,7 @@ class Row:
         """Emitter plate (Metal2) sideways to x_to, then up or down to y_to,
         with room for a via at (x_to, y_to)."""
         e = q["E"]
-        yc = e.center().y
-        yc -= yc % 5
+        yc = snap(e.center().y, self.grid)
         self.m2(min(e.left, x_to - 250), yc - 250, max(e.right, x_to + 250), yc + 250)
         self.riser_m2(x_to, yc, y_to)
 
@@ -161,7 +188,7 @@ class Row:
         """A Via1 on a resistor head; returns its centre."""
         h = r[which]
         c = h.center()
-        x, y = c.x - c.x % 5, c.y - c.y % 5
+        x, y = snap(c.x, self.grid), snap(c.y, self.grid)
         self.cv.via(1, x, y)
         return x, y
 
