@@ -1,13 +1,4 @@
-"""Merge the routed block's DEF with the row cells' GDS into one GDS.
-
-    python3 block/merge.py [--def build/block/6_final.def] [--out build/block/6_final.gds]
-
-The DEF is read with the kit's technology LEF and the GRIPE LEFs; each macro
-becomes a cell of its name, which the cell's own GDS then fills, so the
-block holds the drawn layout and not the LEF abstract. Every cell GDS carries
-a copy of the kit's fixed npn13G2 cell: each later copy is checked to equal the
-first, and the merge keeps one.
-"""
+"""Merge the routed block's DEF with the row cells' GDS into one GDS."""
 import argparse
 import glob
 import os
@@ -32,30 +23,23 @@ def kit_paths():
     return tech_lef, layer_map
 
 
-def _content(layout, cell):
-    """A cell's content for comparison: per layer (GDS layer/datatype), its
-    merged flattened shapes and its texts; and its instances by name and
-    transformation."""
-    out = {}
-    for li in layout.layer_indexes():
-        info = layout.get_info(li)
-        key = (info.layer, info.datatype)
-        region = db.Region(cell.begin_shapes_rec(li)).merged()
-        texts = sorted(str(t) for t in db.Texts(cell.begin_shapes_rec(li)).each())
-        if not region.is_empty() or texts:
-            out[key] = (region, texts)
-    insts = sorted((i.cell.name, str(i.cplx_trans)) for i in cell.each_inst())
-    return out, insts
+def _alone(layout, name):
+    """The cell NAME and the cells under it in a layout of their own, with
+    only the layers that hold shapes there."""
+    out = db.Layout()
+    out.dbu = layout.dbu
+    out.create_cell(name).copy_tree(layout.cell(name))
+    for li in list(out.layer_indexes()):
+        if all(cell.shapes(li).is_empty() for cell in out.each_cell()):
+            out.delete_layer(li)
+    return out
 
 
 def same_cell(first, second, name):
-    """True when the cell NAME has the same shapes and texts on every layer,
-    flattened, and the same instances, in both layouts. A layer that one
-    layout has and the other lacks counts only if it holds shapes."""
-    (a, ia), (b, ib) = _content(first, first.cell(name)), _content(second, second.cell(name))
-    if ia != ib or set(a) != set(b):
-        return False
-    return all((a[k][0] ^ b[k][0]).is_empty() and a[k][1] == b[k][1] for k in a)
+    """True when the cell NAME and its subcells are equal in both layouts,
+    by KLayout's LayoutDiff (cells matched by their content)."""
+    flags = db.LayoutDiff.Silent | db.LayoutDiff.SmartCellMapping
+    return db.LayoutDiff().compare(_alone(first, name), _alone(second, name), flags)
 
 
 def main():
@@ -71,7 +55,8 @@ def main():
     gds_files = sorted(glob.glob(os.path.join(ROOT, "build", "gds", "gripe_*.gds")))
     def_file = os.path.abspath(args.def_file)
 
-    # Each cell's GDS alone: its top cell, and the shared kit cells to compare.
+    # Every cell GDS carries a copy of the kit's npn13G2: each later copy must
+    # equal the first, and the merge keeps one.
     firsts = {}
     for path in gds_files:
         one = db.Layout()

@@ -1,9 +1,4 @@
-"""python -m gripe build|lef|site-lef ...: the project's command line.
-
-Every command exits 0 on success and non-zero with one line naming the file
-and the cause on error (a missing or garbled table, an unknown cell, a
-missing kit file, an unreadable GDS).
-"""
+"""python -m gripe build|lef|site-lef|levels|template-tcl: the project's command line."""
 from __future__ import annotations
 
 import argparse
@@ -11,6 +6,8 @@ import sys
 from pathlib import Path
 
 from gripe import table as table_mod
+from gripe.draw.route import RouteError
+from gripe.draw.schematic import SchematicError
 from gripe.levels import LevelError
 
 
@@ -24,7 +21,10 @@ def cmd_build(args):
     for cell in args.cells:
         if cell not in GENERATORS or cell not in t.cells:
             raise table_mod.TableError(f"{args.table}: cells.{cell}: no such cell to draw")
-        cv = GENERATORS[cell](t)
+        try:
+            cv = GENERATORS[cell](t)
+        except RouteError as e:
+            raise RouteError(f"{t.path}: cells.{cell}: cannot route: {e}") from None
         out = Path(args.out) / f"{cell}.gds"
         out.parent.mkdir(parents=True, exist_ok=True)
         cv.write(out)
@@ -38,9 +38,9 @@ def lef_args(t, cell):
     supplies = {}
     for net, r in tp["rails"].items():
         supplies[net] = "POWER" if r["edge"] == "top" else "GROUND"
-    names = ("Metal1", "Metal2", "Metal3", "prBoundary")
+    # every kit layer goes in, so the guard sees metal on a layer that has no pins
     return dict(site=tp["site"]["name"], site_width=tp["site"]["width"], height=tp["height"],
-                layers={n: t.layer(n) for n in names},
+                layers={n: t.layer(n) for n in t.kit["layers"]},
                 pin_layers=["Metal1", "Metal2", "Metal3"],
                 label_purpose=t.kit["label_purpose"], supplies=supplies,
                 directions=dict(c["directions"]))
@@ -80,7 +80,6 @@ def cmd_levels(args):
 
 
 def cmd_template_tcl(args):
-    """The template's numbers for the block's Tcl, in um (generated, not edited)."""
     t = _table(args)
     tp = t.template
     br = tp["bias_rail"]
@@ -125,6 +124,7 @@ def main(argv=None):
         cmds = {"build": cmd_build, "lef": cmd_lef, "site-lef": cmd_site_lef, "levels": cmd_levels,
                 "template-tcl": cmd_template_tcl}
         return cmds[args.cmd](args) or 0
-    except (table_mod.TableError, OSError, ValueError, RuntimeError, LevelError) as e:
+    except (table_mod.TableError, OSError, ValueError, RuntimeError, LevelError, SchematicError,
+            RouteError) as e:
         print(f"gripe {args.cmd}: error: {e}", file=sys.stderr)
         return 2

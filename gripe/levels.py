@@ -1,12 +1,9 @@
-"""Level check of a structural netlist: every connection joins pins of one
-level (the table's `levels`), each net has exactly one driver.
+"""Level check of a structural netlist against the table's pin levels.
 
 A driver is a cell's OUTPUT pin or a block input port; a receiver is a
-cell's INPUT pin or a block output port. The levels of cell pins come from
-`cells.CELL.levels`, those of the block's ports from `block.levels`.
-Findings are lines `LVL.a NET: DRIVER (level) drives RECEIVER (level)`;
-a netlist that cannot be read, an unknown cell or pin and a pin with no level
-raise LevelError (the check cannot run), never an empty list.
+cell's INPUT pin or a block output port. A netlist that cannot be read, an
+unknown cell or pin and a pin with no level raise LevelError (the check cannot
+run), never an empty list.
 """
 from __future__ import annotations
 
@@ -84,13 +81,21 @@ def check(mod: Module, table, path="netlist") -> list[str]:
             raise LevelError(f"{path}: block port {p} has no level in the table (block.levels)")
         end = (f"port {p}", blk[p])
         (drivers if d == "input" else receivers).setdefault(p, []).append(end)
+    # LVL.a a net joins two levels; LVL.b a net has other than one driver;
+    # LVL.c an input is not connected
+    findings = []
     for cell, inst, conns in mod.instances:
         if cell not in table.cells:
             raise LevelError(f"{path}: {inst}: unknown cell {cell}")
         c = table.cells[cell]
-        for pin, net in conns.items():
+        for pin in conns:
             if pin not in c["ports"]:
                 raise LevelError(f"{path}: {inst}: {cell} has no pin {pin}")
+        # an input left out or left empty floats
+        for pin, d in sorted(c["directions"].items()):
+            if d == "INPUT" and not conns.get(pin):
+                findings.append(f"LVL.c {inst}.{pin}: input not connected")
+        for pin, net in conns.items():
             if pin not in c["levels"]:
                 raise LevelError(f"{path}: {inst}.{pin}: no level in the table (cells.{cell}.levels)")
             if not net:
@@ -103,7 +108,6 @@ def check(mod: Module, table, path="netlist") -> list[str]:
                 receivers.setdefault(net, []).append(end)
             else:
                 raise LevelError(f"{path}: {inst}.{pin}: direction {d} is neither INPUT nor OUTPUT")
-    findings = []
     for net in sorted(set(drivers) | set(receivers)):
         ds = drivers.get(net, [])
         if len(ds) != 1:

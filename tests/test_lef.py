@@ -248,3 +248,22 @@ def test_errors(tmp_path, build_kw, lef_kw, message):
     with pytest.raises(LefError, match=message) as err:
         lef(path, **lef_kw)
     assert "e.gds" in str(err.value)
+
+
+def test_the_command_sees_metal_on_a_layer_without_pins(tmp_path):
+    """The arguments `python -m gripe lef` gives hold every kit metal, so a
+    Metal4 shape that no PIN or OBS covers stops the LEF."""
+    from gripe import table
+    from gripe.cli import lef_args
+    from gripe.draw import GENERATORS
+    t = table.load()
+    cv = GENERATORS["gripe_fill_2"](t)
+    clean = tmp_path / "gripe_fill_2.gds"
+    cv.write(clean)
+    cell_lef(str(clean), "gripe_fill_2", **lef_args(t, "gripe_fill_2"))
+    cv.rect("Metal4", kdb.Box(100, 2000, 860, 2500))
+    bad = tmp_path / "bad" / "gripe_fill_2.gds"
+    bad.parent.mkdir()
+    cv.write(bad)
+    with pytest.raises(LefError, match="Metal4 metal in cell gripe_fill_2 .* is under no PIN"):
+        cell_lef(str(bad), "gripe_fill_2", **lef_args(t, "gripe_fill_2"))

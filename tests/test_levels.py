@@ -51,3 +51,14 @@ def test_chef_into_chef_is_caught():
     f = check(parse_verilog(CASES / "chef_into_chef.v"), T)
     assert f == ["LVL.a c1: u_chef1.Y (cml) drives u_chef2.A (ef)",
                  "LVL.a c1_n: u_chef1.Y_N (cml) drives u_chef2.A_N (ef)"]
+
+
+def test_floating_inputs_are_caught():
+    """An input left out of the instance and one connected to nothing."""
+    f = check(parse_verilog(CASES / "floating_input.v"), T)
+    assert f == ["LVL.c u_ef2.A: input not connected", "LVL.c u_ef2.A_N: input not connected"]
+
+
+def test_net_with_no_driver_is_caught():
+    f = check(parse_verilog(CASES / "no_driver.v"), T)
+    assert f == ["LVL.b loose: 0 drivers (none)"]

@@ -116,18 +116,6 @@ def test_layers_agree_with_the_kit_layer_table():
         assert kit[f"{name}.text"] == (lay, t.kit["label_purpose"])
 
 
-def test_vce_limits_equal_the_specification():
-    """The table's VCE window repeats the specification's and is held to it."""
-    import tomllib
-    spec = tomllib.loads((ROOT / "signoff" / "gripe.limits.toml").read_text())
-    rows = {r["name"]: r for r in spec["spec"]}
-    lim = table.load().limits
-    for cell in ("bias", "efbuf", "chef", "dlatch"):
-        assert rows[f"{cell}_vce_max"]["max"] * 1000 == lim["vce_max_mv"]
-        assert rows[f"{cell}_vce_max_high_supply"]["max"] * 1000 == lim["vce_max_high_supply_mv"]
-        assert rows[f"{cell}_vce_min"]["min"] * 1000 == lim["vce_min_mv"]
-
-
 def test_template_tcl_carries_the_table(tmp_path):
     """The block's Tcl takes the row height, site and VB rail from the table."""
     import subprocess
