@@ -1,18 +1,12 @@
 gripe_bias_1 mirror accuracy: tail current with one and with eight gripe_efbuf_1 loads on VB
-* Two independent copies, each with its own ideal 0.5 mA reference from VCC into IREF:
-*   circuit 1: gripe_bias_1 with one gripe_efbuf_1 load,
-*   circuit 2: gripe_bias_1 with eight gripe_efbuf_1 loads.
-* Each load has four tail units of 0.5 mA, so its tail current should be 4 x IREF = 2 mA.
-* The loads are driven at a static input state: A = VCC (high), A_N = VCC - 0.4 V (low).
-* The tail (collector) current of a load is the current out of its VEE lead (the tail
-* emitter currents) less the current into its VB lead (the tail base currents); a 0 V
-* source in each lead measures them.
-*   circuits 3 and 4: as circuit 2, with the loads' VEE 10 mV above, then 10 mV below,
-*   the bias cell's: the VEE difference between the bias cell and any tail that the
-*   template allows (the table's limits.vee_drop_mv; rails and straps are sized for it).
-* Printed: tail_error_pct (one load, eight loads, eight loads with VEE +10 mV and with
-* VEE -10 mV; 100 x (sum of tail currents / (loads x 4 x IREF) - 1)), and vb_v (VB of
-* each of the first two circuits) for information.
+* Each circuit has its own gripe_bias_1 and its own ideal 0.5 mA reference, and each load has four
+* tail units, so a load's tail current should be 4 x IREF. The loads sit at a static input state.
+* A load's tail (collector) current is the current out of its VEE lead less the current into its
+* VB lead, each through a 0 V source.
+* tail_error_pct is 100 x (summed tail current / (loads x 4 x IREF) - 1), printed four times: one
+* load, eight loads, and eight loads whose VEE is 10 mV above and 10 mV below the bias cell's (the
+* table's limits.vee_drop_mv, the most VEE difference that rails and straps allow). vb_v, VB of the
+* first two circuits, is printed for information.
 
 VCC VCC 0 {vdd}
 VA A VCC DC 0
@@ -68,6 +62,8 @@ XloadM8 A A_N yaM8 ybM8 VBML VCC eeM gripe_efbuf_1
 .nodeset v(IREF1)=1.9 v(IREF8)=1.9 v(VB1)=1.1 v(VB8)=1.1 v(IREFP)=1.9 v(VBP)=1.1 v(IREFM)=1.9 v(VBM)=1.1
 
 .control
+set num_threads=1
+
 op
 let iref = 0.5e-3
 let itail1 = i(VEE1) - i(VB1L)
@@ -82,6 +78,7 @@ print tail_error_pct
 let itailm = i(VEEM) - i(VBML)
 let tail_error_pct = 100 * (itailm / (8 * 4 * iref) - 1)
 print tail_error_pct
+
 let vb_v = v(VB1)
 print vb_v
 let vb_v = v(VB8)

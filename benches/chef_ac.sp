@@ -1,40 +1,35 @@
 gripe_chef_1 differential gain, bandwidth and pole Q, driven and loaded by gripe_efbuf_1 as in a chain
-* gripe_bias_1 (ideal 0.5 mA reference from VCC into IREF) makes VB for every tail here.
-* Chain: a differential source of 100 ohm per side (a CML output's load) around VCC - 0.2 V
-* (the middle of the `cml` level) drives a gripe_efbuf_1 (Xdrv), whose `ef` outputs drive the
-* CHEF under test (Xdut); the CHEF's `cml` outputs drive a gripe_efbuf_1 (Xload), which drives a
-* second gripe_chef_1 (Xnext) and that a last gripe_efbuf_1 (Xnl, outputs open). The load on
-* Xdut is thus what follows a CHEF in a chain.
-* The gain is that of the CHEF alone: (v(Y) - v(Y_N)) / (v(A) - v(A_N)) at its own pins.
-* gain_db: the low-frequency differential gain, from AC at 1 GHz. Not from AC below about
-*   100 MHz, where ngspice's small-signal model of the npn13G2 self-heating is wrong
-*   (docs/sizing.md); gain_dc_db, the same ratio as a slope over a DC sweep of the source
-*   over +-2 mV (thermal feedback included), is printed for information.
-* bw_ghz: the first frequency where the AC gain falls 3 dB under gain_db.
-* q, f0_ghz: a second-order all-pole response H = G0 / (1 - x^2 + j x/Q), x = f/f0, fitted to the
-*   magnitude at two points: f1 (gain 1 dB under gain_db) and f3 (3 dB under). With
-*   y = (G0/|H|)^2 - 1 = (1/Q^2 - 2) x^2 + x^4, each point gives y/f^2 = a p + p^2 f^2
-*   (p = 1/f0^2, a = 1/Q^2 - 2): two linear equations in (a p, p^2).
-* gbw_ghz: linear gain times bw_ghz.
-* For information (not judged): q_eq9 and f0_eq10_ghz, equations (9) and (10) of Holdenried,
-*   Haslett and Lynch on this circuit's values: R1, R2, Rf, Rb from replica bodies of the cell's
-*   geometry at this corner; R'f + rd5 taken as the feedback network (Rf + re5 + rd5) || Rb;
-*   rd = VT/IC, VT from two replica npn13G2 diodes (1 uA and 10 uA), re = 28.5 ohm (model card,
-*   Nx=1); IC3 = 1 mA (IEE2/2); IC5 = 1 mA + the current in Rf (from the nodes e5, v1);
-*   C1 = Cpi3 + 2 Cmu3 + 2 (Cmu1 + Csub1) (eq. (3), cascode: A2 about -1; two Q1 devices) and
-*   CL = the load buffer's input capacitance + Cmu + Csub of the cascode (eq. (7)), from replica
-*   npn13G2 at the same currents and the load's input current at 10 GHz. Wiring is not in them.
+* The CHEF under test (Xdut) is fed by a gripe_efbuf_1 from a source of 100 ohm a side around
+* VCC - 0.2 V, and drives the rest of a chain (gripe_efbuf_1, gripe_chef_1, gripe_efbuf_1), so that
+* its load is what follows a CHEF. The gain is (v(Y) - v(Y_N)) / (v(A) - v(A_N)) at its own pins.
+* gain_db is the AC gain at 1 GHz, and bw_ghz the first frequency where the AC gain falls 3 dB
+* under it. No AC point below 1 GHz is used, because ngspice's small-signal model of the npn13G2
+* self-heating is wrong below the thermal pole. gain_dc_db, the slope of a DC sweep of the source
+* over +-2 mV (thermal feedback included), is printed for information.
+* q and f0_ghz fit H = G0 / (1 - x^2 + j x/Q), x = f/f0, to the magnitude at f1 (1 dB under
+* gain_db) and f3 (3 dB under). With y = (G0/|H|)^2 - 1 = (1/Q^2 - 2) x^2 + x^4, each point gives
+* y/f^2 = a p + p^2 f^2 (p = 1/f0^2, a = 1/Q^2 - 2), two linear equations in (a p, p^2).
+* gbw_ghz is the linear gain times bw_ghz.
+* q_eq9 and f0_eq10_ghz, for information, are equations (9) and (10) of Holdenried, Haslett and
+* Lynch, Analysis and Design of HBT Cherry-Hooper Amplifiers With Emitter-Follower Feedback,
+* Section III, with R'f + rd5 replaced by (Rf + re5 + rd5) || RB. Resistances come from replica
+* bodies, VT from two replica diodes, re = 28.5 ohm from the model card, C1 = Cpi3 + 2 Cmu3 +
+* 2 (Cmu1 + Csub1) (two Q1 devices; the cascode holds A2 near -1) and CL = the load buffer's input
+* capacitance at 10 GHz + Cmu + Csub of the cascode. Wiring capacitance is not in them.
 
 VCC VCC 0 {vdd}
 IREF VCC IREF DC 0.5m
 Xbias IREF VB VCC 0 gripe_bias_1
 
+* source
 VCM cm VCC DC -0.2
 VD vd 0 DC 0 AC 1
 ESP sp cm vd 0 0.5
 ESN sn cm vd 0 -0.5
 RSP sp ia 100
 RSN sn ian 100
+
+* chain
 Xdrv ia ian A A_N VB VCC 0 gripe_efbuf_1
 Xdut A A_N Y Y_N VB VCC 0 gripe_chef_1
 VLP Y ly 0
@@ -43,7 +38,7 @@ Xload ly lyn la lan VB VCC 0 gripe_efbuf_1
 Xnext la lan ny nyn VB VCC 0 gripe_chef_1
 Xnl ny nyn nla nlan VB VCC 0 gripe_efbuf_1
 
-* replicas for equations (9) and (10), each with its own supply; not connected to the chain
+* replicas for equations (9) and (10), each on its own supply
 VRR rr 0 DC 1
 VR1 rr r1a 0
 XRR1 r1a 0 0 rsil w=2e-6 l=2.8e-6
@@ -53,12 +48,12 @@ VRF rr rfa 0
 XRRF rfa 0 0 rppd w=2e-6 l=0.9e-6
 VRB rr rba 0
 XRRB rba 0 0 rppd w=1e-6 l=3.230e-6
-* VT: two diode-connected npn13G2 at 1 uA and 10 uA
+* VT from two diodes at 1 uA and 10 uA
 ID1 0 d1 DC 1u
 XD1 d1 d1 0 0 npn13G2 Nx=1
 ID2 0 d2 DC 10u
 XD2 d2 d2 0 0 npn13G2 Nx=1
-* Q3 replica at 1 mA, VCE about 0.6 V: base admittance (Cpi + Cmu), collector and substrate
+* Q3 at 1 mA, VCE about 0.6 V
 VB3 b3 0 DC 1.4 AC 1
 VC3 c3 0 DC 1.4
 VS3 s3 0 DC 0
@@ -71,7 +66,7 @@ VS3C s3c 0 DC 0
 XQR3C c3c b3c e3c s3c npn13G2 Nx=1
 IE3C e3c 0 DC 1m
 CE3C e3c 0 1n
-* Q1 replica (one of two devices) at 0.5 mA, VCE about 0.6 V: collector and substrate
+* Q1, one of two devices, at 0.5 mA
 VB1R b1r 0 DC 1.4
 VC1R c1r 0 DC 1.4 AC 1
 VS1R s1r 0 DC 0
@@ -82,11 +77,14 @@ CE1R e1r 0 1n
 .nodeset v(IREF)=1.9 v(VB)=1.1
 
 .control
+set num_threads=1
+
 dc VD -0.002 0.002 0.002
 let vout = v(Y) - v(Y_N)
 let vin = v(A) - v(A_N)
 let gain_dc_db = db((vout[2] - vout[0]) / (vin[2] - vin[0]))
 print gain_dc_db
+
 op
 let r1 = 1/i(VR1)
 let r2 = 1/i(VR2)
@@ -98,6 +96,7 @@ let re = 28.5
 let rdd3 = vt/1e-3 + re
 let rd5 = vt/(1e-3 + irf)
 let zf = 1/(1/(rf + re + rd5) + 1/rb)
+
 ac lin 1 10e9 10e9
 let w = 2*pi*10e9
 let cpm3 = imag(-i(VB3))/w
@@ -118,6 +117,7 @@ let f0_eq10_ghz = 1e-9/(2*pi)*sqrt((ra + rd3)/(rd3*c1*cl*rl*rz))
 let c1_ff = 1e15*c1
 let cl_ff = 1e15*cl
 print q_eq9 f0_eq10_ghz c1_ff cl_ff
+
 ac dec 200 1e9 300e9
 let h = (v(Y) - v(Y_N)) / (v(A) - v(A_N))
 let hdb = db(h)
