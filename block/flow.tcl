@@ -24,8 +24,8 @@ set dbu [$tech getDbUnitsPerMicron]
 proc um {v} { return [expr {round($v * $::dbu)}] }
 
 # ---- 2. floorplan: three rows of 10.8 um, 560 sites (268.8 um) wide: a row
-# holds the widest cell (the CHEF stage, 234.24 um) but not all four cells, so
-# they land in different rows and VB has to cross rows. Cells 4178.8 um2 of
+# holds the widest cell (the CHEF stage, 236.16 um) but not all four cells, so
+# they land in different rows and VB has to cross rows. Cells 4199.0 um2 of
 # 8709.1 um2: 48 %.
 # row height, site, VB rail: from the rule table (make writes template.tcl)
 source $out/template.tcl
@@ -100,7 +100,7 @@ foreach row [$block getRows] {
 }
 set rail_ys [lsort -real $rail_ys]
 set swire [odb::dbSWire_create $vb ROUTED]
-# Straps in the middle of the gaps between supply pairs, one near each core side.
+# Two straps in the middle of gaps between supply pairs, three strap pitches apart.
 set gap_mid [expr {$strap_offset + $strap_w + $strap_space + $strap_w \
   + ($strap_pitch - 2 * $strap_w - $strap_space) / 2.0}]
 set vb_xs [list [expr {$core_x0 + $gap_mid}] [expr {$core_x0 + $gap_mid + 3 * $strap_pitch}]]

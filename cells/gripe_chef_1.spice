@@ -1,27 +1,16 @@
-* gripe_chef_1: CHEF limiting stage of the GRIPE CML library (IHP SG13G2, npn13G2 + rppd + rsil).
-* Cherry-Hooper amplifier with emitter-follower feedback (Holdenried, Haslett and Lynch, Fig. 1),
-* with a cascode on the second pair and a resistive bypass of each follower.
-* Input A, A_N at the `ef` level (VCC - 0.85 V high, VCC - 1.25 V low: a gripe_efbuf_1 output);
-* output Y, Y_N at the `cml` level (VCC high, about VCC - 0.4 V low). Y follows A (non-inverting).
-* Every tail is a stack of tail units (npn13G2 Nx=1, base on VB, emitter resistor equal to RE of
-* gripe_bias_1), each 0.5 mA: IEE1 = 4 units (2 mA), IEE2 = 4 units (2 mA), 2 units (1 mA) on
-* each follower: 12 units, 6 mA.
-*   Q1A/Q1B, Q2A/Q2B  input pair; each side two parallel npn13G2 Nx=1 (same C, B, E nets).
-*   Q3, Q4            second pair; bases on V1 (v1), V2 (v2), the collectors of the input pair.
-*   QC3, QC4          cascodes of Q3, Q4; bases on vcas; collectors are Y, Y_N.
-*   R1P/R1N, R2P/R2N  load: VCC - R1 - tap (t1, t2) - R2 - Y (Y_N). R1 rsil, R2 rppd.
-*   Q5, Q6            emitter followers of the taps t1, t2; collectors on vcas.
-*   RFP/RFN           feedback from the follower emitters (e5, e6) to v1, v2 (the paper's Rf).
-*   RBP/RBN           bypass from the tap to v1, v2: lifts v1, v2 by about 0.2 V so
-*                     that Q1/Q2 keep VCE >= 0.5 V fully switched (see docs/chef.md).
-*   RCBA, RCBB        VCC to vcas, two equal bodies in parallel (one per side): the followers'
-*                     current (about 2 mA in all) sets vcas about 0.1 V under VCC: the cascode base.
-*   QT1A..D  tail units of IEE1 (ec1); QT2A..D of IEE2 (ec2); QT5A/B of Q5 (e5); QT6A/B of Q6 (e6).
-*   RET*     tail emitter resistors (rppd w=2 um l=3.6 um, about 500 ohm).
-*   RCT*     tail collector resistors (take up the surplus voltage): RCT1* 700 ohm, RCT2* 840 ohm,
-*            RCT5*/RCT6* 2200 ohm (two bodies of w=0.6 um in series).
-* Series bodies of one resistor are named R<name>_1, R<name>_2, ... Every npn13G2 is Nx=1;
-* the fourth terminal of npn13G2, rppd and rsil is the substrate, tied to VEE.
+* gripe_chef_1: CHEF limiting stage of the GRIPE CML library (IHP SG13G2)
+* Cherry-Hooper amplifier with emitter-follower feedback (Holdenried, Haslett and Lynch,
+* Analysis and Design of HBT Cherry-Hooper Amplifiers With Emitter-Follower Feedback for
+* Optical Communications, Fig. 1), with a cascode QC3/QC4 on the second pair and a bypass RB
+* beside each follower. A, A_N are at the `ef` level and Y, Y_N at `cml`, and Y follows A.
+* RBP/RBN lift v1, v2 by about 0.2 V so that Q1/Q2 keep VCE >= 0.5 V fully switched
+* (The CHEF stage, The input level and the level shift).
+* The followers' own current (about 2 mA) through RCBA || RCBB sets vcas, the cascode base,
+* about 0.1 V under VCC.
+* Tail units of 0.5 mA (base on VB, emitter resistor equal to RE of gripe_bias_1): four on
+* ec1, four on ec2, two on each follower. RCT* take up the surplus voltage of each unit.
+* Series bodies of one resistor are named R<name>_1, R<name>_2, ..., each with its own inner net.
+* The fourth terminal of npn13G2, rppd and rsil is the substrate, tied to VEE.
 .subckt gripe_chef_1 A A_N Y Y_N VB VCC VEE
 XQ1A v1 A ec1 VEE npn13G2 Nx=1
 XQ1B v1 A ec1 VEE npn13G2 Nx=1

@@ -1,15 +1,9 @@
-* gripe_efbuf_1: differential emitter-follower buffer of the GRIPE CML library (IHP SG13G2).
-* Inputs A, A_N come from a CML output (high = VCC, low = VCC - 0.4 V); outputs Y, Y_N follow
-* them one VBE lower. Each output has a 1 mA pull-down of two tail units biased from VB
-* (gripe_bias_1), each unit 0.5 mA.
-*   QF1, QF2      emitter followers (collector on VCC): A -> Y, A_N -> Y_N.
-*   QT1A, QT1B    tail units of Y; QT2A, QT2B tail units of Y_N (npn13G2 Nx=1, base on VB).
-*   RET*          tail emitter resistors, equal to RE of gripe_bias_1 (rppd w=2 um l=3.6 um, about 500 ohm).
-*   RCT*          tail collector resistors, output to tail collector: each takes up about
-*                 0.94 V at 0.5 mA, so that every tail stays inside VCE 0.5..1.4 V in both
-*                 input states. Each RCT* is one rppd body, w=1 um l=7.065 um, about 1885 ohm.
-* Every npn13G2 is Nx=1;
-* the fourth terminal of npn13G2 and rppd is the substrate, tied to VEE.
+* gripe_efbuf_1: differential emitter-follower buffer of the GRIPE CML library (IHP SG13G2)
+* Y and Y_N follow A and A_N one VBE lower. Each output is pulled down by two tail units of
+* 0.5 mA biased from VB of gripe_bias_1, whose emitter resistors RET* must equal its RE.
+* RCT* takes up about 0.94 V at 0.5 mA, so that every tail unit stays inside VCE 0.5..1.4 V
+* in both input states.
+* The fourth terminal of npn13G2 and rppd is the substrate, tied to VEE.
 .subckt gripe_efbuf_1 A A_N Y Y_N VB VCC VEE
 XQF1 VCC A Y VEE npn13G2 Nx=1
 XQF2 VCC A_N Y_N VEE npn13G2 Nx=1

@@ -1,11 +1,5 @@
-"""The rule table rules/gripe.yaml: its only reader.
-
-load() returns a Table or raises TableError with one line that names the file
-and the key: a garbled file, a missing key, an unknown key, a wrong type, an
-off-grid length and a kit other than the one this library is drawn for each
-fail. Lengths are integers in database units (1 dbu = 0.001 um) on the kit's
-drawing grid; voltages are integers in mV.
-"""
+"""The only reader of the rule table rules/gripe.yaml. Lengths are integers in
+dbu on the kit's drawing grid, voltages integers in mV."""
 from __future__ import annotations
 
 import os

@@ -127,3 +127,16 @@ def test_cell_is_drawn_from_the_table(cell):
         for s in cv.top.shapes(cv.li(name, T.kit["label_purpose"])).each():
             labels.add(s.text.string)
     assert labels == set(T.cells[cell]["ports"])
+
+
+@pytest.mark.parametrize("cell", ["gripe_efbuf_1", "gripe_chef_1", "gripe_fill_1", "gripe_fill_2",
+                                  "gripe_fill_4", "gripe_fill_8"])
+def test_row_cell_equals_its_reflection(cell):
+    """A cell drawn as a half and its mirror, and every filler, equals its
+    reflection about its centre line on every drawing layer, the ptap1
+    strip's contacts included."""
+    cv = GENERATORS[cell](T)
+    w = region(cv, "prBoundary").bbox().width()
+    for name in T.kit["layers"]:
+        reg = region(cv, name).merged()
+        assert (reg ^ reg.transformed(db.Trans(db.Trans.M90, w, 0))).is_empty(), name

@@ -1,14 +1,7 @@
 """gripe_chef_1: the CHEF limiting stage (Holdenried, Haslett and Lynch,
 Fig. 1, with a cascode on the second pair), drawn as one half and its mirror
-about the cell's centre line; every pair of the table is a device and its
-mirror image.
-
-From the centre outward, each half holds: the signal HBTs at the shared-ring
-pitch (input pair devices, second pair, cascode, feedback follower), the
-load, feedback, bypass and cascode-bias resistors, then the tail units, each
-RC | QT | RE with QT flipped so that its base rises to VB. Nets are those of
-the schematic, each routed on its own Metal3 track (gripe/draw/route.py).
-"""
+about the cell's centre line. Nets are the schematic's, so the generator reads
+cells/gripe_chef_1.spice."""
 from __future__ import annotations
 
 from gripe.draw import schematic

@@ -1,14 +1,6 @@
-"""Primitives drawn with klayout.db from the rule table, without PCells.
-
-- npn13G2: an instance of the kit's fixed cell, read at build time from the
-  kit's primitive library and placed unmodified (SG13G2 Layout Rules,
-  Section 6.1: never drawn, flattened or renamed).
-- rppd and rsil resistor bodies (SG13G2 Layout Rules, Sections 6.3 and 6.2).
-- the ptap1 strip, vias, rails, pins and labels.
-
-Every function takes and returns integer dbu. Rule values come from the
-table's `drawing` section by the kit's rule ID.
-"""
+"""Primitives drawn with klayout.db from the rule table, without PCells. The
+npn13G2 is the kit's fixed cell, placed unmodified as SG13G2 Layout Rules,
+Section 6.1 requires: it is never drawn, flattened or renamed."""
 from __future__ import annotations
 
 import klayout.db as db

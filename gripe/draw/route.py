@@ -1,27 +1,13 @@
 """Net routing inside a row cell: each net on one Metal3 track, each pin on a
-Metal2 riser of its own lane.
+Metal2 riser of a lane that belongs to that pin alone.
 
-A pin's lane is a vertical strip that belongs to that pin alone:
-- an HBT's collector or base (the centre strip of its Metal1 bar) leaves
-  TRANS on Metal1 in the bar's own direction and lands on a Via1; its riser
-  goes on up (or down) from there on the centre lane, or, for a track on the
-  other side, turns onto one of the device's two reverse lanes (1.5 um from
-  the centre towards the axis, or 2.1 um away from it), whichever is clear;
-- an HBT's emitter plate (Metal2) reaches its emitter lane (1.5 um from the
-  centre, on the other side) by a short stub;
-- a resistor's end head has a lane at the end body's edge (bottom end: the
-  outer edge, top end: the inner edge), so both ends of one column can rise.
-The lanes of the right half mirror those of the left half (`side`), so a
-pair drawn as a device and its mirror routes as one.
-
-Nets go on the template's Metal3 signal tracks, from the first (clear of the
-block's supply via pads) to under the VB rail, plus one track above it. Tracks are given to nets widest span first, each pair of
-mirror nets onto one track, choosing the track that needs the least riser
-(a centre pin turned back across its device counts as a long one) and keeps
-every Metal2 piece 0.21 um from other nets'. A net whose pins all lie in the
-low band (bottom heads, bars leaving downwards), with no other Metal1 within
-0.22 um of the span, is one Metal1 strap there instead: no via in its path.
-Supplies are not routed here: VCC, VEE and VB pins go straight to their rails.
+The lanes of the right half mirror those of the left half, so a pair drawn as
+a device and its mirror routes as one. A centre pin that must turn back
+across its own device takes a reverse lane 1.5 um towards the axis or 2.1 um
+away from it; an emitter plate reaches its lane 1.5 um away by a stub. A net
+whose pins all lie in the low band is drawn as one Metal1 strap there when no
+other Metal1 comes within M1.e, so its path has no via. VCC, VEE and VB pins
+go straight to their rails and are not routed here.
 """
 from __future__ import annotations
 

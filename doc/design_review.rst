@@ -1,0 +1,359 @@
+GRIPE design review table
+=========================
+
+Every finding of the design reviews, with its failing case, its severity, the
+fix or the reason there is none, and the test or run that covers it. Where a
+part is not built yet, the row names its open item in ``signoff/pending``; a
+status says only what has been run. Severity: *high* means a signed figure or
+a gate could pass wrongly, or the main command would not sign off; *medium*
+means lost margin or a weakness that a later check would still catch; *low*
+means wording, documentation or upkeep.
+
+Tests are named ``file::test`` under ``tests/``. "The whole sign-off" is
+``signoff run signoff/gripe.toml`` as ``make`` runs it; its figures are in
+``build/signoff/gripe/spec/table.md``.
+
+Review of the plan (operation O, limits and errors L, budgets B)
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - O1
+     - The latch's cross-coupled storage pair drawn as a plain mirror shorts on
+       its axis; drawn with a real crossover, its plain mirror XOR is never zero.
+     - high
+     - Not built: there is no latch yet. The table's pair schema takes
+       ``crossover`` boxes.
+     - Open items ``gripe:*:gripe_dlatch_1*``, ``todo:qa:symmetry``,
+       ``todo:cases:symmetry``.
+   * - O2 / L1
+     - A grid-step sliver allowance hides a one-step nudge; float µm
+       arithmetic splits a step.
+     - high
+     - Every length is an integer in dbu on the 5 dbu grid, and the table's
+       reader rejects anything else. The symmetry deck is not built.
+     - ``test_table.py::test_off_grid_length``,
+       ``::test_length_not_integer_dbu``, ``::test_resistor_off_grid``;
+       ``test_primitives.py::test_cell_is_drawn_from_the_table``. Deck:
+       ``todo:qa:symmetry``, ``todo:crosscheck:gdstk``.
+   * - O3
+     - Counting EmWind per TRANS never differs, so an Nx rule never fires.
+     - high
+     - A device of Nx emitters is Nx instances of the kit's fixed npn13G2. The
+       rule is not built.
+     - ``test_primitives.py::test_cell_is_drawn_from_the_table``. Rule:
+       ``todo:qa:nx``, ``todo:fault:nx_changed``.
+   * - O4 / L3
+     - On the kit's libraries every rule errors for a missing layer or passes
+       without looking.
+     - medium
+     - Not built.
+     - ``todo:report:sg13g2_stdcell``, ``todo:report:sg13g2_io``.
+   * - O5 / L4
+     - The CHEF's input pair under the VCE floor; an off device under any
+       floor; a held latch's operating point on the balanced point.
+     - high
+     - The floor applies to conducting devices (IC ≥ 10 µA) only; each state
+       is confirmed in the operating point before its values are read; the
+       CHEF's input level is shifted by its bypass resistor. The latch is not
+       built.
+     - ``test_vce.py::test_floating_emitter_off_device_not_flagged_for_floor``,
+       ``::test_conducting_threshold``, ``::test_latch_state_not_written_detected``;
+       rows ``*_vce_*`` and ``slice_vce_*`` of the whole sign-off;
+       ``todo:check:vce:gripe_dlatch_1``.
+   * - L2
+     - A damaged copy caught by the wrong check; a rule that cannot run looks
+       like a catch.
+     - high
+     - Not built: no deck and no ``[[fault]]`` yet.
+     - ``todo:fault:*``, ``todo:cases:*``.
+   * - L5
+     - Pickers of a worst value take NaN; a case-sensitive reader finds no
+       ``npn13g2``; VCE between labelled nets reads high; a bisection that
+       never flips reports the top of its range.
+     - high
+     - The operating-point and netlist readers are strict; device names are
+       read in any case; VCE is read at each device's own nodes. The upset
+       bisection is not built.
+     - ``test_vce.py::test_nan_fails``, ``::test_model_name_in_either_case``,
+       ``::test_zero_devices_fails``, ``::test_extracted_vce_against_hand``;
+       ``todo:study:upset``.
+   * - B1
+     - Characterisation and the upset study can overrun CI's time.
+     - medium
+     - Run counts are in the table's ``runs``; no characterisation yet.
+     - CI's time on two cores in each closing note.
+   * - B2
+     - A fault that patches the table re-characterises everything.
+     - medium
+     - Per-cell targets exist (``make build/gds/CELL.gds``); no fault yet.
+     - ``todo:fault:*``.
+   * - B3
+     - Drawing and characterising a cell in one step cannot fit the time.
+     - low
+     - Per-cell make targets; characterisation of one cell at a time.
+     - Closing notes' timings.
+   * - B4
+     - The CHEF needs 221 GHz of gain × bandwidth at ss after layout.
+     - high
+     - Sized at ss on the schematic first, measured extracted early, then
+       re-placed and re-sized on its extracted netlist (The CHEF stage,
+       Final values).
+     - Rows chef_gain, chef_bw, chef_q of the whole sign-off.
+   * - B5
+     - At ss the divider toggles fast only with too little swing.
+     - high
+     - Not built.
+     - ``gripe:spec:dlatch_*``.
+
+Review of the plan, round 3 (device naming, levels, Liberty, upset)
+--------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R3-1
+     - Sign-off reads an output's levels as "0 at most low, 1 at least high";
+       the table's ``cml`` asks a CHEF output to reach VCC exactly and ``ef``
+       fails the EF buffer at both corners.
+     - high
+     - Not done yet: the levels are restated together with Liberty.
+     - ``gripe:logic:*``, ``gripe:liberty``.
+   * - R3-2
+     - Naming devices through the kit's LVS merges parallel units, and
+       interchangeable units get arbitrary names.
+     - high
+     - Not built: the decks come later.
+     - ``todo:qa:*``.
+   * - R3-3
+     - gdstk cannot name 22 identical npn13G2 placements.
+     - medium
+     - Not built.
+     - ``todo:crosscheck:gdstk``.
+   * - R3-4
+     - An upset study that keeps D reports the sense pair's emitter node as
+       "no upset".
+     - medium
+     - Not built.
+     - ``todo:study:upset``.
+   * - R3-5
+     - On the kit's libraries, grouping resistors by W, L and orientation
+       makes their differences zero by construction.
+     - medium
+     - Not built.
+     - ``todo:report:sg13g2_io``.
+
+Findings of the project's own runs
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - G1
+     - The kit's npn13G2 places its base cell mirrored: its collector bar is
+       the upper one, and its emitter plate spans y −0.785 … 0.770 µm.
+     - high
+     - ``NPN_R0`` in ``gripe/draw/primitives.py`` holds the kit's boxes.
+     - ``test_primitives.py::test_npn_pins_are_the_kits``.
+   * - G2
+     - With RCT drawn as two 1.5 µm bodies the EF buffer's extracted
+       bandwidth at ss was 78.96 GHz, under the 80 GHz row.
+     - high
+     - RCT redrawn as one 1 µm body of the same resistance.
+     - Row efbuf_bw of the whole sign-off.
+   * - G3
+     - Metal1 carries 1 mA per µm of width (SG13G2 Process Specification,
+       Section 2.15); 0.6 µm rails carried less than one EF buffer draws.
+     - high
+     - Rails 1.0 µm; the block straps VCC and VEE on Metal4 every 14.4 µm. The
+       drop is a hand estimate (The row template, Rails), not a simulation of
+       the block's grid.
+     - The routed block passes ``routed`` in the whole sign-off.
+   * - G4
+     - The CHEF's extracted bandwidth at ss fell from 41.5 GHz (schematic) to
+       27.5 GHz with the first placement.
+     - high
+     - Placement for short fast nets, a via-free load tap, the second pair
+       flipped, loads and feedback re-sized on the extracted netlist.
+     - Rows chef_* of the whole sign-off; The CHEF stage, Final values.
+   * - G5
+     - The router's own Metal2 spacing check let two nets 0.209 µm apart pass.
+     - medium
+     - Boxes grown by the full 0.21 µm.
+     - ``test_route.py::test_metal2_of_two_nets_too_close_fails``.
+   * - G6
+     - After the tail units were drawn alike, the CHEF's tail current still
+       reads −1.15 % where the bias cell's one load reads −0.34 % (tt): its 12
+       units' emitter resistors stand 4.1 … 4.4 mV above the cell's one VEE
+       port on the extracted VEE rail, against 1.55 mV in the bias cell.
+     - low
+     - None in the cell: 2.7 mV is about 1 % of tail current, inside the
+       ±7 % row, and the routed block straps VEE every 14.4 µm, which
+       shortens the path. The template's rail was not widened for it.
+     - Row chef_tail of the whole sign-off (tt and ss).
+   * - R2-1
+     - Pins joined across a VBE of level (CHEF to CHEF, EF output to latch
+       data) saturate or break down devices that each cell's own bench
+       never sees.
+     - high
+     - A level for every signal and bias pin in the table;
+       ``python -m gripe levels`` fails on a connection of two levels, a net
+       with other than one driver and an unconnected input. The slice's chain
+       has VCE rows of its own. The latch is not drawn.
+     - ``test_levels.py`` (every case); ``make levels`` in every ``make``; rows
+       slice_vce_* of the whole sign-off; ``todo:check:vce:gripe_dlatch_1``.
+   * - R2-2
+     - The VEE drop between the bias cell and a tail had no budget: 10 mV
+       moves a tail by about 3.6 %.
+     - high
+     - Budget 10 mV (``limits.vee_drop_mv``); ``bias_mirror`` runs eight loads
+       with their VEE 10 mV above and below the bias cell's, judged by
+       bias_tail_error; rails 1.0 µm.
+     - ``test_benches.py::test_bias_mirror_tail_current_against_hand``; row
+       bias_tail_error of the whole sign-off.
+
+Review of the first cells (R4), rebuilt on a clean clone and measured a second way
+-----------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R4-1
+     - Bare ``make`` ran only the block and no sign-off; an edited schematic
+       left the CHEF's GDS "up to date"; the README left out OpenROAD,
+       FLOW_HOME, Python 3.11, the run time and where results land; a missing
+       PDK_ROOT fell back to one machine's folder.
+     - high
+     - ``all`` is the first goal and ends in ``signoff run``; a cell's GDS
+       depends on its schematic; the README lists what the commands need and
+       which open groups come only from parts not built; PDK_ROOT and
+       FLOW_HOME are one-line errors in make, CI, the tests and the VCE check.
+     - ``test_make.py`` (every case); ``test_vce.py::test_missing_pdk_root_fails``;
+       ``.ci/run`` on a clean clone.
+   * - R4-2
+     - ``python -m gripe build`` ended in a traceback on a broken schematic or
+       a route that fails.
+     - medium
+     - Both are one line naming the file and the cause.
+     - ``test_cli.py::test_broken_schematic``, ``::test_route_that_fails``.
+   * - R4-3
+     - Checks that could not fail: the router's check saw only its own Metal2;
+       the LEF guard was given only the OBS layers; a VCE test compared the
+       table with itself; bench tests asserted the hand formula's sign and
+       ``bw_ghz > 0``; a ``raises`` without ``match``.
+     - high
+     - The router's check sees emitter plates and every Via1's landing; the
+       LEF command gives the guard every kit metal; the VCE window is held to
+       the specification's rows; the bench tests compare figures with hand
+       values and a second simulation; the ``raises`` names its message.
+     - ``test_route.py::test_metal2_near_an_emitter_plate_of_another_net_fails``,
+       ``::test_via1_on_metal1_of_another_net_fails``,
+       ``::test_via1_off_its_own_metal1_fails``;
+       ``test_lef.py::test_the_command_sees_metal_on_a_layer_without_pins``;
+       ``test_vce.py::test_limits_held_to_the_specification``;
+       ``test_benches.py`` (R4-5); ``test_primitives.py::test_rppd_under_minimum_width_fails``.
+   * - R4-4
+     - chef_tran's swing was an absolute value, so an inverted output read as
+       a good swing; efbuf_ac took its reference from the DC slope (which
+       carries self-heating) where chef_ac uses AC at 1 GHz; decks ran
+       ngspice with several threads; chef_tran's power leaves out the EF
+       buffer every CHEF needs.
+     - high
+     - The swing is signed (A high less A low); both AC benches take the
+       plateau at 1 GHz and print the DC slope for information; every deck
+       sets one thread; chef_tran prints ``stage_power_mw`` (CHEF and the EF
+       buffer it drives) for information beside ``power_mw`` (The CHEF stage).
+     - ``test_benches.py::test_chef_tran_inverted_output_fails_swing_row``;
+       rows efbuf_bw and chef_swing of the whole sign-off.
+   * - R4-5
+     - Hand checks missing for chef_ac (Q/f0 fit, gain), chef_tran (swing,
+       tail, power) and the VCE check (conducting threshold, high-supply
+       ceiling, the chain's worst over members).
+     - high
+     - Each compared once, tightly enough to catch a factor of 2 or a
+       swapped sense.
+     - ``test_benches.py::test_chef_ac_fit_on_known_network``,
+       ``::test_chef_ac_gain_against_hand``, ``::test_chef_tran_against_hand``,
+       ``::test_efbuf_bandwidth_against_own_ac_run``;
+       ``test_vce.py::test_conducting_threshold``,
+       ``::test_just_inside_the_high_supply_ceiling``,
+       ``::test_chain_worst_in_every_order_of_members``.
+   * - R4-6
+     - The level check skipped a pin with no connection, so a floating input
+       passed; a net with no driver had no case.
+     - medium
+     - An input left out or left empty is finding LVL.c; a net with no driver
+       is LVL.b.
+     - ``test_levels.py::test_floating_inputs_are_caught``,
+       ``::test_net_with_no_driver_is_caught``.
+   * - R4-7
+     - The review table was a Markdown file outside ``doc/`` with stale rows.
+     - low
+     - This table; ``docs/`` moved to ``doc/``.
+     - Read through against the tests named here.
+   * - R4-8
+     - Each CHEF tail had 32.4 Ω of extracted emitter strap where the bias
+       cell's reference and the EF buffer's tails had 13.6 Ω: chef_tail read
+       −4.1 % of its ±7 %.
+     - high
+     - One tail-unit primitive (``Row.tail_unit``) draws every tail and the
+       bias cell's reference alike; every strap now extracts to 13.56 Ω.
+       chef_tail −1.15 % at tt and ss; the rest is G6.
+     - ``test_route.py::test_every_tail_unit_is_drawn_alike``; row chef_tail
+       of the whole sign-off.
+   * - R4-9
+     - The ptap1 strip's contacts were placed from the left edge, so mirrored
+       cells differed from their reflection; the EF buffer's resistor pairs
+       were not declared.
+     - low
+     - The contact row is centred; the EF buffer's four resistor pairs are
+       declared in the table.
+     - ``test_primitives.py::test_row_cell_equals_its_reflection``.
+   * - R4-10
+     - Rule numbers written out in the generators (grid, HBT pitch, ring and
+       resistor spacing, track pitch and first track); the merge compared
+       cells by its own code while its README said LayoutDiff; two SPICE
+       readers; the CHEF chain written twice.
+     - low
+     - Each number read from the table (``kit.grid``, ``template.hbt_pitch``,
+       ``template.signal_tracks``, the ``drawing`` rules); the merge uses
+       ``db.LayoutDiff``; one strict reader (``gripe/spice/netlist.py``); the
+       chain deck built from its members.
+     - ``test_cli.py::test_route_that_fails`` (the tracks follow the table);
+       ``test_merge.py``; ``test_schematic.py``;
+       ``test_vce.py::test_chain_deck_places_every_member_once``.
+   * - R4-11
+     - Files that spoke of the work rather than the design, cited documents by
+       file name or named uncommitted files; stale figures in the notes and
+       the block's README; test operating points that claimed an ngspice
+       command; the locked specification's header changed.
+     - low
+     - Wording mended; notes cite by title and section; the test operating
+       points say they were written for the test; the lock copied again.
+     - ``signoff lock`` (lock check of the whole sign-off); a search of the
+       tracked files for the words and for ``docs/`` paths.

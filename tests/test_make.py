@@ -1,0 +1,41 @@
+"""The main command: bare `make` ends in the whole sign-off, and a cell's GDS
+is redrawn when its schematic changes."""
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def make(*args, cwd=ROOT):
+    return subprocess.run(["make", "-n", *args], cwd=cwd, capture_output=True, text=True)
+
+
+def test_bare_make_runs_the_sign_off():
+    p = make()
+    assert p.returncode == 0, p.stderr
+    lines = [l for l in p.stdout.splitlines() if l.strip()]
+    assert lines[-1] == "signoff run signoff/gripe.toml", lines[-3:]
+
+
+def test_a_cell_is_redrawn_when_its_schematic_changes(tmp_path):
+    for part in ("gripe", "rules", "cells", "block"):
+        shutil.copytree(ROOT / part, tmp_path / part, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    gds = tmp_path / "build" / "gds" / "gripe_chef_1.gds"
+    gds.parent.mkdir(parents=True)
+    gds.write_text("")
+    later = max(p.stat().st_mtime for p in tmp_path.rglob("*") if p.is_file()) + 10
+    os.utime(gds, (later, later))
+    target = "build/gds/gripe_chef_1.gds"
+    assert "gripe build" not in make(target, cwd=tmp_path).stdout
+    assert "-m gripe build gripe_chef_1" in make("-W", "cells/gripe_chef_1.spice", target, cwd=tmp_path).stdout
+    assert "gripe build" not in make("-W", "cells/gripe_bias_1.spice", target, cwd=tmp_path).stdout
+
+
+def test_a_missing_kit_folder_is_one_line():
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    p = subprocess.run(["make", "build"], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert p.returncode != 0
+    assert p.stdout.strip() == "make: PDK_ROOT is not set (the folder that holds ihp-sg13g2)"

@@ -11,35 +11,62 @@ Cells drawn so far: `gripe_bias_1` (the bias cell: 0.5 mA into `IREF` makes
 the tail bias `VB`), `gripe_efbuf_1` (a differential emitter-follower
 buffer), `gripe_chef_1` (a Cherry–Hooper limiting stage with emitter-follower
 feedback) and the fillers `gripe_fill_1`, `_2`, `_4`, `_8`. They are placed
-and routed in a small receiver slice (`block/`, `make block`) by OpenROAD.
-The D-latch, the QA decks and Liberty are not built yet: `signoff/pending`
-lists every open item.
+and routed in a small receiver slice (`block/`) by OpenROAD. The D-latch, the
+QA decks and Liberty are not built yet: `signoff/pending` lists every open
+item.
 
 ## The two commands
 
-    make          # draw every cell, write its views, run the whole sign-off
+    make          # draw every cell, write its views, check the block's levels,
+                  # route the block and run the whole sign-off
     make test     # the tests
 
 `.ci/run` installs what they need (Python packages from PyPI, `make` and
-`patch` from Debian) and runs both. The kit must be under `$PDK_ROOT`
-(`ihp-sg13g2`).
+`patch` from Debian) and runs both. What they need on the machine:
+
+| what | used by |
+|---|---|
+| `PDK_ROOT`, the folder that holds `ihp-sg13g2` | every command; a missing one is a one-line error |
+| `FLOW_HOME`, OpenROAD-flow-scripts' `flow` folder | `block/merge.py`, which reads the kit platform's layer map |
+| Python 3.11 or newer, with klayout, PyYAML and pytest | the generators, views and tests (`tomllib`) |
+| `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad` | sign-off, benches, the routed block |
+
+`make` takes about 1.5 minutes on 8 cores from a clean tree, most of it in
+`signoff run`; `make test` about 40 seconds (it runs ngspice on the
+schematics).
 
 ## Sign-off
 
-The project needs the `signoff` command (`signoff help`); `make` runs
+The project needs the `signoff` command (`signoff help`); `make` ends with
 `signoff run signoff/gripe.toml`. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, with its reason; CI prints that list.
 The specification is `signoff/gripe.limits.toml`, a locked copy that the
 project never edits.
 
+Results land in `build/signoff/gripe/`: `report.json` (verdict, figures,
+every check's items), `spec/table.md` and `spec/values.csv` (every row of
+the specification with its worst value and corner), and each tool's log.
+
+While the first release is incomplete, the verdict is `SIGNOFF OPEN`. These
+open groups come only from parts not built yet:
+
+| group | open because |
+|---|---|
+| drc, abutment, lvs, pex, lef, original, routed | the D-latch `gripe_dlatch_1` is not drawn |
+| logic, arcs, liberty | no cell is characterised yet: there is no Liberty |
+| spec | the D-latch's rows (`dlatch_*`) have no bench |
+
+Any other failure is a real one.
+
 ## Layout
 
-    rules/gripe.yaml      the rule table: layers, template, cells, limits
+    rules/gripe.yaml      the rule table: layers, template, cells, levels, limits
     gripe/table.py        its only reader
     gripe/draw/           primitives (npn13G2 instance, rppd, rsil, vias, rails),
-                          the row template, the in-cell router, one module a cell
-    gripe/spice/          the operating-point reader and the VCE check
+                          the row template and tail unit, the in-cell router, one
+                          module a cell
+    gripe/spice/          the SPICE and operating-point readers, the VCE check
     gripe/views/lef.py    LEF from the built GDS
     gripe/levels.py       the level check of a structural netlist (`python -m gripe levels`)
     cells/                hand-written schematics
@@ -47,7 +74,7 @@ project never edits.
     benches/              ngspice decks of the specification's rows
     signoff/              gripe.toml (paths and benches), the locked limits, pending
     lef/                  committed LEF, made by `make lef-commit` from build/lef
-    docs/                 the review table, the template, sizing notes
+    doc/                  the design review table, the template, sizing notes
     tests/                pytest; tests/cases/ holds our own test inputs
 
-One cell alone: `make build/gds/gripe_bias_1.gds`.
+One cell alone: `make build/gds/gripe_bias_1.gds`. The block alone: `make block`.

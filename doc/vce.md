@@ -1,4 +1,4 @@
-# The headroom check: VCE of every npn13G2
+# The headroom check
 
 `gripe/spice/vce.py` reads the VCE of every `npn13G2` of a cell at ngspice operating
 points, at each static state of the cell, against the window of the rule table
@@ -11,86 +11,91 @@ points, at each static state of the cell, against the window of the rule table
 | VCE floor, every conducting device | `vce_min_mv` | 500 mV |
 | a device conducts at IC >= | `conducting_ua` | 10 uA |
 
-Neither the kit's DRC and LVS nor sign-off look at voltages across devices
-(`signoff help drawn`: "Not checked: ... voltages across devices").
+The three VCE limits repeat the specification's rows, and a test holds them equal to
+the ceilings and floor of every `*_vce_max_v` and `*_vce_min_v` row. Neither the kit's
+DRC and LVS nor sign-off look at voltages across devices (`signoff help drawn`: "Not
+checked: ... voltages across devices").
 
 ## What it reads
 
-- **The netlist**: `$SIGNOFF_NETLIST` under sign-off: the extracted netlists that
-  `signoff extract` writes, or the schematics with `signoff sim ... --schematic`.
-  The cell's `.subckt` is read strictly (comments, subcircuits, `.end`; any other line
-  is an unparsed line and fails). Every instance whose model is `npn13G2` in any case
-  is a device (the extracted netlist writes `npn13g2`); its four nodes are c, b, e, s.
-  The count is held to the schematic's (`[library] schematic` of `signoff/gripe.toml`,
-  `cells/{cell}.spice`); none found, or a different count, fails.
+- **The netlist**: `$SIGNOFF_NETLIST` under sign-off, which holds the extracted
+  netlists that `signoff extract` writes, or the schematics with
+  `signoff sim ... --schematic`. It is read by the strict SPICE reader
+  `gripe/spice/netlist.py`, which `gripe/draw/schematic.py` also uses: comments,
+  subcircuits and `.end` only, and any other line is an unparsed line and fails.
+  Every instance whose model is `npn13G2` in any case is a device (the extracted
+  netlist writes `npn13g2`), and its four nodes are c, b, e, s. A bare bipolar
+  (`Q`) line or an instance of another subcircuit of the file fails, because the
+  cells are flat. The count is held to the schematic's (`[library] schematic` of
+  `signoff/gripe.toml`, `cells/{cell}.spice`), and none found or a different count
+  fails.
 - **The operating point**: for each state, ngspice writes it as an ASCII raw file
   (`set filetype=ascii`, `op`, `write FILE.raw`). `gripe/spice/op.py` reads that form
   only: one plot named `Operating Point`, real, one point. An empty file, an unparsed
   line, a NaN or inf, a count that disagrees with the lines, a second plot or a node
   asked for that is not in the file fails with one line `FILE: line N: cause`.
 - **VCE** is v(c) - v(e) at the device's own terminal nodes, the nodes of its line in
-  the netlist (under RC extraction they differ from the labelled nets by the wire
-  drops); **IC** is `@q.xdut.<device>.qnpn13g2[ic]` (the kit's `npn13G2` subcircuit
+  the netlist. Under RC extraction they differ from the labelled nets by the wire
+  drops. **IC** is `@q.xdut.<device>.qnpn13g2[ic]` (the kit's `npn13G2` subcircuit
   holds `Qnpn13G2`), saved before `op`.
 
 A device is flagged `over` when VCE is above the ceiling, and `under` when it conducts
-and VCE is below the floor; an off device (IC < 10 uA) is not held to the floor and
-does not enter `vce_min_v`.
+and VCE is below the floor. An off device (IC < 10 uA) is not held to the floor and
+does not enter `vce_min_v`, because its floating emitter says nothing of saturation.
 
 **The high-supply ceiling** applies when `$SIGNOFF_VDD` is above every corner's
-nominal supply in the specification (`signoff/gripe.limits.toml` `[[corner]]`: 3.3 V
-at tt, 3.135 V at ss), so at 3.465 V with either corner's models. A nominal supply at
-either corner (3.3 V at ss as well) keeps the 1.4 V ceiling. A corner that is not the
-specification's fails.
+nominal supply in the specification (`[[corner]]`: 3.3 V at tt, 3.135 V at ss), so at
+3.465 V with either corner's models. A nominal supply at either corner (3.3 V at ss as
+well) keeps the 1.4 V ceiling. A corner that is not the specification's fails.
 
 ## States
 
 Each cell has a fixture (`FIXTURES` in `vce.py`): the cells it needs beside it, its
 states, and the deck lines that place it as `Xdut` in one state. Each state is one
-ngspice run (one thread: `OMP_NUM_THREADS=1`, `set num_threads=1`) of one `op`.
+ngspice run of one `op` on one thread (`OMP_NUM_THREADS=1`, `set num_threads=1`).
 Before its values are read, the operating point must show the state: v(VCC) at
-`$SIGNOFF_VDD` within 1 mV, and each `(hi, lo, volts)` of the state's record,
-v(hi) - v(lo) >= volts. A run whose ngspice exits non-zero, whose log has an error,
-`failed`, `aborted`, `no convergence`, `timestep too small` or `iteration limit`, or
-that writes no raw file, fails.
+`$SIGNOFF_VDD` within 1 mV, and for each `(hi, lo, volts)` of the state's record,
+v(hi) - v(lo) >= volts. A run fails when ngspice exits non-zero, when its log has an
+error, `failed`, `aborted`, `no convergence`, `timestep too small` or `iteration
+limit`, or when it writes no raw file. A failed gmin stepping that a later stepping
+completes does not void the run, because ngspice goes on from dynamic to true gmin
+stepping and then to source stepping.
 
 | cell | surroundings | states |
 |---|---|---|
-| `gripe_bias_1` | 0.5 mA from VCC into IREF; VB loaded by `gripe_efbuf_1` (A = VCC, A_N = VCC - 0.4 V), as `benches/bias_mirror.sp` | `load1`: one load; `load8`: eight loads |
-| `gripe_efbuf_1` | VB from `gripe_bias_1` fed 0.5 mA from VCC into IREF | `A_high`: A = VCC, A_N = VCC - 0.4 V; `A_low`: the reverse (levels from the table's `levels.cml`); confirmed by v(A) - v(A_N) >= 0.396 V and v(Y) - v(Y_N) >= 0.2 V (reversed for `A_low`) |
+| `gripe_bias_1` | 0.5 mA from VCC into IREF, VB loaded by `gripe_efbuf_1` (A = VCC, A_N = VCC - 0.4 V), as in the `bias_mirror` bench | `load1`: one load; `load8`: eight loads |
+| `gripe_efbuf_1` | VB from `gripe_bias_1` fed 0.5 mA from VCC into IREF | `A_high`: A = VCC, A_N = VCC - 0.4 V; `A_low`: the reverse (levels from the table's `levels.cml`). Confirmed by v(A) - v(A_N) >= 0.396 V and v(Y) - v(Y_N) >= 0.2 V (reversed for `A_low`) |
+| `gripe_chef_1` | driven by a `gripe_efbuf_1` (`xdrv`) whose inputs sit at the `cml` levels, loaded by a `gripe_efbuf_1` (`xload`), every tail biased by `gripe_bias_1` fed 0.5 mA | `A_high` and `A_low` of the driver's input. Confirmed by v(A) - v(A_N) >= 0.36 V and v(Y) - v(Y_N) >= 0.2 V (reversed for `A_low`) |
 
-The bias cell has one input state (IREF = 0.5 mA); its load count sets QH's current
-(0.269 mA at ss with one load, 0.327 mA with eight: docs/sizing.md), so both ends of
-the one-to-eight range of `bias_mirror` are states.
+The bias cell has one input state (IREF = 0.5 mA). Its load count sets QH's current
+(0.269 mA at ss with one load, 0.327 mA with eight: Sizing of the bias cell and the EF
+buffer, Results), so both ends of the one-to-eight range of `bias_mirror` are states.
 
 A cell that stores (the latch) is to write each state by a clock edge in a transient,
 in both clock phases, and give a state record (for instance `("q", "q_n", 0.2)`) that
-the operating point must show; `confirm_state` is that check, and
+the operating point must show. `confirm_state` is that check, and
 `tests/cases/vce/latch_not_written.raw` is a state that was not written.
 
 ## Output
 
-`vce_<CELL>.csv` in the run folder, a row per device and state: device, nets (c, b,
-e as in the netlist), vce_v, ic_ua, state, corner (name and supply), verdict (`ok`,
+`vce_<CELL>.csv` in the run folder has a row per device and state: device, nets (c, b,
+e as in the netlist), vce_v, ic_ua, state, corner (name and supply) and verdict (`ok`,
 `ok (off)`, `FLAG over 1.4 V`, `FLAG under 0.5 V`). The same table is printed, then
-the worst over every state:
+the count of flagged rows and the worst over every state:
 
+    flagged: 0 of 12
     vce_max_v = 1.2752
     vce_min_v = 0.8376
 
-The exit status is 0 when the check ran (the specification's rows judge the figures,
-and the table names each flagged device) and 2 when it cannot run; sign-off voids a
-run whose command exits non-zero, so a finding does not change the status.
+The exit status is 0 when the check ran and 2 when it cannot run. The specification's
+rows judge the figures and the table names each flagged device. Sign-off voids a run
+whose command exits non-zero, so a finding does not change the status.
 
 ## How to run
 
-As the sign-off benches, with cell lists that bring the other cell of the fixture in
-(`$SIGNOFF_NETLIST` then holds both):
-
-    [[bench]]
-    name = "bias_vce"
-    command = "python3 -m gripe.spice.vce gripe_bias_1"
-    cell = ["gripe_bias_1", "gripe_efbuf_1"]
+Under sign-off it runs as the benches `bias_vce`, `efbuf_vce` and `chef_vce` of
+`signoff/gripe.toml`. Each bench's cell list brings in the other cells of the fixture,
+so `$SIGNOFF_NETLIST` holds them all:
 
     [[bench]]
     name = "efbuf_vce"
@@ -102,16 +107,21 @@ Alone, with the inputs that sign-off would give:
     python3 -m gripe.spice.vce gripe_efbuf_1 --netlist CELLS.spice --header HEADER.spice \
         --dir RUNDIR --vdd 3.3 --corner tt
 
-(without `$SPICE_USERINIT_DIR` it copies the kit's `.spiceinit` into RUNDIR).
+Without `$SPICE_USERINIT_DIR` it copies the kit's `.spiceinit` into RUNDIR.
 
 ## Figures
 
-Every figure below is from `signoff sim build/vce_try.toml BENCH --corner tt|ss
-[--schematic]`, where `build/vce_try.toml` is `include = "signoff/gripe.toml"` and the
-two `[[bench]]` entries above; each command runs the corner's nominal supply and
-3.465 V (the `at` of the `*_vce_max_high_supply` rows). Extracted netlists are those
-of that command (RC extraction). Worst device and state in brackets; no device was
-flagged in any run.
+The figures below were made before the `bias_vce` and `efbuf_vce` entries were
+committed, by `signoff sim` on a copy of `signoff/gripe.toml` with those two entries
+added (`--corner tt|ss`, and `--schematic` for the schematic columns). The committed
+configuration now holds them, so `signoff sim signoff/gripe.toml bias_vce --corner tt`
+makes the same run. Each command runs the corner's nominal supply and 3.465 V (the `at`
+of the `*_vce_max_high_supply` rows), and the extracted netlists are those of the same
+command (RC extraction). The extracted figures are of the cells as drawn before every
+tail unit was drawn by one primitive (The row template, Tail units); the whole sign-off
+after that change (`make`) gave the same extracted figures to 0.1 mV, since the bias
+cell and the EF buffer changed only in their ptap1 contacts. The worst device and state
+are in brackets. No device was flagged in any run.
 
 ### gripe_bias_1 (`bias_vce`)
 
@@ -131,55 +141,74 @@ flagged in any run.
 | tt 3.465 V | 1.3875 (XQT1A, A_high) | 1.3756 (X8, A_low) | 0.8793 (XQF1, A_high) | 0.8792 (XQF1, A_high) |
 | ss 3.465 V | 1.3133 (XQT1A, A_high) | 1.3013 (X8, A_low) | 0.8165 (XQF1, A_high) | 0.8163 (XQF1, A_high) |
 
-These are with RCT drawn as one rppd body of w = 1 um, l = 7.065 um (cells/gripe_efbuf_1.spice,
-and its extraction in the runs above). In the extracted `gripe_efbuf_1` the
-tail units are numbered `X8`, `X10`, `X11`, `X13` (the followers keep `XQF1`, `XQF2`);
-the table gives their nets. Their VCE is about 12 mV under the schematic's: each tail's
+These are with RCT drawn as one rppd body of w = 1 um, l = 7.065 um, as in
+`cells/gripe_efbuf_1.spice`. In the extracted `gripe_efbuf_1` the tail units are
+numbered `X8`, `X10`, `X11`, `X13` (the followers keep `XQF1`, `XQF2`), and the table
+gives their nets. Their VCE is about 12 mV under the schematic's, because each tail's
 0.5 mA crosses the emitter wire to its RE (13.6 ohm, 6.8 mV) and the wire from Y or
 Y_N to its RCT (15.0 to 16.0 ohm, 7.5 to 8.0 mV). The least margin is the floor at ss
 3.135 V on the extracted netlist: 0.5895 V, 89.5 mV.
 
 ### Against the schematic sizing and a hand calculation
 
-- Schematic level, against the VCE table of docs/sizing.md (`sh probe.sh vce_probe.sp
-  ...`, made with the first RCT of the same resistance): every device agrees to 0.5 mV
-  at tt (3.3 V and 3.465 V); at ss QR, QH and QF agree to 0.5 mV and the tail units read
-  2.2 to 2.9 mV lower (the new body is 2066.7 ohm at wcs against 2064.3 ohm,
-  docs/sizing.md). `tests/test_vce.py::test_schematic_against_sizing` runs the check at
-  tt on `cells/*.spice` and holds QR, QH (one and eight loads), QF1, QF2, QT1A and QT2B
-  to 1.5 mV of that table.
-- Extracted, hand calculation: XQR of `gripe_bias_1` at tt, state load1
-  (`tests/cases/vce/bias_extracted_tt.spice` and `bias_extracted_tt_load1.raw`, the
-  netlist and operating point of `signoff sim build/vce_try.toml bias_vce --corner tt`).
-  Its emitter node `ner` reaches RE's end `ner__emitter0xt0` through `Rw1` = 13.5617 ohm.
-  VCE = V(nc) - V(ner__emitter0xt0) - IE x Rw1, IE = IC (1 + 1/735) = 0.5003 mA
-  (beta 735 at tt, docs/sizing.md): 1.0723 - 0.0068 = 1.0656 V, as printed (1.0656 V);
-  the labelled net alone would read 1.0723 V
+- Schematic level, against the VCE table of "Sizing of the bias cell and the EF
+  buffer" (Results), which was made by `sh probe.sh vce_probe.sp ...` with the first
+  RCT of the same resistance. Every device agrees to 0.5 mV at tt (3.3 V and
+  3.465 V). At ss QR, QH and QF agree to 0.5 mV and the tail units read 2.2 to 2.9 mV
+  lower, because the new body is 2066.7 ohm at wcs against 2064.3 ohm (the same note,
+  Chosen values). `tests/test_vce.py::test_schematic_against_sizing` runs the check
+  at tt on `cells/*.spice` and holds QR, QH (one and eight loads), QF1, QF2, QT1A and
+  QT2B to 1.5 mV of that table.
+- Extracted, against a hand calculation: XQR of `gripe_bias_1` at tt, state load1.
+  `tests/cases/vce/bias_extracted_tt.spice` and `bias_extracted_tt_load1.raw` are the
+  netlist and operating point of the `bias_vce` run at tt above, cut down to what the
+  calculation reads. Its emitter node `ner` reaches RE's end `ner__emitter0xt0`
+  through `Rw1` = 13.5617 ohm. VCE = V(nc) - V(ner__emitter0xt0) - IE x Rw1, with
+  IE = IC (1 + 1/735) = 0.5003 mA (beta 735 at tt, Sizing of the bias cell and the EF
+  buffer, Reasoning), gives 1.0723 - 0.0068 = 1.0656 V, as printed (1.0656 V). The
+  labelled net alone would read 1.0723 V
   (`tests/test_vce.py::test_extracted_vce_against_hand`).
 
 ## Tests
 
-`python3 -m pytest -q tests/test_vce.py` (36 tests, about 1 s; two of them run ngspice). Cases in
-`tests/cases/vce/`: `six.spice` with `limits.raw` (1.401 V and 1.501 V flagged,
-1.399 V not; 0.499 V conducting flagged, 0.501 V not; at the high supply 1.401 V not
-flagged and 1.501 V flagged; a floating-emitter device at VCE 0.1 V and IC 5 uA not
-held to the floor), `two.spice` with `order_a.raw` / `order_b.raw` (unequal VCE in
-both orders, over devices and over states), `nan.raw`, `missing_node.raw`,
-`garbled.raw`, `empty.raw`, `garbled.spice`, `nodev.spice`, `one.spice` (a schematic
-with another count), `garbled.limits.toml`, `latch_not_written.raw` and
-`latch_written.raw`; with no ngspice on PATH, and with a model header that holds no
-models, the check fails. The hand-made operating points are written in the
-form ngspice writes.
+`python3 -m pytest -q tests/test_vce.py tests/test_schematic.py` runs 63 tests (52 and
+11), in about 5 s here. Three of them run ngspice. Cases are in `tests/cases/vce/` and
+`tests/cases/schematic/`, and the hand-made operating points are written in the form
+ngspice writes.
+
+| group | cases |
+|---|---|
+| limits | the table's VCE window held to the specification's rows (`test_limits_held_to_the_specification`); `six.spice` with `limits.raw`: 1.401 V and 1.501 V flagged and 1.399 V not, 0.499 V conducting flagged and 0.501 V not; at the high supply 1.401 V not flagged and 1.501 V flagged; a floating-emitter device at VCE 0.1 V and IC 5 uA not held to the floor |
+| thresholds | `two.spice` with `threshold.raw`: two devices under the floor, 9.99 uA off and exactly 10 uA flagged, and only the conducting one sets `vce_min_v`; with `high.raw`: 1.499 V passes at the high supply and is flagged at 3.3 V, 1.501 V is flagged |
+| worst | `order_a.raw` / `order_b.raw`: unequal VCE in both orders, over devices and over states; the chain's greatest and least over members in every order (three members in all six orders, two in both), held by one member or by two |
+| netlist | the model name in either case; no device (`nodev.spice`), another count than the schematic's (`one.spice`), an unparsed line (`garbled.spice`) and a missing file fail |
+| operating point | `nan.raw`, `missing_node.raw`, `garbled.raw`, `empty.raw` and a missing file fail |
+| states | `latch_not_written.raw` is caught and `latch_written.raw` confirmed; a state at another supply is caught |
+| supply and corner | the high-supply decision at 3.465 V (tt, ss), 3.3 V (tt, ss), 3.135 V (ss) and 3.301 V (tt); an unknown corner and `garbled.limits.toml` fail |
+| running | no inputs, no ngspice on PATH, a model header with no models, no `PDK_ROOT` (one line, exit 2) and `--chain` on a cell without a chain fail; gmin stepping that fails and then completes stands, and one that never completes voids the run |
+| output | the CSV's header and first row |
+| against a second calculation | `test_extracted_vce_against_hand` and `test_schematic_against_sizing` (above) |
+| chain | a member's rows are named INSTANCE.DEVICE and read its own nodes; the deck places every member once; on the schematics at tt the printed figures are the greatest VCE and the least conducting VCE over every member |
+| schematic reader (`test_schematic.py`) | the connections of a small cell; an unparsed line, a missing file, another cell, a table device missing, a device not in the table, bodies not in series, a bare SPICE element, an npn13G2 without its substrate node and a wrong segment count fail; the three library schematics match the table |
 
 ## The slice's chain (`--chain`)
 
 `python3 -m gripe.spice.vce gripe_chef_1 --chain` (bench `slice_vce`) runs the CHEF
-stage's fixture, the routed slice's chain (gripe_bias_1 fed 0.5 mA; a gripe_efbuf_1 whose
-inputs sit at the CML levels, both states; the CHEF stage; the gripe_efbuf_1 it drives),
-and judges every npn13G2 of every cell of it, each held to its own schematic's count; a
-device of another instance than the CHEF is named INSTANCE.DEVICE in the table
-`vce_gripe_chef_1_chain.csv`. Its rows (slice_vce_max, slice_vce_max_high_supply,
-slice_vce_min) are the project's own, in signoff/gripe.toml. `signoff sim
-signoff/gripe.toml slice_vce --corner tt|ss` on the extracted netlists: greatest VCE
-1.275 V (tt), 1.212 V (ss), 1.376 V (tt, 3.465 V), 1.301 V (ss, 3.465 V); least of a
-conducting device 0.653 V (tt), 0.553 V (ss).
+stage's fixture, which is the routed slice's chain (gripe_bias_1 fed 0.5 mA, a
+gripe_efbuf_1 whose inputs sit at the CML levels in both states, the CHEF stage, and
+the gripe_efbuf_1 it drives). It judges every npn13G2 of every cell of it, each held
+to its own schematic's count. A device of another instance than the CHEF is named
+INSTANCE.DEVICE in the table `vce_gripe_chef_1_chain.csv`. Its rows (slice_vce_max,
+slice_vce_max_high_supply, slice_vce_min) are the project's own, in
+`signoff/gripe.toml`.
+
+The whole sign-off (`make`) on the extracted netlists, after every tail unit was drawn
+by one primitive:
+
+| figure | tt 3.3 V | ss 3.135 V | tt 3.465 V | ss 3.465 V |
+|---|---:|---:|---:|---:|
+| greatest VCE | 1.2752 V | 1.2120 V | 1.3755 V | 1.3011 V |
+| least VCE of a conducting device | 0.6489 V | 0.5423 V | - | - |
+
+The least figure is the CHEF's own (its chef_vce row gives the same 0.5423 V at ss),
+0.011 V lower than before the redraw (0.553 V), and the greatest the EF buffer's.
