@@ -1,12 +1,7 @@
 gripe_bias_1 mirror accuracy: tail current with one and with eight gripe_efbuf_1 loads on VB
-* Each circuit has its own gripe_bias_1 and its own ideal 0.5 mA reference, and each load has four
-* tail units, so a load's tail current should be 4 x IREF. The loads sit at a static input state.
-* A load's tail (collector) current is the current out of its VEE lead less the current into its
-* VB lead, each through a 0 V source.
-* tail_error_pct is 100 x (summed tail current / (loads x 4 x IREF) - 1), printed four times: one
-* load, eight loads, and eight loads whose VEE is 10 mV above and 10 mV below the bias cell's (the
-* table's limits.vee_drop_mv, the most VEE difference that rails and straps allow). vb_v, VB of the
-* first two circuits, is printed for information.
+* Each circuit has its own gripe_bias_1 and ideal 0.5 mA reference; each load has four tail
+* units, so its tail current should be 4 x IREF. Circuits 3 and 4 put the loads' VEE 10 mV above
+* and below the bias cell's, the table's limits.vee_drop_mv.
 
 VCC VCC 0 {vdd}
 VA A VCC DC 0
@@ -65,6 +60,8 @@ XloadM8 A A_N yaM8 ybM8 VBML VCC eeM gripe_efbuf_1
 set num_threads=1
 
 op
+* tail (collector) current of the loads: out of the VEE lead less into the VB lead;
+* tail_error_pct for one load, eight, eight with VEE +10 mV, eight with VEE -10 mV
 let iref = 0.5e-3
 let itail1 = i(VEE1) - i(VB1L)
 let itail8 = i(VEE8) - i(VB8L)

@@ -1,21 +1,7 @@
 gripe_chef_1 differential gain, bandwidth and pole Q, driven and loaded by gripe_efbuf_1 as in a chain
-* The CHEF under test (Xdut) is fed by a gripe_efbuf_1 from a source of 100 ohm a side around
-* VCC - 0.2 V, and drives the rest of a chain (gripe_efbuf_1, gripe_chef_1, gripe_efbuf_1), so that
-* its load is what follows a CHEF. The gain is (v(Y) - v(Y_N)) / (v(A) - v(A_N)) at its own pins.
-* gain_db is the AC gain at 1 GHz, and bw_ghz the first frequency where the AC gain falls 3 dB
-* under it. No AC point below 1 GHz is used, because ngspice's small-signal model of the npn13G2
-* self-heating is wrong below the thermal pole. gain_dc_db, the slope of a DC sweep of the source
-* over +-2 mV (thermal feedback included), is printed for information.
-* q and f0_ghz fit H = G0 / (1 - x^2 + j x/Q), x = f/f0, to the magnitude at f1 (1 dB under
-* gain_db) and f3 (3 dB under). With y = (G0/|H|)^2 - 1 = (1/Q^2 - 2) x^2 + x^4, each point gives
-* y/f^2 = a p + p^2 f^2 (p = 1/f0^2, a = 1/Q^2 - 2), two linear equations in (a p, p^2).
-* gbw_ghz is the linear gain times bw_ghz.
-* q_eq9 and f0_eq10_ghz, for information, are equations (9) and (10) of Holdenried, Haslett and
-* Lynch, Analysis and Design of HBT Cherry-Hooper Amplifiers With Emitter-Follower Feedback,
-* Section III, with R'f + rd5 replaced by (Rf + re5 + rd5) || RB. Resistances come from replica
-* bodies, VT from two replica diodes, re = 28.5 ohm from the model card, C1 = Cpi3 + 2 Cmu3 +
-* 2 (Cmu1 + Csub1) (two Q1 devices; the cascode holds A2 near -1) and CL = the load buffer's input
-* capacitance at 10 GHz + Cmu + Csub of the cascode. Wiring capacitance is not in them.
+* The CHEF under test (Xdut) is fed by a gripe_efbuf_1 from 100 ohm a side around VCC - 0.2 V and
+* drives the rest of a chain, so its load is what follows a CHEF. No AC point below 1 GHz is used:
+* ngspice's small-signal model of the npn13G2 self-heating is wrong below the thermal pole.
 
 VCC VCC 0 {vdd}
 IREF VCC IREF DC 0.5m
@@ -79,12 +65,19 @@ CE1R e1r 0 1n
 .control
 set num_threads=1
 
+* DC slope over +-2 mV, thermal feedback included: information only
 dc VD -0.002 0.002 0.002
 let vout = v(Y) - v(Y_N)
 let vin = v(A) - v(A_N)
 let gain_dc_db = db((vout[2] - vout[0]) / (vin[2] - vin[0]))
 print gain_dc_db
 
+* equations (9) and (10) of Holdenried, Haslett and Lynch, Analysis and Design of HBT
+* Cherry-Hooper Amplifiers With Emitter-Follower Feedback, Section III, for information:
+* R'f + rd5 taken as (Rf + re5 + rd5) || RB, resistances from replica bodies, VT from two
+* replica diodes, re from the model card, C1 = Cpi3 + 2 Cmu3 + 2 (Cmu1 + Csub1) (two Q1
+* devices, the cascode holds A2 near -1), CL = the load buffer's input + Cmu + Csub of the
+* cascode. Wiring is not in them.
 op
 let r1 = 1/i(VR1)
 let r2 = 1/i(VR2)
@@ -118,6 +111,9 @@ let c1_ff = 1e15*c1
 let cl_ff = 1e15*cl
 print q_eq9 f0_eq10_ghz c1_ff cl_ff
 
+* gain at the 1 GHz plateau, the -3 dB point under it, and H = G0 / (1 - x^2 + j x/Q),
+* x = f/f0, fitted to |H| at f1 (1 dB under) and f3 (3 dB under): with p = 1/f0^2 and
+* a = 1/Q^2 - 2, each point gives y/f^2 = a p + p^2 f^2, y = (G0/|H|)^2 - 1
 ac dec 200 1e9 300e9
 let h = (v(Y) - v(Y_N)) / (v(A) - v(A_N))
 let hdb = db(h)

@@ -1,15 +1,7 @@
 gripe_chef_1 limiting swing, tail current and power, driven and loaded by gripe_efbuf_1 as in a chain
-* The CHEF under test (Xdut) is fed by a gripe_efbuf_1 and drives the rest of a chain (gripe_efbuf_1
-* Xload, gripe_chef_1, gripe_efbuf_1). The source swaps a full `cml` swing (one side at VCC, the
-* other at VCC - 0.4 V, 100 ohm a side) as a 2 GHz square with 20 ps edges, far beyond the CHEF's
-* linear range. A is high while sq = 0 (270..500 ps of each period) and low while sq = 0.4.
-* swing_vppd is the mean of v(Y) - v(Y_N) over 400..490 ps of the last period (A high) less its mean
-* over 150..240 ps (A low). Y follows A, so the figure is signed and an inverted output reads negative.
-* tail_error_pct compares the CHEF's summed tail collector current with 12 units x 0.5 mA: the mean
-* current out of its VEE pin less the mean current into its VB pin, over the last period. It is taken
-* at the pins because extraction does not keep the names of the tail units' inner nets.
-* power_mw is vdd x the mean current into the CHEF's own VCC pin. stage_power_mw adds Xload's VCC
-* current (the bias cell is left out). vb_v is printed for information.
+* The CHEF under test (Xdut) is fed by a gripe_efbuf_1 and drives the rest of a chain. The source
+* swaps a full `cml` swing (100 ohm a side) as a 2 GHz square with 20 ps edges, far beyond the
+* CHEF's linear range: A is high while sq = 0 (270..500 ps of each period), low while sq = 0.4.
 
 VCC VCC 0 {vdd}
 IREF VCC IREF DC 0.5m
@@ -41,20 +33,22 @@ set num_threads=1
 
 tran 1p 2n
 
-* swing
+* swing: A high less A low, each window ending before an edge; Y follows A, so an
+* inverted output reads negative
 let vout = v(Y) - v(Y_N)
 meas tran vlo avg vout from=1.65n to=1.74n
 meas tran vhi avg vout from=1.90n to=1.99n
 let swing_vppd = vhi - vlo
 print swing_vppd
 
-* tail current
+* tail current against 12 units x 0.5 mA, from the pins: out of VEE less into VB
+* (extraction does not keep the names of the units' inner nets)
 meas tran iee avg i(VDEE) from=1.5n to=2n
 meas tran ivb avg i(VDVB) from=1.5n to=2n
 let tail_error_pct = 100*((iee - ivb)/(12*0.5e-3) - 1)
 print tail_error_pct
 
-* power
+* power: the CHEF alone, and with the EF buffer it drives (bias cell in neither)
 meas tran icc avg i(VDCC) from=1.5n to=2n
 meas tran iload avg i(VLCC) from=1.5n to=2n
 let vdd_v = v(VCC)[0]

@@ -1,26 +1,25 @@
 * gripe_chef_1: CHEF limiting stage of the GRIPE CML library (IHP SG13G2)
 * Cherry-Hooper amplifier with emitter-follower feedback (Holdenried, Haslett and Lynch,
 * Analysis and Design of HBT Cherry-Hooper Amplifiers With Emitter-Follower Feedback for
-* Optical Communications, Fig. 1), with a cascode QC3/QC4 on the second pair and a bypass RB
-* beside each follower. A, A_N are at the `ef` level and Y, Y_N at `cml`, and Y follows A.
-* RBP/RBN lift v1, v2 by about 0.2 V so that Q1/Q2 keep VCE >= 0.5 V fully switched
-* (The CHEF stage, The input level and the level shift).
-* The followers' own current (about 2 mA) through RCBA || RCBB sets vcas, the cascode base,
-* about 0.1 V under VCC.
-* Tail units of 0.5 mA (base on VB, emitter resistor equal to RE of gripe_bias_1): four on
-* ec1, four on ec2, two on each follower. RCT* take up the surplus voltage of each unit.
-* Series bodies of one resistor are named R<name>_1, R<name>_2, ..., each with its own inner net.
-* The fourth terminal of npn13G2, rppd and rsil is the substrate, tied to VEE.
+* Optical Communications, Fig. 1), with a cascode on the second pair and a bypass RB beside
+* each follower. A, A_N are at the `ef` level and Y, Y_N at `cml`; Y follows A.
+* Series bodies of one resistor are R<name>_1, R<name>_2, ..., the table's segments.
 .subckt gripe_chef_1 A A_N Y Y_N VB VCC VEE
 XQ1A v1 A ec1 VEE npn13G2 Nx=1
 XQ1B v1 A ec1 VEE npn13G2 Nx=1
 XQ3 x3 v1 ec2 VEE npn13G2 Nx=1
+* cascode: its base vcas sits about 0.1 V under VCC, set by the followers' own
+* current (about 2 mA) through RCBA || RCBB
 XQC3 Y vcas x3 VEE npn13G2 Nx=1
 XR2P Y t1 VEE rppd w=2e-6 l=0.9e-6
 XR1P t1 VCC VEE rsil w=2e-6 l=2.8e-6
 XQ5 vcas t1 e5 VEE npn13G2 Nx=1
 XRFP e5 v1 VEE rppd w=2e-6 l=0.9e-6
+* RB lifts v1 by about 0.2 V so that Q1 keeps VCE >= 0.5 V fully switched
+* (The CHEF stage, The input level and the level shift)
 XRBP t1 v1 VEE rppd w=1e-6 l=3.23e-6
+* tail units of 0.5 mA (base on VB, emitter resistor equal to RE of gripe_bias_1): two on
+* each follower, four on ec1, four on ec2; RCT* take up the surplus voltage of each unit
 XQT5A ct5a VB et5a VEE npn13G2 Nx=1
 XRCT5A_1 e5 rct5a_1 VEE rppd w=0.6e-6 l=2.315e-6
 XRCT5A_2 rct5a_1 ct5a VEE rppd w=0.6e-6 l=2.315e-6

@@ -1,10 +1,4 @@
-"""Level check of a structural netlist against the table's pin levels.
-
-A driver is a cell's OUTPUT pin or a block input port; a receiver is a
-cell's INPUT pin or a block output port. A netlist that cannot be read, an
-unknown cell or pin and a pin with no level raise LevelError (the check cannot
-run), never an empty list.
-"""
+"""Level check of a structural netlist against the table's pin levels."""
 from __future__ import annotations
 
 import re
@@ -73,7 +67,10 @@ def parse_verilog(path) -> Module:
 
 
 def check(mod: Module, table, path="netlist") -> list[str]:
-    """Findings of one module against the table's levels."""
+    """Findings of one module. A driver is a cell's OUTPUT pin or a block input
+    port, a receiver a cell's INPUT pin or a block output port. A netlist that
+    cannot be read, an unknown cell or pin and a pin with no level raise
+    LevelError: the check cannot run."""
     blk = table.block["levels"]
     drivers, receivers = {}, {}
     for p, d in mod.ports.items():

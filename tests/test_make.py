@@ -8,8 +8,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def environment(**drop):
+    """The environment without what an enclosing make passes down (`make test`)."""
+    return {k: v for k, v in os.environ.items()
+            if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", *drop)}
+
+
 def make(*args, cwd=ROOT):
-    return subprocess.run(["make", "-n", *args], cwd=cwd, capture_output=True, text=True)
+    return subprocess.run(["make", "-n", *args], cwd=cwd, env=environment(), capture_output=True,
+                          text=True)
 
 
 def test_bare_make_runs_the_sign_off():
@@ -35,7 +42,7 @@ def test_a_cell_is_redrawn_when_its_schematic_changes(tmp_path):
 
 
 def test_a_missing_kit_folder_is_one_line():
-    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
-    p = subprocess.run(["make", "build"], cwd=ROOT, env=env, capture_output=True, text=True)
+    p = subprocess.run(["make", "build"], cwd=ROOT, env=environment(PDK_ROOT=True), capture_output=True,
+                       text=True)
     assert p.returncode != 0
     assert p.stdout.strip() == "make: PDK_ROOT is not set (the folder that holds ihp-sg13g2)"

@@ -1,12 +1,5 @@
-"""gripe_bias_1: the reference current IREF into a flipped npn13G2 QR with
-emitter degeneration RE and a collector resistor RC, made diode-connected by
-the beta helper QH (base on IREF, emitter on VB, collector through RH to VCC);
-RPD pulls VB down so that QH stays biased. QR, RE and RC are drawn as the
-tail unit that every tail of the library uses, so that the mirror's emitter
-paths match. VB leaves on its Metal3 rail.
-
-Columns, left to right: RPD | RE | QR | RC | RH | QH.
-"""
+"""gripe_bias_1, left to right: RPD | RE | QR | RC | RH | QH. QR with RE and RC
+is drawn as the library's tail unit, so the mirror's emitter paths match."""
 from __future__ import annotations
 
 from gripe.draw.template import Row, site_width

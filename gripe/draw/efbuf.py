@@ -1,12 +1,5 @@
-"""gripe_efbuf_1: differential emitter followers with degenerated, VB-biased
-pull-downs (two tail units per side), drawn as one half and its mirror about
-the cell's centre line.
-
-From the centre outward, each half holds the follower QF (R0: collector up to
-VCC, base down to its input pin, emitter up to the output track), then two
-tail units, each RC | QT | RE, whose collector resistors rise to the output
-track.
-"""
+"""gripe_efbuf_1: differential emitter followers, each pulled down by two
+tail units, drawn as one half and its mirror about the cell's centre line."""
 from __future__ import annotations
 
 from gripe.draw.template import Row, site_width

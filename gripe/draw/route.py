@@ -1,14 +1,5 @@
 """Net routing inside a row cell: each net on one Metal3 track, each pin on a
-Metal2 riser of a lane that belongs to that pin alone.
-
-The lanes of the right half mirror those of the left half, so a pair drawn as
-a device and its mirror routes as one. A centre pin that must turn back
-across its own device takes a reverse lane 1.5 um towards the axis or 2.1 um
-away from it; an emitter plate reaches its lane 1.5 um away by a stub. A net
-whose pins all lie in the low band is drawn as one Metal1 strap there when no
-other Metal1 comes within M1.e, so its path has no via. VCC, VEE and VB pins
-go straight to their rails and are not routed here.
-"""
+Metal2 riser of a lane that belongs to that pin alone."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -56,6 +47,10 @@ def tracks(row):
 
 
 class Router:
+    """The lanes of the right half mirror those of the left half, so a pair
+    drawn as a device and its mirror routes as one. VCC, VEE and VB pins go
+    straight to their rails."""
+
     def __init__(self, row, axis):
         self.row = row
         self.cv = row.cv

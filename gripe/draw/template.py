@@ -1,14 +1,6 @@
-"""The row template and the standard ways to reach an HBT's pins.
-
-Bands, from the bottom: the VEE rail over the ptap1 strip; the low channel
-(resistor bottom heads and Metal1 wires under the HBTs' TRANS); the HBT row
-(every npn13G2's substrate ring starts at `hbt_ring_bottom`, so TRANS spans
-one band in either orientation); the high channel (the Y tracks on Metal2,
-the VB rail on its Metal3 track); the VCC rail.
-
-An HBT is placed R0 (collector bar above the base bar) where its collector
-goes up to VCC, and flipped (MX) where its base goes up to the VB rail.
-"""
+"""The row template, the tail unit and the standard ways to reach an HBT's pins.
+An HBT is placed R0 where its collector goes up to VCC, and flipped (MX) where
+its base goes up to the VB rail."""
 from __future__ import annotations
 
 from dataclasses import dataclass
