@@ -31,9 +31,9 @@ item.
 | Python 3.11 or newer, with klayout, PyYAML and pytest | the generators, views and tests (`tomllib`) |
 | `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad` | sign-off, benches, the routed block |
 
-`make` takes about 1.5 minutes on 8 cores from a clean tree, most of it in
-`signoff run`; `make test` about 40 seconds (it runs ngspice on the
-schematics).
+On two cores, from a clean clone (`taskset -c 0,1 bash .ci/run`), `make test`
+took 31 s and `make` 153 s, most of it in `signoff run`; the whole CI run took
+3 min 12 s.
 
 ## Sign-off
 
