@@ -24,11 +24,10 @@ def one_line_error(p):
     return lines[0]
 
 
-def test_broken_schematic(tmp_path):
+def test_broken_schematic(project_copy):
     """The CHEF's generator reads its schematic: a garbled one is an error
     that names the schematic."""
-    for part in ("gripe", "rules", "cells"):
-        shutil.copytree(ROOT / part, tmp_path / part, ignore=shutil.ignore_patterns("__pycache__"))
+    tmp_path = project_copy
     shutil.copy(CASES / "gripe_chef_1.spice", tmp_path / "cells" / "gripe_chef_1.spice")
     line = one_line_error(gripe("build", "gripe_chef_1", "--out", str(tmp_path / "gds"), cwd=tmp_path))
     assert "gripe_chef_1.spice: line " in line, line

@@ -1,7 +1,6 @@
 """The main command: bare `make` ends in the whole sign-off, and a cell's GDS
 is redrawn when its schematic changes."""
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -26,10 +25,8 @@ def test_bare_make_runs_the_sign_off():
     assert lines[-1] == "signoff run signoff/gripe.toml", lines[-3:]
 
 
-def test_a_cell_is_redrawn_when_its_schematic_changes(tmp_path):
-    for part in ("gripe", "rules", "cells", "block"):
-        shutil.copytree(ROOT / part, tmp_path / part, ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copy(ROOT / "Makefile", tmp_path)
+def test_a_cell_is_redrawn_when_its_schematic_changes(project_copy):
+    tmp_path = project_copy
     gds = tmp_path / "build" / "gds" / "gripe_chef_1.gds"
     gds.parent.mkdir(parents=True)
     gds.write_text("")

@@ -110,21 +110,19 @@ class Row:
         reference device, is drawn by this, so their emitter paths extract
         alike. RC's 'top' end is left for the cell to route."""
         rw, gap = self.b.ring_w, self.b.ring_to_res
-        order = [self.res_w(rc), rw, self.res_w(re)]
-        if not rc_left:
-            order.reverse()
-        starts = [x, x + order[0] + gap, x + order[0] + rw + 2 * gap]
-        xc, xq, xe = starts if rc_left else starts[::-1]
+        left, right = (rc, re) if rc_left else (re, rc)
+        xq = x + self.res_w(left) + gap
+        xs = {left: x, right: xq + rw + gap}
         first = "right" if rc_left else "left"   # RC's first and RE's last body face Q
-        r_c = self.res(rc, xc, first=first)
+        r_c = self.res(rc, xs[rc], first=first)
         unit = self.npn(q, xq + rw // 2, flip=True)
-        r_e = self.res(re, xe, first=first)
+        r_e = self.res(re, xs[re], first=first)
         self.b_up_to_vb(unit)
         self.c_down_to(unit, r_c["bot"].center().x)
         vx, vy = self.res_head_via(r_e, "top")
         self.e_side_to(unit, vx, vy)
         self.head_to_vee(r_e)
-        return {"q": unit, "rc": r_c, "re": r_e, "width": sum(order) + 2 * gap}
+        return {"q": unit, "rc": r_c, "re": r_e}
 
     def tail_unit_w(self, rc, re):
         return self.res_w(rc) + self.b.ring_w + self.res_w(re) + 2 * self.b.ring_to_res
