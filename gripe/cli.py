@@ -1,4 +1,4 @@
-"""python -m gripe build|lef|site-lef|levels|template-tcl: the project's command line."""
+"""python -m gripe build|lef|site-lef|levels|template-tcl|qa: the project's command line."""
 from __future__ import annotations
 
 import argparse
@@ -9,6 +9,7 @@ from gripe import table as table_mod
 from gripe.draw.route import RouteError
 from gripe.draw.schematic import SchematicError
 from gripe.levels import LevelError
+from gripe.qa import QaError
 
 
 def _table(args):
@@ -97,6 +98,11 @@ def cmd_template_tcl(args):
     print(f"gripe template-tcl: {out}")
 
 
+def cmd_qa(args):
+    from gripe.qa import deck
+    return deck.main(args, _table(args))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m gripe")
     ap.add_argument("--table", default=str(table_mod.DEFAULT_PATH))
@@ -114,6 +120,11 @@ def main(argv=None):
     lv.add_argument("verilog", nargs="?")
     tt = sub.add_parser("template-tcl", help="the template's numbers as Tcl")
     tt.add_argument("--out", default="build/block/template.tcl")
+    qa = sub.add_parser("qa", help="run the QA decks on drawn cells")
+    qa.add_argument("gds", nargs="+")
+    qa.add_argument("--rule", action="append", help="one rule ID (may be repeated)")
+    qa.add_argument("--cell", help="judge this cell of each GDS (default: its top cells)")
+    qa.add_argument("--run-dir", default="build/qa")
     args = ap.parse_args(argv)
     tp = Path(args.table).resolve()
     try:
@@ -122,9 +133,9 @@ def main(argv=None):
         args.table_rel = str(tp)
     try:
         cmds = {"build": cmd_build, "lef": cmd_lef, "site-lef": cmd_site_lef, "levels": cmd_levels,
-                "template-tcl": cmd_template_tcl}
+                "template-tcl": cmd_template_tcl, "qa": cmd_qa}
         return cmds[args.cmd](args) or 0
     except (table_mod.TableError, OSError, ValueError, RuntimeError, LevelError, SchematicError,
-            RouteError) as e:
+            RouteError, QaError) as e:
         print(f"gripe {args.cmd}: error: {e}", file=sys.stderr)
         return 2

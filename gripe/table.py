@@ -61,6 +61,11 @@ def _leaf(kind, value, key, ctx):
     elif kind == "devtype":
         if value not in ("npn13G2", "rppd", "rsil"):
             raise ctx.err(key, f"unknown device type {value!r} (npn13G2, rppd, rsil)")
+    elif kind == "axis":
+        if value != "centre" and not _is_int(value):
+            raise ctx.err(key, f"an axis is 'centre' or an x in dbu, got {value!r}")
+        if _is_int(value) and ctx.grid and value % ctx.grid:
+            raise ctx.err(key, f"{value} dbu is off the {ctx.grid} dbu drawing grid")
     elif kind == "level":
         if not isinstance(value, str) or not value.strip().startswith("vdd"):
             raise ctx.err(key, f"a level is relative to VCC ('vdd - 0.4'), got {value!r}")
@@ -129,20 +134,22 @@ TEMPLATE = {
 }
 DEVICE_NPN = {"type": "devtype", "nx": "count", "role": "str"}
 DEVICE_RES = {"type": "devtype", "w": "dbu", "l": "dbu", "segments": "count", "role": "str"}
-PAIR = {"devices": ("list", "str"), "axis": "str", "__optional__": ("crossover",),
+PAIR = {"devices": ("list", "str"), "axis": "axis", "__optional__": ("crossover",),
         "crossover": ("list", ("list", "int"))}
 CELL = {
     "ports": ("list", "str"),
     "directions": ("map", "direction"),
     "devices": ("map", "str"),  # checked per type in load()
+    "groups": ("map", ("list", "str")),
     "pairs": ("list", PAIR),
     "matched": ("list", ("list", "str")),
     "levels": ("map", "str"),
+    "__optional__": ("groups",),
 }
 LEVEL = {"high": "level", "low": "level", "__optional__": ("high", "low")}
 BLOCK = {"name": "str", "verilog": "str", "levels": ("map", "str")}
 LIMITS = {
-    "SYM.a": "int", "MAT.a": "int", "NX.a": "int", "RAIL.a": "int", "PTAP.a": "dbu",
+    "SYM.a": "int", "MAT.a": "int", "NX.a": "int", "HBT.a": "int", "RAIL.a": "int", "PTAP.a": "dbu",
     "vce_max_mv": "mv", "vce_max_high_supply_mv": "mv", "vce_min_mv": "mv", "conducting_ua": "int", "vee_drop_mv": "mv",
 }
 RUNS = {"delay_grid": ("list", "count"), "bisection_steps": "count"}
@@ -261,12 +268,29 @@ def load(path=DEFAULT_PATH) -> Table:
                 raise ctx.err(dkey, "a device needs a type")
             t = _leaf("devtype", d["type"], f"{dkey}.type", ctx)
             cell["devices"][dn] = _check(DEVICE_NPN if t == "npn13G2" else DEVICE_RES, d, dkey, ctx)
-        for i, p in enumerate(cell["pairs"]):
-            if len(p["devices"]) != 2:
-                raise ctx.err(f"{key}.pairs[{i}].devices", "a pair has two devices")
-            for dn in p["devices"]:
+        groups = cell.setdefault("groups", {})
+        for g, members in groups.items():
+            if g in cell["devices"]:
+                raise ctx.err(f"{key}.groups.{g}", "a group is named like a device")
+            if len(members) < 2:
+                raise ctx.err(f"{key}.groups.{g}", "a group has two devices or more")
+            for dn in members:
                 if dn not in cell["devices"]:
+                    raise ctx.err(f"{key}.groups.{g}", f"undeclared device {dn}")
+            if len({cell["devices"][dn]["type"] for dn in members}) != 1:
+                raise ctx.err(f"{key}.groups.{g}", "a group's devices are of one type")
+        for i, p in enumerate(cell["pairs"]):
+            sides = p["devices"]
+            if len(sides) not in (1, 2) or (len(sides) == 1 and sides[0] not in groups):
+                raise ctx.err(f"{key}.pairs[{i}].devices", "a pair has two devices or groups, "
+                              "or one group that is its own mirror")
+            kinds = set()
+            for dn in sides:
+                if dn not in cell["devices"] and dn not in groups:
                     raise ctx.err(f"{key}.pairs[{i}].devices", f"undeclared device {dn}")
+                kinds |= {cell["devices"][m]["type"] for m in groups.get(dn, [dn])}
+            if len(kinds) != 1:
+                raise ctx.err(f"{key}.pairs[{i}].devices", "a pair's devices are of one type")
         for i, grp in enumerate(cell["matched"]):
             for dn in grp:
                 if dn not in cell["devices"] or cell["devices"][dn]["type"] == "npn13G2":

@@ -22,6 +22,13 @@ COLUMNS = (("Q1A", False), ("Q1B", False), ("Q3", True), "RFP", "RBP", ("Q5", Fa
 UNITS = (("RCT5A", "QT5A", "RET5A"), ("RCT5B", "QT5B", "RET5B"),
          ("RCT1A", "QT1A", "RET1A"), ("RCT1B", "QT1B", "RET1B"),
          ("RCT2A", "QT2A", "RET2A"), ("RCT2B", "QT2B", "RET2B"))
+# The right half's device for each left one.
+TWIN = {"Q1A": "Q2A", "Q1B": "Q2B", "Q3": "Q4", "QC3": "QC4", "Q5": "Q6", "R2P": "R2N",
+        "R1P": "R1N", "RFP": "RFN", "RBP": "RBN", "RCBA": "RCBB",
+        "QT5A": "QT6A", "RCT5A": "RCT6A", "RET5A": "RET6A", "QT5B": "QT6B", "RCT5B": "RCT6B",
+        "RET5B": "RET6B", "QT1A": "QT1C", "RCT1A": "RCT1C", "RET1A": "RET1C", "QT1B": "QT1D",
+        "RCT1B": "RCT1D", "RET1B": "RET1D", "QT2A": "QT2C", "RCT2A": "RCT2C", "RET2A": "RET2C",
+        "QT2B": "QT2D", "RCT2B": "RCT2D", "RET2B": "RET2D"}
 PORTS = ("A", "A_N", "Y", "Y_N")
 # Nets drawn on the low band's Metal1 where they can be (no via in the path):
 # the load tap, whose wiring adds to the 12 ohm R1 and raises the pole Q.
@@ -69,10 +76,7 @@ def draw(t):
     row = Row(t, CELL)
     cdef = t.cell(CELL)
     devs = cdef["devices"]
-    twin = {}
-    for p in cdef["pairs"]:
-        a, b = p["devices"]
-        twin[a], twin[b] = b, a
+    twin = {**TWIN, **{b: a for a, b in TWIN.items()}}
     conn = schematic.read(CELL, devs)
     d = plan(row)
     width = site_width(t, 2 * d["edge"])

@@ -1,0 +1,109 @@
+"""The table's declared devices, groups and pairs, found in a named layout."""
+from __future__ import annotations
+
+import klayout.db as db
+
+from gripe.qa import QaError
+
+
+def body_names(dev: str, d: dict) -> list:
+    """The schematic's names of a table device: itself, or its series bodies."""
+    n = d.get("segments", 1)
+    return [dev] if d["type"] == "npn13G2" or n == 1 else [f"{dev}_{i + 1}" for i in range(n)]
+
+
+def _by_name(cl):
+    out = {}
+    for dev in list(cl.hbts()) + list(cl.bodies()):
+        if dev.name:
+            out[dev.name.upper()] = dev
+    return out
+
+
+def found(cl, cdef, dev: str) -> list:
+    """The layout devices of one table device (an HBT or all of a resistor's
+    bodies); [] when LVS found none of them."""
+    names = _by_name(cl)
+    return [names[n.upper()] for n in body_names(dev, cdef["devices"][dev]) if n.upper() in names]
+
+
+def side(cl, cdef, name: str) -> list:
+    """The layout devices of one side of a pair: a device or a group, with
+    every unnamed layout device wired in parallel to one of them (a unit the
+    schematic does not have). A declared device that LVS cannot find is an
+    error, unless another member of its group was found."""
+    members = cdef.get("groups", {}).get(name, [name])
+    out = []
+    for dev in members:
+        out += found(cl, cdef, dev)
+    if not out:
+        what = "group" if len(members) > 1 else "device"
+        raise QaError(f"{cl.cell}: declared {what} {name} is not found in the layout")
+    if len(members) == 1:
+        full = found(cl, cdef, members[0])
+        if len(full) != len(body_names(members[0], cdef["devices"][members[0]])):
+            raise QaError(f"{cl.cell}: declared device {name} is not found in full in the layout")
+    pool = cl.hbts() if out[0].kind == "npn13G2" else cl.bodies()
+    keys = {_wiring(d) for d in out}
+    out += [d for d in pool if not d.name and d.kind == out[0].kind and _wiring(d) in keys]
+    return out
+
+
+def _wiring(dev):
+    if dev.kind == "npn13G2":
+        return tuple(dev.nets[t] for t in ("C", "B", "E"))
+    return tuple(sorted(dev.nets))
+
+
+def label(pair: dict) -> str:
+    return "/".join(pair["devices"])
+
+
+def mirror(axis2: int) -> db.Trans:
+    """x -> axis2 - x."""
+    return db.Trans(db.Trans.M90, axis2, 0)
+
+
+def mirror_partners(left: list, right: list, axis2: int):
+    """Units paired by mirror position: each device of `left` with the
+    device of `right` whose footprint centre is nearest its mirror image,
+    nearest first. Returns (pairs, unpaired)."""
+    tr = mirror(axis2)
+    cand = []
+    for i, a in enumerate(left):
+        ma = a.footprint.transformed(tr).center()
+        for j, b in enumerate(right):
+            if a is b:
+                continue
+            c = b.footprint.center()
+            cand.append((abs(ma.x - c.x) + abs(ma.y - c.y), i, j))
+    cand.sort()
+    used_l, used_r, pairs = set(), set(), []
+    for _, i, j in cand:
+        if i in used_l or j in used_r:
+            continue
+        used_l.add(i)
+        used_r.add(j)
+        pairs.append((left[i], right[j]))
+    unpaired = [d for i, d in enumerate(left) if i not in used_l]
+    unpaired += [d for j, d in enumerate(right) if j not in used_r]
+    return pairs, unpaired
+
+
+def units(cl, cdef, pair: dict, axis2: int):
+    """(sides, unit pairs, unpaired units) of a declared pair. A group that
+    is its own mirror pairs its units left of the axis with those right."""
+    sides = [side(cl, cdef, s) for s in pair["devices"]]
+    if len(sides) == 2:
+        pairs, unpaired = mirror_partners(sides[0], sides[1], axis2)
+    else:
+        devs = sides[0]
+        left = [d for d in devs if 2 * d.footprint.center().x < axis2]
+        right = [d for d in devs if 2 * d.footprint.center().x > axis2]
+        pairs, unpaired = mirror_partners(left, right, axis2)
+        unpaired += [d for d in devs if 2 * d.footprint.center().x == axis2]
+    return sides, pairs, unpaired
+
+
+def box_list(b: db.Box) -> list:
+    return [b.left, b.bottom, b.right, b.top]

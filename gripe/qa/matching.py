@@ -1,0 +1,84 @@
+"""MAT.a: the resistors of each matched group alike in W, L, segment count
+and orientation.
+
+A device is the chain of bodies LVS names for it, grown through any net that
+joins exactly two body heads and nothing else, so a segment the schematic
+lacks is counted too."""
+from __future__ import annotations
+
+from collections import Counter
+
+from gripe.qa import QaError, Result, RuleRun
+from gripe.qa import declared
+
+RULE = "MAT.a"
+
+
+def chain(cl, cdef, dev: str) -> list:
+    bodies = declared.found(cl, cdef, dev)
+    want = declared.body_names(dev, cdef["devices"][dev])
+    if len(bodies) != len(want):
+        raise QaError(f"{cl.cell}: declared resistor {dev} is not found in full in the layout "
+                      f"({len(bodies)} of {len(want)} bodies)")
+    degree = Counter()
+    for h in cl.hbts():
+        degree.update(h.nets.values())
+    for b in cl.bodies():
+        degree.update(b.nets)
+    ports = set(cl.table.cell(cl.cell)["ports"])
+    grown = True
+    while grown:
+        grown = False
+        ends = Counter(n for b in bodies for n in b.nets)
+        for net, k in ends.items():
+            if k != 1 or degree[net] != 2 or net in ports:
+                continue
+            nxt = [b for b in cl.bodies() if net in b.nets and all(b is not c for c in bodies)]
+            if len(nxt) == 1:
+                bodies.append(nxt[0])
+                grown = True
+                break
+    return bodies
+
+
+def spread(values) -> int:
+    """The greatest less the least."""
+    return max(values) - min(values)
+
+
+def judge(cell, objects, devices: dict, limit) -> list:
+    """devices: name -> list of (w, l, orientation) of its bodies."""
+    bodies = [b for v in devices.values() for b in v]
+    ws, ls = [b[0] for b in bodies], [b[1] for b in bodies]
+    counts = {n: len(v) for n, v in devices.items()}
+    orients = Counter(b[2] for b in bodies)
+    out = []
+    for what, vals in (("W", ws), ("L", ls)):
+        d = spread(vals)
+        out.append(Result(RULE, cell, objects, d, limit, "dbu", d <= limit,
+                          detail=f"{what} {min(vals)}..{max(vals)}, difference {d}"))
+    same = len(set(counts.values())) == 1
+    out.append(Result(RULE, cell, objects, " ".join(str(counts[n]) for n in devices), "equal", "",
+                      same, detail="segments " + " ".join(f"{n}={counts[n]}" for n in devices)))
+    out.append(Result(RULE, cell, objects, len(orients), "equal", "", len(orients) == 1,
+                      detail="orientation " + ", ".join(f"{o} x{k}" for o, k in sorted(orients.items()))))
+    return out
+
+
+def run(cl, cdef, limit) -> RuleRun:
+    rr = RuleRun(RULE, cl.cell, limit)
+    if not cdef["matched"]:
+        rr.subject = "no matched group is declared"
+        return rr
+    for group in cdef["matched"]:
+        chains = {dev: chain(cl, cdef, dev) for dev in group}
+        objects = "group " + "/".join(group)
+        rr.examined += sum(len(c) for c in chains.values())
+        results = judge(cl.cell, objects, {d: [(b.w, b.l, b.orientation) for b in c]
+                                           for d, c in chains.items()}, limit)
+        marks = [b.body for c in chains.values() for b in c]
+        for r in results:
+            if not r.passed:
+                r.markers = marks
+        rr.results += results
+    return rr

@@ -1,0 +1,88 @@
+"""SYM.a: each declared pair against its mirror image, layer by layer.
+
+The window is every unit's footprint of the pair with its mirror image. The
+figure is the XOR area left of the axis, between the shapes there and the
+mirror image of those right of it: a body of height h nudged by one step s
+gives s * h on each side of the nudge, 2 * s * h in all."""
+from __future__ import annotations
+
+import klayout.db as db
+
+from gripe.qa import QaError, Result, RuleRun
+from gripe.qa import declared
+
+RULE = "SYM.a"
+
+
+def window(devs, axis2: int) -> db.Region:
+    r = db.Region([d.footprint for d in devs])
+    r += r.transformed(declared.mirror(axis2))
+    r.merge()
+    return r
+
+
+def xor_left(shapes: db.Region, win: db.Region, axis2: int) -> db.Region:
+    """The XOR of the window's shapes against their mirror image, left of
+    the axis."""
+    inside = shapes & win
+    x = inside ^ inside.transformed(declared.mirror(axis2))
+    b = win.bbox()
+    return x & db.Region(db.Box(b.left, b.bottom, axis2 // 2, b.top))
+
+
+def run(cl, cdef, limit) -> RuleRun:
+    rr = RuleRun(RULE, cl.cell, limit)
+    if not cdef["pairs"]:
+        rr.subject = "no pair is declared"
+        return rr
+    layers = list(cl.table.kit["layers"])
+    regions = {n: cl.region(n, RULE) for n in layers}
+    windows = []
+    for pair in cdef["pairs"]:
+        axis2 = cl.axis2(pair["axis"], RULE)
+        if axis2 % 2:
+            raise QaError(f"{cl.cell}: the axis of {declared.label(pair)} is off the dbu grid")
+        sides, pairs, unpaired = declared.units(cl, cdef, pair, axis2)
+        devs = [d for s in sides for d in s]
+        win = window(devs, axis2)
+        name = f"pair {declared.label(pair)}"
+        windows.append({
+            "pair": declared.label(pair), "axis_x2": axis2,
+            "units": [{"a": a.name or f"unnamed at {a.footprint.center()}",
+                       "b": b.name or f"unnamed at {b.footprint.center()}",
+                       "window_a": declared.box_list(a.footprint),
+                       "window_b": declared.box_list(b.footprint)} for a, b in pairs],
+            "unpaired": [{"device": d.name or "unnamed", "window": declared.box_list(d.footprint)}
+                         for d in unpaired],
+        })
+        for n in layers:
+            x = xor_left(regions[n], win, axis2)
+            area = x.area()
+            rr.examined += 1
+            rr.results.append(Result(RULE, cl.cell, name, area, limit, "dbu²", area <= limit,
+                                     layer=n, detail=f"XOR {area}", markers=list(x.each())))
+    rr.extra["windows"] = windows
+    return rr
+
+
+def whole_cell(cl, layers=None) -> dict:
+    """{layer: XOR area} of the whole cell against its reflection about the
+    centre line of its boundary (its bounding box when it has none), left of
+    that line. For information on our cells; the subject of SYM.a on the
+    kit's libraries."""
+    layers = layers or list(cl.table.kit["layers"])
+    li = cl.layer_index("prBoundary", None, RULE)
+    pr = db.Region(cl.top.begin_shapes_rec(li))
+    b = pr.bbox() if not pr.is_empty() else cl.top.bbox()
+    axis2 = b.left + b.right
+    win = db.Region(b)
+    win += win.transformed(declared.mirror(axis2))
+    out = {}
+    for n in layers:
+        reg = cl.region(n, RULE)
+        if axis2 % 2:
+            x = (reg & win) ^ (reg & win).transformed(declared.mirror(axis2))
+            out[n] = x.area() / 2
+        else:
+            out[n] = xor_left(reg, win, axis2).area()
+    return out
