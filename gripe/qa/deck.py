@@ -8,10 +8,10 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb_mod
 
-from gripe.qa import QaError, RuleRun, hbt, matching, nx, symmetry
+from gripe.qa import QaError, RuleRun, hbt_intact, matching, nx, symmetry
 from gripe.qa.layout import CellLayout
 
-RULES = {"SYM.a": symmetry.run, "MAT.a": matching.run, "NX.a": nx.run, "HBT.a": hbt.run}
+RULES = {"SYM.a": symmetry.run, "MAT.a": matching.run, "NX.a": nx.run, "HBT.a": hbt_intact.run}
 NAMED = ("SYM.a", "MAT.a", "NX.a")     # rules that need LVS's names of the devices
 
 
