@@ -6,7 +6,7 @@ GDS    := $(CELLS:%=build/gds/%.gds)
 LEF    := $(CELLS:%=build/lef/%.lef) build/lef/gripe_site.lef
 GEN    := $(wildcard gripe/*.py gripe/draw/*.py gripe/spice/netlist.py) rules/gripe.yaml
 
-.PHONY: all build views signoff test levels lef-commit kit clean
+.PHONY: all build views signoff test levels qa qa-commit lef-commit kit clean
 all: signoff
 
 include block/Makefile.inc
@@ -34,8 +34,17 @@ kit:
 levels:
 	$(PYTHON) -m gripe levels
 
+# The QA decks on every drawn cell; a finding fails the build.
+qa: build
+	$(PYTHON) -m gripe qa $(GDS) --run-dir build/qa
+
+# Refresh the committed findings from the last run ([[rebuilt]] holds them equal).
+qa-commit: qa
+	mkdir -p reports/qa
+	cp $(CELLS:%=build/qa/%.findings.md) reports/qa/
+
 # The whole sign-off; only a last line of SIGNOFF PASS is signed off.
-signoff: build views levels block
+signoff: build views levels qa block
 	signoff run signoff/gripe.toml
 
 test: | kit

@@ -38,18 +38,25 @@ Review of the plan (operation O, limits and errors L, budgets B)
        arithmetic splits a step.
      - high
      - Every length is an integer in dbu on the 5 dbu grid, and the table's
-       reader rejects anything else. The symmetry deck is not built.
+       reader rejects anything else. SYM.a works in integer dbu with a limit
+       of zero XOR area and no sliver filter; a one-step nudge of R2P gives
+       exactly 2 × 5 × 1760 dbu² on GatPoly, as computed by hand.
      - ``test_table.py::test_off_grid_length``,
        ``::test_length_not_integer_dbu``, ``::test_resistor_off_grid``;
-       ``test_primitives.py::test_cell_is_drawn_from_the_table``. Deck:
-       ``todo:qa:symmetry``, ``todo:crosscheck:gdstk``.
+       ``test_qa_cases.py::test_damaged_copy`` (``sym_nudge_left``,
+       ``sym_nudge_right`` caught, ``sym_nudge_both`` passes);
+       ``test_qa.py::test_sym_one_step``; fault ``resistor_nudged`` of the
+       whole sign-off. gdstk agreement: ``todo:crosscheck:gdstk``.
    * - O3
      - Counting EmWind per TRANS never differs, so an Nx rule never fires.
      - high
-     - A device of Nx emitters is Nx instances of the kit's fixed npn13G2. The
-       rule is not built.
-     - ``test_primitives.py::test_cell_is_drawn_from_the_table``. Rule:
-       ``todo:qa:nx``, ``todo:fault:nx_changed``.
+     - NX.a sums emitters over every npn13G2 wired as a device's units are
+       (the same C, B and E nets), named through the comparison with the
+       schematic; a unit added or taken away is a fixed kit instance.
+     - ``test_qa_cases.py::test_damaged_copy`` (``nx_unit_added``,
+       ``nx_unit_removed``, ``nx_unit_removed_a_side`` caught,
+       ``nx_units_added_both`` passes); ``test_qa.py::test_nx_compare``;
+       fault ``nx_changed`` of the whole sign-off.
    * - O4 / L3
      - On the kit's libraries every rule errors for a missing layer or passes
        without looking.
@@ -72,8 +79,14 @@ Review of the plan (operation O, limits and errors L, budgets B)
      - A damaged copy caught by the wrong check; a rule that cannot run looks
        like a catch.
      - high
-     - Not built: no deck and no ``[[fault]]`` yet.
-     - ``todo:fault:*``, ``todo:cases:*``.
+     - Each ``[[fault]]`` runs one rule on one cell (``--rule``, ``--cell``)
+       and ``says`` that rule's own finding line. The deck exits 1 on a
+       finding and 2 when a rule could not run.
+     - Faults ``resistor_nudged``, ``nx_changed``, ``pair_device_rotated``
+       of the whole sign-off; ``test_qa_cases.py::test_damaged_copy`` checks
+       the rule's own line; ``test_qa.py::test_unreadable_gds``,
+       ``::test_cell_not_in_table``, ``::test_declared_device_missing``,
+       ``::test_table_without_layer`` (exit 2).
    * - L5
      - Pickers of a worst value take NaN; a case-sensitive reader finds no
        ``npn13g2``; VCE between labelled nets reads high; a bisection that
@@ -136,12 +149,20 @@ Review of the plan, round 3 (device naming, levels, Liberty, upset)
      - Naming devices through the kit's LVS merges parallel units, and
        interchangeable units get arbitrary names.
      - high
-     - Not built: the decks come later.
-     - ``todo:qa:*``.
+     - The decks compare their own extraction with the schematic through
+       klayout.db's NetlistComparer, with no merging and the ports pinned by
+       their labels. Parallel units, interchangeable tail units and split
+       halves are declared as groups; a group is judged as one and its units
+       are paired by mirror position. A Mismatch is accepted only where the
+       named body has the declared size.
+     - ``test_qa.py::test_clean_cell`` (no missing or mismatched device),
+       ``::test_permuted_tail_units``; ``test_qa_cases.py::test_damaged_copy``
+       (``pair_device_rotated``).
    * - R3-3
      - gdstk cannot name 22 identical npn13G2 placements.
      - medium
-     - Not built.
+     - The deck writes every pair's unit windows (dbu) into its findings
+       JSON. The recomputation that reads them is not built.
      - ``todo:crosscheck:gdstk``.
    * - R3-4
      - An upset study that keeps D reports the sense pair's emitter node as
@@ -357,3 +378,51 @@ Review of the first cells (R4), rebuilt on a clean clone and measured a second w
        points say they were written for the test; the lock copied again.
      - ``signoff lock`` (lock check of the whole sign-off); a search of the
        tracked files for the words and for ``docs/`` paths.
+
+Faults of the first decks, found by their own tests (R5)
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R5-1
+     - A resistor's symmetry window was its GatPoly alone, so a moved pSD,
+       EXTBlock or the SalBlock beyond the GatPoly was never compared.
+     - high
+     - A resistor's footprint is its GatPoly with the SalBlock, EXTBlock, pSD
+       and RES that touch its body.
+     - ``test_qa.py::test_sym_other_shapes``.
+   * - R5-2
+     - A declared device that LVS could not find passed a cell whose rules
+       had no subject (the bias cell without RE exited 0); a table device
+       missing from the schematic was skipped.
+     - high
+     - Every table device must be in the schematic, and every declared
+       device outside a group must be found, before a rule that needs names
+       runs; otherwise exit 2 with its name.
+     - ``test_qa.py::test_declared_device_missing``.
+   * - R5-3
+     - With extra units the comparer gave names across the axis (QF2 on a
+       unit of the A side), so NX.a counted 1 / 1 for 2 / 2, and judged
+       resistors named from bodies of another size.
+     - high
+     - The ports are pinned by their labels before the comparison; a
+       resistor paired with a Mismatch must have its declared size, or the
+       named rules exit 2.
+     - ``test_qa_cases.py::test_damaged_copy`` (``nx_units_added_both``);
+       ``test_qa.py::test_group_member_missing_is_reported``.
+   * - R5-4
+     - HBT.a without prBoundary in the table took the cell boundary for a
+       foreign shape in every TRANS; a magnified placement was also reported
+       in its neighbour's TRANS.
+     - medium
+     - HBT.a needs prBoundary in the table (exit 2 without it); a magnified
+       placement is marked by its own TRANS.
+     - ``test_qa.py::test_table_without_layer``, ``::test_hbt``.
+

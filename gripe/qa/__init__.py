@@ -21,11 +21,14 @@ class Result:
     layer: str = ""
     detail: str = ""
     markers: list = field(default_factory=list)   # db.Polygon or db.Box in dbu
+    examined: str = ""      # how many objects the rule examined on the cell
 
     def line(self) -> str:
         where = f" {self.layer}" if self.layer else ""
         unit = f" {self.unit}" if self.unit else ""
-        return f"{self.rule} {self.cell} {self.objects}{where}: {self.detail or self.figure}{unit} (limit {self.limit})"
+        seen = f"; {self.examined} examined" if self.examined else ""
+        return (f"{self.rule} {self.cell} {self.objects}{where}: {self.detail or self.figure}{unit} "
+                f"(limit {self.limit}{seen})")
 
 
 @dataclass

@@ -8,10 +8,11 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb_mod
 
-from gripe.qa import QaError, RuleRun, hbt_intact, matching, nx, symmetry
+from gripe.qa import QaError, RuleRun, declared, hbt_intact, matching, nx, symmetry
 from gripe.qa.layout import CellLayout
 
-RULES = {"SYM.a": symmetry.run, "MAT.a": matching.run, "NX.a": nx.run, "HBT.a": hbt_intact.run}
+MODULES = {"SYM.a": symmetry, "MAT.a": matching, "NX.a": nx, "HBT.a": hbt_intact}
+RULES = {rule: m.run for rule, m in MODULES.items()}
 NAMED = ("SYM.a", "MAT.a", "NX.a")     # rules that need LVS's names of the devices
 
 
@@ -20,8 +21,7 @@ def run_cell(table, gds, cell, rules=None) -> list:
     rules = rules or list(RULES)
     cdef = table.cell(cell)
     out = []
-    cl = None
-    naming = None
+    naming, naming_error = None, None
     try:
         cl = CellLayout(table, gds, cell)
     except QaError as e:
@@ -32,10 +32,19 @@ def run_cell(table, gds, cell, rules=None) -> list:
         try:
             if limit is None:
                 raise QaError(f"the table has no limit {rule}")
-            if rule in NAMED and naming is None:
-                missing, mismatched = cl.name_devices(rule=rule)
-                naming = {"missing": missing, "mismatched": mismatched}
+            if rule in NAMED:
+                if naming is None and naming_error is None:
+                    try:
+                        missing, mismatched = cl.name_devices(rule=rule)
+                        naming = {"missing": missing, "mismatched": mismatched}
+                        declared.check_names(cl, cdef, missing, mismatched)
+                    except QaError as e:
+                        naming_error = str(e)
+                if naming_error:
+                    raise QaError(naming_error)
             rr = RULES[rule](cl, cdef, limit)
+            for r in rr.results:
+                r.examined = f"{rr.examined} {MODULES[rule].EXAMINES}"
             if rule in NAMED:
                 rr.extra["lvs"] = naming
         except QaError as e:
@@ -57,7 +66,7 @@ def summary(rr) -> str:
         return f"{rr.rule} {rr.cell}: no subject ({rr.subject})"
     bad = sum(1 for r in rr.results if not r.passed)
     return (f"{rr.rule} {rr.cell}: {rr.status}, {bad} finding(s) in {len(rr.results)} result(s), "
-            f"{rr.examined} object(s) examined")
+            f"{rr.examined} {MODULES[rr.rule].EXAMINES} examined")
 
 
 # ---- outputs
@@ -80,7 +89,28 @@ def to_markdown(cell, runs, generator) -> str:
     for rr in runs:
         bad = sum(1 for r in rr.results if not r.passed)
         note = rr.error or rr.subject or ""
-        lines.append(f"| {rr.rule} | {rr.status}{': ' + note if note else ''} | {rr.examined} | {bad} |")
+        lines.append(f"| {rr.rule} | {rr.status}{': ' + note if note else ''} | "
+                     f"{rr.examined} {MODULES[rr.rule].EXAMINES} | {bad} |")
+    for rr in runs:
+        if not rr.results:
+            continue
+        lines += ["", f"## {rr.rule}", "", "| objects | result | limit | |", "|---|---|---|---|"]
+        rows = {}
+        for r in rr.results:
+            rows.setdefault(r.objects, []).append(r)
+        for objects, rs in rows.items():
+            if rr.rule == "SYM.a":
+                worst = max(rs, key=lambda r: r.figure)
+                text = (f"XOR 0 on all {len(rs)} layers" if not worst.figure else
+                        f"largest XOR {worst.figure} dbu² ({worst.layer}) of {len(rs)} layers")
+            else:
+                text = "; ".join(r.detail or str(r.figure) for r in rs)
+            ok = all(r.passed for r in rs)
+            lines.append(f"| {objects} | {text} | {rs[0].limit} | {'pass' if ok else 'FINDING'} |")
+        lvs = rr.extra.get("lvs")
+        if lvs and (lvs["missing"] or lvs["mismatched"]):
+            lines += ["", f"LVS left unnamed: {', '.join(lvs['missing']) or 'none'}; "
+                      f"paired with a mismatch: {', '.join(lvs['mismatched']) or 'none'}."]
     finds = [r for rr in runs for r in rr.results if not r.passed]
     lines += ["", "## Findings", ""]
     lines += [f"- `{r.line()}`" for r in finds] or ["None."]

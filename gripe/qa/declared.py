@@ -12,6 +12,35 @@ def body_names(dev: str, d: dict) -> list:
     return [dev] if d["type"] == "npn13G2" or n == 1 else [f"{dev}_{i + 1}" for i in range(n)]
 
 
+def check_names(cl, cdef, missing, mismatched):
+    """Stops the named rules where LVS's names cannot be used: a table device
+    that the schematic lacks; a declared device of no group that no layout
+    device matches; a resistor paired with a Mismatch whose body is not the
+    declared size (the comparer then named devices it could not tell)."""
+    schematic = cl.sch_names
+    grouped = {m for members in cdef.get("groups", {}).values() for m in members}
+    owner = {}
+    for dev, d in cdef["devices"].items():
+        for n in body_names(dev, d):
+            if n.upper() not in schematic:
+                raise QaError(f"{cl.cell}: the table declares {n}, which the schematic does not have")
+            owner[n.upper()] = dev
+    for n in missing:
+        dev = owner.get(n.upper())
+        if dev is not None and dev not in grouped:
+            raise QaError(f"{cl.cell}: declared device {dev} is not found in the layout")
+    names = _by_name(cl)
+    for n in mismatched:
+        dev = owner.get(n.upper())
+        got = names.get(n.upper())
+        if dev is None or got is None or got.kind == "npn13G2":
+            continue
+        d = cdef["devices"][dev]
+        if (got.w, got.l) != (d["w"], d["l"]):
+            raise QaError(f"{cl.cell}: LVS paired {n} with a {got.w} x {got.l} body, not the declared "
+                          f"{d['w']} x {d['l']}, so its names cannot be used")
+
+
 def _by_name(cl):
     out = {}
     for dev in list(cl.hbts()) + list(cl.bodies()):

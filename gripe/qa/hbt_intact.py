@@ -12,8 +12,10 @@ from __future__ import annotations
 import klayout.db as db
 
 from gripe.qa import QaError, Result, RuleRun
+from gripe.qa.layout import kit_layout
 
 RULE = "HBT.a"
+EXAMINES = "TRANS regions"
 CONNECTING = ("Metal", "TopMetal", "Via", "TopVia", "prBoundary")
 
 
@@ -51,8 +53,8 @@ def run(cl, cdef, limit) -> RuleRun:
     t = cl.table
     rr = RuleRun(RULE, cl.cell, limit)
     trans = cl.region("TRANS", RULE)
-    kit = db.Layout()
-    kit.read(str(t.hbt_gds()))
+    cl.layer_index("prBoundary", None, RULE)    # the boundary is known only by its name
+    kit = kit_layout(str(t.hbt_gds()))
     name = t.kit["hbt_cell"]
     kit_cell = kit.cell(name)
     if kit_cell is None:
@@ -73,6 +75,7 @@ def run(cl, cdef, limit) -> RuleRun:
             intact.append(ci)
 
     # magnified placements are altered too
+    li_trans = cl.layer_index("TRANS", None, RULE)
     magnified = db.Region()
     it = top.begin_instances_rec()
     while not it.at_end():
@@ -80,10 +83,10 @@ def run(cl, cdef, limit) -> RuleRun:
         if ci in intact:
             tr = it.trans() * it.inst_trans()
             if abs(tr.mag - 1) > 1e-12 or tr.is_complex() and tr.angle % 90:
-                magnified.insert(it.inst_cell().bbox().transformed(tr))
+                own = db.Region(it.inst_cell().begin_shapes_rec(li_trans))
+                magnified += own.transformed(tr)
         it.next()
 
-    li_trans = cl.layer_index("TRANS", None, RULE)
     covered = db.Region()
     if intact:
         si = top.begin_shapes_rec(li_trans)

@@ -4,6 +4,7 @@ them (klayout.db extracts the nets, NetlistComparer pairs the devices)."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 
 import klayout.db as db
@@ -37,12 +38,23 @@ class Body:
     index: int
     kind: str                     # rppd or rsil
     body: db.Box                  # the resistive body
-    footprint: db.Box             # its GatPoly with both heads
+    footprint: db.Box             # its GatPoly with both heads, and its SalBlock, EXTBlock, pSD, RES
     w: int
     l: int
     orientation: str              # 'vertical' or 'horizontal': the current's direction
     nets: tuple = ()              # (net of one head, net of the other)
     name: str = ""
+
+
+@lru_cache(maxsize=2)
+def kit_layout(path: str) -> db.Layout:
+    """The kit's primitive library, read once."""
+    ly = db.Layout()
+    try:
+        ly.read(path)
+    except RuntimeError as e:
+        raise QaError(f"{path}: cannot read the kit's library: {str(e).splitlines()[0]}") from None
+    return ly
 
 
 def _centre_inside(poly: db.Polygon) -> db.Point:
@@ -55,13 +67,14 @@ def _centre_inside(poly: db.Polygon) -> db.Point:
 class CellLayout:
     """One cell of a GDS, flattened, on the table's layers."""
 
-    def __init__(self, table, gds, cell: str):
+    def __init__(self, table, gds, cell: str, layout: db.Layout | None = None):
         self.table, self.cell, self.gds = table, cell, Path(gds)
-        self.ly = db.Layout()
-        try:
-            self.ly.read(str(gds))
-        except RuntimeError as e:
-            raise QaError(f"{gds}: cannot read the GDS: {str(e).splitlines()[0]}") from None
+        self.ly = layout or db.Layout()
+        if layout is None:
+            try:
+                self.ly.read(str(gds))
+            except RuntimeError as e:
+                raise QaError(f"{gds}: cannot read the GDS: {str(e).splitlines()[0]}") from None
         self.top = self.ly.cell(cell)
         if self.top is None:
             raise QaError(f"{gds}: no cell {cell}")
@@ -118,8 +131,7 @@ class CellLayout:
     # ---- devices
     def kit_margin(self) -> int:
         """How far the kit's npn13G2 reaches beyond its own TRANS, at most."""
-        kit = db.Layout()
-        kit.read(str(self.table.hbt_gds()))
+        kit = kit_layout(str(self.table.hbt_gds()))
         cell = kit.cell(self.table.kit["hbt_cell"])
         if cell is None:
             raise QaError(f"{self.table.hbt_gds()}: no cell {self.table.kit['hbt_cell']}")
@@ -165,6 +177,8 @@ class CellLayout:
                     vertical = (min(e1.bottom, e2.bottom) < b.bottom and max(e1.top, e2.top) > b.top)
                     w, l = (b.width(), b.height()) if vertical else (b.height(), b.width())
                     foot = gat.interacting(one).bbox()
+                    for n in ("SalBlock", "EXTBlock", "pSD", "RES"):
+                        foot += self.region(n, rule).interacting(one).bbox()
                     body = Body(len(out), kind, b, foot, w, l, "vertical" if vertical else "horizontal")
                     body.points = [_centre_inside(e) for e in ends]
                     out.append(body)
@@ -233,7 +247,14 @@ class CellLayout:
         lay_nl, lay_dev = self._netlist_of_layout()
         sch_nl = _netlist_of_schematic(sub, path, self.cell)
         xref = db.NetlistCrossReference()
-        db.NetlistComparer().compare(lay_nl, sch_nl, xref)
+        cmp = db.NetlistComparer()
+        # ports pinned by their labels: parallel units otherwise take names across the axis
+        lay_c, sch_c = lay_nl.circuit_by_name(self.cell.upper()), sch_nl.circuit_by_name(self.cell.upper())
+        for port in sub.ports:
+            a, b = lay_c.net_by_name(port), sch_c.net_by_name(port.upper())
+            if a is not None and b is not None:
+                cmp.same_nets(a, b)
+        cmp.compare(lay_nl, sch_nl, xref)
         missing, mismatched = [], []
         for cp in xref.each_circuit_pair():
             for dp in xref.each_device_pair(cp):

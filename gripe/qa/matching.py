@@ -12,6 +12,7 @@ from gripe.qa import QaError, Result, RuleRun
 from gripe.qa import declared
 
 RULE = "MAT.a"
+EXAMINES = "resistor bodies"
 
 
 def chain(cl, cdef, dev: str) -> list:

@@ -10,6 +10,7 @@ from gripe.qa import Result, RuleRun
 from gripe.qa import declared
 
 RULE = "NX.a"
+EXAMINES = "npn13G2 units"
 
 
 def compare(cell, objects, counts, limit, markers=()) -> Result:
@@ -39,11 +40,12 @@ def run(cl, cdef, limit) -> RuleRun:
                                       [h.trans for s in sides for h in s]))
             continue
         rr.examined += len(sides[0])
+        # a group's members carry arbitrary names, so its units go by position
         for a, b in pairs:
-            rr.results.append(compare(cl.cell, f"pair {declared.label(pair)} units {a.name or 'unnamed'}/"
-                                      f"{b.name or 'unnamed'}", (a.emitters, b.emitters), limit,
+            rr.results.append(compare(cl.cell, f"pair {declared.label(pair)} units at x {a.trans.center().x}"
+                                      f"/{b.trans.center().x}", (a.emitters, b.emitters), limit,
                                       [a.trans, b.trans]))
         for u in unpaired:
-            rr.results.append(compare(cl.cell, f"pair {declared.label(pair)} unit {u.name or 'unnamed'} "
+            rr.results.append(compare(cl.cell, f"pair {declared.label(pair)} unit at x {u.trans.center().x} "
                                       "without a mirror partner", (u.emitters, 0), limit, [u.trans]))
     return rr

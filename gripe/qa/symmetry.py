@@ -12,6 +12,7 @@ from gripe.qa import QaError, Result, RuleRun
 from gripe.qa import declared
 
 RULE = "SYM.a"
+EXAMINES = "layer windows of pairs"
 
 
 def window(devs, axis2: int) -> db.Region:
@@ -39,6 +40,9 @@ def run(cl, cdef, limit) -> RuleRun:
     regions = {n: cl.region(n, RULE) for n in layers}
     windows = []
     for pair in cdef["pairs"]:
+        if pair.get("crossover"):
+            raise QaError(f"{cl.cell}: pair {declared.label(pair)} declares a crossover, which SYM.a "
+                          "does not judge yet")
         axis2 = cl.axis2(pair["axis"], RULE)
         if axis2 % 2:
             raise QaError(f"{cl.cell}: the axis of {declared.label(pair)} is off the dbu grid")

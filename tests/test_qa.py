@@ -1,0 +1,458 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import klayout.db as db
+import klayout.rdb as rdb
+import pytest
+import yaml
+
+from gripe import cli, table
+from gripe.qa import declared, deck, layout, matching, nx, symmetry
+from gripe.qa.layout import CellLayout
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("gripe_bias_1", "gripe_efbuf_1", "gripe_chef_1",
+         "gripe_fill_1", "gripe_fill_2", "gripe_fill_4", "gripe_fill_8")
+RULES = ("SYM.a", "MAT.a", "NX.a", "HBT.a")
+NAMED = ("SYM.a", "MAT.a", "NX.a")
+STEP = 5        # one step of the kit's drawing grid, dbu
+
+
+# ---- HELPERS
+
+@pytest.fixture(scope="module")
+def gds_dir(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    p = subprocess.run([sys.executable, "-m", "gripe", "build", *CELLS, "--out", str(out)],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    return out
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return table.load()
+
+
+def edited(gds_dir, cell, edit, out):
+    """A copy of a built cell with edit(layout, top) applied, as GDS."""
+    ly = db.Layout()
+    ly.read(str(gds_dir / f"{cell}.gds"))
+    edit(ly, ly.cell(cell))
+    ly.write(str(out))
+    return out
+
+
+def table_copy(tmp_path, change):
+    d = yaml.safe_load(table.DEFAULT_PATH.read_text())
+    change(d)
+    p = tmp_path / "gripe.yaml"
+    p.write_text(yaml.safe_dump(d, sort_keys=False))
+    return table.load(p)
+
+
+def named(t, gds, cell, schematic=None):
+    cl = CellLayout(t, gds, cell)
+    missing, mismatched = cl.name_devices(schematic)
+    return cl, missing, mismatched
+
+
+def device(cl, name):
+    return next(d for d in cl.hbts() + cl.bodies() if d.name == name)
+
+
+def trans_boxes(ly, top):
+    r = db.Region(top.begin_shapes_rec(ly.layer(26, 0)))
+    r.merge()
+    return sorted((p.bbox() for p in r.each()), key=lambda b: b.left)
+
+
+def one_line(text):
+    assert text and "\n" not in text and "Traceback" not in text, text
+    return text
+
+
+# ---- CLEAN CELLS
+
+@pytest.fixture(scope="module")
+def clean_run(gds_dir, tmp_path_factory):
+    run_dir = tmp_path_factory.mktemp("clean")
+    code = cli.main(["qa", "--run-dir", str(run_dir), *(str(gds_dir / f"{c}.gds") for c in CELLS)])
+    return code, run_dir
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_clean_cell(cell, clean_run, gds_dir, rules):
+    """Every drawn cell passes all four rules, and the comparison with its
+    schematic leaves no device missing, mismatched or unnamed."""
+    code, run_dir = clean_run
+    assert code == 0
+    found = json.loads((run_dir / f"{cell}.findings.json").read_text())
+    assert found["exit"] == 0
+    assert set(found["rules"]) == set(RULES)
+    for rule, r in found["rules"].items():
+        assert r["status"] in ("pass", "no subject"), (rule, r["error"])
+    for rule in NAMED:
+        assert found["rules"][rule]["lvs"] == {"missing": [], "mismatched": []}, rule
+    hbts = [n for n, d in rules.cell(cell)["devices"].items() if d["type"] == "npn13G2"]
+    assert found["rules"]["HBT.a"]["examined"] == len(hbts)
+
+    cl, _, _ = named(rules, gds_dir / f"{cell}.gds", cell)
+    names = sorted(d.name for d in cl.hbts() + cl.bodies())
+    declared_names = sorted(n.upper() for dev, d in rules.cell(cell)["devices"].items()
+                            for n in declared.body_names(dev, d))
+    assert [n.upper() for n in names] == declared_names
+
+
+# ---- SYM.a
+
+def r2p_moved(gds_dir, rules, out, layer, shift):
+    """The CHEF with one shape of R2P on a layer moved; returns the GDS and
+    the shape's box before the move."""
+    cl, _, _ = named(rules, gds_dir / "gripe_chef_1.gds", "gripe_chef_1")
+    foot = device(cl, "R2P").footprint
+    box = []
+
+    def edit(ly, top):
+        shapes = top.shapes(ly.layer(*rules.layer(layer)))
+        hit = sorted((s for s in shapes.each() if s.bbox().overlaps(foot)),
+                     key=lambda s: (s.bbox().left, s.bbox().bottom))
+        box.append(hit[0].bbox())
+        hit[0].transform(db.Trans(*shift))
+
+    return edited(gds_dir, "gripe_chef_1", edit, out), box[0]
+
+
+@pytest.fixture(scope="module")
+def moved(gds_dir, rules, tmp_path_factory):
+    """The GatPoly of R2P moved one grid step to the right."""
+    out = tmp_path_factory.mktemp("sym") / "gripe_chef_1.gds"
+    return r2p_moved(gds_dir, rules, out, "GatPoly", (STEP, 0))
+
+
+def test_sym_one_step(moved, rules):
+    """A body of height h moved by 5 dbu leaves an XOR of 2 * 5 * h against
+    its mirror partner, on GatPoly only."""
+    gds, foot = moved
+    runs = deck.run_cell(rules, gds, "gripe_chef_1")
+    assert deck.exit_code(runs) == 1
+    by_rule = {rr.rule: rr for rr in runs}
+    bad = [r for r in by_rule["SYM.a"].results if not r.passed]
+    assert [(r.objects, r.layer) for r in bad] == [("pair R2P/R2N", "GatPoly")]
+    assert bad[0].figure == 2 * STEP * foot.height() == 17600
+    assert all(by_rule[r].status == "pass" for r in ("MAT.a", "NX.a", "HBT.a"))
+
+    # at the limit and one past it
+    cl, _, _ = named(rules, gds, "gripe_chef_1")
+    cdef = rules.cell("gripe_chef_1")
+    assert symmetry.run(cl, cdef, 17600).status == "pass"
+    assert symmetry.run(cl, cdef, 17599).status == "fail"
+
+
+@pytest.mark.parametrize("layer, shift, figure", [
+    ("Cont", (STEP, 0), 2 * STEP * 160),
+    # SalBlock is Sal.c wider than the body on each side; pSD encloses GatPoly by Rppd.b
+    ("SalBlock", (0, STEP), 2 * STEP * (2000 + 2 * 200)),
+    ("pSD", (0, STEP), 2 * STEP * (2000 + 2 * 180)),
+])
+def test_sym_other_shapes(layer, shift, figure, gds_dir, rules, tmp_path):
+    """A head contact moved sideways, or the SalBlock that sets the body's
+    length moved along it, is seen on its own layer; so is R2P's pSD."""
+    gds, _ = r2p_moved(gds_dir, rules, tmp_path / "gripe_chef_1.gds", layer, shift)
+    runs = deck.run_cell(rules, gds, "gripe_chef_1", ["SYM.a"])
+    bad = [r for r in runs[0].results if not r.passed]
+    assert [(r.objects, r.layer) for r in bad] == [("pair R2P/R2N", layer)]
+    if figure is not None:
+        assert bad[0].figure == figure
+
+
+def test_marker_database(moved, rules, tmp_path):
+    gds, foot = moved
+    assert cli.main(["qa", "--cell", "gripe_chef_1", "--run-dir", str(tmp_path), str(gds)]) == 1
+    report = rdb.ReportDatabase("")
+    report.load(str(tmp_path / "gripe_chef_1.lyrdb"))
+    cats = {c.name(): c for c in report.each_category()}
+    assert set(cats) == set(RULES)
+    assert {n: c.num_items() for n, c in cats.items()} == {"SYM.a": 1, "MAT.a": 0, "NX.a": 0, "HBT.a": 0}
+    item = next(iter(report.each_item_per_category(cats["SYM.a"].rdb_id())))
+    values = list(item.each_value())
+    assert any(v.is_string() and "pair R2P/R2N GatPoly: XOR 17600" in v.string() for v in values)
+    polys = [v.polygon() for v in values if v.is_polygon()]
+    assert sum(p.area() for p in polys) == pytest.approx(17600e-6)
+    edges = {foot.left, foot.right}
+    assert {round(p.bbox().left * 1000) for p in polys} == edges
+
+
+# ---- HBT.a
+
+def _cont_in_trans(ly, top):
+    c = trans_boxes(ly, top)[0].center()
+    top.shapes(ly.layer(6, 0)).insert(db.Box(c.x - 80, c.y - 80, c.x + 80, c.y + 80))
+
+
+def _metal1_in_trans(ly, top):
+    c = trans_boxes(ly, top)[0].center()
+    top.shapes(ly.layer(8, 0)).insert(db.Box(c.x - 300, c.y - 300, c.x + 300, c.y + 300))
+
+
+def _shift_in(child, layer):
+    """One shape of the placed npn13G2, or of the kit's cell under it, moved one step."""
+    def edit(ly, top):
+        cell = ly.cell("npn13G2")
+        if child:
+            cell = ly.cell(next(cell.each_child_cell()))
+        shape = next(cell.shapes(ly.layer(*layer)).each())
+        shape.transform(db.Trans(STEP, 0))
+    return edit
+
+
+def _magnify(ly, top):
+    inst = next(top.each_inst())
+    tr = inst.cplx_trans
+    inst.cplx_trans = db.ICplxTrans(1.001, tr.angle, tr.is_mirror(), tr.disp)
+
+
+@pytest.mark.parametrize("edit, code, finding", [
+    (_cont_in_trans, 1, "foreign shapes inside on 6/0"),
+    (_metal1_in_trans, 0, None),
+    (_shift_in(False, (10, 2)), 1, "differs from the kit's npn13G2 on 10/2"),
+    (_shift_in(True, (19, 0)), 1, "differs from the kit's npn13G2 on 19/0"),
+    (_magnify, 1, "a magnified or skewed placement"),
+], ids=["cont_in_trans", "metal1_in_trans", "altered_npn13G2", "altered_child", "magnified"])
+def test_hbt(edit, code, finding, gds_dir, rules, tmp_path):
+    gds = edited(gds_dir, "gripe_efbuf_1", edit, tmp_path / "gripe_efbuf_1.gds")
+    runs = deck.run_cell(rules, gds, "gripe_efbuf_1", ["HBT.a"])
+    assert deck.exit_code(runs) == code, [r.line() for r in runs[0].results if not r.passed]
+    bad = [r for r in runs[0].results if not r.passed]
+    if finding:
+        assert any(finding in r.detail for r in bad), [r.line() for r in bad]
+
+
+def test_hbt_foreign_shape_is_placed(gds_dir, rules, tmp_path):
+    """The foreign Cont is reported at its own TRANS and nowhere else."""
+    gds = edited(gds_dir, "gripe_efbuf_1", _cont_in_trans, tmp_path / "gripe_efbuf_1.gds")
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = trans_boxes(ly, ly.cell("gripe_efbuf_1"))[0].center()
+    runs = deck.run_cell(rules, gds, "gripe_efbuf_1", ["HBT.a"])
+    assert [r.objects for r in runs[0].results if not r.passed] == [f"TRANS at ({c.x}, {c.y})"]
+
+
+def test_hbt_magnified_is_placed(gds_dir, rules, tmp_path):
+    gds = edited(gds_dir, "gripe_efbuf_1", _magnify, tmp_path / "gripe_efbuf_1.gds")
+    ly = db.Layout()
+    ly.read(str(gds))
+    disp = next(ly.cell("gripe_efbuf_1").each_inst()).cplx_trans.disp
+    runs = deck.run_cell(rules, gds, "gripe_efbuf_1", ["HBT.a"])
+    flagged = [r for r in runs[0].results if "magnified" in r.detail]
+    assert any(m.bbox().contains(db.Point(disp.x, disp.y)) for r in flagged for m in r.markers)
+
+
+# ---- NX.a AND MAT.a
+
+@pytest.mark.parametrize("counts, limit, passed, diff", [
+    ((2, 2), 0, True, 0), ((2, 1), 0, False, 1), ((1, 2), 0, False, 1),
+    ((2, 1), 1, True, 1), ((1, 2), 1, True, 1), ((3, 1), 1, False, 2), ((1, 3), 1, False, 2),
+])
+def test_nx_compare(counts, limit, passed, diff):
+    r = nx.compare("c", "pair A/B", counts, limit)
+    assert (r.figure, r.passed) == (diff, passed)
+    assert f"emitters {counts[0]} / {counts[1]}" in r.detail
+
+
+@pytest.mark.parametrize("values", [[1000, 1005], [1005, 1000], [7065, 3600, 7065], [3600, 7065, 7065]])
+def test_spread(values):
+    assert matching.spread(values) == max(values) - min(values) > 0
+
+
+@pytest.mark.parametrize("limit", [0, 5])
+@pytest.mark.parametrize("past", [0, 1])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_judge_width_and_length(limit, past, reverse):
+    d = limit + past
+    for what in ("W", "L"):
+        body = (1000 + d, 2000, "vertical") if what == "W" else (1000, 2000 + d, "vertical")
+        devices = {"RA": [(1000, 2000, "vertical")], "RB": [body]}
+        if reverse:
+            devices = dict(reversed(devices.items()))
+        res = {r.detail.split()[0]: r for r in matching.judge("c", "group RA/RB", devices, limit)}
+        assert (res[what].figure, res[what].passed) == (d, not past)
+        lo, hi = (1000, 1000 + d) if what == "W" else (2000, 2000 + d)
+        assert res[what].detail.startswith(f"{what} {lo}..{hi}")
+        other = "L" if what == "W" else "W"
+        assert res[other].passed and res["segments"].passed and res["orientation"].passed
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_judge_segments_and_orientation(reverse):
+    b = (1000, 2000, "vertical")
+    for devices, failing in (({"RA": [b, b], "RB": [b]}, "segments"),
+                             ({"RA": [b], "RB": [(1000, 2000, "horizontal")]}, "orientation")):
+        if reverse:
+            devices = dict(reversed(devices.items()))
+        res = matching.judge("c", "group RA/RB", devices, 0)
+        assert [r.detail.split()[0] for r in res if not r.passed] == [failing]
+
+
+# ---- MIRROR PARTNERS
+
+def _unit(name, cx):
+    return SimpleNamespace(name=name, footprint=db.Box(cx - 50, 0, cx + 50, 100))
+
+
+@pytest.mark.parametrize("reverse_left", [False, True])
+@pytest.mark.parametrize("reverse_right", [False, True])
+@pytest.mark.parametrize("swap", [False, True])
+def test_mirror_partners(reverse_left, reverse_right, swap):
+    """About x = 1000, L1 mirrors onto R1 exactly and L2 onto R2 within 30;
+    L3's nearest is R2 too, so it is left over whatever the order."""
+    left = [_unit("L1", 200), _unit("L2", 500), _unit("L3", 800)]
+    right = [_unit("R1", 1800), _unit("R2", 1530)]
+    left = left[::-1] if reverse_left else left
+    right = right[::-1] if reverse_right else right
+    a, b = (right, left) if swap else (left, right)
+    pairs, unpaired = declared.mirror_partners(a, b, 2000)
+    got = {tuple(sorted((x.name, y.name))) for x, y in pairs}
+    assert got == {("L1", "R1"), ("L2", "R2")}
+    assert [u.name for u in unpaired] == ["L3"]
+
+
+# ---- RULES THAT CANNOT RUN
+
+@pytest.mark.parametrize("kind", ["garbage", "truncated", "absent"])
+def test_unreadable_gds(kind, gds_dir, rules, tmp_path, capsys):
+    gds = tmp_path / "gripe_efbuf_1.gds"
+    if kind == "garbage":
+        gds.write_bytes(bytes(range(256)) * 8)
+    elif kind == "truncated":
+        whole = (gds_dir / "gripe_efbuf_1.gds").read_bytes()
+        gds.write_bytes(whole[:len(whole) // 2])
+    runs = deck.run_cell(rules, gds, "gripe_efbuf_1")
+    assert deck.exit_code(runs) == 2
+    assert [rr.status for rr in runs] == ["error"] * 4
+    assert all("cannot read the GDS" in one_line(rr.error) for rr in runs)
+
+    assert cli.main(["qa", "--run-dir", str(tmp_path / "run"), str(gds)]) == 2
+    err = one_line(capsys.readouterr().err.strip())
+    assert err.startswith("gripe qa: error: ") and "cannot read the GDS" in err
+
+
+def test_cell_not_in_table(gds_dir, tmp_path, capsys):
+    def rename(ly, top):
+        top.name = "gripe_other_1"
+
+    other = edited(gds_dir, "gripe_efbuf_1", rename, tmp_path / "gripe_other_1.gds")
+    for args in (["--cell", "gripe_nocell_1", str(gds_dir / "gripe_efbuf_1.gds")], [str(other)]):
+        assert cli.main(["qa", "--run-dir", str(tmp_path / "run"), *args]) == 2
+        err = one_line(capsys.readouterr().err.strip())
+        assert err.endswith("is not in the table"), err
+
+
+def _without(cell, dev):
+    """The built cell with the GatPoly of one resistor deleted."""
+    def case(gds_dir, tmp_path, monkeypatch, rules):
+        cl, _, _ = named(rules, gds_dir / f"{cell}.gds", cell)
+        body = device(cl, dev).body
+
+        def edit(ly, top):
+            shapes = top.shapes(ly.layer(*rules.layer("GatPoly")))
+            for s in [s for s in shapes.each() if s.bbox().overlaps(body)]:
+                shapes.erase(s)
+
+        return rules, edited(gds_dir, cell, edit, tmp_path / f"{cell}.gds"), cell, dev
+    return case
+
+
+def _efbuf_declares_qx(gds_dir, tmp_path, monkeypatch, rules):
+    def change(d):
+        c = d["cells"]["gripe_efbuf_1"]
+        c["devices"]["QX"] = dict(c["devices"]["QF2"])
+        c["pairs"][0]["devices"] = ["QF1", "QX"]
+    return table_copy(tmp_path, change), gds_dir / "gripe_efbuf_1.gds", "gripe_efbuf_1", "QX"
+
+
+def _add_qt1c(d):
+    c = d["cells"]["gripe_efbuf_1"]
+    c["devices"]["QT1C"] = dict(c["devices"]["QT1B"])
+    c["groups"]["QT1"].append("QT1C")
+
+
+def _efbuf_table_declares_qt1c(gds_dir, tmp_path, monkeypatch, rules):
+    return table_copy(tmp_path, _add_qt1c), gds_dir / "gripe_efbuf_1.gds", "gripe_efbuf_1", "QT1C"
+
+
+def _efbuf_schematic_declares_qt1c(gds_dir, tmp_path, monkeypatch, rules):
+    lines = (ROOT / "cells" / "gripe_efbuf_1.spice").read_text().splitlines()
+    at = next(i for i, line in enumerate(lines) if line.startswith("XQT1B "))
+    lines.insert(at + 1, "XQT1C ct1c VB et1c VEE npn13G2 Nx=1")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "gripe_efbuf_1.spice").write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(layout, "ROOT", tmp_path)
+    return table_copy(tmp_path, _add_qt1c), gds_dir / "gripe_efbuf_1.gds", "gripe_efbuf_1", "QT1C"
+
+
+@pytest.mark.parametrize("case", [
+    _without("gripe_chef_1", "R2P"),
+    _efbuf_declares_qx,
+    _without("gripe_bias_1", "RE"),
+    _efbuf_table_declares_qt1c,
+], ids=["chef_without_R2P", "efbuf_declares_QX", "bias_without_RE", "efbuf_table_declares_QT1C"])
+def test_declared_device_missing(case, gds_dir, rules, tmp_path, monkeypatch):
+    t, gds, cell, dev = case(gds_dir, tmp_path, monkeypatch, rules)
+    runs = deck.run_cell(t, gds, cell)
+    assert deck.exit_code(runs) == 2, [deck.summary(rr) for rr in runs]
+    errors = [one_line(rr.error) for rr in runs if rr.error]
+    assert any(dev in e for e in errors), errors
+
+
+def test_group_member_missing_is_reported(gds_dir, rules, tmp_path, monkeypatch):
+    """A unit of a group that the layout lacks leaves the group judged on the
+    units found (here two a side, so NX.a passes) and is named in the findings."""
+    t, gds, cell, dev = _efbuf_schematic_declares_qt1c(gds_dir, tmp_path, monkeypatch, rules)
+    runs = deck.run_cell(t, gds, cell)
+    assert deck.exit_code(runs) == 0, [deck.summary(rr) for rr in runs]
+    nx_run = next(rr for rr in runs if rr.rule == "NX.a")
+    assert nx_run.extra["lvs"] == {"missing": [dev], "mismatched": []}
+
+
+@pytest.mark.parametrize("rule, layer", [
+    ("SYM.a", "prBoundary"), ("MAT.a", "SalBlock"), ("NX.a", "EmWind"), ("HBT.a", "TRANS"),
+    ("HBT.a", "prBoundary"),
+])
+def test_table_without_layer(rule, layer, gds_dir, tmp_path):
+    t = table_copy(tmp_path, lambda d: d["kit"]["layers"].pop(layer))
+    runs = deck.run_cell(t, gds_dir / "gripe_chef_1.gds", "gripe_chef_1", [rule])
+    assert deck.exit_code(runs) == 2, deck.summary(runs[0])
+    assert one_line(runs[0].error) == f"the table has no layer {layer}, which {rule} needs"
+
+
+# ---- PERMUTED TAIL UNITS
+
+def test_permuted_tail_units(gds_dir, rules, tmp_path):
+    """QT1A and QT1C swap names with their resistors, the lines in reverse
+    order: LVS now names the units the other way round, and the clean
+    layout still passes."""
+    swap = {"QT1A": "QT1C", "QT1C": "QT1A", "RCT1A": "RCT1C", "RCT1C": "RCT1A",
+            "RET1A": "RET1C", "RET1C": "RET1A"}
+    lines = (ROOT / "cells" / "gripe_chef_1.spice").read_text().splitlines()
+    devices = [line for line in lines if line.startswith("X")]
+    devices = ["X" + swap.get(line.split()[0][1:], line.split()[0][1:]) + line[len(line.split()[0]):]
+               for line in devices]
+    head = [line for line in lines if not line.startswith(("X", ".ends"))]
+    schematic = tmp_path / "gripe_chef_1.spice"
+    schematic.write_text("\n".join(head + devices[::-1] + [".ends gripe_chef_1"]) + "\n")
+
+    gds = gds_dir / "gripe_chef_1.gds"
+    plain, _, _ = named(rules, gds, "gripe_chef_1")
+    cl, missing, mismatched = named(rules, gds, "gripe_chef_1", schematic)
+    assert (missing, mismatched) == ([], [])
+    for a, b in swap.items():
+        assert device(cl, b).footprint == device(plain, a).footprint, a
+
+    cdef = rules.cell("gripe_chef_1")
+    for rule in (symmetry, matching, nx):
+        rr = rule.run(cl, cdef, rules.limits[rule.RULE])
+        assert rr.status == "pass", [r.line() for r in rr.results if not r.passed]

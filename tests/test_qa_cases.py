@@ -1,0 +1,118 @@
+"""Damaged copies of the generators against the QA decks: each patch moves a
+cell just outside a rule's limit, where the rule must print its finding, or
+just inside it, where the rule must pass."""
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from gripe import table
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "qa"
+
+# HAND VALUES
+# R2P nudged by one grid step s = 5 dbu. Its GatPoly runs past each end of the
+# body by Rppd.c + Cnt.a + Cnt.d = 200 + 160 + 70 = 430, so with l = 900 its
+# height is h = 900 + 2 * 430 = 1760. The XOR left of the axis is a sliver of
+# s * h on each side of the moved body: 2 * 5 * 1760 = 17600 dbu². PolyRes is
+# the body alone: 2 * 5 * 900 = 9000 dbu².
+STEP = 5
+R2P_L = 900
+HEAD = 200 + 160 + 70
+NUDGE_XOR = {"GatPoly": 2 * STEP * (R2P_L + 2 * HEAD), "PolyRes": 2 * STEP * R2P_L}
+
+# QF1 turned by 180 degrees about its origin: the kit's TRANS (-2450..2450,
+# -2430..2880) becomes -2880..2430, so against QF2's mirror it differs by two
+# bands 4900 wide and 2880 - 2430 = 450 high: 2 * 4900 * 450 = 4410000 dbu².
+ROTATED_TRANS_XOR = 2 * 4900 * 450
+
+# patch, cell, rule, side of the limit, text that the rule's own line must hold
+MANIFEST = [
+    ("sym_nudge_left", "gripe_chef_1", "SYM.a", "outside",
+     f"pair R2P/R2N GatPoly: XOR {NUDGE_XOR['GatPoly']} dbu²"),
+    ("sym_nudge_right", "gripe_chef_1", "SYM.a", "outside",
+     f"pair R2P/R2N GatPoly: XOR {NUDGE_XOR['GatPoly']} dbu²"),
+    ("sym_nudge_both", "gripe_chef_1", "SYM.a", "inside", "pair R2P/R2N GatPoly: XOR 0 dbu²"),
+    ("pair_device_rotated", "gripe_efbuf_1", "SYM.a", "outside",
+     f"pair QF1/QF2 TRANS: XOR {ROTATED_TRANS_XOR} dbu²"),
+    ("mat_longer", "gripe_chef_1", "MAT.a", "outside", "group RFP/RFN: L 900..905, difference 5 dbu"),
+    ("mat_shorter", "gripe_chef_1", "MAT.a", "outside", "group RFP/RFN: L 895..900, difference 5 dbu"),
+    ("mat_group_stretched", "gripe_chef_1", "MAT.a", "inside", "group RFP/RFN: L 905..905, difference 0 dbu"),
+    ("nx_unit_added", "gripe_efbuf_1", "NX.a", "outside", "pair QF1/QF2: emitters 2 / 1, difference 1"),
+    ("nx_unit_removed", "gripe_chef_1", "NX.a", "outside", "pair Q1/Q2: emitters 2 / 1, difference 1"),
+    ("nx_unit_removed_a_side", "gripe_chef_1", "NX.a", "outside", "pair Q1/Q2: emitters 1 / 2, difference 1"),
+    ("nx_units_added_both", "gripe_efbuf_1", "NX.a", "inside", "pair QF1/QF2: emitters 2 / 2, difference 0"),
+    ("hbt_flattened", "gripe_efbuf_1", "HBT.a", "outside",
+     "TRANS at (26860, 4455): not covered by an intact npn13G2"),
+    ("hbt_shape_moved", "gripe_efbuf_1", "HBT.a", "outside",
+     "cell npn13G2: differs from the kit's npn13G2 on 33/0"),
+    ("hbt_metal_inside", "gripe_efbuf_1", "HBT.a", "inside",
+     "TRANS at (26860, 4455): the kit's npn13G2, nothing foreign inside"),
+]
+MISSES = {}
+FIGURES = {"sym_nudge_left": ("pair R2P/R2N", NUDGE_XOR), "sym_nudge_right": ("pair R2P/R2N", NUDGE_XOR)}
+
+
+def gripe(copy, *args):
+    env = {**os.environ, "PYTHONPATH": str(copy)}
+    return subprocess.run([sys.executable, "-m", "gripe", *args], cwd=copy, env=env,
+                          capture_output=True, text=True)
+
+
+def params():
+    out = []
+    for case in MANIFEST:
+        marks = [pytest.mark.xfail(strict=True, reason=MISSES[case[0]])] if case[0] in MISSES else []
+        out.append(pytest.param(*case, marks=marks, id=case[0]))
+    return out
+
+
+@pytest.mark.parametrize("patch, cell, rule, side, text", params())
+def test_damaged_copy(project_copy, patch, cell, rule, side, text):
+    copy = project_copy
+    p = subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / f"{patch}.patch")], cwd=copy,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+
+    b = gripe(copy, "build", cell, "--out", "build/gds")
+    assert b.returncode == 0, b.stderr
+
+    run_dir = copy / "build" / "qa"
+    q = gripe(copy, "qa", "--rule", rule, "--cell", cell, f"build/gds/{cell}.gds", "--run-dir", str(run_dir))
+    own = [l for l in q.stdout.splitlines() if l.startswith(f"{rule} {cell} ") and "(limit " in l]
+    report = json.loads((run_dir / f"{cell}.findings.json").read_text())
+    lines = [r["line"] for r in report["rules"][rule]["results"]]
+    if side == "outside":
+        assert q.returncode == 1, q.stdout + q.stderr
+        assert any(text in l for l in own), q.stdout
+    else:
+        assert q.returncode == 0, q.stdout + q.stderr
+        assert not own, q.stdout
+        assert any(text in l for l in lines), "\n".join(lines)
+
+    if patch in FIGURES:
+        objects, want = FIGURES[patch]
+        got = {r["layer"]: r["figure"] for r in report["rules"][rule]["results"] if r["objects"] == objects}
+        assert {k: got.get(k) for k in want} == want
+
+
+def test_hand_values_follow_the_table():
+    t = table.load(table.DEFAULT_PATH)
+    assert t.kit["grid"] == STEP
+    assert t.cell("gripe_chef_1")["devices"]["R2P"]["l"] == R2P_L
+    assert t.rule("Rppd.c") + t.rule("Cnt.a") + t.rule("Cnt.d") == HEAD
+
+
+def test_every_patch_is_listed_and_says_what_it_damages():
+    names = {c[0] for c in MANIFEST}
+    assert names == {p.stem for p in CASES.glob("*.patch")}
+    for name in names:
+        text = (CASES / f"{name}.patch").read_text()
+        head, _, diff = text.partition("\n--- a/")
+        assert head.startswith("Deliberate test "), name
+        targets = [l for l in diff.splitlines() if l.startswith("+++ ")]
+        assert len(targets) == 1 and targets[0].startswith("+++ b/gripe/draw/"), name

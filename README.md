@@ -11,14 +11,15 @@ Cells drawn so far: `gripe_bias_1` (the bias cell: 0.5 mA into `IREF` makes
 the tail bias `VB`), `gripe_efbuf_1` (a differential emitter-follower
 buffer), `gripe_chef_1` (a Cherry–Hooper limiting stage with emitter-follower
 feedback) and the fillers `gripe_fill_1`, `_2`, `_4`, `_8`. They are placed
-and routed in a small receiver slice (`block/`) by OpenROAD. The D-latch, the
-QA decks and Liberty are not built yet: `signoff/pending` lists every open
-item.
+and routed in a small receiver slice (`block/`) by OpenROAD. The first four
+QA decks (pair symmetry, resistor matching, equal Nx, the kit's HBT intact)
+run on every drawn cell in every build. The D-latch, the remaining decks and
+Liberty are not built yet: `signoff/pending` lists every open item.
 
 ## The two commands
 
     make          # draw every cell, write its views, check the block's levels,
-                  # route the block and run the whole sign-off
+                  # run the QA decks, route the block and run the whole sign-off
     make test     # the tests
 
 `.ci/run` installs what they need (Python packages from PyPI, `make` and
@@ -69,6 +70,8 @@ Any other failure is a real one.
     gripe/spice/          the SPICE and operating-point readers, the VCE check
     gripe/views/lef.py    LEF from the built GDS
     gripe/levels.py       the level check of a structural netlist (`python -m gripe levels`)
+    gripe/qa/             the QA decks (`python -m gripe qa`), one module a rule
+    reports/qa/           committed findings of our cells, made by `make qa-commit`
     cells/                hand-written schematics
     block/                the routed block: netlist, OpenROAD Tcl, KLayout merge
     benches/              ngspice decks of the specification's rows
@@ -78,3 +81,5 @@ Any other failure is a real one.
     tests/                pytest; tests/cases/ holds our own test inputs
 
 One cell alone: `make build/gds/gripe_bias_1.gds`. The block alone: `make block`.
+The decks alone: `make qa` (findings, Markdown and KLayout marker databases in
+`build/qa/`).

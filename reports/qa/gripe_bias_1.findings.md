@@ -1,0 +1,20 @@
+<!-- written by python -m gripe qa; do not edit -->
+# QA findings: gripe_bias_1
+
+| rule | status | examined | findings |
+|---|---|---|---|
+| SYM.a | no subject: no pair is declared | 0 layer windows of pairs | 0 |
+| MAT.a | no subject: no matched group is declared | 0 resistor bodies | 0 |
+| NX.a | no subject: no HBT pair is declared | 0 npn13G2 units | 0 |
+| HBT.a | pass | 2 TRANS regions | 0 |
+
+## HBT.a
+
+| objects | result | limit | |
+|---|---|---|---|
+| TRANS at (11790, 4455) | the kit's npn13G2, nothing foreign inside | 0 | pass |
+| TRANS at (29750, 4455) | the kit's npn13G2, nothing foreign inside | 0 | pass |
+
+## Findings
+
+None.

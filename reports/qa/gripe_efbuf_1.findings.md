@@ -1,0 +1,47 @@
+<!-- written by python -m gripe qa; do not edit -->
+# QA findings: gripe_efbuf_1
+
+| rule | status | examined | findings |
+|---|---|---|---|
+| SYM.a | pass | 92 layer windows of pairs | 0 |
+| MAT.a | pass | 8 resistor bodies | 0 |
+| NX.a | pass | 6 npn13G2 units | 0 |
+| HBT.a | pass | 6 TRANS regions | 0 |
+
+## SYM.a
+
+| objects | result | limit | |
+|---|---|---|---|
+| pair QF1/QF2 | XOR 0 on all 23 layers | 0 | pass |
+| pair QT1/QT2 | XOR 0 on all 23 layers | 0 | pass |
+| pair RCT1/RCT2 | XOR 0 on all 23 layers | 0 | pass |
+| pair RET1/RET2 | XOR 0 on all 23 layers | 0 | pass |
+
+## MAT.a
+
+| objects | result | limit | |
+|---|---|---|---|
+| group RCT1A/RCT1B/RCT2A/RCT2B | W 1000..1000, difference 0; L 7065..7065, difference 0; segments RCT1A=1 RCT1B=1 RCT2A=1 RCT2B=1; orientation vertical x4 | 0 | pass |
+| group RET1A/RET1B/RET2A/RET2B | W 2000..2000, difference 0; L 3600..3600, difference 0; segments RET1A=1 RET1B=1 RET2A=1 RET2B=1; orientation vertical x4 | 0 | pass |
+
+## NX.a
+
+| objects | result | limit | |
+|---|---|---|---|
+| pair QF1/QF2 | emitters 1 / 1, difference 0 | 0 | pass |
+| pair QT1/QT2 | emitters 2 / 2, difference 0 | 0 | pass |
+
+## HBT.a
+
+| objects | result | limit | |
+|---|---|---|---|
+| TRANS at (6680, 4455) | the kit's npn13G2, nothing foreign inside | 0 | pass |
+| TRANS at (18180, 4455) | the kit's npn13G2, nothing foreign inside | 0 | pass |
+| TRANS at (26860, 4455) | the kit's npn13G2, nothing foreign inside | 0 | pass |
+| TRANS at (32660, 4455) | the kit's npn13G2, nothing foreign inside | 0 | pass |
+| TRANS at (41340, 4455) | the kit's npn13G2, nothing foreign inside | 0 | pass |
+| TRANS at (52840, 4455) | the kit's npn13G2, nothing foreign inside | 0 | pass |
+
+## Findings
+
+None.
