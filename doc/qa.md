@@ -95,3 +95,18 @@ covers it, that cell's shapes (its children's included, on every layer and
 purpose, texts too) equal the kit cell's in `sg13g2_pr.gds`, it is placed
 without magnification, and nothing but metal and vias (any purpose) is drawn
 inside TRANS outside the kit's cells. Any orientation is accepted.
+
+## Speed
+
+`tests/speed_qa.py` times the decks (it is not a test). Run three times on
+one core (`taskset -c 0 python3 tests/speed_qa.py`, commit 68ddd75,
+2026-12-20):
+
+| run | wall time | peak memory of the process |
+|---|---|---|
+| the four rules on gripe_chef_1, naming included | 0.27 to 0.40 s a run (mean of 5 runs each time) | 89 MB |
+| the 84 cells of sg13g2_stdcell in whole-cell mode (whole-cell XOR, HBT.a, the search for bodies and HBTs), the GDS read included | 0.87 to 1.08 s | 89 MB |
+
+In whole-cell mode 80 of the 84 kit cells differ from their reflection on
+some layer of the table; those figures are for information and are not
+judged here.
