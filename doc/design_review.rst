@@ -426,3 +426,10 @@ Faults of the first decks, found by their own tests (R5)
        placement is marked by its own TRANS.
      - ``test_qa.py::test_table_without_layer``, ``::test_hbt``.
 
+   * - R5-5
+     - The extraction joined each metal layer of the table to the next one
+       present, so with no Via3 in the table, Metal3 and Metal4 that overlap
+       became one net.
+     - medium
+     - A metal joins the next only through the via layer between them.
+     - ``test_qa.py::test_metals_join_only_through_their_via``.

@@ -75,6 +75,24 @@ def one_line(text):
     return text
 
 
+# ---- NETS
+
+def test_metals_join_only_through_their_via(gds_dir, rules, tmp_path):
+    """The table has no Via3: Metal4 drawn over the VB rail (Metal3) stays a
+    net of its own."""
+    def edit(ly, top):
+        top.shapes(ly.layer(*rules.layer("Metal4"))).insert(db.Box(1000, 8600, 3000, 9000))
+    gds = edited(gds_dir, "gripe_efbuf_1", edit, tmp_path / "gripe_efbuf_1.gds")
+    cl = CellLayout(rules, gds, "gripe_efbuf_1")
+    cl.extract()
+    l2n = cl._l2n
+    at = db.Point(2000, 8800)
+    m3 = l2n.probe_net(l2n.layer_by_name("Metal3"), at)
+    m4 = l2n.probe_net(l2n.layer_by_name("Metal4"), at)
+    assert m3.expanded_name() == "VB"
+    assert m4 is not None and m4.cluster_id != m3.cluster_id
+
+
 # ---- CLEAN CELLS
 
 @pytest.fixture(scope="module")

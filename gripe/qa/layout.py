@@ -27,6 +27,7 @@ class Hbt:
     emitters: int                 # EmWind regions inside TRANS
     nets: dict = field(default_factory=dict)    # terminal -> layout net name
     name: str = ""                # the schematic's name, once compared
+    points: dict = field(default_factory=dict)  # terminal -> the kit cell's label positions
 
     @property
     def kind(self):
@@ -44,6 +45,7 @@ class Body:
     orientation: str              # 'vertical' or 'horizontal': the current's direction
     nets: tuple = ()              # (net of one head, net of the other)
     name: str = ""
+    points: list = field(default_factory=list)  # a point inside each head
 
 
 @lru_cache(maxsize=2)
@@ -150,7 +152,6 @@ class CellLayout:
                 one = db.Region(poly)
                 h = Hbt(i, poly.bbox(), poly.bbox().enlarged(margin, margin),
                         emw.inside(one).count())
-                h.points = {}
                 for s, p in labels:
                     if poly.inside(p):
                         h.points.setdefault(s, []).append(p)
@@ -201,8 +202,10 @@ class CellLayout:
         l2n.register(heads, "heads")
         for n in present:
             l2n.connect(lay[n])
-        for a, b in zip(present, present[1:]):
-            l2n.connect(lay[a], lay[b])
+        # a metal joins the next only through the via between them
+        for a, b in zip(METALS, METALS[1:]):
+            if a in lay and b in lay:
+                l2n.connect(lay[a], lay[b])
         l2n.connect(heads)
         l2n.connect(heads, lay["Cont"])
         l2n.connect(lay["Cont"], lay["Metal1"])
