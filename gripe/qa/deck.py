@@ -94,7 +94,11 @@ def to_markdown(cell, runs, generator) -> str:
     for rr in runs:
         if not rr.results:
             continue
-        lines += ["", f"## {rr.rule}", "", "| objects | result | limit | |", "|---|---|---|---|"]
+        lines += ["", f"## {rr.rule}", ""]
+        if rr.rule == "SYM.a":
+            lines += ["Every layer of the table is judged on its drawing purpose; the kit cell's "
+                      "Metal1 pin shape (8/2) is not symmetric about the device and is not judged.", ""]
+        lines += ["| objects | result | limit | |", "|---|---|---|---|"]
         rows = {}
         for r in rr.results:
             rows.setdefault(r.objects, []).append(r)

@@ -10,6 +10,8 @@
 
 ## SYM.a
 
+Every layer of the table is judged on its drawing purpose; the kit cell's Metal1 pin shape (8/2) is not symmetric about the device and is not judged.
+
 | objects | result | limit | |
 |---|---|---|---|
 | pair Q1/Q2 | XOR 0 on all 23 layers | 0 | pass |
