@@ -40,7 +40,8 @@ Review of the plan (operation O, limits and errors L, budgets B)
      - Every length is an integer in dbu on the 5 dbu grid, and the table's
        reader rejects anything else. SYM.a works in integer dbu with a limit
        of zero XOR area and no sliver filter; a one-step nudge of R2P gives
-       exactly 2 × 5 × 1760 dbu² on GatPoly, as computed by hand.
+       exactly 2 × 5 × 1760 dbu² on GatPoly, the value the test derives from
+       the table's sizes.
      - ``test_table.py::test_off_grid_length``,
        ``::test_length_not_integer_dbu``, ``::test_resistor_off_grid``;
        ``test_qa_cases.py::test_damaged_copy`` (``sym_nudge_left``,

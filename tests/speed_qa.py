@@ -1,4 +1,4 @@
-"""Speed of the QA decks, run by hand (not a test): python3 tests/speed_qa.py [GDS_DIR]
+"""Speed of the QA decks, a benchmark outside the tests: python3 tests/speed_qa.py [GDS_DIR]
 
 The four rules on gripe_chef_1 (GDS_DIR, default build/gds), then the whole-cell
 work on every cell of sg13g2_stdcell: the whole-cell XOR against the

@@ -53,7 +53,6 @@ MANIFEST = [
     ("hbt_metal_inside", "gripe_efbuf_1", "HBT.a", "inside",
      "TRANS at (26860, 4455): the kit's npn13G2, nothing foreign inside"),
 ]
-MISSES = {}
 FIGURES = {"sym_nudge_left": ("pair R2P/R2N", NUDGE_XOR), "sym_nudge_right": ("pair R2P/R2N", NUDGE_XOR)}
 
 
@@ -63,15 +62,7 @@ def gripe(copy, *args):
                           capture_output=True, text=True)
 
 
-def params():
-    out = []
-    for case in MANIFEST:
-        marks = [pytest.mark.xfail(strict=True, reason=MISSES[case[0]])] if case[0] in MISSES else []
-        out.append(pytest.param(*case, marks=marks, id=case[0]))
-    return out
-
-
-@pytest.mark.parametrize("patch, cell, rule, side, text", params())
+@pytest.mark.parametrize("patch, cell, rule, side, text", [pytest.param(*c, id=c[0]) for c in MANIFEST])
 def test_damaged_copy(project_copy, patch, cell, rule, side, text):
     copy = project_copy
     p = subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / f"{patch}.patch")], cwd=copy,

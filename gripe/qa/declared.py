@@ -102,8 +102,6 @@ def mirror_partners(left: list, right: list, axis2: int):
     for i, a in enumerate(left):
         ma = a.footprint.transformed(tr).center()
         for j, b in enumerate(right):
-            if a is b:
-                continue
             c = b.footprint.center()
             cand.append((abs(ma.x - c.x) + abs(ma.y - c.y), i, j))
     cand.sort()
@@ -127,10 +125,11 @@ def units(cl, cdef, pair: dict, axis2: int):
         pairs, unpaired = mirror_partners(sides[0], sides[1], axis2)
     else:
         devs = sides[0]
-        left = [d for d in devs if 2 * d.footprint.center().x < axis2]
-        right = [d for d in devs if 2 * d.footprint.center().x > axis2]
+        x2 = {id(d): d.footprint.left + d.footprint.right for d in devs}
+        left = [d for d in devs if x2[id(d)] < axis2]
+        right = [d for d in devs if x2[id(d)] > axis2]
         pairs, unpaired = mirror_partners(left, right, axis2)
-        unpaired += [d for d in devs if 2 * d.footprint.center().x == axis2]
+        unpaired += [d for d in devs if x2[id(d)] == axis2]
     return sides, pairs, unpaired
 
 
