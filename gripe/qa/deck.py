@@ -113,8 +113,9 @@ def to_markdown(cell, runs, generator) -> str:
             lines.append(f"| {objects} | {text} | {rs[0].limit} | {'pass' if ok else 'FINDING'} |")
         lvs = rr.extra.get("lvs")
         if lvs and (lvs["missing"] or lvs["mismatched"]):
-            lines += ["", f"The comparison with the schematic left unnamed: {', '.join(lvs['missing']) or 'none'}; "
-                      f"paired with a mismatch: {', '.join(lvs['mismatched']) or 'none'}."]
+            lines += ["", "The comparison with the schematic left unnamed: "
+                      f"{', '.join(lvs['missing']) or 'none'}; paired with a mismatch: "
+                      f"{', '.join(lvs['mismatched']) or 'none'}."]
     finds = [r for rr in runs for r in rr.results if not r.passed]
     lines += ["", "## Findings", ""]
     lines += [f"- `{r.line()}`" for r in finds] or ["None."]
