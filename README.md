@@ -32,9 +32,9 @@ Liberty are not built yet: `signoff/pending` lists every open item.
 | Python 3.11 or newer, with klayout, PyYAML and pytest | the generators, views and tests (`tomllib`) |
 | `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad` | sign-off, benches, the routed block |
 
-On two cores, from a clean clone (`taskset -c 0,1 bash .ci/run`), `make test`
-took 31 s and `make` 153 s, most of it in `signoff run`; the whole CI run took
-3 min 12 s.
+On two cores, from a clean clone (`taskset -c 0,1 bash .ci/run`, commit
+3b47e58), `make test` took 50 s and the whole CI run 3 min 37 s, most of it in
+`signoff run`.
 
 ## Sign-off
 
