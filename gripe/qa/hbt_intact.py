@@ -16,7 +16,7 @@ from gripe.qa.layout import kit_layout
 
 RULE = "HBT.a"
 EXAMINES = "TRANS regions"
-CONNECTING = ("Metal", "TopMetal", "Via", "TopVia", "prBoundary")
+NOT_FOREIGN = ("Metal", "TopMetal", "Via", "TopVia", "prBoundary")   # metal, vias, boundary
 
 
 def _flat(ly, cell):
@@ -98,7 +98,7 @@ def run(cl, cdef, limit) -> RuleRun:
     foreign = {}
     for li in ly.layer_indexes():
         info = ly.get_info(li)
-        if _connecting(t, info):
+        if _not_foreign(t, info):
             continue
         si = top.begin_shapes_rec(li)
         if intact:
@@ -129,9 +129,9 @@ def run(cl, cdef, limit) -> RuleRun:
     return rr
 
 
-def _connecting(t, info) -> bool:
+def _not_foreign(t, info) -> bool:
     """Metal, via or boundary, by the table's layer names."""
     for n, (layer, _) in t.kit["layers"].items():
-        if layer == info.layer and n.startswith(CONNECTING):
+        if layer == info.layer and n.startswith(NOT_FOREIGN):
             return True
     return False

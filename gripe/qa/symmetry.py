@@ -75,18 +75,10 @@ def whole_cell(cl, layers=None) -> dict:
     that line. For information on our cells; the subject of SYM.a on the
     kit's libraries."""
     layers = layers or list(cl.table.kit["layers"])
-    li = cl.layer_index("prBoundary", None, RULE)
-    pr = db.Region(cl.top.begin_shapes_rec(li))
+    pr = cl.region("prBoundary", RULE)
     b = pr.bbox() if not pr.is_empty() else cl.top.bbox()
     axis2 = b.left + b.right
+    if axis2 % 2:
+        raise QaError(f"{cl.cell}: the centre line is off the dbu grid")
     win = db.Region(b)
-    win += win.transformed(declared.mirror(axis2))
-    out = {}
-    for n in layers:
-        reg = cl.region(n, RULE)
-        if axis2 % 2:
-            x = (reg & win) ^ (reg & win).transformed(declared.mirror(axis2))
-            out[n] = x.area() / 2
-        else:
-            out[n] = xor_left(reg, win, axis2).area()
-    return out
+    return {n: xor_left(cl.region(n, RULE), win, axis2).area() for n in layers}
