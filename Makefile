@@ -5,8 +5,9 @@ CELLS  := gripe_bias_1 gripe_efbuf_1 gripe_chef_1 gripe_fill_1 gripe_fill_2 grip
 GDS    := $(CELLS:%=build/gds/%.gds)
 LEF    := $(CELLS:%=build/lef/%.lef) build/lef/gripe_site.lef
 GEN    := $(wildcard gripe/*.py gripe/draw/*.py gripe/spice/netlist.py) rules/gripe.yaml
+KITLIB := sg13g2_stdcell sg13g2_io
 
-.PHONY: all build views signoff test levels qa qa-commit lef-commit kit clean
+.PHONY: all build views signoff test levels qa qa-commit qa-kit qa-kit-commit lef-commit kit clean
 all: signoff
 
 include block/Makefile.inc
@@ -43,8 +44,17 @@ qa-commit: qa
 	mkdir -p reports/qa
 	cp $(CELLS:%=build/qa/%.findings.md) reports/qa/
 
+# The decks on the kit's own libraries, in report mode: only a rule that
+# cannot run fails.
+qa-kit: | kit
+	for lib in $(KITLIB); do $(PYTHON) -m gripe qa --library $$lib --run-dir build/qa-kit || exit 1; done
+
+qa-kit-commit: qa-kit
+	mkdir -p reports/kit
+	cp $(KITLIB:%=build/qa-kit/%.md) reports/kit/
+
 # The whole sign-off; only a last line of SIGNOFF PASS is signed off.
-signoff: build views levels qa block
+signoff: build views levels qa qa-kit block
 	signoff run signoff/gripe.toml
 
 test: | kit

@@ -31,8 +31,8 @@ Review of the plan (operation O, limits and errors L, budgets B)
      - high
      - Not built: there is no latch yet. The table's pair schema takes
        ``crossover`` boxes.
-     - Open items ``gripe:*:gripe_dlatch_1*``, ``todo:qa:symmetry``,
-       ``todo:cases:symmetry``.
+     - Open items ``gripe:*:gripe_dlatch_1*``, ``todo:qa:spacing``,
+       ``todo:cases:spacing``.
    * - O2 / L1
      - A grid-step sliver allowance hides a one-step nudge; float µm
        arithmetic splits a step.
@@ -47,7 +47,8 @@ Review of the plan (operation O, limits and errors L, budgets B)
        ``test_qa_cases.py::test_damaged_copy`` (``sym_nudge_left``,
        ``sym_nudge_right`` caught, ``sym_nudge_both`` passes);
        ``test_qa.py::test_sym_one_step``; fault ``resistor_nudged`` of the
-       whole sign-off. gdstk agreement: ``todo:crosscheck:gdstk``.
+       whole sign-off; gdstk agreement in
+       ``test_crosscheck.py::test_damaged_copy_agrees_with_the_deck``.
    * - O3
      - Counting EmWind per TRANS never differs, so an Nx rule never fires.
      - high
@@ -62,8 +63,19 @@ Review of the plan (operation O, limits and errors L, budgets B)
      - On the kit's libraries every rule errors for a missing layer or passes
        without looking.
      - medium
-     - Not built.
-     - ``todo:report:sg13g2_stdcell``, ``todo:report:sg13g2_io``.
+     - The table's ``libraries`` entries give each rule's subject in a kit
+       library (the whole cell, resistors by type and W, the supply rails,
+       every HBT) or ``no subject``; a rule whose subject is absent from a
+       cell (no HBT, no resistor) says ``no subject``, never pass. Report
+       mode exits 0 unless a rule could not run (exit 2). The reports
+       ``reports/kit/sg13g2_stdcell.md`` and ``reports/kit/sg13g2_io.md``
+       are held equal to fresh ones by the whole sign-off.
+     - ``test_qa.py::test_stdcell_report``, ``::test_io_cells_are_enumerated``,
+       ``::test_io_rails_and_subjects``, ``::test_library_of_our_own_making``,
+       ``::test_library_rule_that_cannot_run_fails``,
+       ``::test_library_missing_gds_and_unknown_library``,
+       ``::test_library_subject_must_be_known``; ``rebuilt`` of the whole
+       sign-off.
    * - O5 / L4
      - The CHEF's input pair under the VCE floor; an off device under any
        floor; a held latch's operating point on the balanced point.
@@ -107,8 +119,10 @@ Review of the plan (operation O, limits and errors L, budgets B)
    * - B2
      - A fault that patches the table re-characterises everything.
      - medium
-     - Per-cell targets exist (``make build/gds/CELL.gds``); no fault yet.
-     - ``todo:fault:*``.
+     - Every fault patches one generator under ``gripe/draw/``, never the
+       table, and builds its one cell (``make build/gds/CELL.gds``).
+     - ``test_qa_cases.py::test_every_patch_is_listed_and_says_what_it_damages``;
+       ``faults`` of the whole sign-off.
    * - B3
      - Drawing and characterising a cell in one step cannot fit the time.
      - low
@@ -163,8 +177,12 @@ Review of the plan, round 3 (device naming, levels, Liberty, upset)
      - gdstk cannot name 22 identical npn13G2 placements.
      - medium
      - The deck writes every pair's unit windows (dbu) into its findings
-       JSON. The recomputation that reads them is not built.
-     - ``todo:crosscheck:gdstk``.
+       JSON, and ``crosscheck/symmetry.py`` reads only those. It checks on
+       its own that the windows mirror about the table's axis and that each
+       holds exactly one device, and it recomputes every area with gdstk.
+     - ``test_crosscheck.py::test_drawn_cell_agrees_with_the_deck``,
+       ``::test_damaged_copy_agrees_with_the_deck`` (every copy of ``tests/cases/qa``),
+       ``::test_hand_values`` and the tests of its own checks.
    * - R3-4
      - An upset study that keeps D reports the sense pair's emitter node as
        "no upset".
@@ -175,8 +193,14 @@ Review of the plan, round 3 (device naming, levels, Liberty, upset)
      - On the kit's libraries, grouping resistors by W, L and orientation
        makes their differences zero by construction.
      - medium
-     - Not built.
-     - ``todo:report:sg13g2_io``.
+     - In a kit library MAT.a groups bodies by type and W only and reports
+       the spread of L, the segment counts (series chains through nets that
+       meet two body heads and carry no label, diffusion contact or gate)
+       and the orientations, with each group's size. On sg13g2_io the two
+       clamp resistors of the analog pad give L 3540..12900 dbu, and the RC
+       clamp's 26 bodies form one device, as in the kit's netlist.
+     - ``test_qa.py::test_io_clamps_grouped_by_w_show_their_lengths``,
+       ``::test_io_rc_clamp_is_one_series_device``.
 
 Findings of the project's own runs
 ----------------------------------
@@ -380,8 +404,8 @@ Review of the first cells (R4), rebuilt on a clean clone and measured a second w
      - ``signoff lock`` (lock check of the whole sign-off); a search of the
        tracked files for the words and for ``docs/`` paths.
 
-Faults of the first decks, found by their own tests (R5)
---------------------------------------------------------
+Faults of the decks, found by their own tests and runs (R5)
+-----------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -434,3 +458,35 @@ Faults of the first decks, found by their own tests (R5)
      - medium
      - A metal joins the next only through the via layer between them.
      - ``test_qa.py::test_metals_join_only_through_their_via``.
+   * - R5-6
+     - Nets were extracted hierarchically, and a subcell's circuit names its
+       nets apart from the top's, so equal names of different nets met: the
+       RC clamp of sg13g2_io (26 bodies in series in the kit's netlist) came
+       out as 3 devices.
+     - high
+     - The cell is flattened for the extraction.
+     - ``test_qa.py::test_io_rc_clamp_is_one_series_device``.
+   * - R5-7
+     - PTAP.a took a Cont on p+ Activ inside NWell for a substrate tie.
+     - medium
+     - NWell is in the table, and a tie lies outside it, as the kit's LVS
+       takes a ptap.
+     - ``test_qa_rail_ptap.py::test_ptap_p_diffusion_in_nwell_is_no_tie``.
+   * - R5-8
+     - A resistor body was GatPoly under SalBlock and pSD, so the kit's
+       clamp resistors, drawn on PolyRes with GatPoly only in the heads,
+       were not seen.
+     - medium
+     - The body's poly is GatPoly, or PolyRes where no GatPoly lies under
+       it. A body records whether PolyRes marks it (the kit's LVS deck
+       derives rppd and rsil from PolyRes), and MAT.a on a kit library
+       reports unmarked bodies: on sg13g2_io the RC clamp's 26 bodies and the
+       secondary protection's body have none.
+     - ``test_qa.py::test_body_on_polyres_alone``,
+       ``::test_body_without_polyres_is_found_unmarked``,
+       ``::test_io_rc_clamp_is_one_series_device``.
+   * - R5-9
+     - HBT.a passed a cell without any HBT, having judged nothing.
+     - medium
+     - HBT.a and PTAP.a say ``no subject`` when a cell has no HBT.
+     - ``test_qa.py::test_io_rails_and_subjects``.

@@ -122,7 +122,7 @@ TEMPLATE = {
     "site": {"name": "str", "width": "dbu"},
     "height": "dbu",
     "rails": ("map", {"layer": "layer", "width": "dbu", "edge": "edge"}),
-    "ptap_strip": {"activ_bottom": "dbu", "activ_top": "dbu", "psd_top": "dbu",
+    "ptap_strip": {"net": "str", "activ_bottom": "dbu", "activ_top": "dbu", "psd_top": "dbu",
                    "cont_bottom": "dbu", "cont_pitch": "dbu"},
     "bias_rail": {"net": "str", "layer": "layer", "pitch": "dbu", "offset": "dbu0",
                   "track": "int", "width": "dbu"},
@@ -153,8 +153,14 @@ LIMITS = {
     "vce_max_mv": "mv", "vce_max_high_supply_mv": "mv", "vce_min_mv": "mv", "conducting_ua": "int", "vee_drop_mv": "mv",
 }
 RUNS = {"delay_grid": ("list", "count"), "bisection_steps": "count"}
+# What each rule judges in a kit library; 'no subject' is always allowed.
+SUBJECTS = {"SYM.a": ("whole cell",), "MAT.a": ("resistors by type and W",), "NX.a": (),
+            "HBT.a": ("every HBT",), "RAIL.a": ("rails",), "PTAP.a": ("every HBT",)}
+LIBRARY = {"gds": "str", "top": "str", "row_height": "dbu", "tie_net": "str",
+           "rails": ("map", {"layer": "layer", "centre": "dbu0", "width": "dbu"}),
+           "subjects": ("map", "str"), "__optional__": ("top",)}
 TOP = {"kit": None, "drawing": ("map", "dbu"), "template": TEMPLATE, "levels": ("map", LEVEL),
-       "block": BLOCK, "cells": None, "limits": LIMITS, "runs": RUNS}
+       "block": BLOCK, "cells": None, "limits": LIMITS, "runs": RUNS, "libraries": ("map", LIBRARY)}
 
 
 class Table:
@@ -170,6 +176,7 @@ class Table:
         self.runs = data["runs"]
         self.levels = data["levels"]
         self.block = data["block"]
+        self.libraries = data["libraries"]
 
     def layer(self, name, purpose=None):
         """(gds_layer, datatype) of a kit layer; purpose overrides the datatype."""
@@ -193,12 +200,22 @@ class Table:
 
     def hbt_gds(self):
         """The kit's primitive library that holds the fixed npn13G2 cell."""
+        return self.kit_file("kit.hbt_gds", self.kit["hbt_gds"])
+
+    def library(self, name):
+        try:
+            return self.libraries[name]
+        except KeyError:
+            raise TableError(f"{self.path}: libraries.{name}: unknown library") from None
+
+    def kit_file(self, key, rel):
+        """A file under $PDK_ROOT."""
         root = os.environ.get("PDK_ROOT")
         if not root:
-            raise TableError(f"{self.path}: kit.hbt_gds: PDK_ROOT is not set")
-        p = Path(root) / self.kit["hbt_gds"]
+            raise TableError(f"{self.path}: {key}: PDK_ROOT is not set")
+        p = Path(root) / rel
         if not p.is_file():
-            raise TableError(f"{self.path}: kit.hbt_gds: missing kit file {p}")
+            raise TableError(f"{self.path}: {key}: missing kit file {p}")
         return p
 
 
@@ -244,8 +261,20 @@ def load(path=DEFAULT_PATH) -> Table:
     ctx.layers = out_kit["layers"]
 
     data = {"kit": out_kit}
-    for k in ("drawing", "template", "levels", "block", "limits", "runs"):
+    for k in ("drawing", "template", "levels", "block", "limits", "runs", "libraries"):
         data[k] = _check(TOP[k], raw[k], k, ctx)
+    for name, lib in data["libraries"].items():
+        key = f"libraries.{name}.subjects"
+        for rule in lib["subjects"]:
+            if rule not in SUBJECTS:
+                raise ctx.err(f"{key}.{rule}", "unknown key")
+        for rule, allowed in SUBJECTS.items():
+            subject = lib["subjects"].get(rule)
+            if subject is None:
+                raise ctx.err(f"{key}.{rule}", "missing key")
+            if subject != "no subject" and subject not in allowed:
+                raise ctx.err(f"{key}.{rule}", f"{subject!r} is not one of "
+                              f"{', '.join(repr(a) for a in allowed + ('no subject',))}")
 
     cells = raw["cells"]
     if not isinstance(cells, dict) or not cells:

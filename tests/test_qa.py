@@ -16,7 +16,7 @@ from gripe.qa.layout import CellLayout
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("gripe_bias_1", "gripe_efbuf_1", "gripe_chef_1",
          "gripe_fill_1", "gripe_fill_2", "gripe_fill_4", "gripe_fill_8")
-RULES = ("SYM.a", "MAT.a", "NX.a", "HBT.a")
+RULES = ("SYM.a", "MAT.a", "NX.a", "HBT.a", "RAIL.a", "PTAP.a")
 NAMED = ("SYM.a", "MAT.a", "NX.a")
 STEP = 5        # one step of the kit's drawing grid, dbu
 
@@ -194,7 +194,7 @@ def test_marker_database(moved, rules, tmp_path):
     report.load(str(tmp_path / "gripe_chef_1.lyrdb"))
     cats = {c.name(): c for c in report.each_category()}
     assert set(cats) == set(RULES)
-    assert {n: c.num_items() for n, c in cats.items()} == {"SYM.a": 1, "MAT.a": 0, "NX.a": 0, "HBT.a": 0}
+    assert {n: c.num_items() for n, c in cats.items()} == {**{r: 0 for r in RULES}, "SYM.a": 1}
     item = next(iter(report.each_item_per_category(cats["SYM.a"].rdb_id())))
     values = list(item.each_value())
     assert any(v.is_string() and "pair R2P/R2N GatPoly: XOR 17600" in v.string() for v in values)
@@ -350,7 +350,7 @@ def test_unreadable_gds(kind, gds_dir, rules, tmp_path, capsys):
         gds.write_bytes(whole[:len(whole) // 2])
     runs = deck.run_cell(rules, gds, "gripe_efbuf_1")
     assert deck.exit_code(runs) == 2
-    assert [rr.status for rr in runs] == ["error"] * 4
+    assert [rr.status for rr in runs] == ["error"] * len(RULES)
     assert all("cannot read the GDS" in one_line(rr.error) for rr in runs)
 
     assert cli.main(["qa", "--run-dir", str(tmp_path / "run"), str(gds)]) == 2
@@ -370,15 +370,16 @@ def test_cell_not_in_table(gds_dir, tmp_path, capsys):
 
 
 def _without(cell, dev):
-    """The built cell with the GatPoly of one resistor deleted."""
+    """The built cell with the GatPoly and PolyRes of one resistor deleted."""
     def case(gds_dir, tmp_path, monkeypatch, rules):
         cl, _, _ = named(rules, gds_dir / f"{cell}.gds", cell)
         body = device(cl, dev).body
 
         def edit(ly, top):
-            shapes = top.shapes(ly.layer(*rules.layer("GatPoly")))
-            for s in [s for s in shapes.each() if s.bbox().overlaps(body)]:
-                shapes.erase(s)
+            for layer in ("GatPoly", "PolyRes"):
+                shapes = top.shapes(ly.layer(*rules.layer(layer)))
+                for s in [s for s in shapes.each() if s.bbox().overlaps(body)]:
+                    shapes.erase(s)
 
         return rules, edited(gds_dir, cell, edit, tmp_path / f"{cell}.gds"), cell, dev
     return case
@@ -474,3 +475,201 @@ def test_permuted_tail_units(gds_dir, rules, tmp_path):
     for rule in (symmetry, matching, nx):
         rr = rule.run(cl, cdef, rules.limits[rule.RULE])
         assert rr.status == "pass", [r.line() for r in rr.results if not r.passed]
+
+
+# ---- RESISTOR BODIES DRAWN AS THE KIT DRAWS THEM
+
+def test_body_on_polyres_alone(gds_dir, rules, tmp_path):
+    """R2P with the GatPoly under its body taken away, as the kit's clamps
+    are drawn (PolyRes over the body, GatPoly only in the heads), keeps its
+    size and its PolyRes mark."""
+    cl, _, _ = named(rules, gds_dir / "gripe_chef_1.gds", "gripe_chef_1")
+    body = device(cl, "R2P").body
+
+    def edit(ly, top):
+        shapes = top.shapes(ly.layer(*rules.layer("GatPoly")))
+        for s in [s for s in shapes.each() if s.bbox().overlaps(body)]:
+            left = db.Region(s.polygon) - db.Region(body)
+            shapes.erase(s)
+            shapes.insert(left)
+
+    gds = edited(gds_dir, "gripe_chef_1", edit, tmp_path / "gripe_chef_1.gds")
+    cl = CellLayout(rules, gds, "gripe_chef_1")
+    got = [b for b in cl.bodies() if b.body == body]
+    assert [(b.w, b.l, b.marked) for b in got] == [(2000, 900, True)]
+
+
+def test_body_without_polyres_is_found_unmarked(gds_dir, rules, tmp_path):
+    cl, _, _ = named(rules, gds_dir / "gripe_chef_1.gds", "gripe_chef_1")
+    body = device(cl, "R2P").body
+
+    def edit(ly, top):
+        shapes = top.shapes(ly.layer(*rules.layer("PolyRes")))
+        for s in [s for s in shapes.each() if s.bbox().overlaps(body)]:
+            shapes.erase(s)
+
+    gds = edited(gds_dir, "gripe_chef_1", edit, tmp_path / "gripe_chef_1.gds")
+    cl = CellLayout(rules, gds, "gripe_chef_1")
+    got = [b for b in cl.bodies() if b.body == body]
+    assert [(b.w, b.l, b.marked) for b in got] == [(2000, 900, False)]
+
+
+# ---- WHOLE CELL, FOR INFORMATION
+
+def test_whole_cell_figures_in_the_findings(gds_dir, tmp_path):
+    assert cli.main(["qa", "--rule", "SYM.a", "--run-dir", str(tmp_path),
+                     str(gds_dir / "gripe_efbuf_1.gds"), str(gds_dir / "gripe_bias_1.gds")]) == 0
+    efbuf = json.loads((tmp_path / "gripe_efbuf_1.findings.json").read_text())["rules"]["SYM.a"]
+    bias = json.loads((tmp_path / "gripe_bias_1.findings.json").read_text())["rules"]["SYM.a"]
+    assert efbuf["whole_cell"]["window"] == [0, 0, 59520, 10800]
+    assert efbuf["whole_cell"]["axis_x2"] == 59520
+    assert not any(efbuf["whole_cell"]["areas"].values())
+    # the bias cell declares no pair and is not symmetric: reported, not judged
+    assert bias["status"] == "no subject" and bias["whole_cell"]["areas"]["TRANS"] > 0
+
+
+# ---- KIT LIBRARIES, REPORT MODE
+
+def _cdl_resistors(subckt):
+    """(l, w) in dbu of every res_rppd of one subcircuit of the kit's CDL."""
+    import os
+    import re
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_io/cdl/sg13g2_io.cdl"
+    out, inside = [], False
+    for line in path.read_text().splitlines():
+        if line.upper().startswith(".SUBCKT"):
+            inside = line.split()[1] == subckt
+        elif line.upper().startswith(".ENDS"):
+            inside = False
+        elif inside and "res_rppd" in line:
+            l = re.search(r"\bl=([\d.]+)u", line).group(1)
+            w = re.search(r"\bw=([\d.]+)(u|n)", line)
+            wv = float(w.group(1)) * (1000 if w.group(2) == "u" else 1)
+            out.append((round(float(l) * 1000), round(wv)))
+    return out
+
+
+@pytest.fixture(scope="module")
+def io_report(tmp_path_factory):
+    out = tmp_path_factory.mktemp("kit")
+    assert cli.main(["qa", "--library", "sg13g2_io", "--run-dir", str(out)]) == 0
+    return json.loads((out / "sg13g2_io.findings.json").read_text()), (out / "sg13g2_io.md").read_text()
+
+
+def _lines(report, cell, rule):
+    return [r["line"] for r in report["cells"][cell]["rules"][rule]["results"]]
+
+
+def test_io_cells_are_enumerated(io_report):
+    report, md = io_report
+    assert len(report["cells"]) == 22 and "sg12g2_Gallery" not in report["cells"]
+    assert md.startswith("<!-- written by python -m gripe qa --library sg13g2_io")
+
+
+def test_io_clamps_grouped_by_w_show_their_lengths(io_report):
+    """Grouped by type and W only, the two clamp resistors of the analog pad
+    (the kit's netlist: 0.5 x 3.54 and 0.5 x 12.9 um) differ in L."""
+    report, _ = io_report
+    lengths = sorted(_cdl_resistors("sg13g2_Clamp_N20N0D") + _cdl_resistors("sg13g2_Clamp_P20N0D"))
+    assert lengths == [(3540, 500), (12900, 500)]
+    lines = _lines(report, "sg13g2_IOPadAnalog", "MAT.a")
+    assert any("rppd W 500: 2 bodies in 2 devices: L 3540..12900, difference 9360 dbu" in l for l in lines)
+
+
+def test_io_rc_clamp_is_one_series_device(io_report):
+    """The RC clamp's resistor is 26 bodies in series in the kit's netlist;
+    the connectivity must chain all 26 into one device."""
+    report, _ = io_report
+    assert len(_cdl_resistors("sg13g2_RCClampResistor")) == 26
+    for cell in ("sg13g2_IOPadVdd", "sg13g2_IOPadIOVdd"):
+        rr = report["cells"][cell]["rules"]["MAT.a"]
+        assert all("rppd W 1000: 26 bodies in 1 devices" in r["objects"] for r in rr["results"])
+        assert any("bodies without PolyRes 26" in l for l in _lines(report, cell, "MAT.a"))
+
+
+def test_io_rails_and_subjects(io_report):
+    report, md = io_report
+    filler = report["cells"]["sg13g2_Filler2000"]["rules"]
+    assert filler["RAIL.a"]["status"] == "pass"
+    assert filler["NX.a"]["status"] == "no subject"
+    assert filler["HBT.a"]["status"] == filler["PTAP.a"]["status"] == "no subject"
+    corner = _lines(report, "sg13g2_Corner", "RAIL.a")
+    assert any("rail vdd Metal3: span 160000..180000 (limit 0..180000" in l for l in corner)
+    assert "| sg13g2_Corner |" in md
+
+
+def test_stdcell_report(tmp_path):
+    assert cli.main(["qa", "--library", "sg13g2_stdcell", "--run-dir", str(tmp_path)]) == 0
+    report = json.loads((tmp_path / "sg13g2_stdcell.findings.json").read_text())
+    assert len(report["cells"]) == 84
+    # the VDD rail of the LEF, 0 3.56 3.36 4, with stubs merged into it below
+    lines = [r["line"] for r in report["cells"]["sg13g2_a21o_1"]["rules"]["RAIL.a"]["results"]]
+    assert "RAIL.a sg13g2_a21o_1 rail VDD Metal1: centre 3780, offset 0 from the library's centre 3780 dbu " \
+           "(limit 0; 2 rails examined)" in lines
+    assert "RAIL.a sg13g2_a21o_1 rail VDD Metal1: span 0..3360 (limit 0..3360; 2 rails examined)" in lines
+    assert all(rr["status"] != "error" for c in report["cells"].values() for rr in c["rules"].values())
+
+
+def _tiny_library(tmp_path, boundary=True):
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("tiny_lib")
+    cell = ly.create_cell("tiny_cell")
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    m1 = ly.layer(8, 0)
+    for net, y in (("VDD", 3780), ("VSS", 0)):
+        cell.shapes(m1).insert(db.Box(0, y - 220, 960, y + 220))
+        cell.shapes(ly.layer(8, 25)).insert(db.Text(net, db.Trans(480, y)))
+    if boundary:
+        cell.shapes(ly.layer(189, 4)).insert(db.Box(0, 0, 960, 3780))
+    path = tmp_path / "tiny.gds"
+    ly.write(str(path))
+    return path
+
+
+def _tiny_table(tmp_path, gds):
+    def change(d):
+        d["libraries"]["tiny"] = {**d["libraries"]["sg13g2_stdcell"], "gds": str(gds), "top": "tiny_lib"}
+    return table_copy(tmp_path, change)
+
+
+def test_library_of_our_own_making(tmp_path, capsys):
+    t = _tiny_table(tmp_path, _tiny_library(tmp_path))
+    assert deck.library_main("tiny", t, tmp_path / "run") == 0
+    report = json.loads((tmp_path / "run" / "tiny.findings.json").read_text())
+    assert list(report["cells"]) == ["tiny_cell"]
+    rules = report["cells"]["tiny_cell"]["rules"]
+    assert rules["RAIL.a"]["status"] == "pass" and rules["SYM.a"]["status"] == "pass"
+    assert rules["MAT.a"]["subject"] == "the cell has no resistor"
+
+
+def test_library_rule_that_cannot_run_fails(tmp_path):
+    """No prBoundary: the rails have no cell to span, so RAIL.a cannot run."""
+    t = _tiny_table(tmp_path, _tiny_library(tmp_path, boundary=False))
+    assert deck.library_main("tiny", t, tmp_path / "run") == 2
+
+
+def test_library_missing_gds_and_unknown_library(tmp_path, capsys):
+    t = _tiny_table(tmp_path, tmp_path / "absent.gds")
+    with pytest.raises(table.TableError, match="missing kit file"):
+        deck.library_main("tiny", t, tmp_path / "run")
+    assert cli.main(["qa", "--library", "nokit_stdcell", "--run-dir", str(tmp_path)]) == 2
+    assert "unknown library" in capsys.readouterr().err
+    assert cli.main(["qa", "--library", "sg13g2_stdcell", "x.gds", "--run-dir", str(tmp_path)]) == 2
+
+
+@pytest.mark.parametrize("rule, subject", [("SYM.a", "pairs"), ("NX.a", "every HBT"), ("RAIL.a", "")])
+def test_library_subject_must_be_known(tmp_path, rule, subject):
+    def change(d):
+        d["libraries"]["sg13g2_stdcell"]["subjects"] = {**d["libraries"]["sg13g2_stdcell"]["subjects"],
+                                                         rule: subject}
+    with pytest.raises(table.TableError, match=f"libraries.sg13g2_stdcell.subjects.{rule}"):
+        table_copy(tmp_path, change)
+
+
+def test_library_subject_missing(tmp_path):
+    def change(d):
+        d["libraries"]["sg13g2_io"]["subjects"] = {k: v for k, v in d["libraries"]["sg13g2_io"]["subjects"].items()
+                                                   if k != "PTAP.a"}
+    with pytest.raises(table.TableError, match="subjects.PTAP.a: missing key"):
+        table_copy(tmp_path, change)

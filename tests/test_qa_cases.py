@@ -30,6 +30,30 @@ NUDGE_XOR = {"GatPoly": 2 * STEP * (R2P_L + 2 * HEAD), "PolyRes": 2 * STEP * R2P
 # bands 4900 wide and 2880 - 2430 = 450 high: 2 * 4900 * 450 = 4410000 dbu².
 ROTATED_TRANS_XOR = 2 * 4900 * 450
 
+# The bias rail VB of gripe_efbuf_1: centre 0 + 21 * 420 = 8820 (offset + track
+# * pitch), 500 wide (8570..9070), over the prBoundary's 0..59520. Moved by one
+# step its centre is 8820 + 5 or 8820 - 5. Narrower or wider by one step with
+# only its top edge moved, it is 495 or 505 wide and its centre also moves by
+# half a step, to 8817.5 or 8822.5, so those copies print an offset of -2.5 or
+# 2.5 beside the width.
+RAIL_CENTRE = 0 + 21 * 420
+RAIL_W = 500
+EFBUF_W = 59520
+
+# The ptap1 strip's 174 Conts (Cnt.a = 160) start at x 270 + 340 i, with
+# 270 = (59520 - 173 * 340 - 160) / 2, and span y 300..460. Every TRANS starts
+# at y 1800, so dy = 1800 - 460 = 1340. The follower QF1's TRANS is
+# 24410..29310 (centre 26860, 4455). A tie dx = 4815 to its left (a Cont
+# ending at 24410 - 4815 = 19595) or to its right (starting at 29310 + 4815 =
+# 34125) is sqrt(4815² + 1340²) = sqrt(24979825) = 4997.98 dbu away, 4.998 µm,
+# inside PTAP.a = 5000. At dx = 4820, sqrt(25028000) = 5002.80 dbu, 5.003 µm,
+# outside. With the Conts that reach into 19200..34500 removed, the nearest
+# left ends at 270 + 55 * 340 + 160 = 19130 (dx 5280, sqrt(29674000) = 5447.4
+# dbu, 5.447 µm) and the nearest right starts at 270 + 101 * 340 = 34610 (dx
+# 5300, 5466.8 dbu), so the other side is always past the limit.
+PTAP_DY = 1800 - (300 + 160)
+PTAP_DX = {"inside": 4815, "outside": 4820, "bare": 5280}
+
 # patch, cell, rule, side of the limit, text that the rule's own line must hold
 MANIFEST = [
     ("sym_nudge_left", "gripe_chef_1", "SYM.a", "outside",
@@ -52,6 +76,40 @@ MANIFEST = [
      "cell npn13G2: differs from the kit's npn13G2 on 33/0"),
     ("hbt_metal_inside", "gripe_efbuf_1", "HBT.a", "inside",
      "TRANS at (26860, 4455): the kit's npn13G2, nothing foreign inside"),
+    ("rail_up", "gripe_efbuf_1", "RAIL.a", "outside",
+     f"rail VB Metal3: centre {RAIL_CENTRE + 5}, offset 5 from the track at {RAIL_CENTRE} dbu"),
+    ("rail_down", "gripe_efbuf_1", "RAIL.a", "outside",
+     f"rail VB Metal3: centre {RAIL_CENTRE - 5}, offset -5 from the track at {RAIL_CENTRE} dbu"),
+    # its centre moves to 8817.5 as well, offset -2.5
+    ("rail_narrower", "gripe_efbuf_1", "RAIL.a", "outside",
+     f"rail VB Metal3: width {RAIL_W - 5} dbu (limit {RAIL_W}"),
+    # its centre moves to 8822.5 as well, offset 2.5
+    ("rail_wider", "gripe_efbuf_1", "RAIL.a", "outside",
+     f"rail VB Metal3: width {RAIL_W + 5} dbu (limit {RAIL_W}"),
+    ("rail_short_right", "gripe_efbuf_1", "RAIL.a", "outside",
+     f"rail VB Metal3: span 0..{EFBUF_W - 5} (limit 0..{EFBUF_W}"),
+    ("rail_short_left", "gripe_efbuf_1", "RAIL.a", "outside",
+     f"rail VB Metal3: span 5..{EFBUF_W} (limit 0..{EFBUF_W}"),
+    ("rail_halves", "gripe_efbuf_1", "RAIL.a", "inside",
+     f"rail VB Metal3: centre {RAIL_CENTRE}, offset 0 from the track at {RAIL_CENTRE} dbu"),
+    ("ptap_left_inside", "gripe_efbuf_1", "PTAP.a", "inside",
+     f"TRANS at (26860, 4455): 4.998 µm to the tie at (19435, 300) "
+     f"(dx {PTAP_DX['inside']}, dy {PTAP_DY} dbu)"),
+    ("ptap_left_outside", "gripe_efbuf_1", "PTAP.a", "outside",
+     f"TRANS at (26860, 4455): 5.003 µm to the tie at (19430, 300) "
+     f"(dx {PTAP_DX['outside']}, dy {PTAP_DY} dbu)"),
+    ("ptap_right_inside", "gripe_efbuf_1", "PTAP.a", "inside",
+     f"TRANS at (26860, 4455): 4.998 µm to the tie at (34125, 300) "
+     f"(dx {PTAP_DX['inside']}, dy {PTAP_DY} dbu)"),
+    ("ptap_right_outside", "gripe_efbuf_1", "PTAP.a", "outside",
+     f"TRANS at (26860, 4455): 5.003 µm to the tie at (34130, 300) "
+     f"(dx {PTAP_DX['outside']}, dy {PTAP_DY} dbu)"),
+    ("ptap_no_cont", "gripe_efbuf_1", "PTAP.a", "outside",
+     f"TRANS at (26860, 4455): 5.447 µm to the tie at (18970, 300) "
+     f"(dx {PTAP_DX['bare']}, dy {PTAP_DY} dbu)"),
+    ("ptap_not_on_vee", "gripe_efbuf_1", "PTAP.a", "outside",
+     f"TRANS at (26860, 4455): 5.447 µm to the tie at (18970, 300) "
+     f"(dx {PTAP_DX['bare']}, dy {PTAP_DY} dbu)"),
 ]
 FIGURES = {"sym_nudge_left": ("pair R2P/R2N", NUDGE_XOR), "sym_nudge_right": ("pair R2P/R2N", NUDGE_XOR)}
 
@@ -96,6 +154,14 @@ def test_hand_values_follow_the_table():
     assert t.kit["grid"] == STEP
     assert t.cell("gripe_chef_1")["devices"]["R2P"]["l"] == R2P_L
     assert t.rule("Rppd.c") + t.rule("Cnt.a") + t.rule("Cnt.d") == HEAD
+
+    br = t.template["bias_rail"]
+    assert (br["offset"], br["track"], br["pitch"], br["width"]) == (0, 21, 420, RAIL_W)
+    assert br["offset"] + br["track"] * br["pitch"] == RAIL_CENTRE
+    strip = t.template["ptap_strip"]
+    assert (strip["cont_bottom"], strip["cont_pitch"], t.rule("Cnt.a")) == (300, 340, 160)
+    limit2 = t.limits["PTAP.a"] ** 2
+    assert PTAP_DX["inside"] ** 2 + PTAP_DY ** 2 <= limit2 < PTAP_DX["outside"] ** 2 + PTAP_DY ** 2
 
 
 def test_every_patch_is_listed_and_says_what_it_damages():

@@ -8,10 +8,11 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb_mod
 
-from gripe.qa import QaError, RuleRun, declared, hbt_intact, matching, nx, symmetry
+from gripe.qa import QaError, RuleRun, declared, hbt_intact, matching, nx, ptap, rails, symmetry
 from gripe.qa.layout import CellLayout
 
-MODULES = {"SYM.a": symmetry, "MAT.a": matching, "NX.a": nx, "HBT.a": hbt_intact}
+MODULES = {"SYM.a": symmetry, "MAT.a": matching, "NX.a": nx, "HBT.a": hbt_intact, "RAIL.a": rails,
+           "PTAP.a": ptap}
 RULES = {rule: m.run for rule, m in MODULES.items()}
 NAMED = ("SYM.a", "MAT.a", "NX.a")     # rules that need LVS's names of the devices
 
@@ -152,11 +153,18 @@ def write(run_dir, gds, cell, runs, generator):
 
 
 def main(args, table) -> int:
-    """One run over the GDS files given; returns the exit code."""
+    """One run over the GDS files given, or over a kit library; returns the
+    exit code."""
     rules = args.rule or None
     for r in rules or []:
         if r not in RULES:
             raise QaError(f"unknown rule {r} (one of {', '.join(RULES)})")
+    if args.library:
+        if args.gds or args.cell:
+            raise QaError("--library takes no GDS and no --cell")
+        return library_main(args.library, table, args.run_dir, rules)
+    if not args.gds:
+        raise QaError("no GDS given (or --library NAME)")
     everything = []
     for gds in args.gds:
         cells = [args.cell] if args.cell else _tops(gds)
@@ -183,3 +191,120 @@ def _tops(gds):
     except RuntimeError as e:
         raise QaError(f"{gds}: cannot read the GDS: {str(e).splitlines()[0]}") from None
     return [c.name for c in ly.top_cells()]
+
+
+# ---- kit libraries, report mode
+LIBRARY_RUNS = {
+    "SYM.a": symmetry.run_library,
+    "MAT.a": matching.run_library,
+    "RAIL.a": rails.run_library,
+    "PTAP.a": lambda cl, lib, limit: ptap.run(cl, None, limit, lib["tie_net"]),
+    "HBT.a": lambda cl, lib, limit: hbt_intact.run(cl, None, limit),
+}
+
+
+def library_cells(ly, lib, gds) -> list:
+    """The library's cells: the top cells, or the children of its `top`."""
+    if "top" not in lib:
+        return sorted(c.name for c in ly.top_cells())
+    top = ly.cell(lib["top"])
+    if top is None:
+        raise QaError(f"{gds}: no cell {lib['top']}")
+    return sorted(ly.cell(ci).name for ci in top.each_child_cell())
+
+
+def run_library_cell(table, lib, gds, ly, cell, rules) -> list:
+    out = []
+    try:
+        cl = CellLayout(table, gds, cell, layout=ly)
+    except QaError as e:
+        return [RuleRun(r, cell, table.limits.get(r), error=str(e)) for r in rules]
+    for rule in rules:
+        limit = table.limits.get(rule)
+        rr = RuleRun(rule, cell, limit)
+        try:
+            if lib["subjects"][rule] == "no subject":
+                rr.subject = "the library entry gives it no subject"
+            else:
+                rr = LIBRARY_RUNS[rule](cl, lib, limit)
+            for r in rr.results:
+                r.examined = f"{rr.examined} {MODULES[rule].EXAMINES}"
+        except QaError as e:
+            rr.error = str(e)
+        out.append(rr)
+    return out
+
+
+def library_markdown(name, lib, cells, runs_by_cell, generator) -> str:
+    rules = list(next(iter(runs_by_cell.values()))) if runs_by_cell else []
+    rails_text = "; ".join(f"{n} on {r['layer']}, centre {r['centre']}, width {r['width']} dbu"
+                           for n, r in lib["rails"].items())
+    lines = [f"<!-- written by {generator}; do not edit -->", f"# QA findings: {name}", "",
+             f"The decks in report mode on the kit's {name} ({lib['gds']} under the kit root), "
+             f"{len(cells)} cells. A finding here fails nothing; a rule that could not run fails the run.",
+             "", "| rule | subject in this library |", "|---|---|"]
+    for rule, subject in lib["subjects"].items():
+        extra = f": {rails_text}; row height {lib['row_height']} dbu" if rule == "RAIL.a" else ""
+        extra = f" (ties on {lib['tie_net']})" if rule == "PTAP.a" else extra
+        lines.append(f"| {rule} | {subject}{extra} |")
+    lines += ["", "## Summary", "", "| cell | " + " | ".join(rules) + " |",
+              "|---|" + "---|" * len(rules)]
+    for cell in cells:
+        row = []
+        for rule in rules:
+            rr = runs_by_cell[cell][rule]
+            bad = sum(1 for r in rr.results if not r.passed)
+            row.append({"pass": "pass", "no subject": "no subject", "error": "ERROR"}.get(
+                rr.status, f"{bad} finding{'s' if bad != 1 else ''}"))
+        lines.append(f"| {cell} | " + " | ".join(row) + " |")
+    reasons = {}
+    for cell in cells:
+        for rule in rules:
+            rr = runs_by_cell[cell][rule]
+            if rr.status == "no subject":
+                reasons[(rule, rr.subject)] = reasons.get((rule, rr.subject), 0) + 1
+    if reasons:
+        lines += ["", "No subject: " + "; ".join(f"{rule} in {n} cells ({why})"
+                                                 for (rule, why), n in reasons.items()) + "."]
+    lines += ["", "## Findings", ""]
+    for cell in cells:
+        found = [r.line() for rr in runs_by_cell[cell].values() for r in rr.results if not r.passed]
+        errors = [f"{rr.rule} {cell}: could not run: {rr.error}" for rr in runs_by_cell[cell].values()
+                  if rr.error]
+        if found or errors:
+            lines += [f"### {cell}", ""] + [f"- `{l}`" for l in errors + found] + [""]
+    if lines[-1] == "## Findings" or lines[-2] == "## Findings":
+        lines += ["None."]
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def library_main(name, table, run_dir, rules=None) -> int:
+    lib = table.library(name)
+    gds = table.kit_file(f"libraries.{name}.gds", lib["gds"])
+    ly = db.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise QaError(f"{gds}: cannot read the GDS: {str(e).splitlines()[0]}") from None
+    rules = rules or list(RULES)
+    cells = library_cells(ly, lib, gds)
+    runs_by_cell = {}
+    everything = []
+    for cell in cells:
+        runs = run_library_cell(table, lib, gds, ly, cell, rules)
+        runs_by_cell[cell] = {rr.rule: rr for rr in runs}
+        everything += runs
+        print(f"{cell}: " + ", ".join(f"{rr.rule} {rr.status}" for rr in runs))
+        for rr in runs:
+            if rr.error:
+                print(summary(rr))
+    d = Path(run_dir)
+    d.mkdir(parents=True, exist_ok=True)
+    generator = f"python -m gripe qa --library {name}"
+    (d / f"{name}.md").write_text(library_markdown(name, lib, cells, runs_by_cell, generator))
+    (d / f"{name}.findings.json").write_text(json.dumps(
+        {"library": name, "gds": lib["gds"], "dbu_um": 0.001,
+         "cells": {c: to_json(gds, c, list(runs_by_cell[c].values())) for c in cells}}, indent=1) + "\n")
+    code = 2 if any(rr.status == "error" for rr in everything) else 0
+    print(f"gripe qa --library {name}: {len(cells)} cells, exit {code}")
+    return code

@@ -126,6 +126,8 @@ def run(cl, cdef, limit) -> RuleRun:
         c = ly.cell(ci)
         rr.results.append(Result(RULE, cl.cell, f"cell {c.name}", len(diff), limit, "", False,
                                  detail=f"differs from the kit's {name} on {', '.join(diff)}"))
+    if not rr.results:
+        rr.subject = "the cell has no HBT"
     return rr
 
 

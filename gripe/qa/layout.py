@@ -46,6 +46,7 @@ class Body:
     nets: tuple = ()              # (net of one head, net of the other)
     name: str = ""
     points: list = field(default_factory=list)  # a point inside each head
+    marked: bool = True           # PolyRes covers the body
 
 
 @lru_cache(maxsize=2)
@@ -160,12 +161,19 @@ class CellLayout:
         return self._hbts
 
     def bodies(self, rule="") -> list:
+        """Resistor bodies: resistor poly under SalBlock and pSD for rppd,
+        under RES for rsil. The poly is GatPoly, or PolyRes where no GatPoly
+        lies under it, as some of the kit's own cells draw it. The heads are
+        the GatPoly outside SalBlock and RES that touches a body. A body
+        records whether PolyRes marks it, which the kit's LVS deck needs."""
         if self._bodies is None:
-            gat = self.region("GatPoly", rule)
-            sal, res, psd = self.region("SalBlock", rule), self.region("RES", rule), self.region("pSD", rule)
-            heads = gat - sal - res
+            r = {n: self.region(n, rule) for n in ("GatPoly", "PolyRes", "pSD", "SalBlock", "nSD", "RES")}
+            poly = r["GatPoly"] + r["PolyRes"].not_overlapping(r["GatPoly"])
+            heads = r["GatPoly"] - r["SalBlock"] - r["RES"]
+            kinds = (("rppd", (poly & r["SalBlock"] & r["pSD"]) - r["nSD"] - r["RES"]),
+                     ("rsil", (poly & r["RES"]) - r["pSD"] - r["SalBlock"] - r["nSD"]))
             out = []
-            for kind, reg in (("rppd", (gat & sal & psd) - res), ("rsil", gat & res)):
+            for kind, reg in kinds:
                 for poly in reg.each():
                     b = poly.bbox()
                     if not poly.is_box():
@@ -177,10 +185,11 @@ class CellLayout:
                     e1, e2 = (e.bbox() for e in ends)
                     vertical = (min(e1.bottom, e2.bottom) < b.bottom and max(e1.top, e2.top) > b.top)
                     w, l = (b.width(), b.height()) if vertical else (b.height(), b.width())
-                    foot = gat.interacting(one).bbox()
-                    for n in ("SalBlock", "EXTBlock", "pSD", "RES"):
+                    foot = b
+                    for n in ("GatPoly", "PolyRes", "SalBlock", "EXTBlock", "pSD", "RES"):
                         foot += self.region(n, rule).interacting(one).bbox()
-                    body = Body(len(out), kind, b, foot, w, l, "vertical" if vertical else "horizontal")
+                    body = Body(len(out), kind, b, foot, w, l, "vertical" if vertical else "horizontal",
+                                marked=(one - r["PolyRes"]).is_empty())
                     body.points = [_centre_inside(e) for e in ends]
                     out.append(body)
             self._bodies = out
@@ -193,13 +202,28 @@ class CellLayout:
         if self._l2n is not None:
             return
         hbts, bodies = self.hbts(rule), self.bodies(rule)
-        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.ly, self.top, []))
+        # extracted flat: a hierarchical netlist names nets per circuit, and
+        # names from a subcell's circuit collide with the top's
+        flat = db.Layout()
+        flat.dbu = self.ly.dbu
+        top = flat.create_cell(self.top.name)
+        top.copy_tree(self.top)
+        top.flatten(True)
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, top, []))
         lay = {}
         present = [n for n in METALS if n in self.table.kit["layers"]]
-        for n in present + ["Cont", "GatPoly", "SalBlock", "RES"]:
-            lay[n] = l2n.make_layer(self.layer_index(n, None, rule), n)
+        for n in present + ["Cont", "GatPoly", "SalBlock", "RES", "Activ"]:
+            self.layer_index(n, None, rule)
+            lay[n] = l2n.make_layer(flat.layer(*self.table.layer(n)), n)
         heads = lay["GatPoly"] - lay["SalBlock"] - lay["RES"]
         l2n.register(heads, "heads")
+        # diffusion contacts and gates mark a net that reaches more than resistors
+        lay["diffusion contacts"] = lay["Cont"] & lay["Activ"]
+        lay["gates"] = heads & lay["Activ"]
+        l2n.register(lay["diffusion contacts"], "diffusion contacts")
+        l2n.register(lay["gates"], "gates")
+        l2n.connect(lay["diffusion contacts"], lay["Cont"])
+        l2n.connect(lay["gates"], heads)
         for n in present:
             l2n.connect(lay[n])
         # a metal joins the next only through the via between them
@@ -212,10 +236,11 @@ class CellLayout:
         lbl = self.table.kit["label_purpose"]
         for n in present:
             if n.startswith(("Metal", "TopMetal")):
-                tl = l2n.make_text_layer(self.layer_index(n, lbl, rule), f"{n}.label")
+                tl = l2n.make_text_layer(flat.layer(*self.table.layer(n, lbl)), f"{n}.label")
                 l2n.connect(lay[n], tl)
         l2n.extract_netlist()
         self._l2n = l2n
+        self._lay = lay
         floating = iter(range(10 ** 9))
 
         def probe(region, p):
@@ -231,6 +256,25 @@ class CellLayout:
                 h.nets[term] = probe(lay["Metal1"], pts[0])
         for b in bodies:
             b.nets = tuple(probe(heads, p) for p in b.points)
+
+    def loaded_nets(self, rule="") -> set:
+        """Names of the nets that carry a label, a diffusion contact or a gate."""
+        self.extract(rule)
+        out = set()
+        for circuit in self._l2n.netlist().each_circuit():
+            for net in circuit.each_net():
+                name = net.expanded_name()
+                if net.name or any(not self._l2n.shapes_of_net(net, self._lay[k], True).is_empty()
+                                   for k in ("diffusion contacts", "gates")):
+                    out.add(name)
+        return out
+
+    def net_at(self, layer: str, point: db.Point, rule=""):
+        """The name of the net on a metal at a point, or None where the
+        metal is absent."""
+        self.extract(rule)
+        net = self._l2n.probe_net(self._lay[layer], point)
+        return net.expanded_name() if net is not None else None
 
     # ---- names
     def name_devices(self, schematic=None, rule=""):

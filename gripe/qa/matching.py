@@ -83,3 +83,73 @@ def run(cl, cdef, limit) -> RuleRun:
                 r.markers = marks
         rr.results += results
     return rr
+
+
+def series(cl) -> list:
+    """Every resistor device of a cell as a chain of bodies, joined through
+    nets that meet exactly two body heads and carry no label, diffusion
+    contact or gate."""
+    bodies = cl.bodies(RULE)
+    cl.extract(RULE)
+    loaded = cl.loaded_nets(RULE)
+    heads = Counter(n for b in bodies for n in b.nets)
+    parent = list(range(len(bodies)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    by_net = {}
+    for i, b in enumerate(bodies):
+        for n in b.nets:
+            by_net.setdefault(n, []).append(i)
+    for net, ids in by_net.items():
+        if heads[net] == 2 and len(ids) == 2 and net not in loaded:
+            parent[root(ids[0])] = root(ids[1])
+    chains = {}
+    for i, b in enumerate(bodies):
+        chains.setdefault(root(i), []).append(b)
+    return sorted(chains.values(), key=lambda c: (c[0].body.left, c[0].body.bottom))
+
+
+def run_library(cl, lib, limit) -> RuleRun:
+    """Bodies grouped by type and W only, so that L, segment count and
+    orientation can differ within a group and are reported."""
+    rr = RuleRun(RULE, cl.cell, limit)
+    bodies = cl.bodies(RULE)
+    if not bodies:
+        rr.subject = "the cell has no resistor"
+        return rr
+    device_of = {}
+    for k, chain_ in enumerate(series(cl)):
+        for b in chain_:
+            device_of[b.index] = k
+    groups = {}
+    for b in bodies:
+        groups.setdefault((b.kind, b.w), []).append(b)
+    for (kind, w), members in sorted(groups.items()):
+        rr.examined += len(members)
+        per_device = Counter(device_of[b.index] for b in members)
+        segments = Counter(per_device.values())
+        ls = [b.l for b in members]
+        orients = Counter(b.orientation for b in members)
+        unmarked = sum(1 for b in members if not b.marked)
+        objects = f"{kind} W {w}: {len(members)} bodies in {len(per_device)} devices"
+        marks = [b.body for b in members]
+        rr.results += [
+            Result(RULE, cl.cell, objects, spread(ls), limit, "dbu", spread(ls) <= limit,
+                   detail=f"L {min(ls)}..{max(ls)}, difference {spread(ls)}"),
+            Result(RULE, cl.cell, objects, len(segments), "equal", "", len(segments) == 1,
+                   detail="segments " + ", ".join(f"{n} x{k}" for n, k in sorted(segments.items()))),
+            Result(RULE, cl.cell, objects, len(orients), "equal", "", len(orients) == 1,
+                   detail="orientation " + ", ".join(f"{o} x{k}" for o, k in sorted(orients.items()))),
+            # the kit's LVS deck derives a resistor from its PolyRes marker
+            Result(RULE, cl.cell, objects, unmarked, 0, "", unmarked == 0,
+                   detail=f"bodies without PolyRes {unmarked}"),
+        ]
+        for r in rr.results[-4:]:
+            if not r.passed:
+                r.markers = marks
+    return rr

@@ -12,7 +12,7 @@ from gripe.qa import QaError, Result, RuleRun
 from gripe.qa import declared
 
 RULE = "SYM.a"
-EXAMINES = "layer windows of pairs"
+EXAMINES = "layer windows"
 
 
 def window(devs, axis2: int) -> db.Region:
@@ -25,14 +25,18 @@ def window(devs, axis2: int) -> db.Region:
 def xor_left(shapes: db.Region, win: db.Region, axis2: int) -> db.Region:
     """The XOR of the window's shapes against their mirror image, left of
     the axis."""
-    inside = shapes & win
-    x = inside ^ inside.transformed(declared.mirror(axis2))
     b = win.bbox()
-    return x & db.Region(db.Box(b.left, b.bottom, axis2 // 2, b.top))
+    inside = shapes & win
+    left = inside & db.Region(db.Box(b.left, b.bottom, axis2 // 2, b.top))
+    right = inside & db.Region(db.Box(axis2 // 2, b.bottom, b.right, b.top))
+    # the window is its own mirror image, so the right half lands on the left
+    return left ^ right.transformed(declared.mirror(axis2))
 
 
 def run(cl, cdef, limit) -> RuleRun:
     rr = RuleRun(RULE, cl.cell, limit)
+    b, axis2, areas = whole_cell(cl)
+    rr.extra["whole_cell"] = {"axis_x2": axis2, "window": declared.box_list(b), "areas": areas}
     if not cdef["pairs"]:
         rr.subject = "no pair is declared"
         return rr
@@ -69,11 +73,11 @@ def run(cl, cdef, limit) -> RuleRun:
     return rr
 
 
-def whole_cell(cl, layers=None) -> dict:
-    """{layer: XOR area} of the whole cell against its reflection about the
-    centre line of its boundary (its bounding box when it has none), left of
-    that line. For information on our cells; the subject of SYM.a on the
-    kit's libraries."""
+def whole_cell(cl, layers=None):
+    """(window, axis2, {layer: XOR area}) of the whole cell against its
+    reflection about the centre line of its boundary (its bounding box when
+    it has none), left of that line. For information on our cells; the
+    subject of SYM.a on the kit's libraries."""
     layers = layers or list(cl.table.kit["layers"])
     pr = cl.region("prBoundary", RULE)
     b = pr.bbox() if not pr.is_empty() else cl.top.bbox()
@@ -81,4 +85,16 @@ def whole_cell(cl, layers=None) -> dict:
     if axis2 % 2:
         raise QaError(f"{cl.cell}: the centre line is off the dbu grid")
     win = db.Region(b)
-    return {n: xor_left(cl.region(n, RULE), win, axis2).area() for n in layers}
+    return b, axis2, {n: xor_left(cl.region(n, RULE), win, axis2).area() for n in layers}
+
+
+def run_library(cl, lib, limit) -> RuleRun:
+    """The whole cell against its reflection, layer by layer."""
+    rr = RuleRun(RULE, cl.cell, limit)
+    b, axis2, areas = whole_cell(cl)
+    rr.extra["whole_cell"] = {"axis_x2": axis2, "window": declared.box_list(b), "areas": areas}
+    for n, area in areas.items():
+        rr.examined += 1
+        rr.results.append(Result(RULE, cl.cell, "whole cell", area, limit, "dbu²", area <= limit,
+                                 layer=n, detail=f"XOR {area}"))
+    return rr

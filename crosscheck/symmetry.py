@@ -1,0 +1,438 @@
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import gdstk
+import yaml
+
+RULE = "SYM.a"
+NEEDED = ("prBoundary", "TRANS", "GatPoly", "PolyRes", "SalBlock", "pSD", "nSD", "RES")
+TOLERANCE = 1e-6
+
+
+class CannotRun(Exception):
+    """The recomputation cannot run (exit 2); str() is one line."""
+
+
+def whole(value, what) -> int:
+    n = round(value)
+    if abs(value - n) > TOLERANCE:
+        raise CannotRun(f"{what}: {value!r} is not a whole number of dbu")
+    return int(n)
+
+
+def box_text(box) -> str:
+    return "[" + ", ".join(str(v) for v in box) + "]"
+
+
+# TABLE
+def load_table(path: Path, cell: str | None):
+    try:
+        data = yaml.load(path.read_text(), Loader=getattr(yaml, "CSafeLoader", yaml.SafeLoader))
+    except OSError as e:
+        raise CannotRun(f"{path}: cannot read the table: {e.strerror}") from None
+    except yaml.YAMLError as e:
+        raise CannotRun(f"{path}: the table is not YAML: {str(e).splitlines()[0]}") from None
+    try:
+        kit, cells = data["kit"], data["cells"]
+        layers, hbt_cell, dbu_um = kit["layers"], kit["hbt_cell"], kit["dbu_um"]
+    except (TypeError, KeyError) as e:
+        raise CannotRun(f"{path}: the table has no kit.layers, kit.hbt_cell, kit.dbu_um "
+                        f"or cells ({e})") from None
+    if not isinstance(layers, dict):
+        raise CannotRun(f"{path}: kit.layers is not a map of layer names")
+    for name in NEEDED:
+        if name not in layers:
+            raise CannotRun(f"{path}: the table has no layer {name}")
+    for name, spec in layers.items():
+        if (not isinstance(spec, list) or len(spec) != 2
+                or not all(isinstance(v, int) and not isinstance(v, bool) and v >= 0 for v in spec)):
+            raise CannotRun(f"{path}: kit.layers.{name} is not [gds layer, datatype]")
+    if cell is not None and cell not in (cells or {}):
+        raise CannotRun(f"{path}: cell {cell} is not in the table")
+    return {"layers": {n: tuple(v) for n, v in layers.items()}, "hbt_cell": hbt_cell,
+            "dbu_um": dbu_um, "cells": cells}
+
+
+def members(cdef: dict, side: str) -> set:
+    """The schematic's names that one side of a pair may hold: its devices,
+    or its group's, with the series bodies of a segmented resistor."""
+    out = set()
+    for dev in (cdef.get("groups") or {}).get(side, [side]):
+        d = (cdef.get("devices") or {}).get(dev) or {}
+        n = d.get("segments", 1)
+        out |= {dev} if d.get("type") == "npn13G2" or n == 1 else {f"{dev}_{i + 1}" for i in range(n)}
+    return out
+
+
+# FINDINGS
+def load_windows(path: Path, cell: str):
+    try:
+        data = json.loads(path.read_text())
+    except OSError as e:
+        raise CannotRun(f"{path}: cannot read the findings: {e.strerror}") from None
+    except ValueError as e:
+        raise CannotRun(f"{path}: the findings are not JSON: {e}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("rules"), dict):
+        raise CannotRun(f"{path}: the findings have no rules")
+    if data.get("cell") != cell:
+        raise CannotRun(f"{path}: the findings are of cell {data.get('cell')!r}, not {cell}")
+    sym = data["rules"].get(RULE)
+    if not isinstance(sym, dict):
+        raise CannotRun(f"{path}: the findings have no {RULE}")
+    windows = sym.get("windows")
+    if windows is None:
+        return None
+    if not isinstance(windows, list):
+        raise CannotRun(f"{path}: {RULE} windows is not a list")
+    for w in windows:
+        try:
+            ok = (isinstance(w["pair"], str) and _is_int(w["axis_x2"])
+                  and all(isinstance(u["a"], str) and isinstance(u["b"], str)
+                          and _is_box(u["window_a"]) and _is_box(u["window_b"]) for u in w["units"])
+                  and all(isinstance(u["device"], str) and _is_box(u["window"]) for u in w["unpaired"]))
+        except (TypeError, KeyError):
+            ok = False
+        if not ok:
+            raise CannotRun(f"{path}: a {RULE} window is garbled: {json.dumps(w)[:120]}")
+    return windows
+
+
+def _is_int(v):
+    return isinstance(v, int) and not isinstance(v, bool)
+
+
+def _is_box(v):
+    return isinstance(v, list) and len(v) == 4 and all(_is_int(x) for x in v) and v[0] < v[2] and v[1] < v[3]
+
+
+# LAYOUT
+def load_cell(path: Path, cell: str | None, dbu_um):
+    if not path.is_file():
+        raise CannotRun(f"{path}: no such GDS")
+
+    # gdstk's reader writes its messages to fd 2 itself: they are caught so
+    # that the reason comes out as the one line of a failed run
+    saved = os.dup(2)
+    with tempfile.TemporaryFile() as sink:
+        os.dup2(sink.fileno(), 2)
+        try:
+            _, precision = gdstk.gds_units(str(path))
+            lib = gdstk.read_gds(str(path), unit=1e-9)
+            error = None
+        except (OSError, RuntimeError, ValueError) as e:
+            error = str(e)
+        finally:
+            os.dup2(saved, 2)
+            os.close(saved)
+        sink.seek(0)
+        said = sink.read().decode(errors="replace").strip().splitlines()
+    if error is not None:
+        raise CannotRun(f"{path}: cannot read the GDS: {said[0] if said else error}")
+    if abs(precision - dbu_um * 1e-6) > 1e-15:
+        raise CannotRun(f"{path}: database unit {precision * 1e6} um, not the table's {dbu_um}")
+    if cell is None:
+        tops = lib.top_level()
+        if len(tops) != 1:
+            raise CannotRun(f"{path}: {len(tops)} top cells; name one with --cell")
+        return tops[0]
+    found = [c for c in lib.cells if c.name == cell]
+    if not found:
+        raise CannotRun(f"{path}: no cell {cell}")
+    return found[0]
+
+
+def bbox_of(polygons):
+    xs = [x for p in polygons for x in p.points[:, 0]]
+    ys = [y for p in polygons for y in p.points[:, 1]]
+    return (min(xs), min(ys), max(xs), max(ys))
+
+
+def area(polygons) -> float:
+    return sum(p.area() for p in polygons)
+
+
+def mirrored(polygons, axis2: int):
+    out = []
+    for p in polygons:
+        pts = p.points.copy()
+        pts[:, 0] = axis2 - pts[:, 0]
+        out.append(gdstk.Polygon(pts))
+    return out
+
+
+def rect(box):
+    return gdstk.rectangle((box[0], box[1]), (box[2], box[3]))
+
+
+def mirror_box(box, axis2: int):
+    return [axis2 - box[2], box[1], axis2 - box[0], box[3]]
+
+
+class Flat:
+    """The cell's layers, flattened and merged, by table name."""
+
+    def __init__(self, cell, layers):
+        self.cell, self.layers, self._merged = cell, layers, {}
+
+    def __getitem__(self, name):
+        if name not in self._merged:
+            layer, datatype = self.layers[name]
+            shapes = self.cell.get_polygons(depth=None, layer=layer, datatype=datatype)
+            self._merged[name] = gdstk.boolean(shapes, [], "or")
+        return self._merged[name]
+
+
+def xor_left(shapes, window, axis2: int) -> float:
+    """Area of the XOR of the window's shapes against their mirror image
+    about x = axis2 / 2, left of that line."""
+    l, b, r, t = bbox_of(window)
+    near = []
+    for p in shapes:
+        (pl, pb), (pr, pt) = p.bounding_box()
+        if pl < r and pr > l and pb < t and pt > b:
+            near.append(p)
+    inside = gdstk.boolean(near, window, "and") if near else []
+    if not inside:
+        return 0.0
+    x = gdstk.boolean(inside, mirrored(inside, axis2), "xor")
+    if not x:
+        return 0.0
+    return area(gdstk.boolean(x, rect((l - 1, b - 1, axis2 / 2, t + 1)), "and"))
+
+
+def boundary(cell, flat) -> list:
+    """The prBoundary's box, or the cell's when it has none."""
+    pr = flat["prBoundary"]
+    if pr:
+        l, b, r, t = bbox_of(pr)
+    else:
+        (l, b), (r, t) = cell.bounding_box()
+    return [whole(v, f"{cell.name}: boundary") for v in (l, b, r, t)]
+
+
+# DEVICES
+def _compose(outer, inner):
+    """(origin, rotation, magnification, x_reflection) of inner placed by outer."""
+    (ox, oy), rot, mag, refl = outer
+    (ix, iy), irot, imag, irefl = inner
+    if refl:
+        iy = -iy
+    c, s = math.cos(rot), math.sin(rot)
+    origin = (ox + mag * (c * ix - s * iy), oy + mag * (s * ix + c * iy))
+    return origin, rot + (-irot if refl else irot), mag * imag, refl != irefl
+
+
+def placements(cell, hbt_cell: str, trans_layer, outer=((0.0, 0.0), 0.0, 1.0, False)):
+    """Every placement of the kit's HBT cell at any depth: (its TRANS
+    polygons, its bounding box, its origin)."""
+    out = []
+    for ref in cell.references:
+        if isinstance(ref.cell, str):
+            raise CannotRun(f"{cell.name}: a reference to {ref.cell}, which the GDS does not hold")
+        instance = ref.copy()
+        for one in [instance] + instance.apply_repetition():
+            where = _compose(outer, (one.origin, one.rotation, one.magnification, one.x_reflection))
+            if one.cell.name == hbt_cell:
+                placed = gdstk.Reference(one.cell, where[0], rotation=where[1], magnification=where[2],
+                                         x_reflection=where[3])
+                (l, b), (r, t) = placed.bounding_box()
+                trans = placed.get_polygons(depth=None, layer=trans_layer[0], datatype=trans_layer[1])
+                out.append((trans, (l, b, r, t), where[0]))
+            else:
+                out += placements(one.cell, hbt_cell, trans_layer, where)
+    return out
+
+
+def bodies(flat):
+    """Resistor bodies: (kind, polygon, bounding box). The resistor poly is
+    GatPoly, or PolyRes where no GatPoly lies under it."""
+    gat = flat["GatPoly"]
+    lone = [p for p in flat["PolyRes"] if area(gdstk.boolean([p], gat, "and")) == 0]
+    poly = gdstk.boolean(gat, lone, "or")
+    rppd = gdstk.boolean(gdstk.boolean(poly, flat["SalBlock"], "and"), flat["pSD"], "and")
+    rppd = gdstk.boolean(rppd, flat["nSD"] + flat["RES"], "not")
+    rsil = gdstk.boolean(gdstk.boolean(poly, flat["RES"], "and"),
+                         flat["pSD"] + flat["SalBlock"] + flat["nSD"], "not")
+    return [(kind, p, bbox_of([p])) for kind, reg in (("rppd", rppd), ("rsil", rsil)) for p in reg]
+
+
+def inside(box, window) -> bool:
+    return (box[0] >= window[0] - TOLERANCE and box[1] >= window[1] - TOLERANCE
+            and box[2] <= window[2] + TOLERANCE and box[3] <= window[3] + TOLERANCE)
+
+
+def devices_in(window, hbts, resistors, what):
+    """(outcome, detail) of one unit window: it must hold exactly one device,
+    wholly inside it."""
+    win = [rect(window)]
+
+    def overlaps(polygons):
+        l, b, r, t = bbox_of(polygons)
+        if l >= window[2] or r <= window[0] or b >= window[3] or t <= window[1]:
+            return False
+        return whole(area(gdstk.boolean(polygons, win, "and")), what) > 0
+
+    held = []
+    for trans, box, origin in hbts:
+        if trans and overlaps(trans):
+            held.append((f"npn13G2 at ({origin[0]:.0f}, {origin[1]:.0f})", box))
+    for kind, poly, box in resistors:
+        if overlaps([poly]):
+            held.append((f"{kind} body {box_text([round(v) for v in box])}", box))
+    if not held:
+        return False, f"{what} {box_text(window)} holds no device"
+    if len(held) > 1:
+        return False, f"{what} {box_text(window)} holds {len(held)} devices: {', '.join(h[0] for h in held)}"
+    name, box = held[0]
+    if not inside(box, window):
+        return False, f"{what} {box_text(window)}: {name} reaches outside it"
+    return True, f"{what} {box_text(window)} holds {name}"
+
+
+# RUN
+def run(table_path: Path, findings_path: Path, gds_path: Path, cell_name: str | None) -> dict:
+    table = load_table(table_path, cell_name)
+    cell = load_cell(gds_path, cell_name, table["dbu_um"])
+    name = cell.name
+    if name not in (table["cells"] or {}):
+        raise CannotRun(f"{table_path}: cell {name} is not in the table")
+    cdef = table["cells"][name] or {}
+    declared = {}
+    for p in cdef.get("pairs") or []:
+        ok = (isinstance(p, dict) and isinstance(p.get("devices"), list) and p["devices"]
+              and all(isinstance(d, str) for d in p["devices"])
+              and (p.get("axis") == "centre" or _is_int(p.get("axis"))))
+        if not ok:
+            raise CannotRun(f"{table_path}: cells.{name}.pairs: {p!r} is not devices and an axis")
+        declared["/".join(p["devices"])] = p
+    if not isinstance(cdef.get("groups") or {}, dict):
+        raise CannotRun(f"{table_path}: cells.{name}.groups is not a map")
+    windows = load_windows(findings_path, name)
+    if windows is None:
+        if declared:
+            raise CannotRun(f"{findings_path}: no {RULE} windows for the declared pairs of {name}")
+        windows = []
+    listed = [w["pair"] for w in windows]
+    if sorted(listed) != sorted(declared):
+        raise CannotRun(f"{findings_path}: {RULE} windows of {', '.join(listed) or 'no pair'}, "
+                        f"not of the table's {', '.join(declared) or 'no pair'}")
+
+    flat = Flat(cell, table["layers"])
+    layers = list(table["layers"])
+
+    # whole cell
+    box = boundary(cell, flat)
+    axis2 = box[0] + box[2]
+    if axis2 % 2:
+        raise CannotRun(f"{name}: the centre line of {box_text(box)} is off the dbu grid")
+    win = [rect(box)]
+    out = {"cell": name, "gds": str(gds_path), "findings": str(findings_path),
+           "whole_cell": {"window": box, "axis_x2": axis2,
+                          "areas": {n: whole(xor_left(flat[n], win, axis2), f"{name} whole cell {n}")
+                                    for n in layers}},
+           "pairs": [], "checks": []}
+
+    hbts = placements(cell, table["hbt_cell"], table["layers"]["TRANS"])
+    resistors = bodies(flat)
+
+    def check(kind, pair, passed, detail):
+        out["checks"].append({"check": f"{kind} {pair}", "passed": passed, "detail": detail})
+
+    for w in windows:
+        label, axis2 = w["pair"], w["axis_x2"]
+        if axis2 % 2:
+            raise CannotRun(f"{findings_path}: the axis of {label} is off the dbu grid")
+        pair = declared[label]
+
+        # axis
+        want = box[0] + box[2] if pair["axis"] == "centre" else 2 * pair["axis"]
+        if pair["axis"] == "centre" and not flat["prBoundary"]:
+            check("axis", label, False, f"pair {label}: axis 'centre', but {name} has no prBoundary")
+        else:
+            check("axis", label, axis2 == want,
+                  f"pair {label}: axis_x2 {axis2}, the table's {pair['axis']!r} is {want}")
+
+        # mirror images
+        for u in w["units"]:
+            image = mirror_box(u["window_a"], axis2)
+            check("mirror", label, image == u["window_b"],
+                  f"pair {label} unit {u['a']}/{u['b']}: window_b {box_text(u['window_b'])}, "
+                  f"the mirror image of window_a is {box_text(image)}")
+
+        # names
+        sides = [members(cdef, s) for s in pair["devices"]]
+        a_side, b_side = sides[0], sides[-1]
+        for u in w["units"]:
+            for dev, allowed in ((u["a"], a_side), (u["b"], b_side)):
+                check("names", label, dev.startswith("unnamed") or dev in allowed,
+                      f"pair {label}: unit device {dev} {'is' if dev in allowed else 'is not'} "
+                      f"of {' or '.join(sorted(allowed))}")
+        for u in w["unpaired"]:
+            dev = u["device"]
+            ok = dev.startswith("unnamed") or dev in a_side | b_side
+            check("names", label, ok,
+                  f"pair {label}: unpaired device {dev} {'is' if ok else 'is not'} of the pair")
+
+        # devices
+        boxes = []
+        for u in w["units"]:
+            for side in ("a", "b"):
+                box_u = u[f"window_{side}"]
+                boxes.append(box_u)
+                check("device", label, *devices_in(box_u, hbts, resistors, f"pair {label} {u[side]} window"))
+        for u in w["unpaired"]:
+            boxes.append(u["window"])
+            check("device", label, *devices_in(u["window"], hbts, resistors,
+                                               f"pair {label} unpaired {u['device']} window"))
+
+        # XOR
+        units = [rect(b) for b in boxes]
+        window = gdstk.boolean(units + mirrored(units, axis2), [], "or")
+        out["pairs"].append({
+            "pair": label, "axis_x2": axis2, "window": [round(v) for v in bbox_of(window)],
+            "areas": {n: whole(xor_left(flat[n], window, axis2), f"{name} pair {label} {n}") for n in layers},
+        })
+    out["exit"] = 0 if all(c["passed"] for c in out["checks"]) else 1
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(
+        prog="crosscheck/symmetry.py",
+        description=f"{RULE} recomputed with gdstk. Failed checks and errors go to stderr, one line each.")
+    ap.add_argument("--table", required=True, type=Path, help="the rule table (rules/gripe.yaml)")
+    ap.add_argument("--findings", required=True, type=Path, help="the deck's CELL.findings.json")
+    ap.add_argument("--cell", help="the cell (default: the GDS's only top cell)")
+    ap.add_argument("--out", type=Path, help="write the JSON here (default: stdout)")
+    ap.add_argument("gds", type=Path)
+    args = ap.parse_args(argv)
+    try:
+        out = run(args.table, args.findings, args.gds, args.cell)
+    except CannotRun as e:
+        print(f"crosscheck {RULE}: cannot run: {e}", file=sys.stderr)
+        return 2
+    # a crash is a run that could not be made, never a failed check
+    except Exception as e:
+        print(f"crosscheck {RULE}: cannot run: {type(e).__name__}: {e}", file=sys.stderr)
+        return 2
+    text = json.dumps(out, indent=1) + "\n"
+    if args.out:
+        args.out.parent.mkdir(parents=True, exist_ok=True)
+        args.out.write_text(text)
+    else:
+        sys.stdout.write(text)
+    for c in out["checks"]:
+        if not c["passed"]:
+            print(f"crosscheck {RULE} {out['cell']} {c['check']}: {c['detail']}", file=sys.stderr)
+    return out["exit"]
+
+
+if __name__ == "__main__":
+    sys.exit(main())

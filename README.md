@@ -11,10 +11,12 @@ Cells drawn so far: `gripe_bias_1` (the bias cell: 0.5 mA into `IREF` makes
 the tail bias `VB`), `gripe_efbuf_1` (a differential emitter-follower
 buffer), `gripe_chef_1` (a Cherry–Hooper limiting stage with emitter-follower
 feedback) and the fillers `gripe_fill_1`, `_2`, `_4`, `_8`. They are placed
-and routed in a small receiver slice (`block/`) by OpenROAD. The first four
-QA decks (pair symmetry, resistor matching, equal Nx, the kit's HBT intact)
-run on every drawn cell in every build. The D-latch, the remaining decks and
-Liberty are not built yet: `signoff/pending` lists every open item.
+and routed in a small receiver slice (`block/`) by OpenROAD. Six QA decks
+(pair symmetry, resistor matching, equal Nx, the kit's HBT intact, the bias
+rail, a substrate tie near every HBT) run on every drawn cell in every
+build, and in report mode on the kit's sg13g2_stdcell and sg13g2_io. A gdstk
+script recomputes the symmetry figures. The D-latch with its spacing report
+and Liberty are not built yet: `signoff/pending` lists every open item.
 
 ## The two commands
 
@@ -30,6 +32,7 @@ Liberty are not built yet: `signoff/pending` lists every open item.
 | `PDK_ROOT`, the folder that holds `ihp-sg13g2` | every command; a missing one is a one-line error |
 | `FLOW_HOME`, OpenROAD-flow-scripts' `flow` folder | `block/merge.py`, which reads the kit platform's layer map |
 | Python 3.11 or newer, with klayout, PyYAML and pytest | the generators, views and tests (`tomllib`) |
+| gdstk | the recomputation in `crosscheck/` and its tests |
 | `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad` | sign-off, benches, the routed block |
 
 On two cores, from a clean clone (`taskset -c 0,1 bash .ci/run`, commit
@@ -72,6 +75,8 @@ Any other failure is a real one.
     gripe/levels.py       the level check of a structural netlist (`python -m gripe levels`)
     gripe/qa/             the QA decks (`python -m gripe qa`), one module a rule
     reports/qa/           committed findings of our cells, made by `make qa-commit`
+    reports/kit/          committed findings on the kit's libraries, made by `make qa-kit-commit`
+    crosscheck/           the gdstk recomputation of the symmetry figures
     cells/                hand-written schematics
     block/                the routed block: netlist, OpenROAD Tcl, KLayout merge
     benches/              ngspice decks of the specification's rows
@@ -82,4 +87,4 @@ Any other failure is a real one.
 
 One cell alone: `make build/gds/gripe_bias_1.gds`. The block alone: `make block`.
 The decks alone: `make qa` (findings, Markdown and KLayout marker databases in
-`build/qa/`).
+`build/qa/`); on the kit's libraries: `make qa-kit` (`build/qa-kit/`).

@@ -28,12 +28,18 @@ A GDS carries no device names, so the decks name devices the way LVS does.
 
 - every HBT as a TRANS region, its terminals at the kit cell's own C, B and
   E labels, its emitters as the EmWind regions inside it;
-- every resistor body as GatPoly under SalBlock inside pSD (rppd) or
-  GatPoly under RES (rsil), with its two heads (the rest of its GatPoly).
-  W, L and orientation are taken from the body and the side its heads are on.
+- every resistor body as resistor poly under SalBlock inside pSD and
+  outside nSD (rppd), or under RES (rsil), with its two heads: the GatPoly
+  outside SalBlock and RES that touches it. The poly is GatPoly, or PolyRes
+  where no GatPoly lies under it, which is how the kit draws its clamp
+  resistors. W, L and orientation are taken from the body and the side its
+  heads are on. Whether PolyRes marks the body is recorded, because the
+  kit's LVS deck derives its resistors from that marker.
 
 Nets are extracted with klayout.db over Cont, the metals and vias and the
-resistor heads, named by the port labels. The layout's netlist is compared
+resistor heads, named by the port labels. The cell is flattened first,
+because a hierarchical netlist names each subcell's nets on their own and
+equal names of different nets would meet. The layout's netlist is compared
 with the cell's schematic by `NetlistComparer`, device by device, with no
 merging of parallel or series devices, so every unit and every series
 segment keeps the schematic's name (`RCT5A_1`, `RCT5A_2`). The method reads
@@ -68,6 +74,8 @@ cells there are none.
 | MAT.a | each matched group of resistors | W and L spread (dbu), segment count, orientation | 0; equal; equal |
 | NX.a | each declared pair of HBTs | emitters of each side | difference 0 |
 | HBT.a | every TRANS region | altered devices and foreign shapes | 0 (SG13G2 Layout Rules, Section 6.1) |
+| RAIL.a | the bias rail VB on its layer | centre offset from its track, width, span | offset 0; the table's width; the cell's boundary |
+| PTAP.a | every HBT | distance from its TRANS to the nearest substrate tie | the table's PTAP.a (5 µm) |
 
 SYM.a takes the footprints of all units of a pair (the kit cell's extent
 around each TRANS, each resistor's GatPoly with its heads) and their mirror
@@ -94,7 +102,92 @@ HBT.a passes a TRANS region when an instance of a cell named `npn13G2`
 covers it, that cell's shapes (its children's included, on every layer and
 purpose, texts too) equal the kit cell's in `sg13g2_pr.gds`, it is placed
 without magnification, and nothing but metal and vias (any purpose) is drawn
-inside TRANS outside the kit's cells. Any orientation is accepted.
+inside TRANS outside the kit's cells. Any orientation is accepted. A cell
+without TRANS and without the kit cell has no subject.
+
+RAIL.a finds the shapes of the bias-rail layer (`template.bias_rail`,
+Metal3) that carry the VB label, and takes as the rail the band in which
+they cover the longest stretch in x, the one nearest the track among equals.
+Shapes merged into it, such as via landings or a stub, leave the band
+alone, and a rail drawn in abutting pieces is one rail. The band's centre
+must lie on offset + track × pitch (8820 dbu), its height must be the
+declared width (500 dbu), and it must run from the boundary's left edge to
+its right edge, exactly. A cell without the labelled shape fails with "no
+VB shape on Metal3"; a cell without prBoundary stops the rule.
+
+PTAP.a takes as a tie every Cont inside Activ and pSD, outside NWell and
+outside every TRANS, under Metal1 of the table's tie net (VEE), as probed
+in the extracted nets. A ptap1 without a contact, or on another net, is
+no tie. Each HBT is a result of its own: the distance from its TRANS box to
+the nearest tie box, edge to edge, judged squared in integer dbu against
+5000², and printed in µm with its dx and dy. On our cells every HBT is
+1.340 µm above the strip under the VEE rail.
+
+## The gdstk recomputation
+
+`crosscheck/symmetry.py` recomputes SYM.a with gdstk and nothing of the
+decks' code:
+
+    python3 crosscheck/symmetry.py --table rules/gripe.yaml \
+        --findings build/qa/CELL.findings.json [--out FILE.json] build/gds/CELL.gds
+
+It reads the GDS and the table, finds the boundary itself, and computes per
+layer of the table the whole cell's XOR against its reflection and each
+declared pair's XOR inside the pair's window. From the deck's findings it
+reads the unit windows and nothing else (never an area): 22 identical
+npn13G2 placements carry no names, so the windows must come from the deck's
+naming. It then checks on its own that each pair's axis is the table's,
+that each unit's two windows mirror each other exactly about it, that each
+window holds exactly one device (one placement of the kit cell, or one
+resistor body) wholly inside, and that the named units belong to the pair.
+Exit 0 when its own checks pass, 1 when one fails, 2 when it cannot run.
+
+`tests/test_crosscheck.py` runs the deck and the script on every drawn cell
+and on every damaged copy of `tests/cases/qa/` and requires the same areas,
+to the dbu², for every pair and layer and for the whole cell. On the copies
+whose unit was nudged, lengthened or turned, the script's mirror check
+fails as well, and on the flattened npn13G2 its device check does, which
+SYM.a alone (XOR 0) does not see.
+
+## The kit's libraries
+
+    python -m gripe qa --library sg13g2_stdcell|sg13g2_io [--run-dir DIR]
+
+runs the decks on a library of the table's `libraries` in report mode: every
+finding is written, and the exit code is 0 unless a rule could not run (2).
+The entry names the GDS under the kit root, the cell that holds the
+library's cells when they are not top cells (sg13g2_io keeps its 22 cells
+under `sg12g2_Gallery`), the row height, the supply rails with their layer,
+centre and width (from the library's LEF), the tie net, and each rule's
+subject there:
+
+| rule | subject in a kit library |
+|---|---|
+| SYM.a | the whole cell against its reflection about its boundary's centre line, per layer |
+| MAT.a | resistor bodies grouped by type and W only; the spread of L, the segment counts and the orientations are reported with each group's size |
+| RAIL.a | each supply rail, as for the bias rail, and the boundary's height against the row height |
+| NX.a | no subject: a kit library declares no pairs |
+| PTAP.a, HBT.a | every HBT; no subject in a cell without one |
+
+Grouping by W alone is deliberate: groups formed by W, L and orientation
+could never differ. A device is a chain of bodies through nets that meet
+exactly two body heads and carry no label, diffusion contact or gate.
+
+`make` writes both reports (`make qa-kit`), and the sign-off holds the
+committed `reports/kit/sg13g2_stdcell.md` and `reports/kit/sg13g2_io.md`
+equal to them (`make qa-kit-commit` refreshes them). What they show:
+
+- sg13g2_stdcell: every rail is on its centre and 440 dbu wide, and all
+  run across the cell but one: the VSS rail of `sg13g2_nor3_2` ends at
+  4325 dbu, 5 dbu past its 4320 dbu boundary (its LEF says the same). 80 of
+  the 84 cells differ from their reflection on some layer. No cell has a
+  resistor or an HBT.
+- sg13g2_io: the two clamp resistors of `sg13g2_IOPadAnalog` are one group
+  (rppd, W 500) with L 3540 and 12900 dbu, which the kit's netlist also
+  gives. The RC clamp's 26 bodies form one device, as in the kit's netlist,
+  and none of them, nor the secondary protection's body, carries PolyRes.
+  The kit's LVS deck derives rppd from PolyRes. The corner cell's rails
+  turn the corner, so its RAIL.a findings are expected.
 
 ## Speed
 

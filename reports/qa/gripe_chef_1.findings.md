@@ -3,10 +3,12 @@
 
 | rule | status | examined | findings |
 |---|---|---|---|
-| SYM.a | pass | 414 layer windows of pairs | 0 |
+| SYM.a | pass | 432 layer windows | 0 |
 | MAT.a | pass | 38 resistor bodies | 0 |
 | NX.a | pass | 22 npn13G2 units | 0 |
 | HBT.a | pass | 22 TRANS regions | 0 |
+| RAIL.a | pass | 1 rails | 0 |
+| PTAP.a | pass | 22 HBTs | 0 |
 
 ## SYM.a
 
@@ -14,24 +16,24 @@ Every layer of the table is judged on its drawing purpose; the kit cell's Metal1
 
 | objects | result | limit | |
 |---|---|---|---|
-| pair Q1/Q2 | XOR 0 on all 23 layers | 0 | pass |
-| pair Q3/Q4 | XOR 0 on all 23 layers | 0 | pass |
-| pair QC3/QC4 | XOR 0 on all 23 layers | 0 | pass |
-| pair Q5/Q6 | XOR 0 on all 23 layers | 0 | pass |
-| pair R2P/R2N | XOR 0 on all 23 layers | 0 | pass |
-| pair R1P/R1N | XOR 0 on all 23 layers | 0 | pass |
-| pair RFP/RFN | XOR 0 on all 23 layers | 0 | pass |
-| pair RBP/RBN | XOR 0 on all 23 layers | 0 | pass |
-| pair RCB | XOR 0 on all 23 layers | 0 | pass |
-| pair QT1 | XOR 0 on all 23 layers | 0 | pass |
-| pair RCT1 | XOR 0 on all 23 layers | 0 | pass |
-| pair RET1 | XOR 0 on all 23 layers | 0 | pass |
-| pair QT2 | XOR 0 on all 23 layers | 0 | pass |
-| pair RCT2 | XOR 0 on all 23 layers | 0 | pass |
-| pair RET2 | XOR 0 on all 23 layers | 0 | pass |
-| pair QT5/QT6 | XOR 0 on all 23 layers | 0 | pass |
-| pair RCT5/RCT6 | XOR 0 on all 23 layers | 0 | pass |
-| pair RET5/RET6 | XOR 0 on all 23 layers | 0 | pass |
+| pair Q1/Q2 | XOR 0 on all 24 layers | 0 | pass |
+| pair Q3/Q4 | XOR 0 on all 24 layers | 0 | pass |
+| pair QC3/QC4 | XOR 0 on all 24 layers | 0 | pass |
+| pair Q5/Q6 | XOR 0 on all 24 layers | 0 | pass |
+| pair R2P/R2N | XOR 0 on all 24 layers | 0 | pass |
+| pair R1P/R1N | XOR 0 on all 24 layers | 0 | pass |
+| pair RFP/RFN | XOR 0 on all 24 layers | 0 | pass |
+| pair RBP/RBN | XOR 0 on all 24 layers | 0 | pass |
+| pair RCB | XOR 0 on all 24 layers | 0 | pass |
+| pair QT1 | XOR 0 on all 24 layers | 0 | pass |
+| pair RCT1 | XOR 0 on all 24 layers | 0 | pass |
+| pair RET1 | XOR 0 on all 24 layers | 0 | pass |
+| pair QT2 | XOR 0 on all 24 layers | 0 | pass |
+| pair RCT2 | XOR 0 on all 24 layers | 0 | pass |
+| pair RET2 | XOR 0 on all 24 layers | 0 | pass |
+| pair QT5/QT6 | XOR 0 on all 24 layers | 0 | pass |
+| pair RCT5/RCT6 | XOR 0 on all 24 layers | 0 | pass |
+| pair RET5/RET6 | XOR 0 on all 24 layers | 0 | pass |
 
 ## MAT.a
 
@@ -87,6 +89,39 @@ Every layer of the table is judged on its drawing purpose; the kit cell's Metal1
 | TRANS at (206620, 4455) | the kit's npn13G2, nothing foreign inside | 0 | pass |
 | TRANS at (218120, 4455) | the kit's npn13G2, nothing foreign inside | 0 | pass |
 | TRANS at (229620, 4455) | the kit's npn13G2, nothing foreign inside | 0 | pass |
+
+## RAIL.a
+
+| objects | result | limit | |
+|---|---|---|---|
+| rail VB | centre 8820, offset 0 from the track at 8820; width 500; span 0..236160 | 0 | pass |
+
+## PTAP.a
+
+| objects | result | limit | |
+|---|---|---|---|
+| TRANS at (6540, 4455) | 1.340 µm to the tie at (3930, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (18040, 4455) | 1.340 µm to the tie at (15490, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (29540, 4455) | 1.340 µm to the tie at (27050, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (41040, 4455) | 1.340 µm to the tie at (38610, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (52540, 4455) | 1.340 µm to the tie at (50170, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (65060, 4455) | 1.340 µm to the tie at (62750, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (79580, 4455) | 1.340 µm to the tie at (77030, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (92080, 4455) | 1.340 µm to the tie at (89610, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (103580, 4455) | 1.340 µm to the tie at (101170, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (109380, 4455) | 1.340 µm to the tie at (106950, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (115180, 4455) | 1.340 µm to the tie at (112730, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (120980, 4455) | 1.340 µm to the tie at (118510, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (126780, 4455) | 1.340 µm to the tie at (124290, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (132580, 4455) | 1.340 µm to the tie at (130070, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (144080, 4455) | 1.340 µm to the tie at (141630, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (156580, 4455) | 1.340 µm to the tie at (154210, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (171100, 4455) | 1.340 µm to the tie at (168490, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (183620, 4455) | 1.340 µm to the tie at (181070, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (195120, 4455) | 1.340 µm to the tie at (192630, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (206620, 4455) | 1.340 µm to the tie at (204190, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (218120, 4455) | 1.340 µm to the tie at (215750, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (229620, 4455) | 1.340 µm to the tie at (227310, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
 
 ## Findings
 

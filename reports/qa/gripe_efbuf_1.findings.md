@@ -3,10 +3,12 @@
 
 | rule | status | examined | findings |
 |---|---|---|---|
-| SYM.a | pass | 92 layer windows of pairs | 0 |
+| SYM.a | pass | 96 layer windows | 0 |
 | MAT.a | pass | 8 resistor bodies | 0 |
 | NX.a | pass | 6 npn13G2 units | 0 |
 | HBT.a | pass | 6 TRANS regions | 0 |
+| RAIL.a | pass | 1 rails | 0 |
+| PTAP.a | pass | 6 HBTs | 0 |
 
 ## SYM.a
 
@@ -14,10 +16,10 @@ Every layer of the table is judged on its drawing purpose; the kit cell's Metal1
 
 | objects | result | limit | |
 |---|---|---|---|
-| pair QF1/QF2 | XOR 0 on all 23 layers | 0 | pass |
-| pair QT1/QT2 | XOR 0 on all 23 layers | 0 | pass |
-| pair RCT1/RCT2 | XOR 0 on all 23 layers | 0 | pass |
-| pair RET1/RET2 | XOR 0 on all 23 layers | 0 | pass |
+| pair QF1/QF2 | XOR 0 on all 24 layers | 0 | pass |
+| pair QT1/QT2 | XOR 0 on all 24 layers | 0 | pass |
+| pair RCT1/RCT2 | XOR 0 on all 24 layers | 0 | pass |
+| pair RET1/RET2 | XOR 0 on all 24 layers | 0 | pass |
 
 ## MAT.a
 
@@ -43,6 +45,23 @@ Every layer of the table is judged on its drawing purpose; the kit cell's Metal1
 | TRANS at (32660, 4455) | the kit's npn13G2, nothing foreign inside | 0 | pass |
 | TRANS at (41340, 4455) | the kit's npn13G2, nothing foreign inside | 0 | pass |
 | TRANS at (52840, 4455) | the kit's npn13G2, nothing foreign inside | 0 | pass |
+
+## RAIL.a
+
+| objects | result | limit | |
+|---|---|---|---|
+| rail VB | centre 8820, offset 0 from the track at 8820; width 500; span 0..59520 | 0 | pass |
+
+## PTAP.a
+
+| objects | result | limit | |
+|---|---|---|---|
+| TRANS at (6680, 4455) | 1.340 µm to the tie at (4350, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (18180, 4455) | 1.340 µm to the tie at (15570, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (26860, 4455) | 1.340 µm to the tie at (24410, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (32660, 4455) | 1.340 µm to the tie at (30190, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (41340, 4455) | 1.340 µm to the tie at (39030, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
+| TRANS at (52840, 4455) | 1.340 µm to the tie at (50250, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
 
 ## Findings
 

@@ -3,10 +3,18 @@
 
 | rule | status | examined | findings |
 |---|---|---|---|
-| SYM.a | no subject: no pair is declared | 0 layer windows of pairs | 0 |
+| SYM.a | no subject: no pair is declared | 0 layer windows | 0 |
 | MAT.a | no subject: no matched group is declared | 0 resistor bodies | 0 |
 | NX.a | no subject: no HBT pair is declared | 0 npn13G2 units | 0 |
-| HBT.a | pass | 0 TRANS regions | 0 |
+| HBT.a | no subject: the cell has no HBT | 0 TRANS regions | 0 |
+| RAIL.a | pass | 1 rails | 0 |
+| PTAP.a | no subject: the cell has no HBT | 0 HBTs | 0 |
+
+## RAIL.a
+
+| objects | result | limit | |
+|---|---|---|---|
+| rail VB | centre 8820, offset 0 from the track at 8820; width 500; span 0..480 | 0 | pass |
 
 ## Findings
 
