@@ -117,6 +117,14 @@ def to_markdown(cell, runs, generator) -> str:
             lines += ["", "The comparison with the schematic left unnamed: "
                       f"{', '.join(lvs['missing']) or 'none'}; paired with a mismatch: "
                       f"{', '.join(lvs['mismatched']) or 'none'}."]
+    for rr in runs:
+        whole = rr.extra.get("whole_cell")
+        if rr.rule == "SYM.a" and whole:
+            odd = {n: a for n, a in whole["areas"].items() if a}
+            text = ("XOR 0 on every layer" if not odd else
+                    "XOR " + ", ".join(f"{a} dbu² on {n}" for n, a in odd.items()))
+            lines += ["", "## The whole cell against its reflection", "",
+                      f"For information, not judged: {text}."]
     finds = [r for rr in runs for r in rr.results if not r.passed]
     lines += ["", "## Findings", ""]
     lines += [f"- `{r.line()}`" for r in finds] or ["None."]

@@ -30,6 +30,10 @@
 | TRANS at (11790, 4455) | 1.340 µm to the tie at (9410, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
 | TRANS at (29750, 4455) | 1.340 µm to the tie at (27430, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
 
+## The whole cell against its reflection
+
+For information, not judged: XOR 25130000 dbu² on Activ, 51749000 dbu² on GatPoly, 2566400 dbu² on Cont, 16571800 dbu² on Metal1, 19988500 dbu² on Metal2, 758100 dbu² on Via1, 108300 dbu² on Via2, 67725600 dbu² on pSD, 54711800 dbu² on SalBlock, 68186600 dbu² on EXTBlock, 43303800 dbu² on PolyRes, 52038000 dbu² on TRANS, 126000 dbu² on EmWind.
+
 ## Findings
 
 None.

@@ -123,6 +123,10 @@ Every layer of the table is judged on its drawing purpose; the kit cell's Metal1
 | TRANS at (218120, 4455) | 1.340 µm to the tie at (215750, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
 | TRANS at (229620, 4455) | 1.340 µm to the tie at (227310, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
 
+## The whole cell against its reflection
+
+For information, not judged: XOR 0 on every layer.
+
 ## Findings
 
 None.

@@ -63,6 +63,10 @@ Every layer of the table is judged on its drawing purpose; the kit cell's Metal1
 | TRANS at (41340, 4455) | 1.340 µm to the tie at (39030, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
 | TRANS at (52840, 4455) | 1.340 µm to the tie at (50250, 300) (dx 0, dy 1340 dbu) | 5.000 µm | pass |
 
+## The whole cell against its reflection
+
+For information, not judged: XOR 0 on every layer.
+
 ## Findings
 
 None.

@@ -16,6 +16,10 @@
 |---|---|---|---|
 | rail VB | centre 8820, offset 0 from the track at 8820; width 500; span 0..3840 | 0 | pass |
 
+## The whole cell against its reflection
+
+For information, not judged: XOR 0 on every layer.
+
 ## Findings
 
 None.
