@@ -17,41 +17,50 @@ RULES = {rule: m.run for rule, m in MODULES.items()}
 NAMED = ("SYM.a", "MAT.a", "NX.a")     # rules that need LVS's names of the devices
 
 
-def run_cell(table, gds, cell, rules=None) -> list:
-    """Every rule asked for, on one cell; a rule that cannot run carries its error."""
-    rules = rules or list(RULES)
-    cdef = table.cell(cell)
-    out = []
-    naming, naming_error = None, None
+def each_rule(table, gds, cell, rules, judge, layout=None) -> list:
+    """Every rule asked for on one cell, judged by judge(cl, rule, limit); a
+    rule that cannot run carries its error."""
     try:
-        cl = CellLayout(table, gds, cell)
+        cl = CellLayout(table, gds, cell, layout=layout)
     except QaError as e:
         return [RuleRun(r, cell, table.limits.get(r), error=str(e)) for r in rules]
+    out = []
     for rule in rules:
         limit = table.limits.get(rule)
-        rr = RuleRun(rule, cell, limit)
         try:
             if limit is None:
                 raise QaError(f"the table has no limit {rule}")
-            if rule in NAMED:
-                if naming is None and naming_error is None:
-                    try:
-                        missing, mismatched = cl.name_devices(rule=rule)
-                        naming = {"missing": missing, "mismatched": mismatched}
-                        declared.check_names(cl, cdef, missing, mismatched)
-                    except QaError as e:
-                        naming_error = str(e)
-                if naming_error:
-                    raise QaError(naming_error)
-            rr = RULES[rule](cl, cdef, limit)
+            rr = judge(cl, rule, limit)
             for r in rr.results:
                 r.examined = f"{rr.examined} {MODULES[rule].EXAMINES}"
-            if rule in NAMED:
-                rr.extra["lvs"] = naming
         except QaError as e:
-            rr.error = str(e)
+            rr = RuleRun(rule, cell, limit, error=str(e))
         out.append(rr)
     return out
+
+
+def run_cell(table, gds, cell, rules=None) -> list:
+    """Every rule asked for, on one of our cells."""
+    cdef = table.cell(cell)
+    naming = {}
+
+    def judge(cl, rule, limit):
+        if rule in NAMED:
+            if not naming:
+                try:
+                    missing, mismatched = cl.name_devices(rule=rule)
+                    naming["lvs"] = {"missing": missing, "mismatched": mismatched}
+                    declared.check_names(cl, cdef, missing, mismatched)
+                except QaError as e:
+                    naming["error"] = str(e)
+            if "error" in naming:
+                raise QaError(naming["error"])
+        rr = RULES[rule](cl, cdef, limit)
+        if rule in NAMED:
+            rr.extra["lvs"] = naming["lvs"]
+        return rr
+
+    return each_rule(table, gds, cell, rules or list(RULES), judge)
 
 
 def exit_code(runs) -> int:
@@ -222,25 +231,12 @@ def library_cells(ly, lib, gds) -> list:
 
 
 def run_library_cell(table, lib, gds, ly, cell, rules) -> list:
-    out = []
-    try:
-        cl = CellLayout(table, gds, cell, layout=ly)
-    except QaError as e:
-        return [RuleRun(r, cell, table.limits.get(r), error=str(e)) for r in rules]
-    for rule in rules:
-        limit = table.limits.get(rule)
-        rr = RuleRun(rule, cell, limit)
-        try:
-            if lib["subjects"][rule] == "no subject":
-                rr.subject = "the library entry gives it no subject"
-            else:
-                rr = LIBRARY_RUNS[rule](cl, lib, limit)
-            for r in rr.results:
-                r.examined = f"{rr.examined} {MODULES[rule].EXAMINES}"
-        except QaError as e:
-            rr.error = str(e)
-        out.append(rr)
-    return out
+    def judge(cl, rule, limit):
+        if lib["subjects"][rule] == "no subject":
+            return RuleRun(rule, cell, limit, subject="the library entry gives it no subject")
+        return LIBRARY_RUNS[rule](cl, lib, limit)
+
+    return each_rule(table, gds, cell, rules, judge, layout=ly)
 
 
 def library_markdown(name, lib, cells, runs_by_cell, generator) -> str:
