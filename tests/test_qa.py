@@ -641,12 +641,20 @@ def test_library_of_our_own_making(tmp_path, capsys):
     rules = report["cells"]["tiny_cell"]["rules"]
     assert rules["RAIL.a"]["status"] == "pass" and rules["SYM.a"]["status"] == "pass"
     assert rules["MAT.a"]["subject"] == "the cell has no resistor"
+    markers = rdb.ReportDatabase("")
+    markers.load(str(tmp_path / "run" / "tiny.lyrdb"))
+    assert markers.top_cell_name == "tiny_lib" and markers.num_items() == 0
 
 
 def test_library_rule_that_cannot_run_fails(tmp_path):
     """No prBoundary: the rails have no cell to span, so RAIL.a cannot run."""
     t = _tiny_table(tmp_path, _tiny_library(tmp_path, boundary=False))
     assert deck.library_main("tiny", t, tmp_path / "run") == 2
+    markers = rdb.ReportDatabase("")
+    markers.load(str(tmp_path / "run" / "tiny.lyrdb"))
+    items = list(markers.each_item())
+    assert [markers.cell_by_id(i.cell_id()).name() for i in items] == ["tiny_cell"]
+    assert "could not run" in next(items[0].each_value()).string()
 
 
 def test_library_missing_gds_and_unknown_library(tmp_path, capsys):

@@ -140,24 +140,30 @@ def to_markdown(cell, runs, generator) -> str:
     return "\n".join(lines) + "\n"
 
 
-def to_lyrdb(path, gds, cell, runs, dbu):
+def to_lyrdb(path, gds, top, runs_by_cell: dict, dbu):
+    """One marker database: a category a rule, an item a finding, under the
+    cell it was found in."""
     rdb = rdb_mod.ReportDatabase("gripe qa")
     rdb.original_file = str(gds)
-    rdb.top_cell_name = cell
-    rc = rdb.create_cell(cell)
+    rdb.top_cell_name = top
     to_um = db.CplxTrans(dbu)
-    for rr in runs:
-        cat = rdb.create_category(rr.rule)
-        if rr.error:
-            item = rdb.create_item(rc.rdb_id(), cat.rdb_id())
-            item.add_value(f"could not run: {rr.error}")
-        for r in rr.results:
-            if r.passed:
-                continue
-            item = rdb.create_item(rc.rdb_id(), cat.rdb_id())
-            item.add_value(r.line())
-            for m in r.markers:
-                item.add_value(m.to_dtype(dbu) if isinstance(m, db.Box) else to_um * m)
+    cats = {}
+    for cell, runs in runs_by_cell.items():
+        rc = rdb.create_cell(cell)
+        for rr in runs:
+            if rr.rule not in cats:
+                cats[rr.rule] = rdb.create_category(rr.rule)
+            cat = cats[rr.rule]
+            if rr.error:
+                item = rdb.create_item(rc.rdb_id(), cat.rdb_id())
+                item.add_value(f"could not run: {rr.error}")
+            for r in rr.results:
+                if r.passed:
+                    continue
+                item = rdb.create_item(rc.rdb_id(), cat.rdb_id())
+                item.add_value(r.line())
+                for m in r.markers:
+                    item.add_value(m.to_dtype(dbu) if isinstance(m, db.Box) else to_um * m)
     rdb.save(str(path))
 
 
@@ -166,7 +172,7 @@ def write(run_dir, gds, cell, runs, generator):
     d.mkdir(parents=True, exist_ok=True)
     (d / f"{cell}.findings.json").write_text(json.dumps(to_json(gds, cell, runs), indent=1) + "\n")
     (d / f"{cell}.findings.md").write_text(to_markdown(cell, runs, generator))
-    to_lyrdb(d / f"{cell}.lyrdb", gds, cell, runs, 0.001)
+    to_lyrdb(d / f"{cell}.lyrdb", gds, cell, {cell: runs}, 0.001)
 
 
 def main(args, table) -> int:
@@ -309,6 +315,8 @@ def library_main(name, table, run_dir, rules=None) -> int:
     (d / f"{name}.findings.json").write_text(json.dumps(
         {"library": name, "gds": lib["gds"], "dbu_um": 0.001,
          "cells": {c: to_json(gds, c, list(runs_by_cell[c].values())) for c in cells}}, indent=1) + "\n")
+    top = lib.get("top") or (cells[0] if len(cells) == 1 else name)
+    to_lyrdb(d / f"{name}.lyrdb", gds, top, {c: list(runs_by_cell[c].values()) for c in cells}, 0.001)
     code = 2 if any(rr.status == "error" for rr in everything) else 0
     print(f"gripe qa --library {name}: {len(cells)} cells, exit {code}")
     return code

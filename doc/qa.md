@@ -154,7 +154,9 @@ SYM.a alone (XOR 0) does not see.
     python -m gripe qa --library sg13g2_stdcell|sg13g2_io [--run-dir DIR]
 
 runs the decks on a library of the table's `libraries` in report mode: every
-finding is written, and the exit code is 0 unless a rule could not run (2).
+finding is written to `DIR/LIB.md`, `DIR/LIB.findings.json` and
+`DIR/LIB.lyrdb` (items under the kit cell they were found in), and the exit
+code is 0 unless a rule could not run (2).
 The entry names the GDS under the kit root, the cell that holds the
 library's cells when they are not top cells (sg13g2_io keeps its 22 cells
 under `sg12g2_Gallery`), the row height, the supply rails with their layer,
