@@ -194,14 +194,18 @@ equal to them (`make qa-kit-commit` refreshes them). What they show:
 ## Speed
 
 `tests/speed_qa.py` times the decks (it is not a test). Run three times on
-one core (`taskset -c 0 python3 tests/speed_qa.py`, commit 68ddd75,
+one core (`taskset -c 5 python3 tests/speed_qa.py`, commit 2c55723,
 2026-12-20):
 
 | run | wall time | peak memory of the process |
 |---|---|---|
-| the four rules on gripe_chef_1, naming included | 0.27 to 0.40 s a run (mean of 5 runs each time) | 89 MB |
-| the 84 cells of sg13g2_stdcell in whole-cell mode (whole-cell XOR, HBT.a, the search for bodies and HBTs), the GDS read included | 0.87 to 1.08 s | 89 MB |
+| the six rules on gripe_chef_1, naming included | 0.36 to 0.39 s a run (mean of 5 runs each time) | 91 MB |
+| every rule in report mode on the 84 cells of sg13g2_stdcell, the GDS read included | 0.78 to 0.82 s | 91 MB |
 
-In whole-cell mode 80 of the 84 kit cells differ from their reflection on
-some layer of the table; those figures are for information and are not
-judged here.
+`tests/speed_kit.py` runs the decks on sg13g2_io and then the kit's
+`run_drc.py` (default rule set, one worker) on the same GDS, each pinned to
+one core, and writes `reports/kit/speed.md`, which names its run. We aim
+for the decks at 10 % of the kit DRC's time or less. On commit 2c55723
+(core 4, 2026-12-20) the decks took 22.6 s and 247 MB, the kit's DRC
+586.8 s and 2237 MB (it found 18 markers in 7 rules), so the decks took
+3.9 % of its time.
