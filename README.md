@@ -36,8 +36,9 @@ and Liberty are not built yet: `signoff/pending` lists every open item.
 | `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad` | sign-off, benches, the routed block |
 
 On two cores, from a clean clone (`taskset -c 0,1 bash .ci/run`, commit
-3b47e58), `make test` took 50 s and the whole CI run 3 min 37 s, most of it in
-`signoff run`.
+912bfde), `make test` took 2 min 45 s and the whole CI run 5 min 54 s. Most
+of the tests' time goes to the damaged copies of `tests/cases/qa`, each
+built and judged in a copy of the project.
 
 ## Sign-off
 
