@@ -610,7 +610,7 @@ def test_stdcell_report(tmp_path):
     assert all(rr["status"] != "error" for c in report["cells"].values() for rr in c["rules"].values())
 
 
-def _tiny_library(tmp_path, boundary=True):
+def _tiny_library(tmp_path, boundary=True, height=3780):
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell("tiny_lib")
@@ -621,7 +621,7 @@ def _tiny_library(tmp_path, boundary=True):
         cell.shapes(m1).insert(db.Box(0, y - 220, 960, y + 220))
         cell.shapes(ly.layer(8, 25)).insert(db.Text(net, db.Trans(480, y)))
     if boundary:
-        cell.shapes(ly.layer(189, 4)).insert(db.Box(0, 0, 960, 3780))
+        cell.shapes(ly.layer(189, 4)).insert(db.Box(0, 0, 960, height))
     path = tmp_path / "tiny.gds"
     ly.write(str(path))
     return path
@@ -644,6 +644,16 @@ def test_library_of_our_own_making(tmp_path, capsys):
     markers = rdb.ReportDatabase("")
     markers.load(str(tmp_path / "run" / "tiny.lyrdb"))
     assert markers.top_cell_name == "tiny_lib" and markers.num_items() == 0
+
+
+@pytest.mark.parametrize("height", [3775, 3785])
+def test_library_cell_off_the_row_height(tmp_path, height):
+    t = _tiny_table(tmp_path, _tiny_library(tmp_path, height=height))
+    assert deck.library_main("tiny", t, tmp_path / "run") == 0
+    rail = json.loads((tmp_path / "run" / "tiny.findings.json").read_text())["cells"]["tiny_cell"]["rules"]["RAIL.a"]
+    assert rail["status"] == "fail"
+    assert [r["line"] for r in rail["results"] if not r["passed"]] == [
+        f"RAIL.a tiny_cell boundary: height {height} dbu (limit 3780; 2 rails examined)"]
 
 
 def test_library_rule_that_cannot_run_fails(tmp_path):
