@@ -18,27 +18,11 @@ def covered(shapes: db.Region, y1: int, y2: int) -> list:
     """The x intervals over which the shapes cover the whole of y1..y2."""
     b = shapes.bbox()
     slab = db.Region(db.Box(b.left, y1, b.right, y2))
-    inside = shapes & slab
-    if inside.is_empty():
+    if (shapes & slab).is_empty():
         return []
-    gaps = slab - shapes
-    out = []
-    for poly in inside.each():
-        out.append([poly.bbox().left, poly.bbox().right])
-    out = _merge(out)
-    for gap in gaps.each():
-        gb = gap.bbox()
-        out = _cut(out, gb.left, gb.right)
-    return out
-
-
-def _merge(intervals):
-    out = []
-    for a, b in sorted(intervals):
-        if out and a <= out[-1][1]:
-            out[-1][1] = max(out[-1][1], b)
-        else:
-            out.append([a, b])
+    out = [[b.left, b.right]]
+    for gap in (slab - shapes).each():
+        out = _cut(out, gap.bbox().left, gap.bbox().right)
     return out
 
 
