@@ -96,7 +96,9 @@ def load_windows(path: Path, cell: str):
             ok = (isinstance(w["pair"], str) and _is_int(w["axis_x2"])
                   and all(isinstance(u["a"], str) and isinstance(u["b"], str)
                           and _is_box(u["window_a"]) and _is_box(u["window_b"]) for u in w["units"])
-                  and all(isinstance(u["device"], str) and _is_box(u["window"]) for u in w["unpaired"]))
+                  and all(isinstance(u["device"], str) and _is_box(u["window"]) for u in w["unpaired"])
+                  and isinstance(w.get("missing", []), list)
+                  and all(isinstance(n, str) for n in w.get("missing", [])))
         except (TypeError, KeyError):
             ok = False
         if not ok:
@@ -379,6 +381,16 @@ def run(table_path: Path, findings_path: Path, gds_path: Path, cell_name: str | 
             ok = dev.startswith("unnamed") or dev in a_side | b_side
             check("names", label, ok,
                   f"pair {label}: unpaired device {dev} {'is' if ok else 'is not'} of the pair")
+        for dev in w.get("missing", []):
+            ok = dev in a_side | b_side
+            check("names", label, ok, f"pair {label}: missing device {dev} {'is' if ok else 'is not'} of the pair")
+
+        # a pair with none of its devices in the layout has no window to judge
+        if not w["units"] and not w["unpaired"]:
+            gone = ", ".join(w.get("missing", [])) or "none listed"
+            check("window", label, False, f"pair {label}: not judged: the deck found none of its devices "
+                                          f"in the layout (missing: {gone}), so it has no window")
+            continue
 
         # devices
         boxes = []

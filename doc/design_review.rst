@@ -98,7 +98,9 @@ Review of the plan (operation O, limits and errors L, budgets B)
      - Faults ``resistor_nudged``, ``nx_changed``, ``pair_device_rotated``
        of the whole sign-off; ``test_qa_cases.py::test_damaged_copy`` checks
        the rule's own line; ``test_qa.py::test_unreadable_gds``,
-       ``::test_cell_not_in_table``, ``::test_declared_device_missing``,
+       ``::test_cell_not_in_table``,
+       ``::test_declared_device_the_schematic_lacks_cannot_run``,
+       ``::test_a_comparison_that_names_no_device_cannot_run``,
        ``::test_table_without_layer`` (exit 2).
    * - L5
      - Pickers of a worst value take NaN; a case-sensitive reader finds no
@@ -428,10 +430,12 @@ Faults of the decks, found by their own tests and runs (R5)
        had no subject (the bias cell without RE exited 0); a table device
        missing from the schematic was skipped.
      - high
-     - Every table device must be in the schematic, and every declared
-       device outside a group must be found, before a rule that needs names
-       runs; otherwise exit 2 with its name.
-     - ``test_qa.py::test_declared_device_missing``.
+     - Every table device must be in the schematic before a rule that needs
+       names runs; otherwise exit 2 with its name. A declared device that
+       the layout lacks first stopped the named rules with exit 2 too; since
+       R6-1 it is a finding (the bias cell without RE fails MAT.a, exit 1).
+     - ``test_qa.py::test_declared_device_the_schematic_lacks_cannot_run``,
+       ``::test_declared_device_the_layout_lacks_is_a_finding``.
    * - R5-3
      - With extra units the comparer gave names across the axis (QF2 on a
        unit of the A side), so NX.a counted 1 / 1 for 2 / 2, and judged
@@ -490,3 +494,54 @@ Faults of the decks, found by their own tests and runs (R5)
      - medium
      - HBT.a and PTAP.a say ``no subject`` when a cell has no HBT.
      - ``test_qa.py::test_io_rails_and_subjects``.
+
+Round 6: a declared device missing from the layout (R6)
+-------------------------------------------------------
+
+Found by scoring the decks on 80 damaged copies of gripe_chef_1 and
+gripe_efbuf_1 made outside the project at commit 40a21df; three of the 70
+copies that break a rule were this fault. The other rows of round 6 (pairs in
+the routed block, the latch's setup and hold, the upset budget) belong to parts
+not built yet and come with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R6-1
+     - gripe_efbuf_1 with the follower QF1's npn13G2 deleted: SYM.a, MAT.a
+       and NX.a stopped with "declared device QF1 is not found in the
+       layout" (exit 2), so no pair of the cell was judged and no window was
+       written for the gdstk recomputation. The same for a single-device
+       side of gripe_chef_1. With both devices of a pair deleted, NX.a would
+       have seen 0 emitters against 0 and SYM.a no device to build a window
+       from, so the empty pair would have passed.
+     - high
+     - A declared device, group member or resistor body that the layout
+       lacks is a finding line of its pair on SYM.a and NX.a, and of its
+       matched group on MAT.a: the count of missing devices against a limit
+       of 0, with the names the comparison left (of parallel members wired
+       alike, the comparer chooses the name). SYM.a builds the window from
+       the devices present and their mirror images, so the XOR shows where
+       the device is missing; a pair with none left has only the missing
+       line. A device in no pair and no matched group is reported by NX.a
+       (an HBT) or MAT.a (a resistor). Every other pair and group is judged;
+       the exit code is 1. Exit 2 stays for a table device that the
+       schematic lacks and for a comparison that names none of the layout's
+       devices. The deck's windows list the missing names; the gdstk
+       recomputation judges a pair from the windows written and says in one
+       line that a pair with no device left has no window to judge.
+     - ``test_qa_cases.py::test_missing_device_is_a_finding_and_the_rest_is_judged``
+       and ``::test_damaged_copy`` (copies ``device_missing_qf1``,
+       ``device_missing_chef_unit``, ``pair_missing_both``,
+       ``resistor_missing``); ``test_crosscheck.py::test_damaged_copy_agrees_with_the_deck``
+       on the same copies; ``test_qa.py::test_declared_device_the_layout_lacks_is_a_finding``,
+       ``::test_group_member_missing_is_reported``,
+       ``::test_a_comparison_that_names_no_device_cannot_run``,
+       ``::test_missing_count_and_names``, ``::test_loose_devices``; fault
+       ``pair_device_missing`` in the whole sign-off.

@@ -30,6 +30,8 @@ OWN_FAILURES = {
     "mat_shorter": {"mirror RFP/RFN"},
     "pair_device_rotated": {"mirror QF1/QF2"},
     "hbt_flattened": {"device QF1/QF2"},
+    # both devices deleted: no window is left to judge, which the recomputation says
+    "pair_missing_both": {"window Q5/Q6"},
 }
 
 
@@ -73,7 +75,8 @@ def assert_agrees(findings, result):
     sym = json.loads(findings.read_text())["rules"]["SYM.a"]
     assert sym["status"] in ("pass", "fail", "no subject"), sym["error"]
     assert result["whole_cell"]["areas"] == sym["whole_cell"]["areas"]
-    want = {(r["objects"], r["layer"]): r["figure"] for r in sym["results"]}
+    # a missing device's line has no layer: the recomputation checks its names only
+    want = {(r["objects"], r["layer"]): r["figure"] for r in sym["results"] if r["layer"]}
     got = {(f"pair {p['pair']}", layer): a for p in result["pairs"] for layer, a in p["areas"].items()}
     assert got == want
 
@@ -103,6 +106,10 @@ def test_damaged_copy_agrees_with_the_deck(project_copy, tmp_path, patch, cell):
     assert failing(result) == want, p.stderr
     assert p.returncode == (1 if want else 0)
     assert len(p.stderr.splitlines()) == sum(not c["passed"] for c in result["checks"])
+    if patch == "pair_missing_both":
+        assert p.stderr == ("crosscheck SYM.a gripe_chef_1 window Q5/Q6: pair Q5/Q6: not judged: the deck "
+                            "found none of its devices in the layout (missing: Q5, Q6), so it has no window\n")
+        assert "Q5/Q6" not in {q["pair"] for q in result["pairs"]}
 
 
 def test_every_expected_failure_names_a_listed_patch():

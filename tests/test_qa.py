@@ -413,28 +413,95 @@ def _efbuf_schematic_declares_qt1c(gds_dir, tmp_path, monkeypatch, rules):
     return table_copy(tmp_path, _add_qt1c), gds_dir / "gripe_efbuf_1.gds", "gripe_efbuf_1", "QT1C"
 
 
-@pytest.mark.parametrize("case", [
-    _without("gripe_chef_1", "R2P"),
-    _efbuf_declares_qx,
-    _without("gripe_bias_1", "RE"),
-    _efbuf_table_declares_qt1c,
-], ids=["chef_without_R2P", "efbuf_declares_QX", "bias_without_RE", "efbuf_table_declares_QT1C"])
-def test_declared_device_missing(case, gds_dir, rules, tmp_path, monkeypatch):
+@pytest.mark.parametrize("case", [_efbuf_declares_qx, _efbuf_table_declares_qt1c],
+                         ids=["efbuf_declares_QX", "efbuf_table_declares_QT1C"])
+def test_declared_device_the_schematic_lacks_cannot_run(case, gds_dir, rules, tmp_path, monkeypatch):
     t, gds, cell, dev = case(gds_dir, tmp_path, monkeypatch, rules)
     runs = deck.run_cell(t, gds, cell)
     assert deck.exit_code(runs) == 2, [deck.summary(rr) for rr in runs]
     errors = [one_line(rr.error) for rr in runs if rr.error]
-    assert any(dev in e for e in errors), errors
+    assert errors and all(f"declares {dev}, which the schematic does not have" in e for e in errors), errors
+
+
+def finding_lines(runs):
+    return [r.line() for rr in runs for r in rr.results if not r.passed]
+
+
+@pytest.mark.parametrize("case, lines", [
+    (_without("gripe_chef_1", "R2P"),
+     ["SYM.a gripe_chef_1 pair R2P/R2N: 1 declared resistor body missing (R2P) (limit 0;",
+      "MAT.a gripe_chef_1 group R2P/R2N: 1 declared resistor body missing (R2P) (limit 0;",
+      "MAT.a gripe_chef_1 group R2P/R2N: segments R2P=0 R2N=1 (limit equal;"]),
+    # RE is in no pair and no matched group of the bias cell
+    (_without("gripe_bias_1", "RE"),
+     ["MAT.a gripe_bias_1 device RE (in no pair or group): 1 declared resistor body missing (RE) (limit 0;"]),
+], ids=["chef_without_R2P", "bias_without_RE"])
+def test_declared_device_the_layout_lacks_is_a_finding(case, lines, gds_dir, rules, tmp_path, monkeypatch):
+    t, gds, cell, dev = case(gds_dir, tmp_path, monkeypatch, rules)
+    runs = deck.run_cell(t, gds, cell)
+    assert deck.exit_code(runs) == 1, [deck.summary(rr) for rr in runs]
+    found = finding_lines(runs)
+    for want in lines:
+        assert any(l.startswith(want) for l in found), found
 
 
 def test_group_member_missing_is_reported(gds_dir, rules, tmp_path, monkeypatch):
-    """A unit of a group that the layout lacks leaves the group judged on the
-    units found (here two a side, so NX.a passes) and is named in the findings."""
+    """A unit of a group that the layout lacks is a finding of its pair, and
+    the group is still judged on the units found (here two a side, so the
+    emitter counts agree)."""
     t, gds, cell, dev = _efbuf_schematic_declares_qt1c(gds_dir, tmp_path, monkeypatch, rules)
     runs = deck.run_cell(t, gds, cell)
-    assert deck.exit_code(runs) == 0, [deck.summary(rr) for rr in runs]
+    assert deck.exit_code(runs) == 1, [deck.summary(rr) for rr in runs]
     nx_run = next(rr for rr in runs if rr.rule == "NX.a")
     assert nx_run.extra["lvs"] == {"missing": [dev], "mismatched": []}
+    lines = {r.line().split(" (limit")[0]: r.passed for r in nx_run.results}
+    assert lines["NX.a gripe_efbuf_1 pair QT1/QT2: 1 declared device missing (QT1C)"] is False
+    assert lines["NX.a gripe_efbuf_1 pair QT1/QT2: emitters 2 / 2, difference 0"] is True
+    sym = next(rr for rr in runs if rr.rule == "SYM.a")
+    assert [w["missing"] for w in sym.extra["windows"] if w["pair"] == "QT1/QT2"] == [[dev]]
+
+
+def test_a_comparison_that_names_no_device_cannot_run(gds_dir, rules, tmp_path, monkeypatch):
+    """Every device of the schematic made an rsil: the comparison pairs none
+    of the layout's npn13G2 and rppd, so the named rules cannot run."""
+    text = (ROOT / "cells" / "gripe_efbuf_1.spice").read_text()
+    text = text.replace("npn13G2 Nx=1", "rsil w=1e-6 l=1e-6").replace(" rppd ", " rsil ")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "gripe_efbuf_1.spice").write_text(text)
+    monkeypatch.setattr(layout, "ROOT", tmp_path)
+    runs = deck.run_cell(rules, gds_dir / "gripe_efbuf_1.gds", "gripe_efbuf_1")
+    assert deck.exit_code(runs) == 2
+    for rr in runs:
+        if rr.rule in NAMED:
+            assert one_line(rr.error).endswith("named none of the layout's 14 devices"), rr.error
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_missing_count_and_names(gds_dir, rules, reverse):
+    """The count of the absent devices and their names, side by side in the
+    order given."""
+    cl, _, _ = named(rules, gds_dir / "gripe_efbuf_1.gds", "gripe_efbuf_1")
+    cdef = rules.cell("gripe_efbuf_1")
+    assert declared.missing_result("NX.a", cl, cdef, "pair QF1/QF2", ["QF1", "QF2"]) is None
+    for d in cl.hbts():
+        if d.name in ("QF1", "QT2B"):
+            d.name = None
+    sides = ["QT1", "QT2", "QF1"][::-1 if reverse else 1]
+    r = declared.missing_result("NX.a", cl, cdef, "x", sides)
+    assert (r.figure, r.limit, r.passed) == (2, 0, False)
+    assert r.detail == ("2 declared devices missing (QF1, QT2B)" if reverse
+                        else "2 declared devices missing (QT2B, QF1)")
+    one = declared.missing_result("NX.a", cl, cdef, "x", ["QF1"])
+    assert one.detail == "1 declared device missing (QF1)"
+
+
+def test_loose_devices(rules):
+    bias = rules.cell("gripe_bias_1")
+    assert declared.loose(bias, "npn13G2") == ["QR", "QH"]
+    assert declared.loose(bias, "resistor") == ["RC", "RE", "RH", "RPD"]
+    for cell in ("gripe_efbuf_1", "gripe_chef_1"):
+        for kind in ("npn13G2", "resistor"):
+            assert declared.loose(rules.cell(cell), kind) == [], (cell, kind)
 
 
 @pytest.mark.parametrize("rule, layer", [

@@ -110,6 +110,13 @@ MANIFEST = [
     ("ptap_not_on_vee", "gripe_efbuf_1", "PTAP.a", "outside",
      f"TRANS at (26860, 4455): 5.447 µm to the tie at (18970, 300) "
      f"(dx {PTAP_DX['bare']}, dy {PTAP_DY} dbu)"),
+    ("device_missing_qf1", "gripe_efbuf_1", "NX.a", "outside", "pair QF1/QF2: 1 declared device missing (QF1)"),
+    ("device_missing_chef_unit", "gripe_chef_1", "NX.a", "outside",
+     "pair Q3/Q4: 1 declared device missing (Q3)"),
+    ("pair_missing_both", "gripe_chef_1", "NX.a", "outside", "pair Q5/Q6: 2 declared devices missing (Q5, Q6)"),
+    # RET1A and RET1B are wired alike, so the comparer chooses which name it leaves
+    ("resistor_missing", "gripe_efbuf_1", "MAT.a", "outside",
+     "group RET1A/RET1B/RET2A/RET2B: 1 declared resistor body missing (RET1"),
 ]
 FIGURES = {"sym_nudge_left": ("pair R2P/R2N", NUDGE_XOR), "sym_nudge_right": ("pair R2P/R2N", NUDGE_XOR)}
 
@@ -173,3 +180,75 @@ def test_every_patch_is_listed_and_says_what_it_damages():
         assert head.startswith("Deliberate test "), name
         targets = [l for l in diff.splitlines() if l.startswith("+++ ")]
         assert len(targets) == 1 and targets[0].startswith("+++ b/gripe/draw/"), name
+
+
+# Declared devices that a copy lacks: every rule on the cell, each case with
+# the finding lines it must print (a prefix up to the limit) and the pair
+# whose window lists the missing names. The other pairs and groups of the
+# cell must still have their results.
+EMITTERS_0_1 = "emitters 0 / 1, difference 1 (limit 0;"
+MISSING = {
+    "device_missing_qf1": ("gripe_efbuf_1", "QF1/QF2", ["QF1"], [
+        "SYM.a gripe_efbuf_1 pair QF1/QF2: 1 declared device missing (QF1) (limit 0;",
+        "SYM.a gripe_efbuf_1 pair QF1/QF2 TRANS: XOR ",
+        "NX.a gripe_efbuf_1 pair QF1/QF2: 1 declared device missing (QF1) (limit 0;",
+        f"NX.a gripe_efbuf_1 pair QF1/QF2: {EMITTERS_0_1}"]),
+    "device_missing_chef_unit": ("gripe_chef_1", "Q3/Q4", ["Q3"], [
+        "SYM.a gripe_chef_1 pair Q3/Q4: 1 declared device missing (Q3) (limit 0;",
+        "SYM.a gripe_chef_1 pair Q3/Q4 TRANS: XOR ",
+        "NX.a gripe_chef_1 pair Q3/Q4: 1 declared device missing (Q3) (limit 0;",
+        f"NX.a gripe_chef_1 pair Q3/Q4: {EMITTERS_0_1}"]),
+    "pair_missing_both": ("gripe_chef_1", "Q5/Q6", ["Q5", "Q6"], [
+        "SYM.a gripe_chef_1 pair Q5/Q6: 2 declared devices missing (Q5, Q6) (limit 0;",
+        "NX.a gripe_chef_1 pair Q5/Q6: 2 declared devices missing (Q5, Q6) (limit 0;"]),
+    # RET1A and RET1B are wired alike: the comparer chooses which name it leaves
+    "resistor_missing": ("gripe_efbuf_1", "RET1/RET2", None, [
+        "SYM.a gripe_efbuf_1 pair RET1/RET2: 1 declared resistor body missing (RET1",
+        "SYM.a gripe_efbuf_1 pair RET1/RET2 PolyRes: XOR ",
+        "MAT.a gripe_efbuf_1 group RET1A/RET1B/RET2A/RET2B: 1 declared resistor body missing (RET1",
+        "MAT.a gripe_efbuf_1 group RET1A/RET1B/RET2A/RET2B: segments RET1A="]),
+}
+
+
+@pytest.mark.parametrize("patch", list(MISSING))
+def test_missing_device_is_a_finding_and_the_rest_is_judged(project_copy, patch):
+    cell, pair, gone, want = MISSING[patch]
+    copy = project_copy
+    p = subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / f"{patch}.patch")], cwd=copy,
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert gripe(copy, "build", cell, "--out", "build/gds").returncode == 0
+    run_dir = copy / "build" / "qa"
+    q = gripe(copy, "qa", "--cell", cell, f"build/gds/{cell}.gds", "--run-dir", str(run_dir))
+    assert q.returncode == 1, q.stdout + q.stderr
+    printed = q.stdout.splitlines()
+    for w in want:
+        assert any(l.startswith(w) for l in printed), (w, q.stdout)
+
+    report = json.loads((run_dir / f"{cell}.findings.json").read_text())
+    rules = report["rules"]
+    assert all(r["status"] in ("pass", "fail") for r in rules.values()), \
+        {k: r["error"] or r["subject"] for k, r in rules.items()}
+    cdef = table.load(copy / "rules" / "gripe.yaml").cell(cell)
+    devs = cdef["devices"]
+    sym = {r["objects"] for r in rules["SYM.a"]["results"] if r["layer"]}
+    for p_ in cdef["pairs"]:
+        label = "/".join(p_["devices"])
+        if label != pair or patch != "pair_missing_both":
+            assert f"pair {label}" in sym, label
+        hbt = all(devs[m]["type"] == "npn13G2" for s in p_["devices"]
+                  for m in cdef.get("groups", {}).get(s, [s]))
+        if hbt:
+            assert any(r["objects"].startswith(f"pair {label}") and "emitters" in r["line"]
+                       for r in rules["NX.a"]["results"]), label
+    for g in cdef["matched"]:
+        assert any(r["objects"] == "group " + "/".join(g) and "segments" in r["line"]
+                   for r in rules["MAT.a"]["results"]), g
+    (window,) = [w for w in rules["SYM.a"]["windows"] if w["pair"] == pair]
+    if gone is None:
+        assert len(window["missing"]) == 1 and window["missing"][0] in ("RET1A", "RET1B")
+    else:
+        assert window["missing"] == gone
+    if patch == "pair_missing_both":
+        assert not window["units"] and not window["unpaired"]
+        assert not [r for r in rules["SYM.a"]["results"] if r["objects"] == f"pair {pair}" and r["layer"]]

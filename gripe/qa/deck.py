@@ -114,9 +114,15 @@ def to_markdown(cell, runs, generator) -> str:
             rows.setdefault(r.objects, []).append(r)
         for objects, rs in rows.items():
             if rr.rule == "SYM.a":
-                worst = max(rs, key=lambda r: r.figure)
-                text = (f"XOR 0 on all {len(rs)} layers" if not worst.figure else
-                        f"largest XOR {worst.figure} dbu² ({worst.layer}) of {len(rs)} layers")
+                xor = [r for r in rs if r.layer]
+                worst = max(xor, key=lambda r: r.figure) if xor else None
+                text = "; ".join(r.detail for r in rs if not r.layer)
+                if worst is not None:
+                    text = "; ".join(t for t in (text, f"XOR 0 on all {len(xor)} layers" if not worst.figure
+                                                 else f"largest XOR {worst.figure} dbu² ({worst.layer}) of "
+                                                 f"{len(xor)} layers") if t)
+                elif not text:
+                    text = "no result"
             else:
                 text = "; ".join(r.detail or str(r.figure) for r in rs)
             ok = all(r.passed for r in rs)

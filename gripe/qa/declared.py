@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from gripe.qa import QaError
+from gripe.qa import QaError, Result
 
 
 def body_names(dev: str, d: dict) -> list:
@@ -14,22 +14,22 @@ def body_names(dev: str, d: dict) -> list:
 
 def check_names(cl, cdef, missing, mismatched):
     """Stops the named rules where LVS's names cannot be used: a table device
-    that the schematic lacks; a declared device of no group that no layout
-    device matches; a resistor paired with a Mismatch whose body is not the
-    declared size (the comparer then named devices it could not tell)."""
+    that the schematic lacks; a comparison that named none of the layout's
+    devices; a resistor paired with a Mismatch whose body is not the
+    declared size (the comparer then named devices it could not tell). A
+    declared device that the layout lacks is not an error here: each rule
+    reports it on its pair or group (absent())."""
     schematic = cl.sch_names
-    grouped = {m for members in cdef.get("groups", {}).values() for m in members}
-    owner = {}
     for dev, d in cdef["devices"].items():
         for n in body_names(dev, d):
             if n.upper() not in schematic:
                 raise QaError(f"{cl.cell}: the table declares {n}, which the schematic does not have")
-            owner[n.upper()] = dev
-    for n in missing:
-        dev = owner.get(n.upper())
-        if dev is not None and dev not in grouped:
-            raise QaError(f"{cl.cell}: declared device {dev} is not found in the layout")
     names = _by_name(cl)
+    drawn = len(cl.hbts()) + len(cl.bodies())
+    if drawn and not names:
+        raise QaError(f"{cl.cell}: the comparison with the schematic named none of the layout's "
+                      f"{drawn} devices")
+    owner = {n.upper(): dev for dev, d in cdef["devices"].items() for n in body_names(dev, d)}
     for n in mismatched:
         dev = owner.get(n.upper())
         got = names.get(n.upper())
@@ -59,23 +59,74 @@ def found(cl, cdef, dev: str) -> list:
 def side(cl, cdef, name: str) -> list:
     """The layout devices of one side of a pair: a device or a group, with
     every unnamed layout device wired in parallel to one of them (a unit the
-    schematic does not have). A declared device that LVS cannot find is an
-    error, unless another member of its group was found."""
+    schematic does not have). [] when the layout has none of them."""
     members = cdef.get("groups", {}).get(name, [name])
     out = []
     for dev in members:
         out += found(cl, cdef, dev)
     if not out:
-        what = "group" if len(members) > 1 else "device"
-        raise QaError(f"{cl.cell}: declared {what} {name} is not found in the layout")
-    if len(members) == 1:
-        full = found(cl, cdef, members[0])
-        if len(full) != len(body_names(members[0], cdef["devices"][members[0]])):
-            raise QaError(f"{cl.cell}: declared device {name} is not found in full in the layout")
+        return out
     pool = cl.hbts() if out[0].kind == "npn13G2" else cl.bodies()
     keys = {_wiring(d) for d in out}
     out += [d for d in pool if not d.name and d.kind == out[0].kind and _wiring(d) in keys]
     return out
+
+
+def absent(cl, cdef, devices) -> list:
+    """The schematic's names, among those of the table devices or groups
+    given, that LVS found no layout device for: an HBT, or one body of a
+    resistor. Of parallel members that are wired alike, the comparer
+    chooses which names it leaves."""
+    names = _by_name(cl)
+    out = []
+    for name in devices:
+        for dev in cdef.get("groups", {}).get(name, [name]):
+            out += [n for n in body_names(dev, cdef["devices"][dev]) if n.upper() not in names]
+    return out
+
+
+def missing_result(rule, cl, cdef, objects, devices):
+    """A finding of the declared devices (or resistor bodies) that the
+    layout lacks, its figure their count against a limit of 0; None when
+    none is missing."""
+    gone = absent(cl, cdef, devices)
+    if not gone:
+        return None
+    hbt = cdef["devices"][_table_device(cdef, gone[0])]["type"] == "npn13G2"
+    noun = ("device" if hbt else "resistor body") if len(gone) == 1 else \
+        ("devices" if hbt else "resistor bodies")
+    return Result(rule, cl.cell, objects, len(gone), 0, "", False,
+                  detail=f"{len(gone)} declared {noun} missing ({', '.join(gone)})")
+
+
+def loose(cdef, kind: str) -> list:
+    """The table devices of a type ('npn13G2', or any resistor) that are in
+    no declared pair and no matched group. No rule judges them, so NX.a (for
+    an HBT) and MAT.a (for a resistor) report them when the layout lacks
+    them."""
+    groups = cdef.get("groups", {})
+    covered = {m for p in cdef["pairs"] for s in p["devices"] for m in groups.get(s, [s])}
+    covered |= {d for g in cdef.get("matched", []) for d in g}
+    hbt = kind == "npn13G2"
+    return [dev for dev, d in cdef["devices"].items()
+            if dev not in covered and (d["type"] == "npn13G2") == hbt]
+
+
+def loose_results(rule, cl, cdef, kind: str) -> list:
+    """Findings of the loose devices of a type that the layout lacks."""
+    out = []
+    for dev in loose(cdef, kind):
+        r = missing_result(rule, cl, cdef, f"device {dev} (in no pair or group)", [dev])
+        if r:
+            out.append(r)
+    return out
+
+
+def _table_device(cdef, name: str) -> str:
+    for dev, d in cdef["devices"].items():
+        if name in body_names(dev, d):
+            return dev
+    raise QaError(f"{name} is no body of a table device")
 
 
 def _wiring(dev):

@@ -3,12 +3,13 @@ and orientation.
 
 A device is the chain of bodies LVS names for it, grown through any net that
 joins exactly two body heads and nothing else, so a segment the schematic
-lacks is counted too."""
+lacks is counted too. A declared body that the layout lacks is a finding of
+its group, and the group's other bodies are still judged."""
 from __future__ import annotations
 
 from collections import Counter
 
-from gripe.qa import QaError, Result, RuleRun
+from gripe.qa import Result, RuleRun
 from gripe.qa import declared
 
 RULE = "MAT.a"
@@ -17,10 +18,8 @@ EXAMINES = "resistor bodies"
 
 def chain(cl, cdef, dev: str) -> list:
     bodies = declared.found(cl, cdef, dev)
-    want = declared.body_names(dev, cdef["devices"][dev])
-    if len(bodies) != len(want):
-        raise QaError(f"{cl.cell}: declared resistor {dev} is not found in full in the layout "
-                      f"({len(bodies)} of {len(want)} bodies)")
+    if not bodies:
+        return bodies
     degree = Counter()
     for h in cl.hbts():
         degree.update(h.nets.values())
@@ -68,13 +67,20 @@ def judge(cell, objects, devices: dict, limit) -> list:
 
 def run(cl, cdef, limit) -> RuleRun:
     rr = RuleRun(RULE, cl.cell, limit)
-    if not cdef["matched"]:
+    rr.results += declared.loose_results(RULE, cl, cdef, "resistor")
+    if not cdef["matched"] and not rr.results:
         rr.subject = "no matched group is declared"
         return rr
     for group in cdef["matched"]:
         chains = {dev: chain(cl, cdef, dev) for dev in group}
         objects = "group " + "/".join(group)
         rr.examined += sum(len(c) for c in chains.values())
+        gone = declared.missing_result(RULE, cl, cdef, objects, group)
+        if gone:
+            gone.markers = [b.body for c in chains.values() for b in c]
+            rr.results.append(gone)
+        if not any(chains.values()):
+            continue
         results = judge(cl.cell, objects, {d: [(b.w, b.l, b.orientation) for b in c]
                                            for d, c in chains.items()}, limit)
         marks = [b.body for c in chains.values() for b in c]

@@ -3,7 +3,8 @@
 A device's emitters are summed over every npn13G2 wired as it is (the
 parallel units LVS names, and any it cannot name), counting EmWind regions
 inside each TRANS. A group that is its own mirror compares each unit with
-its mirror partner."""
+its mirror partner. A declared device that the layout lacks is a finding of
+its own, so a pair with both devices gone does not pass on 0 against 0."""
 from __future__ import annotations
 
 from gripe.qa import Result, RuleRun
@@ -27,12 +28,16 @@ def run(cl, cdef, limit) -> RuleRun:
     hbt_pairs = [p for p in cdef["pairs"]
                  if all(devs[m]["type"] == "npn13G2"
                         for s in p["devices"] for m in cdef.get("groups", {}).get(s, [s]))]
-    if not hbt_pairs:
+    rr.results += declared.loose_results(RULE, cl, cdef, "npn13G2")
+    if not hbt_pairs and not rr.results:
         rr.subject = "no HBT pair is declared"
         return rr
     for pair in hbt_pairs:
         axis2 = cl.axis2(pair["axis"], RULE)
         sides, pairs, unpaired = declared.units(cl, cdef, pair, axis2)
+        gone = declared.missing_result(RULE, cl, cdef, f"pair {declared.label(pair)}", pair["devices"])
+        if gone:
+            rr.results.append(gone)
         if len(sides) == 2:
             counts = [sum(h.emitters for h in s) for s in sides]
             rr.examined += len(sides[0]) + len(sides[1])

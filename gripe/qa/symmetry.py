@@ -1,6 +1,8 @@
 """SYM.a: each declared pair against its mirror image, layer by layer.
 
-The window is every unit's footprint of the pair with its mirror image. The
+The window is every unit's footprint of the pair with its mirror image, of
+the units the layout has; a declared device that it lacks is a finding of
+its own, and the XOR shows where it is missing. The
 figure is the XOR area left of the axis, between the shapes there and the
 mirror image of those right of it: a body of height h nudged by one step s
 gives s * h on each side of the nudge, 2 * s * h in all."""
@@ -52,8 +54,10 @@ def run(cl, cdef, limit) -> RuleRun:
             raise QaError(f"{cl.cell}: the axis of {declared.label(pair)} is off the dbu grid")
         sides, pairs, unpaired = declared.units(cl, cdef, pair, axis2)
         devs = [d for s in sides for d in s]
-        win = window(devs, axis2)
         name = f"pair {declared.label(pair)}"
+        gone = declared.missing_result(RULE, cl, cdef, name, pair["devices"])
+        if gone:
+            rr.results.append(gone)
         windows.append({
             "pair": declared.label(pair), "axis_x2": axis2,
             "units": [{"a": a.name or f"unnamed at {a.footprint.center()}",
@@ -62,7 +66,11 @@ def run(cl, cdef, limit) -> RuleRun:
                        "window_b": declared.box_list(b.footprint)} for a, b in pairs],
             "unpaired": [{"device": d.name or "unnamed", "window": declared.box_list(d.footprint)}
                          for d in unpaired],
+            "missing": declared.absent(cl, cdef, pair["devices"]),
         })
+        if not devs:
+            continue    # no device to build a window from: the missing line stands alone
+        win = window(devs, axis2)
         for n in layers:
             x = xor_left(regions[n], win, axis2)
             area = x.area()

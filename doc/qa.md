@@ -12,7 +12,9 @@ Each cell gets `DIR/CELL.findings.json`, `DIR/CELL.findings.md` and
 over the GDS in KLayout's marker browser). The exit code is 0 when every
 rule passes, 1 on a finding and 2 when a rule could not run: an unreadable
 GDS, a cell that is not in the table, a table without a layer the rule
-needs, or a declared device that is not in the layout. The committed copies
+needs, a table device that the schematic lacks, or a comparison with the
+schematic that names none of the layout's devices. A declared device that
+the layout lacks is a finding (below), not an error. The committed copies
 of our cells' findings are in `reports/qa/` (`make qa-commit`), and the
 sign-off holds them equal to the ones just built.
 
@@ -61,10 +63,25 @@ resistor), and a pair names groups:
 A group is judged as one. Within a pair, units are paired by mirror
 position (each unit with the one nearest its mirror image), and a unit that
 LVS cannot name but that is wired in parallel to a named one (the same C, B
-and E nets, or the same two resistor nets) joins its side. A declared device
-of which no unit is found stops the rule with exit 2. The comparer's
+and E nets, or the same two resistor nets) joins its side. The comparer's
 unnamed and mismatched devices are written to the findings; on our clean
 cells there are none.
+
+A declared device, group member or resistor body that the layout lacks is a
+finding line of its own, its figure the count against a limit of 0:
+
+    NX.a gripe_efbuf_1 pair QF1/QF2: 1 declared device missing (QF1) (limit 0; 5 npn13G2 units examined)
+
+SYM.a and NX.a give it on the pair, MAT.a on the matched group, whatever the
+other side holds, so a pair with both devices gone is a finding too. A
+device in no pair and no matched group is reported by NX.a (an HBT) or MAT.a
+(a resistor) as `device NAME (in no pair or group)`. The names are the ones
+the comparison left; of parallel members wired alike it chooses which. The
+rest of the pair is still judged on the devices present: SYM.a's window is
+theirs with their mirror images, so the XOR shows where the device is
+missing, and a pair with no device left has the missing line alone. Every
+other pair and group of the cell is judged as usual. The SYM.a windows in
+the findings JSON list the missing names (`missing`).
 
 ## The rules
 
@@ -139,7 +156,14 @@ npn13G2 placements carry no names, so the windows must come from the deck's
 naming. It then checks on its own that each pair's axis is the table's,
 that each unit's two windows mirror each other exactly about it, that each
 window holds exactly one device (one placement of the kit cell, or one
-resistor body) wholly inside, and that the named units belong to the pair.
+resistor body) wholly inside, and that the named units and the missing
+names belong to the pair. A pair that lost some of its devices is judged on
+the windows written (those of the devices present). A pair that lost all of
+them has no window: the script says so in one line,
+
+    crosscheck SYM.a gripe_chef_1 window Q5/Q6: pair Q5/Q6: not judged: the deck found none of its devices in the layout (missing: Q5, Q6), so it has no window
+
+and counts it as a failed check, never as a pass.
 Exit 0 when its own checks pass, 1 when one fails, 2 when it cannot run.
 
 `tests/test_crosscheck.py` runs the deck and the script on every drawn cell
@@ -147,7 +171,8 @@ and on every damaged copy of `tests/cases/qa/` and requires the same areas,
 to the dbu², for every pair and layer and for the whole cell. On the copies
 whose unit was nudged, lengthened or turned, the script's mirror check
 fails as well, and on the flattened npn13G2 its device check does, which
-SYM.a alone (XOR 0) does not see.
+SYM.a alone (XOR 0) does not see. On the copy without Q5 and Q6 its window
+check fails with the line above; the deck has no XOR for that pair either.
 
 ## The kit's libraries
 
