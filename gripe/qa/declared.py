@@ -92,7 +92,8 @@ def missing_result(rule, cl, cdef, objects, devices):
     gone = absent(cl, cdef, devices)
     if not gone:
         return None
-    hbt = cdef["devices"][_table_device(cdef, gone[0])]["type"] == "npn13G2"
+    first = cdef.get("groups", {}).get(devices[0], [devices[0]])[0]
+    hbt = cdef["devices"][first]["type"] == "npn13G2"     # a pair or group is of one type
     noun = ("device" if hbt else "resistor body") if len(gone) == 1 else \
         ("devices" if hbt else "resistor bodies")
     return Result(rule, cl.cell, objects, len(gone), 0, "", False,
@@ -120,13 +121,6 @@ def loose_results(rule, cl, cdef, kind: str) -> list:
         if r:
             out.append(r)
     return out
-
-
-def _table_device(cdef, name: str) -> str:
-    for dev, d in cdef["devices"].items():
-        if name in body_names(dev, d):
-            return dev
-    raise QaError(f"{name} is no body of a table device")
 
 
 def _wiring(dev):

@@ -3,8 +3,7 @@ and orientation.
 
 A device is the chain of bodies LVS names for it, grown through any net that
 joins exactly two body heads and nothing else, so a segment the schematic
-lacks is counted too. A declared body that the layout lacks is a finding of
-its group, and the group's other bodies are still judged."""
+lacks is counted too."""
 from __future__ import annotations
 
 from collections import Counter

@@ -3,8 +3,7 @@
 A device's emitters are summed over every npn13G2 wired as it is (the
 parallel units LVS names, and any it cannot name), counting EmWind regions
 inside each TRANS. A group that is its own mirror compares each unit with
-its mirror partner. A declared device that the layout lacks is a finding of
-its own, so a pair with both devices gone does not pass on 0 against 0."""
+its mirror partner."""
 from __future__ import annotations
 
 from gripe.qa import Result, RuleRun

@@ -1,11 +1,8 @@
 """SYM.a: each declared pair against its mirror image, layer by layer.
 
-The window is every unit's footprint of the pair with its mirror image, of
-the units the layout has; a declared device that it lacks is a finding of
-its own, and the XOR shows where it is missing. The
-figure is the XOR area left of the axis, between the shapes there and the
-mirror image of those right of it: a body of height h nudged by one step s
-gives s * h on each side of the nudge, 2 * s * h in all."""
+The window is every present unit's footprint of the pair with its mirror
+image. The figure is the XOR area left of the axis: a body of height h
+nudged by one step s gives s * h on each side of the nudge, 2 * s * h."""
 from __future__ import annotations
 
 import klayout.db as db
