@@ -36,7 +36,7 @@ and Liberty are not built yet: `signoff/pending` lists every open item.
 | `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad` | sign-off, benches, the routed block |
 
 On two cores, from a clean clone (`taskset -c 0,1 bash .ci/run`, commit
-912bfde), `make test` took 2 min 45 s and the whole CI run 5 min 54 s. Most
+7c53fe2), `make test` took 3 min 10 s and the whole CI run 7 min 9 s. Most
 of the tests' time goes to the damaged copies of `tests/cases/qa`, each
 built and judged in a copy of the project.
 
