@@ -127,16 +127,19 @@ def gripe(copy, *args):
                           capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("patch, cell, rule, side, text", [pytest.param(*c, id=c[0]) for c in MANIFEST])
-def test_damaged_copy(project_copy, patch, cell, rule, side, text):
-    copy = project_copy
+def damaged_build(copy, patch, cell):
+    """The project copy with one case's patch applied and its cell built."""
     p = subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / f"{patch}.patch")], cwd=copy,
                        capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
-
     b = gripe(copy, "build", cell, "--out", "build/gds")
     assert b.returncode == 0, b.stderr
+    return copy
 
+
+@pytest.mark.parametrize("patch, cell, rule, side, text", [pytest.param(*c, id=c[0]) for c in MANIFEST])
+def test_damaged_copy(project_copy, patch, cell, rule, side, text):
+    copy = damaged_build(project_copy, patch, cell)
     run_dir = copy / "build" / "qa"
     q = gripe(copy, "qa", "--rule", rule, "--cell", cell, f"build/gds/{cell}.gds", "--run-dir", str(run_dir))
     own = [l for l in q.stdout.splitlines() if l.startswith(f"{rule} {cell} ") and "(limit " in l]
@@ -213,11 +216,7 @@ MISSING = {
 @pytest.mark.parametrize("patch", list(MISSING))
 def test_missing_device_is_a_finding_and_the_rest_is_judged(project_copy, patch):
     cell, pair, gone, want = MISSING[patch]
-    copy = project_copy
-    p = subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / f"{patch}.patch")], cwd=copy,
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout + p.stderr
-    assert gripe(copy, "build", cell, "--out", "build/gds").returncode == 0
+    copy = damaged_build(project_copy, patch, cell)
     run_dir = copy / "build" / "qa"
     q = gripe(copy, "qa", "--cell", cell, f"build/gds/{cell}.gds", "--run-dir", str(run_dir))
     assert q.returncode == 1, q.stdout + q.stderr
