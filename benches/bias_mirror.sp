@@ -4,8 +4,10 @@ gripe_bias_1 mirror accuracy: tail current with one and with eight gripe_efbuf_1
 * and below the bias cell's, the table's limits.vee_drop_mv.
 
 VCC VCC 0 {vdd}
-VA A VCC DC 0
-VAN A_N VCC DC -0.4
+* the table's cml level, A high
+.param cml_high=-0.04 cml_low=-0.33
+VA A VCC DC {cml_high}
+VAN A_N VCC DC {cml_low}
 
 * circuit 1: one load
 IREF1 VCC IREF1 DC 0.5m

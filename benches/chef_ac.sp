@@ -1,6 +1,7 @@
 gripe_chef_1 differential gain, bandwidth and pole Q, driven and loaded by gripe_efbuf_1 as in a chain
-* The CHEF under test (Xdut) is fed by a gripe_efbuf_1 from 100 ohm a side around VCC - 0.2 V and
-* drives the rest of a chain, so its load is what follows a CHEF. No AC point below 1 GHz is used:
+* The CHEF under test (Xdut) is fed by a gripe_efbuf_1 from 100 ohm a side around the middle of
+* the table's cml level and drives the rest of a chain, so its load is what follows a CHEF. No AC
+* point below 1 GHz is used:
 * ngspice's small-signal model of the npn13G2 self-heating is wrong below the thermal pole.
 
 VCC VCC 0 {vdd}
@@ -8,7 +9,8 @@ IREF VCC IREF DC 0.5m
 Xbias IREF VB VCC 0 gripe_bias_1
 
 * source
-VCM cm VCC DC -0.2
+.param cml_high=-0.04 cml_low=-0.33
+VCM cm VCC DC {(cml_high + cml_low)/2}
 VD vd 0 DC 0 AC 1
 ESP sp cm vd 0 0.5
 ESN sn cm vd 0 -0.5

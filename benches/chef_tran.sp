@@ -1,19 +1,21 @@
 gripe_chef_1 limiting swing, tail current and power, driven and loaded by gripe_efbuf_1 as in a chain
 * The CHEF under test (Xdut) is fed by a gripe_efbuf_1 and drives the rest of a chain. The source
-* swaps a full `cml` swing (100 ohm a side) as a 2 GHz square with 20 ps edges, far beyond the
-* CHEF's linear range: A is high while sq = 0 (270..500 ps of each period), low while sq = 0.4.
+* swaps the table's cml pair (100 ohm a side) as a 2 GHz square with 20 ps edges, far beyond the
+* CHEF's linear range: A is high while sq = 0 (270..500 ps of each period), low while sq is up.
 
 VCC VCC 0 {vdd}
 IREF VCC IREF DC 0.5m
 Xbias IREF VB VCC 0 gripe_bias_1
 
 * source
-VSQ sq 0 DC 0 PULSE(0 0.4 0 20p 20p 230p 500p)
-ESP sp VCC sq 0 -1
-ESN sn VCC sq 0 1
-VSN0 sn0 sn DC -0.4
+.param cml_high=-0.04 cml_low=-0.33
+VHI hi VCC DC {cml_high}
+VLO lo VCC DC {cml_low}
+VSQ sq 0 DC 0 PULSE(0 {cml_high - cml_low} 0 20p 20p 230p 500p)
+ESP sp hi sq 0 -1
+ESN sn lo sq 0 1
 RSP sp ia 100
-RSN sn0 ian 100
+RSN sn ian 100
 
 * chain, with 0 V sources in the supply and bias leads that are measured
 Xdrv ia ian A A_N VB VCC 0 gripe_efbuf_1

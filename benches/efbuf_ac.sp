@@ -9,8 +9,9 @@ VCC VCC 0 {vdd}
 IREF VCC IREF DC 0.5m
 Xbias IREF VB VCC 0 gripe_bias_1
 
-* source: 100 ohm a side around VCC - 0.2 V
-VCM cm VCC DC -0.2
+* source: 100 ohm a side around the middle of the table's cml level
+.param cml_high=-0.04 cml_low=-0.33
+VCM cm VCC DC {(cml_high + cml_low)/2}
 VD vd 0 DC 0 AC 1
 ESP sp cm vd 0 0.5
 ESN sn cm vd 0 -0.5

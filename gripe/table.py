@@ -152,7 +152,8 @@ LIMITS = {
     "SYM.a": "int", "MAT.a": "int", "NX.a": "int", "HBT.a": "int", "RAIL.a": "int", "PTAP.a": "dbu",
     "vce_max_mv": "mv", "vce_max_high_supply_mv": "mv", "vce_min_mv": "mv", "conducting_ua": "int", "vee_drop_mv": "mv",
 }
-RUNS = {"delay_grid": ("list", "count"), "bisection_steps": "count"}
+RUNS = {"delay_grid": {"slew_ps": ("list", "count"), "load_ff": ("list", "count")},
+        "bisection_steps": "count"}
 # What each rule judges in a kit library; 'no subject' is always allowed.
 SUBJECTS = {"SYM.a": ("whole cell",), "MAT.a": ("resistors by type and W",), "NX.a": (),
             "HBT.a": ("every HBT",), "RAIL.a": ("rails",), "PTAP.a": ("every HBT",)}
@@ -191,6 +192,18 @@ class Table:
             return self.drawing[rid]
         except KeyError:
             raise TableError(f"{self.path}: drawing.{rid}: missing key") from None
+
+    def level_offset(self, level, side) -> float:
+        """A level's high or low as volts from VCC ('vdd - 0.33' is -0.33)."""
+        import re
+        try:
+            text = self.levels[level][side]
+        except KeyError:
+            raise TableError(f"{self.path}: levels.{level}.{side}: missing key") from None
+        m = re.fullmatch(r"\s*vdd\s*(?:([+-])\s*(\d+(?:\.\d+)?))?\s*", text)
+        if not m:
+            raise TableError(f"{self.path}: levels.{level}.{side}: cannot read {text!r} as vdd +- volts")
+        return 0.0 if not m.group(1) else float(m.group(1) + m.group(2))
 
     def cell(self, name):
         try:

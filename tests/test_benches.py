@@ -64,15 +64,24 @@ def sim(config, bench, out, *options):
     return parse_figures(p.stdout, bench)
 
 
+def toml_value(value):
+    """A value of the configuration as TOML: strings, lists and inline tables."""
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{k} = {toml_value(v)}" for k, v in value.items()) + "}"
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(v) for v in value) + "]"
+    return json.dumps(value)
+
+
 def case_config(folder, bench, deck):
     """A configuration that runs `deck` as `bench` on the project's cells and limits: the
     include, [library] and [[cell]] entries of signoff/gripe.toml, one [[bench]]. Its
     paths stay relative to the project's root."""
     main = tomllib.loads((ROOT / CONFIG).read_text())
     lines = [f"include = {json.dumps(main['include'])}", 'name = "gripe_case"', "", "[library]"]
-    lines += [f"{key} = {json.dumps(value)}" for key, value in main["library"].items()]
+    lines += [f"{key} = {toml_value(value)}" for key, value in main["library"].items()]
     for cell in main["cell"]:
-        lines += ["", "[[cell]]"] + [f"{key} = {json.dumps(value)}" for key, value in cell.items()]
+        lines += ["", "[[cell]]"] + [f"{key} = {toml_value(value)}" for key, value in cell.items()]
     lines += ["", "[[bench]]", f"name = {json.dumps(bench)}", f"deck = {json.dumps(str(deck))}"]
     path = folder / "case.toml"
     path.write_text("\n".join(lines) + "\n")

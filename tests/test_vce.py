@@ -286,10 +286,19 @@ TT_HEADER = """* tt, written by tests/test_vce.py
 """
 
 
-def test_schematic_against_sizing(tmp_path):
+def test_schematic_against_sizing(tmp_path, monkeypatch):
     """The whole check with ngspice on the schematics at tt 3.3 V against the
     VCE table of "Sizing of the bias cell and the EF buffer" (Results), whose
-    figures are given to 1 mV."""
+    figures are given to 1 mV. That table was made with the CML level of the
+    time (A = VCC, A_N = VCC - 0.4 V), so the run uses a copy of the rule
+    table with that level."""
+    rules = (ROOT / "rules" / "gripe.yaml").read_text()
+    level = re.search(r'^  cml: \{high: "[^"]*", low: "[^"]*"\}', rules, re.M)
+    assert level, "levels.cml not found in the rule table"
+    old = tmp_path / "gripe.yaml"
+    old.write_text(rules.replace(level.group(0), '  cml: {high: "vdd", low: "vdd - 0.4"}'))
+    real = table.load
+    monkeypatch.setattr(vce.table, "load", lambda path=None: real(old))
     m = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     header = tmp_path / "header.spice"
     header.write_text(TT_HEADER.format(m=m))

@@ -221,7 +221,7 @@ class Fixture:
 
 class BiasFixture(Fixture):
     """gripe_bias_1 fed 0.5 mA from VCC into IREF, its VB loaded by one, then
-    eight, gripe_efbuf_1 (A = VCC, A_N = VCC - 0.4 V), as in the bias_mirror
+    eight, gripe_efbuf_1 (A high, A_N low, at the CML levels), as in the bias_mirror
     bench."""
     needs = ("gripe_efbuf_1",)
     conns = {"IREF": "IREF", "VB": "VB", "VCC": "VCC", "VEE": "0"}

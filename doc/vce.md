@@ -63,9 +63,9 @@ stepping and then to source stepping.
 
 | cell | surroundings | states |
 |---|---|---|
-| `gripe_bias_1` | 0.5 mA from VCC into IREF, VB loaded by `gripe_efbuf_1` (A = VCC, A_N = VCC - 0.4 V), as in the `bias_mirror` bench | `load1`: one load; `load8`: eight loads |
-| `gripe_efbuf_1` | VB from `gripe_bias_1` fed 0.5 mA from VCC into IREF | `A_high`: A = VCC, A_N = VCC - 0.4 V; `A_low`: the reverse (levels from the table's `levels.cml`). Confirmed by v(A) - v(A_N) >= 0.396 V and v(Y) - v(Y_N) >= 0.2 V (reversed for `A_low`) |
-| `gripe_chef_1` | driven by a `gripe_efbuf_1` (`xdrv`) whose inputs sit at the `cml` levels, loaded by a `gripe_efbuf_1` (`xload`), every tail biased by `gripe_bias_1` fed 0.5 mA | `A_high` and `A_low` of the driver's input. Confirmed by v(A) - v(A_N) >= 0.36 V and v(Y) - v(Y_N) >= 0.2 V (reversed for `A_low`) |
+| `gripe_bias_1` | 0.5 mA from VCC into IREF, VB loaded by `gripe_efbuf_1` (A = VCC - 0.04 V, A_N = VCC - 0.33 V, the `cml` pair), as in the `bias_mirror` bench | `load1`: one load; `load8`: eight loads |
+| `gripe_efbuf_1` | VB from `gripe_bias_1` fed 0.5 mA from VCC into IREF | `A_high`: A = VCC - 0.04 V, A_N = VCC - 0.33 V; `A_low`: the reverse (the table's `levels.cml`). Confirmed by v(A) - v(A_N) >= 0.287 V and v(Y) - v(Y_N) >= 0.145 V (reversed for `A_low`) |
+| `gripe_chef_1` | driven by a `gripe_efbuf_1` (`xdrv`) whose inputs sit at the `cml` levels, loaded by a `gripe_efbuf_1` (`xload`), every tail biased by `gripe_bias_1` fed 0.5 mA | `A_high` and `A_low` of the driver's input. Confirmed by v(A) - v(A_N) >= 0.261 V and v(Y) - v(Y_N) >= 0.145 V (reversed for `A_low`) |
 
 The bias cell has one input state (IREF = 0.5 mA). Its load count sets QH's current
 (0.269 mA at ss with one load, 0.327 mA with eight: Sizing of the bias cell and the EF
@@ -111,7 +111,10 @@ Without `$SPICE_USERINIT_DIR` it copies the kit's `.spiceinit` into RUNDIR.
 
 ## Figures
 
-The figures below were made before the `bias_vce` and `efbuf_vce` entries were
+The figures below were made with the earlier `cml` level (VCC and VCC - 0.4 V), before
+the levels were restated as pairs that every driver meets (design review, R3-1). The
+figures of the present levels are those of the last whole sign-off, in
+`reports/figures.md`. The figures below were made before the `bias_vce` and `efbuf_vce` entries were
 committed, by `signoff sim` on a copy of `signoff/gripe.toml` with those two entries
 added (`--corner tt|ss`, and `--schematic` for the schematic columns). The committed
 configuration now holds them, so `signoff sim signoff/gripe.toml bias_vce --corner tt`
