@@ -1,13 +1,18 @@
 # GRIPE: `make` draws every cell, writes its views, checks the block's levels,
-# routes the block and runs the whole sign-off; `make test` runs the tests.
+# routes the block, characterises the cells, runs the whole sign-off and
+# writes the figure table; `make test` runs the tests.
 PYTHON ?= python3
 CELLS  := gripe_bias_1 gripe_efbuf_1 gripe_chef_1 gripe_fill_1 gripe_fill_2 gripe_fill_4 gripe_fill_8
 GDS    := $(CELLS:%=build/gds/%.gds)
 LEF    := $(CELLS:%=build/lef/%.lef) build/lef/gripe_site.lef
 GEN    := $(wildcard gripe/*.py gripe/draw/*.py gripe/spice/netlist.py) rules/gripe.yaml
 KITLIB := sg13g2_stdcell sg13g2_io
+CORNERS := tt ss
+LIBS   := $(CORNERS:%=build/lib/gripe_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all build views signoff test levels qa qa-commit qa-kit qa-kit-commit lef-commit kit clean
+.PHONY: all build views signoff test levels qa qa-commit qa-kit qa-kit-commit lef-commit kit clean \
+        liberty lib report
 all: signoff
 
 include block/Makefile.inc
@@ -25,6 +30,28 @@ build/lef/%.lef: build/gds/%.gds gripe/views/lef.py
 
 build/lef/gripe_site.lef: rules/gripe.yaml gripe/views/lef.py
 	$(PYTHON) -m gripe site-lef --out $@
+
+# The netlists that sign-off simulates, for the characterisation; its logs go
+# to a folder of their own, because sign-off empties its log folder first.
+build/extracted/.stamp: $(GDS) $(CELLS:%=cells/%.spice)
+	signoff extract signoff/gripe.toml --out build/extract $(CELLS)
+	touch $@
+
+# Liberty at each corner of the specification, from those netlists
+build/lib/gripe_%.lib: build/extracted/.stamp $(LEF) rules/gripe.yaml signoff/gripe.toml \
+                       gripe/spice/characterise.py gripe/views/liberty.py
+	$(PYTHON) -m gripe.spice.characterise --corner $*
+
+liberty: $(LIBS)
+
+# Verilog models from the committed Liberty ([[rebuilt]] holds cells/*.v equal)
+build/verilog/%.v: lib/gripe_tt.lib gripe/views/verilog.py rules/gripe.yaml
+	$(PYTHON) -m gripe.views.verilog lib/gripe_tt.lib --out build/verilog $*
+
+# Refresh the committed Liberty and Verilog from a fresh characterisation.
+lib: $(LIBS)
+	cp $(LIBS) lib/
+	$(PYTHON) -m gripe.views.verilog lib/gripe_tt.lib --out cells $(CELLS)
 
 # The kit and the flow's platform files are read from these two folders.
 kit:
@@ -53,9 +80,14 @@ qa-kit-commit: qa-kit
 	mkdir -p reports/kit
 	cp $(KITLIB:%=build/qa-kit/%.md) reports/kit/
 
-# The whole sign-off; only a last line of SIGNOFF PASS is signed off.
-signoff: build views levels qa qa-kit block
+# The whole sign-off; only a last line of SIGNOFF PASS is signed off. The
+# figure table is written from the run it leaves.
+signoff: build views levels qa qa-kit block liberty $(VERILOG)
 	signoff run signoff/gripe.toml
+	$(PYTHON) -m gripe report
+
+report:
+	$(PYTHON) -m gripe report
 
 test: | kit
 	$(PYTHON) -m pytest -q tests

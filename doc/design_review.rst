@@ -116,7 +116,9 @@ Review of the plan (operation O, limits and errors L, budgets B)
    * - B1
      - Characterisation and the upset study can overrun CI's time.
      - medium
-     - Run counts are in the table's ``runs``; no characterisation yet.
+     - Run counts are in the table's ``runs``: a 3 by 3 delay grid, 15
+       ngspice runs a corner, one thread a run, the pool sized to the cores
+       the process may use. The upset study is not built yet.
      - CI's time on two cores in each closing note.
    * - B2
      - A fault that patches the table re-characterises everything.
@@ -160,8 +162,20 @@ Review of the plan, round 3 (device naming, levels, Liberty, upset)
        the table's ``cml`` asks a CHEF output to reach VCC exactly and ``ef``
        fails the EF buffer at both corners.
      - high
-     - Not done yet: the levels are restated together with Liberty.
-     - ``gripe:logic:*``, ``gripe:liberty``.
+     - Each level is restated in vdd only, as the pair that every driver of
+       that level meets at tt and ss: ``cml`` [vdd - 0.33, vdd - 0.04] (a CHEF
+       output), ``ef`` [vdd - 1.13, vdd - 0.93] (an EF buffer driven with the
+       ``cml`` pair). Inputs are driven with exactly that pair in the
+       characterisation, sign-off's ``levels``, the VCE fixtures and the
+       benches. The characterisation stops when a settled output misses its
+       level. The EF level keeps 11 mV (a 1 at tt) and 13 mV (a 0 at ss),
+       because the follower's VBE moves 0.06 V between the corners.
+     - ``test_liberty_sim.py::test_each_output_meets_its_level_at_both_corners``
+       (both buffers, both corners, on freshly extracted cells),
+       ``::test_the_configuration_drives_the_table_levels``,
+       ``::test_the_benches_drive_the_table_levels``;
+       ``test_characterise.py`` (``check_levels`` just inside and just past
+       each bound); ``logic`` of the whole sign-off at tt and ss.
    * - R3-2
      - Naming devices through the kit's LVS merges parallel units, and
        interchangeable units get arbitrary names.

@@ -19,10 +19,12 @@ def make(*args, cwd=ROOT):
 
 
 def test_bare_make_runs_the_sign_off():
+    """The sign-off runs last of the build, and the figure table is written
+    from it."""
     p = make()
     assert p.returncode == 0, p.stderr
     lines = [l for l in p.stdout.splitlines() if l.strip()]
-    assert lines[-1] == "signoff run signoff/gripe.toml", lines[-3:]
+    assert lines[-2:] == ["signoff run signoff/gripe.toml", "python3 -m gripe report"], lines[-3:]
 
 
 def test_a_cell_is_redrawn_when_its_schematic_changes(project_copy):
