@@ -1,4 +1,4 @@
-"""python -m gripe build|lef|site-lef|levels|template-tcl|qa: the project's command line."""
+"""python -m gripe build|lef|site-lef|levels|template-tcl|qa|report: the project's command line."""
 from __future__ import annotations
 
 import argparse
@@ -103,6 +103,11 @@ def cmd_qa(args):
     return deck.main(args, _table(args))
 
 
+def cmd_report(args):
+    from gripe import report
+    return report.main(args)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m gripe")
     ap.add_argument("--table", default=str(table_mod.DEFAULT_PATH))
@@ -126,6 +131,12 @@ def main(argv=None):
     qa.add_argument("--rule", action="append", help="one rule ID (may be repeated)")
     qa.add_argument("--cell", help="judge this cell of each GDS (default: its top cells)")
     qa.add_argument("--run-dir", default="build/qa")
+    rp = sub.add_parser("report", help="the per-cell figure table of a sign-off run")
+    rp.add_argument("--run", default="build/signoff/gripe")
+    rp.add_argument("--out", default="reports/figures.md")
+    rp.add_argument("--kit-lib-dir", help="the kit's sg13g2_stdcell Liberty folder "
+                    "(default: under PDK_ROOT)")
+    rp.add_argument("--misses", action="store_true", help="print only the misses")
     args = ap.parse_args(argv)
     tp = Path(args.table).resolve()
     try:
@@ -134,7 +145,7 @@ def main(argv=None):
         args.table_rel = str(tp)
     try:
         cmds = {"build": cmd_build, "lef": cmd_lef, "site-lef": cmd_site_lef, "levels": cmd_levels,
-                "template-tcl": cmd_template_tcl, "qa": cmd_qa}
+                "template-tcl": cmd_template_tcl, "qa": cmd_qa, "report": cmd_report}
         return cmds[args.cmd](args) or 0
     except (table_mod.TableError, OSError, ValueError, RuntimeError, LevelError, SchematicError,
             RouteError, QaError) as e:

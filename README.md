@@ -15,8 +15,12 @@ and routed in a small receiver slice (`block/`) by OpenROAD. Six QA decks
 (pair symmetry, resistor matching, equal Nx, the kit's HBT intact, the bias
 rail, a substrate tie near every HBT) run on every drawn cell in every
 build, and in report mode on the kit's sg13g2_stdcell and sg13g2_io. A gdstk
-script recomputes the symmetry figures. The D-latch with its spacing report
-and Liberty are not built yet: `signoff/pending` lists every open item.
+script recomputes the symmetry figures. Every cell has Liberty at tt and ss
+(`lib/`), characterised with ngspice on the netlists that sign-off extracts,
+and a Verilog model (`cells/CELL.v`). `reports/figures.md` gives each cell's
+figures at both corners against the specification, beside four of the kit's
+CMOS cells. The D-latch with its spacing report is not built yet:
+`signoff/pending` lists every open item.
 
 ## The two commands
 
@@ -42,8 +46,9 @@ built and judged in a copy of the project.
 
 ## Sign-off
 
-The project needs the `signoff` command (`signoff help`); `make` ends with
-`signoff run signoff/gripe.toml`. Its last line is the verdict, and only
+The project needs the `signoff` command (`signoff help`); `make` runs
+`signoff run signoff/gripe.toml` and then writes `reports/figures.md` from
+that run, whose misses CI prints. The sign-off's last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, with its reason; CI prints that list.
 The specification is `signoff/gripe.limits.toml`, a locked copy that the
@@ -59,7 +64,7 @@ open groups come only from parts not built yet:
 | group | open because |
 |---|---|
 | drc, abutment, lvs, pex, lef, original, routed | the D-latch `gripe_dlatch_1` is not drawn |
-| logic, arcs, liberty | no cell is characterised yet: there is no Liberty |
+| logic, arcs, liberty | the D-latch has no schematic and no Liberty entry |
 | spec | the D-latch's rows (`dlatch_*`) have no bench |
 
 Any other failure is a real one.
@@ -71,21 +76,29 @@ Any other failure is a real one.
     gripe/draw/           primitives (npn13G2 instance, rppd, rsil, vias, rails),
                           the row template and tail unit, the in-cell router, one
                           module a cell
-    gripe/spice/          the SPICE and operating-point readers, the VCE check
-    gripe/views/lef.py    LEF from the built GDS
+    gripe/spice/          the SPICE and operating-point readers, the VCE check,
+                          the characterisation (`characterise.py`)
+    gripe/views/          LEF from the built GDS, the Liberty writer and reader,
+                          Verilog models from Liberty
+    gripe/report.py       the figure table (`python -m gripe report`)
     gripe/levels.py       the level check of a structural netlist (`python -m gripe levels`)
     gripe/qa/             the QA decks (`python -m gripe qa`), one module a rule
     reports/qa/           committed findings of our cells, made by `make qa-commit`
     reports/kit/          committed findings on the kit's libraries, made by `make qa-kit-commit`
     crosscheck/           the gdstk recomputation of the symmetry figures
-    cells/                hand-written schematics
+    cells/                hand-written schematics, Verilog models written from lib/
     block/                the routed block: netlist, OpenROAD Tcl, KLayout merge
     benches/              ngspice decks of the specification's rows
     signoff/              gripe.toml (paths and benches), the locked limits, pending
     lef/                  committed LEF, made by `make lef-commit` from build/lef
-    doc/                  the design review table, the template, sizing notes
+    lib/                  committed Liberty at tt and ss, made by `make lib`
+    reports/figures.md    the per-cell figure table, written by `make` after the sign-off
+    doc/                  the design review table, the template, sizing notes, Liberty
     tests/                pytest; tests/cases/ holds our own test inputs
 
 One cell alone: `make build/gds/gripe_bias_1.gds`. The block alone: `make block`.
+The Liberty alone: `make liberty` (`build/lib/`, from `signoff extract`'s
+netlists); `make lib` refreshes the committed `lib/` and `cells/*.v` from it.
+The figure table of the last sign-off: `make report`.
 The decks alone: `make qa` (findings, Markdown and KLayout marker databases in
 `build/qa/`); on the kit's libraries: `make qa-kit` (`build/qa-kit/`).
