@@ -214,8 +214,8 @@ def test_iref_capacitance_by_a_voltage_drive(extracted, tmp_path):
     assert printed(out, "cap_ff") == pytest.approx(liberty_pin("tt", "gripe_bias_1", "IREF"), rel=0.02)
 
 
-def test_bias_standing_power_by_hand(extracted, tmp_path):
-    """The bias cell's standing power at tt by hand: QH carries RPD's current
+def test_bias_standing_power_against_a_closed_form(extracted, tmp_path):
+    """The bias cell's standing power at tt against a closed form: QH carries RPD's current
     (VB over RPD, the kit's rppd sheet and end values) from VCC, and the
     reference enters at IREF = VB + VBE(QH); base currents are left out.
     VB and IREF come from one operating point."""
@@ -234,9 +234,9 @@ def test_bias_standing_power_by_hand(extracted, tmp_path):
     assert liberty_leakage("tt", "gripe_bias_1") == pytest.approx(hand_uw, rel=0.02)
 
 
-def test_filler_vb_capacitance_by_hand(extracted):
+def test_filler_vb_capacitance_is_its_capacitors(extracted):
     """gripe_fill_1's VB capacitance is its two extracted capacitors on VB
-    (to VCC and to the substrate), added by hand."""
+    (to VCC and to the substrate), added up."""
     text = (extracted / "gripe_fill_1.spice").read_text()
     caps = [float(t[3]) for t in (l.split() for l in text.splitlines())
             if t and t[0].startswith("C") and "VB" in t[1:3]]

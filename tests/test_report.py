@@ -176,7 +176,7 @@ def test_cell_with_no_liberty_entry():
 
 
 def test_kit_units():
-    """By hand: 1234.5 pW is 0.0012345 uW, and (0.0031 + 0.0052) V2 pF is 8.3 fJ;
+    """Worked out: 1234.5 pW is 0.0012345 uW, and (0.0031 + 0.0052) V2 pF is 8.3 fJ;
     in the slow file 2.5 nW is 0.0025 uW and (4.0 + 6.5) V2 fF is 10.5 fJ."""
     tt, ss = figures().kit
     assert (tt.corner, tt.arc, ss.corner) == ("tt", "A to X", "ss")

@@ -1,14 +1,5 @@
-"""Liberty of the GRIPE library: the writer of our files and a small reader.
-
-``write`` turns a ``Library`` (cells, pins, arcs and their tables, in ns, fF
-and uW) into the text of one Liberty file. ``parse`` reads any Liberty file
-(ours and the kit's) into nested ``Group`` objects; ``arc_tables`` picks out
-the combinational arcs of one cell, as the Verilog writer and the tests need.
-
-Numbers are written with five decimals (times in ns, 0.01 ps), capacitances
-with four (fF), so the text of a library is fixed by its figures. A file that
-cannot be read raises ``LibertyError`` naming the file, line and cause.
-"""
+"""Liberty of the GRIPE library: the writer of our files (times in ns to five
+decimals, capacitances in fF to four) and a reader of any Liberty file."""
 from __future__ import annotations
 
 import re

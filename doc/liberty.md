@@ -111,8 +111,9 @@ the levels. Our own tests cover what it does not re-simulate:
   tolerances, a 0.5 ps step ceiling, ngspice's `meas`) and holds the committed table
   to it within 5 % or 0.5 ps.
 - VB's and IREF's capacitance by a second simulation (the pin driven by a voltage
-  source), the bias cell's standing power by hand (RPD's current from VCC and the
-  reference at VB + VBE), and a filler's VB capacitance by hand.
+  source), the bias cell's standing power against a closed form (RPD's current
+  from VCC and the reference at VB + VBE), and a filler's VB capacitance against
+  the sum of its extracted capacitors.
 - `tests/test_characterise.py`, `tests/test_liberty.py` and `tests/test_verilog.py`
   cover the measurements, the Liberty writer and reader and the Verilog writer on
   synthetic waveforms and small files.
