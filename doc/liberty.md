@@ -48,7 +48,9 @@ and arcs, the VCE fixtures and the benches.
 | `ef` | VCC - 1.13 V | VCC - 0.93 V | an EF buffer output |
 
 The pairs were chosen from the settled outputs of the extracted cells, each driven
-with the other level's pair. A CHEF output settles at VCC - 0.020 V (1) and
+with the other level's pair. The characterisation writes every settled output with its
+margin to `build/char/CORNER/levels.csv`; the figures below are from its run on the tree
+of commit a1de293. A CHEF output settles at VCC - 0.020 V (1) and
 VCC - 0.365 V (0) at tt, and at VCC - 0.025 V and VCC - 0.399 V at ss. An EF output
 driven with the `cml` pair settles at VCC - 0.919 V and VCC - 1.206 V at tt, and at
 VCC - 0.856 V and VCC - 1.143 V at ss. The EF level is the narrower one, because the
