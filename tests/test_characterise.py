@@ -124,6 +124,8 @@ def test_read_wrdata():
 @pytest.mark.parametrize("name,msg", [("columns.txt", "line 2: 2 columns, expected 3"),
                                       ("number.txt", "line 3: not a number"),
                                       ("nan.txt", "line 2: NaN"),
+                                      ("inf.txt", "line 2: NaN or infinite"),
+                                      ("backwards.txt", "line 3: time does not increase"),
                                       ("two_points.txt", "fewer than three time points"),
                                       ("missing.txt", "ngspice wrote no data")])
 def test_read_wrdata_fails(name, msg):

@@ -16,6 +16,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from gripe import table
+from gripe.spice.vce import log_failure
 from gripe.views import liberty as lib
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -263,24 +264,6 @@ def read_wrdata(path, columns):
 
 
 # RUNNING
-
-_FAIL = re.compile(r"\berror\b|aborted|no convergence|timestep too small|iteration limit", re.I)
-_STEP_FAILED = re.compile(r"gmin stepping failed|source stepping failed", re.I)
-_STEP_DONE = re.compile(r"stepping completed", re.I)
-
-
-def log_failure(lines):
-    """The first log line that voids a run, with its number; a failed gmin
-    stepping that a later stepping completes is none."""
-    for k, line in enumerate(lines, 1):
-        if _STEP_FAILED.search(line):
-            if any(_STEP_DONE.search(l) for l in lines[k:]):
-                continue
-            return k, line
-        if _FAIL.search(line):
-            return k, line
-    return None
-
 
 def run_ngspice(deck: Path):
     """Run one deck in its own folder, one thread; raise CharError when the

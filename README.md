@@ -40,9 +40,10 @@ CMOS cells. The D-latch with its spacing report is not built yet:
 | `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad` | sign-off, benches, the routed block |
 
 On two cores, from a clean clone (`taskset -c 0,1 bash .ci/run`, commit
-7c53fe2), `make test` took 3 min 10 s and the whole CI run 7 min 9 s. Most
+f25606c), `make test` took 4 min 58 s and the whole CI run 10 min 30 s. Most
 of the tests' time goes to the damaged copies of `tests/cases/qa`, each
-built and judged in a copy of the project.
+built and judged in a copy of the project. The characterisation
+(`make liberty`: extraction and both corners) took 33 s of it.
 
 ## Sign-off
 
