@@ -42,8 +42,9 @@ CMOS cells. The D-latch with its spacing report is not built yet:
 On two cores, from a clean clone (`taskset -c 0,1 bash .ci/run`, commit
 f25606c), `make test` took 4 min 58 s and the whole CI run 10 min 30 s. Most
 of the tests' time goes to the damaged copies of `tests/cases/qa`, each
-built and judged in a copy of the project. The characterisation
-(`make liberty`: extraction and both corners) took 33 s of it.
+built and judged in a copy of the project. The characterisation alone
+(`make liberty`: extraction and both corners), run again in that clone on the
+same two cores, took 33 s.
 
 ## Sign-off
 
