@@ -280,13 +280,10 @@ class Arc:
 
 
 def middle(values, index_1, index_2, where):
-    """The value at the middle point of a table and that point."""
-    if len(values) != len(index_1) or any(len(r) != len(index_2) for r in values):
-        raise ReportError(f"{where}: the table is not {len(index_1)} by {len(index_2)}")
-    if len(index_1) % 2 == 0 or len(index_2) % 2 == 0:
-        raise ReportError(f"{where}: a {len(index_1)} by {len(index_2)} table has no middle point")
-    i, j = len(index_1) // 2, len(index_2) // 2
-    return values[i][j], index_1[i], index_2[j]
+    try:
+        return liberty.middle(values, index_1, index_2, where)
+    except liberty.LibertyError as e:
+        raise ReportError(str(e)) from None
 
 
 def cell_arcs(libs, cell):

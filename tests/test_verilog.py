@@ -57,15 +57,18 @@ def test_expression_refuses_an_implied_and():
 
 
 def test_middle():
-    assert verilog.middle([[1, 2, 3], [4, 5, 6], [7, 8, 9]], "w") == 5
-    assert verilog.middle([[1, 2, 3, 4, 5]] * 3, "w") == 3
+    i1, i2 = [0.005, 0.015, 0.04], [2.0, 10.0, 30.0]
+    assert lib.middle([[1, 2, 3], [4, 5, 6], [7, 8, 9]], i1, i2, "w") == (5, 0.015, 10.0)
+    assert lib.middle([[1, 2, 3, 4, 5]] * 3, i1, [1, 2, 3, 4, 5], "w") == (3, 0.015, 3)
 
 
 @pytest.mark.parametrize("rows", [[[1, 2], [3, 4]], [[1, 2, 3], [4, 5, 6]], [[1, 2], [3, 4], [5, 6]],
                                   [[1, 2, 3], [4, 5], [7, 8, 9]]])
 def test_middle_refused(rows):
-    with pytest.raises(VerilogError, match="w: a table without a middle grid point"):
-        verilog.middle(rows, "w")
+    i1 = [float(k) for k in range(len(rows))]
+    i2 = [float(k) for k in range(len(rows[0]))]
+    with pytest.raises(lib.LibertyError, match="^w: "):
+        lib.middle(rows, i1, i2, "w")
 
 
 # MODULE

@@ -27,12 +27,6 @@ def expression(function, where):
     return function.replace("!", "~")
 
 
-def middle(rows, where):
-    if len(rows) % 2 == 0 or any(len(r) != len(rows[0]) for r in rows) or len(rows[0]) % 2 == 0:
-        raise VerilogError(f"{where}: a table without a middle grid point")
-    return rows[len(rows) // 2][len(rows[0]) // 2]
-
-
 def module(cell, ports, directions, liberty, source):
     """The text of one cell's model. `ports` are the signal ports in order,
     `directions` maps each to INPUT, OUTPUT or INOUT."""
@@ -63,8 +57,8 @@ def module(cell, ports, directions, liberty, source):
         for (pin, rel), t in sorted(arcs.items(), key=lambda kv: (ports.index(kv[0][0]),
                                                                   ports.index(kv[0][1]))):
             w = f"{source}: {cell} {rel} to {pin}"
-            rise = middle(t["cell_rise"][0], w)
-            fall = middle(t["cell_fall"][0], w)
+            rise = lib.middle(*t["cell_rise"], w)[0]
+            fall = lib.middle(*t["cell_fall"], w)[0]
             out.append(f"    ({rel} => {pin}) = ({rise:.5f}, {fall:.5f});")
         out.append("  endspecify")
     out += ["endmodule", "`endcelldefine"]
