@@ -2,14 +2,17 @@
 # routes the block, characterises the cells, runs the whole sign-off and
 # writes the figure table; `make test` runs the tests.
 PYTHON ?= python3
-CELLS  := gripe_bias_1 gripe_efbuf_1 gripe_chef_1 gripe_fill_1 gripe_fill_2 gripe_fill_4 gripe_fill_8
+CELLS  := gripe_bias_1 gripe_efbuf_1 gripe_chef_1 gripe_dlatch_1 gripe_fill_1 gripe_fill_2 gripe_fill_4 \
+          gripe_fill_8
+# The cells with Liberty and Verilog views (the latch's come with its setup and hold)
+LIBCELLS := $(filter-out gripe_dlatch_1,$(CELLS))
 GDS    := $(CELLS:%=build/gds/%.gds)
 LEF    := $(CELLS:%=build/lef/%.lef) build/lef/gripe_site.lef
 GEN    := $(wildcard gripe/*.py gripe/draw/*.py gripe/spice/netlist.py) rules/gripe.yaml
 KITLIB := sg13g2_stdcell sg13g2_io
 CORNERS := tt ss
 LIBS   := $(CORNERS:%=build/lib/gripe_%.lib)
-VERILOG := $(CELLS:%=build/verilog/%.v)
+VERILOG := $(LIBCELLS:%=build/verilog/%.v)
 
 .PHONY: all build views signoff test levels qa qa-commit qa-kit qa-kit-commit lef-commit kit clean \
         liberty lib report
@@ -51,7 +54,7 @@ build/verilog/%.v: lib/gripe_tt.lib gripe/views/verilog.py rules/gripe.yaml
 # Refresh the committed Liberty and Verilog from a fresh characterisation.
 lib: $(LIBS)
 	cp $(LIBS) lib/
-	$(PYTHON) -m gripe.views.verilog lib/gripe_tt.lib --out cells $(CELLS)
+	$(PYTHON) -m gripe.views.verilog lib/gripe_tt.lib --out cells $(LIBCELLS)
 
 # The kit and the flow's platform files are read from these two folders.
 kit:

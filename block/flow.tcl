@@ -23,13 +23,13 @@ set tech [ord::get_db_tech]
 set dbu [$tech getDbUnitsPerMicron]
 proc um {v} { return [expr {round($v * $::dbu)}] }
 
-# ---- 2. floorplan: three rows of 10.8 um, 560 sites (268.8 um) wide: a row
-# holds the widest cell (the CHEF stage, 236.16 um) but not all four cells, so
-# they land in different rows and VB has to cross rows. Cells 4199.0 um2 of
-# 8709.1 um2: 48 %.
+# ---- 2. floorplan: five rows of 10.8 um, 560 sites (268.8 um) wide: a row
+# holds the widest cell (the CHEF stage, 236.16 um) but not all six cells, so
+# they land in different rows and VB has to cross rows. Cells 6956.9 um2 of
+# 14515.2 um2: 48 %.
 # row height, site, VB rail: from the rule table (make writes template.tcl)
 source $out/template.tcl
-set rows 3
+set rows 5
 set sites 560
 set core_x0 [expr {2 * $row_h}]
 set core_y0 [expr {2 * $row_h}]

@@ -98,7 +98,9 @@ def load_windows(path: Path, cell: str):
                           and _is_box(u["window_a"]) and _is_box(u["window_b"]) for u in w["units"])
                   and all(isinstance(u["device"], str) and _is_box(u["window"]) for u in w["unpaired"])
                   and isinstance(w.get("missing", []), list)
-                  and all(isinstance(n, str) for n in w.get("missing", [])))
+                  and all(isinstance(n, str) for n in w.get("missing", []))
+                  and isinstance(w.get("crossover", []), list)
+                  and all(_is_crossover(x) for x in w.get("crossover", [])))
         except (TypeError, KeyError):
             ok = False
         if not ok:
@@ -112,6 +114,12 @@ def _is_int(v):
 
 def _is_box(v):
     return isinstance(v, list) and len(v) == 4 and all(_is_int(x) for x in v) and v[0] < v[2] and v[1] < v[3]
+
+
+def _is_crossover(v):
+    return (isinstance(v, dict) and set(v) == {"box", "swap"} and _is_box(v["box"])
+            and isinstance(v["swap"], list) and len(v["swap"]) == 2
+            and all(isinstance(n, str) for n in v["swap"]) and v["swap"][0] != v["swap"][1])
 
 
 # LAYOUT
@@ -191,22 +199,43 @@ class Flat:
         return self._merged[name]
 
 
-def xor_left(shapes, window, axis2: int) -> float:
-    """Area of the XOR of the window's shapes against their mirror image
-    about x = axis2 / 2, left of that line."""
+def clip(shapes, window):
     l, b, r, t = bbox_of(window)
     near = []
     for p in shapes:
         (pl, pb), (pr, pt) = p.bounding_box()
         if pl < r and pr > l and pb < t and pt > b:
             near.append(p)
-    inside = gdstk.boolean(near, window, "and") if near else []
-    if not inside:
+    return gdstk.boolean(near, window, "and") if near else []
+
+
+def xor_left(shapes, window, axis2: int, image=None) -> float:
+    """Area of the XOR of the window's shapes against the mirror image of
+    `image` (by default the same shapes) about x = axis2 / 2, left of that
+    line."""
+    l, b, r, t = bbox_of(window)
+    inside = clip(shapes, window)
+    source = inside if image is None else clip(image, window)
+    if not inside and not source:
         return 0.0
-    x = gdstk.boolean(inside, mirrored(inside, axis2), "xor")
+    x = gdstk.boolean(inside, mirrored(source, axis2), "xor")
     if not x:
         return 0.0
     return area(gdstk.boolean(x, rect((l - 1, b - 1, axis2 / 2, t + 1)), "and"))
+
+
+def swapped_image(flat, name, crossovers):
+    """What a layer is compared with, before the mirror: itself outside the
+    crossover boxes, and inside a box that swaps it, the box's other layer.
+    None where no box swaps it."""
+    if not any(name in swap for _, swap in crossovers):
+        return None
+    boxes = [rect(box) for box, _ in crossovers]
+    out = gdstk.boolean(flat[name], boxes, "not")
+    for box, swap in crossovers:
+        source = flat[swap[1] if name == swap[0] else swap[0]] if name in swap else flat[name]
+        out += gdstk.boolean(source, [rect(box)], "and")
+    return out
 
 
 def boundary(cell, flat) -> list:
@@ -299,6 +328,20 @@ def devices_in(window, hbts, resistors, what):
 
 
 # RUN
+def table_crossovers(table_path, name, pair, layers) -> list:
+    """[(box, (layer A, layer B))] of a pair in the table."""
+    out = []
+    for xo in pair.get("crossover") or []:
+        if not _is_crossover(xo):
+            raise CannotRun(f"{table_path}: cells.{name}.pairs: crossover {xo!r} is not a box and two layers")
+        for n in xo["swap"]:
+            if n not in layers:
+                raise CannotRun(f"{table_path}: the crossover {box_text(xo['box'])} of "
+                                f"{'/'.join(pair['devices'])} swaps {n}, which the table has no layer of")
+        out.append((list(xo["box"]), tuple(xo["swap"])))
+    return out
+
+
 def run(table_path: Path, findings_path: Path, gds_path: Path, cell_name: str | None) -> dict:
     table = load_table(table_path, cell_name)
     cell = load_cell(gds_path, cell_name, table["dbu_um"])
@@ -313,6 +356,7 @@ def run(table_path: Path, findings_path: Path, gds_path: Path, cell_name: str | 
               and (p.get("axis") == "centre" or _is_int(p.get("axis"))))
         if not ok:
             raise CannotRun(f"{table_path}: cells.{name}.pairs: {p!r} is not devices and an axis")
+        p = {**p, "crossover": table_crossovers(table_path, name, p, table["layers"])}
         declared["/".join(p["devices"])] = p
     if not isinstance(cdef.get("groups") or {}, dict):
         raise CannotRun(f"{table_path}: cells.{name}.groups is not a map")
@@ -361,6 +405,23 @@ def run(table_path: Path, findings_path: Path, gds_path: Path, cell_name: str | 
             check("axis", label, axis2 == want,
                   f"pair {label}: axis_x2 {axis2}, the table's {pair['axis']!r} is {want}")
 
+        # crossovers of the table, each its own mirror image
+        crossovers = pair["crossover"]
+        written = [(x["box"], tuple(x["swap"])) for x in w.get("crossover", [])]
+        if crossovers or written:
+            check("crossover", label, written == crossovers,
+                  f"pair {label}: the findings' crossovers {written}, the table's {crossovers}")
+        for i, (box_x, swap) in enumerate(crossovers):
+            check("crossover", label, box_x[0] + box_x[2] == axis2,
+                  f"pair {label}: crossover {box_text(box_x)} ({swap[0]} with {swap[1]}): x1 + x2 = "
+                  f"{box_x[0] + box_x[2]}, axis_x2 {axis2}")
+            for other, _ in crossovers[:i]:
+                apart = (box_x[2] <= other[0] or other[2] <= box_x[0]
+                         or box_x[3] <= other[1] or other[3] <= box_x[1])
+                check("crossover", label, apart,
+                      f"pair {label}: crossover {box_text(box_x)} against {box_text(other)}: "
+                      f"{'apart' if apart else 'they overlap'}")
+
         # mirror images
         for u in w["units"]:
             image = mirror_box(u["window_a"], axis2)
@@ -406,10 +467,12 @@ def run(table_path: Path, findings_path: Path, gds_path: Path, cell_name: str | 
 
         # XOR
         units = [rect(b) for b in boxes]
-        window = gdstk.boolean(units + mirrored(units, axis2), [], "or")
+        window = gdstk.boolean(units + mirrored(units, axis2) + [rect(x) for x, _ in crossovers], [], "or")
         out["pairs"].append({
             "pair": label, "axis_x2": axis2, "window": [round(v) for v in bbox_of(window)],
-            "areas": {n: whole(xor_left(flat[n], window, axis2), f"{name} pair {label} {n}") for n in layers},
+            "crossover": [{"box": x, "swap": list(swap)} for x, swap in crossovers],
+            "areas": {n: whole(xor_left(flat[n], window, axis2, swapped_image(flat, n, crossovers)),
+                               f"{name} pair {label} {n}") for n in layers},
         })
     out["exit"] = 0 if all(c["passed"] for c in out["checks"]) else 1
     return out

@@ -29,10 +29,24 @@ Review of the plan (operation O, limits and errors L, budgets B)
      - The latch's cross-coupled storage pair drawn as a plain mirror shorts on
        its axis; drawn with a real crossover, its plain mirror XOR is never zero.
      - high
-     - Not built: there is no latch yet. The table's pair schema takes
-       ``crossover`` boxes.
-     - Open items ``gripe:*:gripe_dlatch_1*``, ``todo:qa:spacing``,
-       ``todo:cases:spacing``.
+     - The storage pair sits on the centre line and its bases cross over
+       above it: Q on Metal2, Q_N on Metal3, each Via2 off the axis, so no
+       shape on the axis belongs to both nets. The table declares the box
+       with the pair (``crossover``, ``swap: [Metal2, Metal3]``), and SYM.a
+       compares the box against its mirror image with the two layers
+       swapped. The clean latch gives zero XOR on every pair and layer, and
+       the kit's LVS passes.
+     - ``test_qa_cases.py::test_damaged_copy`` (``xo_via2_moved``: Via2
+       1900 dbu²; ``xo_plain_mirror``: Metal2 764000 dbu², which the kit's
+       LVS also reports as a short of Q and Q_N, seen once with
+       ``signoff run --only lvs`` on the copy); faults
+       ``crossover_via2_moved`` and ``crossover_plain_mirror`` of the whole
+       sign-off; ``test_qa.py::test_crossover_is_its_own_image``,
+       ``::test_crossover_against_a_plain_mirror``,
+       ``::test_crossover_via_one_step_off``,
+       ``::test_crossover_box_one_step_either_side``;
+       ``test_crosscheck.py::test_drawn_cell_agrees_with_the_deck``
+       (gripe_dlatch_1); lvs of the whole sign-off.
    * - O2 / L1
      - A grid-step sliver allowance hides a one-step nudge; float µm
        arithmetic splits a step.
@@ -82,12 +96,14 @@ Review of the plan (operation O, limits and errors L, budgets B)
      - high
      - The floor applies to conducting devices (IC ≥ 10 µA) only; each state
        is confirmed in the operating point before its values are read; the
-       CHEF's input level is shifted by its bypass resistor. The latch is not
-       built.
+       CHEF's input level is shifted by its bypass resistor. Each of the
+       latch's six states is written by a clock edge in a transient, held
+       80 ns and confirmed settled before its values are read.
      - ``test_vce.py::test_floating_emitter_off_device_not_flagged_for_floor``,
-       ``::test_conducting_threshold``, ``::test_latch_state_not_written_detected``;
-       rows ``*_vce_*`` and ``slice_vce_*`` of the whole sign-off;
-       ``todo:check:vce:gripe_dlatch_1``.
+       ``::test_conducting_threshold``, ``::test_latch_state_not_written_detected``,
+       ``::test_latch_write_edge_that_never_comes_detected``,
+       ``::test_every_latch_state_written_by_a_clock_edge``;
+       rows ``*_vce_*`` and ``slice_vce_*`` of the whole sign-off.
    * - L2
      - A damaged copy caught by the wrong check; a rule that cannot run looks
        like a catch.
@@ -142,8 +158,14 @@ Review of the plan (operation O, limits and errors L, budgets B)
    * - B5
      - At ss the divider toggles fast only with too little swing.
      - high
-     - Not built.
-     - ``gripe:spec:dlatch_*``.
+     - The toggle bench takes fmax as the highest clock at which the divider
+       divides and keeps the dlatch_swing row's 0.5 Vppd, and the latch was
+       sized for it at ss: a 3 mA tail and 121 ohm loads. On the schematic
+       fmax at ss is set by the swing, not by the division (The CML
+       D-latch, Sizing).
+     - Rows dlatch_toggle and dlatch_swing of the whole sign-off (tt and
+       ss, extracted); ``test_toggle.py::test_fmax_against_meas_deck``
+       (0.98 and 1.02 times fmax with ngspice's own measures).
 
 Review of the plan, round 3 (device naming, levels, Liberty, upset)
 --------------------------------------------------------------------
@@ -280,9 +302,15 @@ Findings of the project's own runs
      - A level for every signal and bias pin in the table;
        ``python -m gripe levels`` fails on a connection of two levels, a net
        with other than one driver and an unconnected input. The slice's chain
-       has VCE rows of its own. The latch is not drawn.
-     - ``test_levels.py`` (every case); ``make levels`` in every ``make``; rows
-       slice_vce_* of the whole sign-off; ``todo:check:vce:gripe_dlatch_1``.
+       has VCE rows of its own. The latch's data inputs and outputs are at
+       ``cml`` and its clock at ``ef``, so the divide-by-two in the routed
+       block feeds Q straight back to D and the EF buffer drives the clock.
+       Driven straight with the ``ef`` pair the off clock devices leak
+       24 µA at ss, so the latch's benches clock it through a gripe_efbuf_1
+       as the block does.
+     - ``test_levels.py`` (every case, and
+       ``::test_a_latch_clocked_at_cml_is_caught``); ``make levels`` in every
+       ``make``; rows slice_vce_* and dlatch_vce_* of the whole sign-off.
    * - R2-2
      - The VEE drop between the bias cell and a tail had no budget: 10 mV
        moves a tail by about 3.6 %.
@@ -559,3 +587,51 @@ not built yet and come with them.
        ``::test_a_comparison_that_names_no_device_cannot_run``,
        ``::test_missing_count_and_names``, ``::test_loose_devices``; fault
        ``pair_device_missing`` in the whole sign-off.
+
+Found while building the latch (R7)
+-----------------------------------
+
+Cases met while sizing, drawing and extracting gripe_dlatch_1 (The CML
+D-latch, Sizing and Extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R7-1
+     - Driven straight with the ``ef`` level pair (0.2 V apart), the off
+       clock devices leak 24 µA each at ss, and a storage or data device
+       then conducts about 48 µA at a VCE near 0.3 V, under the floor.
+     - high
+     - The latch's benches clock it through a gripe_efbuf_1 driven with the
+       ``cml`` pair, as the routed block does (0.29 V of clock swing, 2.3 µA
+       of leak a unit at ss). The ``ef`` level itself is unchanged.
+     - Rows dlatch_vce_* of the whole sign-off;
+       ``test_vce.py::test_latch_on_the_schematic_against_hand``.
+   * - R7-2
+     - The router's 0.2 µm tracks, Metal2 risers and single vias put 37 ohm
+       between each load and the collectors that take the 3 mA tail: 110 mV
+       off the storage device's VCE, 0.459 V at ss after extraction.
+     - high
+     - The data and storage devices are flipped, so their collector bars
+       face a Metal1 band that joins them to their load with no via (12 ohm
+       left), and the loads were shortened to share the margin between the
+       ``cml`` level and the VCE floor.
+     - Rows dlatch_vce_min (tt and ss) of the whole sign-off; lvs and drc of
+       the whole sign-off.
+   * - R7-3
+     - The last point of a latch state's transient, reached by a short step
+       (18.5 ps after 50 ps steps), moved Q by 26 µV on the extracted cell
+       at ss, so the 50 µV settle check failed a state that was settled.
+       Gear integration made a tt state abort on a step too small.
+     - medium
+     - The state is read at the point before such a step; the settle limit
+       is unchanged, and the integration stays trapezoidal.
+     - ``test_vce.py::test_short_last_step_dropped``,
+       ``::test_short_last_step_needs_three_points``; rows dlatch_vce_* of
+       the whole sign-off.

@@ -134,8 +134,11 @@ TEMPLATE = {
 }
 DEVICE_NPN = {"type": "devtype", "nx": "count", "role": "str"}
 DEVICE_RES = {"type": "devtype", "w": "dbu", "l": "dbu", "segments": "count", "role": "str"}
+# A crossover is a box (x1, y1, x2, y2 in dbu, about the pair's axis) inside which
+# the pair's mirror image also swaps the two wiring layers of `swap`.
+CROSSOVER = {"box": ("list", "dbu0"), "swap": ("list", "layer")}
 PAIR = {"devices": ("list", "str"), "axis": "axis", "__optional__": ("crossover",),
-        "crossover": ("list", ("list", "int"))}
+        "crossover": ("list", CROSSOVER)}
 CELL = {
     "ports": ("list", "str"),
     "directions": ("map", "direction"),
@@ -144,7 +147,8 @@ CELL = {
     "pairs": ("list", PAIR),
     "matched": ("list", ("list", "str")),
     "levels": ("map", "str"),
-    "__optional__": ("groups",),
+    "storage": ("list", "str"),
+    "__optional__": ("groups", "storage"),
 }
 LEVEL = {"high": "level", "low": "level", "__optional__": ("high", "low")}
 BLOCK = {"name": "str", "verilog": "str", "levels": ("map", "str")}
@@ -153,10 +157,12 @@ LIMITS = {
     "vce_max_mv": "mv", "vce_max_high_supply_mv": "mv", "vce_min_mv": "mv", "conducting_ua": "int", "vee_drop_mv": "mv",
 }
 RUNS = {"delay_grid": {"slew_ps": ("list", "count"), "load_ff": ("list", "count")},
-        "bisection_steps": "count"}
+        "bisection_steps": "count",
+        "toggle": {"settle_cycles": "count", "judged_cycles": "count",
+                   "search_ghz": ("list", "count"), "swing_ghz": "count"}}
 # What each rule judges in a kit library; 'no subject' is always allowed.
 SUBJECTS = {"SYM.a": ("whole cell",), "MAT.a": ("resistors by type and W",), "NX.a": (),
-            "HBT.a": ("every HBT",), "RAIL.a": ("rails",), "PTAP.a": ("every HBT",)}
+            "HBT.a": ("every HBT",), "RAIL.a": ("rails",), "PTAP.a": ("every HBT",), "SPC.a": ()}
 LIBRARY = {"gds": "str", "top": "str", "row_height": "dbu", "tie_net": "str",
            "rails": ("map", {"layer": "layer", "centre": "dbu0", "width": "dbu"}),
            "subjects": ("map", "str"), "__optional__": ("top",)}
@@ -333,6 +339,20 @@ def load(path=DEFAULT_PATH) -> Table:
                 kinds |= {cell["devices"][m]["type"] for m in groups.get(dn, [dn])}
             if len(kinds) != 1:
                 raise ctx.err(f"{key}.pairs[{i}].devices", "a pair's devices are of one type")
+            for j, xo in enumerate(p.get("crossover", [])):
+                xkey = f"{key}.pairs[{i}].crossover[{j}]"
+                b = xo["box"]
+                if len(b) != 4 or b[0] >= b[2] or b[1] >= b[3]:
+                    raise ctx.err(f"{xkey}.box", f"expected [x1, y1, x2, y2] with x1 < x2 and y1 < y2, got {b!r}")
+                if len(xo["swap"]) != 2 or xo["swap"][0] == xo["swap"][1]:
+                    raise ctx.err(f"{xkey}.swap", f"expected two different layers, got {xo['swap']!r}")
+        if "storage" in cell:
+            st = cell["storage"]
+            if len(st) != 2 or len(set(st)) != 2:
+                raise ctx.err(f"{key}.storage", f"expected two different devices, got {st!r}")
+            for dn in st:
+                if cell["devices"].get(dn, {}).get("type") != "npn13G2":
+                    raise ctx.err(f"{key}.storage", f"{dn} is not a declared npn13G2")
         for i, grp in enumerate(cell["matched"]):
             for dn in grp:
                 if dn not in cell["devices"] or cell["devices"][dn]["type"] == "npn13G2":

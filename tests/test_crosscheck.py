@@ -11,6 +11,8 @@ import gdstk
 import pytest
 import yaml
 
+from gripe.qa import deck
+import storage_pair as sp
 from test_qa_cases import CASES, MANIFEST
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,6 +34,10 @@ OWN_FAILURES = {
     "hbt_flattened": {"device QF1/QF2"},
     # both devices deleted: no window is left to judge, which the recomputation says
     "pair_missing_both": {"window Q5/Q6"},
+    # QS1 one step off its mirror position: its ring now reaches into the
+    # neighbour's window (QD1's moving away, QS2's moving toward)
+    "spc_away": {"mirror QS1/QS2", "device QS1/QS2", "device QD1/QD2"},
+    "spc_toward": {"mirror QS1/QS2", "device QS1/QS2"},
 }
 
 
@@ -367,6 +373,105 @@ def test_an_input_it_cannot_use_exits_2(efbuf, tmp_path, case):
         data["rules"]["SYM.a"]["windows"][0]["units"][0]["window_a"] = [1, 2, 3]
     findings.write_text(text if text is not None else json.dumps(data))
     p = crosscheck(gds, findings, table=table, cell=cell)
+    assert p.returncode == 2, p.stdout + p.stderr
+    assert not p.stdout and len(p.stderr.splitlines()) == 1, p.stderr
+    assert p.stderr.startswith("crosscheck SYM.a: cannot run: ")
+
+
+# CROSSOVER
+# The storage pair of tests/storage_pair.py with its Metal2/Metal3 crossover:
+# the recomputation must give the deck's areas on a true crossover, on one
+# drawn as a plain mirror image, with a Via2 off, with the box a step short,
+# and without the crossover declared.
+def crossover_case(tmp_path, monkeypatch, **kw):
+    runs, gds, table_path, _ = sp.judged(tmp_path, monkeypatch, ["SYM.a"], **kw)
+    deck.write(tmp_path / "run", gds, sp.CELL, runs, "test")
+    return gds, tmp_path / "run" / f"{sp.CELL}.findings.json", table_path
+
+
+def narrower(cell):
+    x1, y1, x2, y2 = sp.BOX
+    cell["pairs"][0]["crossover"][0]["box"] = [x1 + STEP, y1, x2 - STEP, y2]
+
+
+def lower_top(cell):
+    x1, y1, x2, y2 = sp.BOX
+    cell["pairs"][0]["crossover"][0]["box"] = [x1, y1, x2, y2 - STEP]
+
+
+def via_off():
+    wiring = {n: list(b) for n, b in sp.CROSSED.items()}
+    x1, y1, x2, y2 = wiring["Via2"][0]
+    wiring["Via2"][0] = (x1 - STEP, y1, x2 - STEP, y2)
+    return wiring
+
+
+@pytest.mark.parametrize("kw, layers", [
+    ({}, set()),
+    ({"crossover": False}, {"Metal2", "Metal3"}),
+    ({"wiring": sp.PLAIN}, {"Metal2", "Metal3"}),
+    ({"wiring": via_off()}, {"Via2"}),
+    ({"change": narrower}, {"Metal2", "Metal3"}),
+    ({"change": lower_top}, {"Metal2", "Metal3"}),
+], ids=["crossed", "undeclared", "plain", "via_off", "narrower", "lower_top"])
+def test_crossover_agrees_with_the_deck(tmp_path, monkeypatch, kw, layers):
+    gds, findings, table = crossover_case(tmp_path, monkeypatch, **kw)
+    p, result = run_json(gds, findings, tmp_path, table=table)
+    assert_agrees(findings, result)
+    assert p.returncode == 0 and not failing(result), p.stderr
+    (pair,) = result["pairs"]
+    assert {n for n, a in pair["areas"].items() if a} == layers
+    want = json.loads(findings.read_text())["rules"]["SYM.a"]["windows"][0]["crossover"]
+    assert pair["crossover"] == want and bool(want) == kw.get("crossover", True)
+
+
+def edited_crossover(tmp_path, monkeypatch, edit_findings=None, edit_table=None):
+    gds, findings, table = crossover_case(tmp_path, monkeypatch)
+    if edit_findings:
+        data = json.loads(findings.read_text())
+        edit_findings(data["rules"]["SYM.a"]["windows"][0])
+        findings.write_text(json.dumps(data))
+    if edit_table:
+        d = yaml.safe_load(table.read_text())
+        edit_table(d["cells"][sp.CELL]["pairs"][0])
+        table.write_text(yaml.safe_dump(d, sort_keys=False))
+    return gds, findings, table
+
+
+def shift_box(holder, dx):
+    box = holder["crossover"][0]["box"]
+    box[0] += dx
+    box[2] += dx
+
+
+@pytest.mark.parametrize("edit_findings, edit_table, says", [
+    (lambda w: shift_box(w, STEP), None, "the findings' crossovers [([8005, 6500, 12005, 7700]"),
+    (lambda w: w.pop("crossover"), None, "the findings' crossovers [], the table's"),
+    (lambda w: w["crossover"][0].update(swap=["Metal3", "Metal2"]), None, "('Metal3', 'Metal2')"),
+    (None, lambda p: shift_box(p, -STEP), "x1 + x2 = 19990, axis_x2 20000"),
+    (None, lambda p: p["crossover"].append({"box": [9000, 7000, 11000, 8000], "swap": ["Metal4", "Metal5"]}),
+     "against [8000, 6500, 12000, 7700]: they overlap"),
+], ids=["findings_box_moved", "findings_without", "findings_swap_reversed", "table_off_axis",
+        "table_overlap"])
+def test_a_crossover_the_table_does_not_hold_is_flagged(tmp_path, monkeypatch, edit_findings, edit_table,
+                                                        says):
+    gds, findings, table = edited_crossover(tmp_path, monkeypatch, edit_findings, edit_table)
+    p, result = run_json(gds, findings, tmp_path, table=table)
+    assert failing(result) == {"crossover QS1/QS2"}, p.stderr
+    assert p.returncode == 1 and says in p.stderr, p.stderr
+
+
+@pytest.mark.parametrize("edit_findings, edit_table", [
+    (lambda w: w["crossover"][0].update(box=[8000, 6500, 12000]), None),
+    (lambda w: w["crossover"][0].update(swap=["Metal2"]), None),
+    (lambda w: w.update(crossover={"box": sp.BOX}), None),
+    (None, lambda p: p["crossover"][0].update(swap=["Metal2", "Metal9"])),
+    (None, lambda p: p["crossover"][0].pop("swap")),
+], ids=["findings_box_of_three", "findings_one_layer", "findings_not_a_list", "table_unknown_layer",
+        "table_without_swap"])
+def test_a_garbled_crossover_exits_2(tmp_path, monkeypatch, edit_findings, edit_table):
+    gds, findings, table = edited_crossover(tmp_path, monkeypatch, edit_findings, edit_table)
+    p = crosscheck(gds, findings, table=table)
     assert p.returncode == 2, p.stdout + p.stderr
     assert not p.stdout and len(p.stderr.splitlines()) == 1, p.stderr
     assert p.stderr.startswith("crosscheck SYM.a: cannot run: ")

@@ -62,3 +62,13 @@ def test_floating_inputs_are_caught():
 def test_net_with_no_driver_is_caught():
     f = check(parse_verilog(CASES / "no_driver.v"), T)
     assert f == ["LVL.b loose: 0 drivers (none)"]
+
+
+def test_a_latch_clocked_at_cml_is_caught(tmp_path):
+    """The block with latch 1's CLK taken from the CHEF stage's Y in place of Y."""
+    text = (ROOT / T.block["verilog"]).read_text()
+    assert T.block["levels"]["Q"] == T.block["levels"]["Q_N"] == "cml"
+    assert text.count(".CLK(Y)") == 1
+    wrong = tmp_path / "latch_at_cml.v"
+    wrong.write_text(text.replace(".CLK(Y)", ".CLK(c1)"))
+    assert check(parse_verilog(wrong), T) == ["LVL.a c1: u_chef.Y (cml) drives u_latch1.CLK (ef)"]

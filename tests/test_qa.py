@@ -13,11 +13,13 @@ from gripe import cli, table
 from gripe.qa import declared, deck, layout, matching, nx, symmetry
 from gripe.qa.layout import CellLayout
 
+import storage_pair as sp
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("gripe_bias_1", "gripe_efbuf_1", "gripe_chef_1",
          "gripe_fill_1", "gripe_fill_2", "gripe_fill_4", "gripe_fill_8")
-RULES = ("SYM.a", "MAT.a", "NX.a", "HBT.a", "RAIL.a", "PTAP.a")
-NAMED = ("SYM.a", "MAT.a", "NX.a")
+RULES = ("SYM.a", "MAT.a", "NX.a", "HBT.a", "RAIL.a", "PTAP.a", "SPC.a")
+NAMED = ("SYM.a", "MAT.a", "NX.a", "SPC.a")
 STEP = 5        # one step of the kit's drawing grid, dbu
 
 
@@ -202,6 +204,150 @@ def test_marker_database(moved, rules, tmp_path):
     assert sum(p.area() for p in polys) == pytest.approx(17600e-6)
     edges = {foot.left, foot.right}
     assert {round(p.bbox().left * 1000) for p in polys} == edges
+
+
+# ---- SYM.a CROSSOVER
+
+# The crossover of tests/storage_pair.py (box 8000..12000 x 6500..7700 about
+# the axis at x 10000, tracks 200 wide at y 6500 and 7500, Via2 190 square),
+# judged left of the axis:
+# - not declared, each layer against its own mirror: Metal2 left is track a
+#   to 9700 and track b to the axis, 340000 + 400000; the mirror image of the
+#   right's Metal2 (the jog at 10400 and track b to 10500) is 300000, of which
+#   140000 lies on it: 740000 + 300000 - 2 * 140000 = 760000, and Metal3 the
+#   same by the crossover's own symmetry;
+# - both tracks straight on Metal2 (a plain mirror image): 2 * 2000 * 200 on
+#   Metal2 against no Metal3, and the reverse on Metal3;
+# - a Via2 one step off: 2 * 5 * 190;
+# - the box one step narrower each side leaves a strip 5 wide of both tracks
+#   outside it, judged plainly: 2 * 5 * 200 per layer;
+# - the box one step lower at its top leaves track b's top 5 outside it:
+#   Metal2 runs 8000..10000 left and its mirror image 9500..10000, so
+#   5 * 1500 per layer, and the same at the bottom with track a.
+XO_UNDECLARED = 760000
+XO_PLAIN = 2 * 2000 * sp.TRACK
+XO_VIA = 2 * STEP * 190
+XO_NARROW = 2 * STEP * sp.TRACK
+XO_LOW = STEP * 1500
+
+
+def figures(runs):
+    (rr,) = runs
+    assert rr.status in ("pass", "fail"), rr.error
+    assert len([r for r in rr.results if r.layer]) == 24
+    return {r.layer: r.figure for r in rr.results if r.figure}
+
+
+def test_crossover_is_its_own_image(tmp_path, monkeypatch):
+    runs, gds, _, _ = sp.judged(tmp_path, monkeypatch, ["SYM.a"])
+    assert figures(runs) == {} and deck.exit_code(runs) == 0
+    (window,) = runs[0].extra["windows"]
+    assert window["crossover"] == [{"box": sp.BOX, "swap": ["Metal2", "Metal3"]}]
+
+    deck.write(tmp_path / "run", gds, sp.CELL, runs, "test")
+    found = json.loads((tmp_path / "run" / f"{sp.CELL}.findings.json").read_text())
+    assert found["rules"]["SYM.a"]["windows"][0]["crossover"] == window["crossover"]
+    md = (tmp_path / "run" / f"{sp.CELL}.findings.md").read_text()
+    assert (f"Pair QS1/QS2 has a crossover {sp.BOX} (dbu), inside which Metal2 is judged against the "
+            "mirror image of Metal3 and the reverse.") in md
+
+
+@pytest.mark.parametrize("wiring, crossover, want", [
+    (sp.CROSSED, False, {"Metal2": XO_UNDECLARED, "Metal3": XO_UNDECLARED}),
+    (sp.PLAIN, True, {"Metal2": XO_PLAIN, "Metal3": XO_PLAIN}),
+    (sp.PLAIN, False, {}),
+], ids=["crossed_undeclared", "plain_declared", "plain_undeclared"])
+def test_crossover_against_a_plain_mirror(tmp_path, monkeypatch, wiring, crossover, want):
+    """A crossover drawn as a plain mirror image fails where one is declared,
+    and a true crossover fails where none is."""
+    runs, _, _, _ = sp.judged(tmp_path, monkeypatch, ["SYM.a"], crossover=crossover, wiring=wiring)
+    assert figures(runs) == want
+    lines = [r.line() for r in runs[0].results if not r.passed]
+    assert [l.split(" (limit")[0] for l in lines] == [f"SYM.a {sp.CELL} pair QS1/QS2 {n}: XOR {a} dbu²"
+                                                       for n, a in want.items()]
+
+
+def moved_via(index, dx, dy):
+    wiring = {n: list(boxes) for n, boxes in sp.CROSSED.items()}
+    x1, y1, x2, y2 = wiring["Via2"][index]
+    wiring["Via2"][index] = (x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+    return wiring
+
+
+@pytest.mark.parametrize("index", [0, 1], ids=["left_via", "right_via"])
+@pytest.mark.parametrize("dx, dy", [(STEP, 0), (-STEP, 0), (0, STEP), (0, -STEP)])
+def test_crossover_via_one_step_off(tmp_path, monkeypatch, index, dx, dy):
+    runs, _, _, _ = sp.judged(tmp_path, monkeypatch, ["SYM.a"], wiring=moved_via(index, dx, dy))
+    assert figures(runs) == {"Via2": XO_VIA}
+    assert deck.exit_code(runs) == 1
+
+
+def resized(dx1, dy1, dx2, dy2):
+    def change(cell):
+        x1, y1, x2, y2 = sp.BOX
+        cell["pairs"][0]["crossover"][0]["box"] = [x1 + dx1, y1 + dy1, x2 + dx2, y2 + dy2]
+    return change
+
+
+@pytest.mark.parametrize("delta, want", [
+    ((-STEP, 0, STEP, 0), {}),
+    ((0, 0, 0, STEP), {}),
+    ((0, -STEP, 0, 0), {}),
+    ((STEP, 0, -STEP, 0), {"Metal2": XO_NARROW, "Metal3": XO_NARROW}),
+    ((0, 0, 0, -STEP), {"Metal2": XO_LOW, "Metal3": XO_LOW}),
+    ((0, STEP, 0, 0), {"Metal2": XO_LOW, "Metal3": XO_LOW}),
+], ids=["wider", "taller", "deeper", "narrower", "lower_top", "higher_bottom"])
+def test_crossover_box_one_step_either_side(tmp_path, monkeypatch, delta, want):
+    """The crossover just inside its box passes; one step of it outside the
+    box is judged plainly there and fails."""
+    runs, _, _, _ = sp.judged(tmp_path, monkeypatch, ["SYM.a"], change=resized(*delta))
+    assert figures(runs) == want
+
+
+@pytest.mark.parametrize("delta", [
+    (STEP, 0, STEP, 0), (-STEP, 0, -STEP, 0), (-STEP, 0, 0, 0), (0, 0, STEP, 0),
+], ids=["right", "left", "left_edge_out", "right_edge_out"])
+def test_crossover_off_the_axis_cannot_run(tmp_path, monkeypatch, delta):
+    runs, _, _, _ = sp.judged(tmp_path, monkeypatch, ["SYM.a"], change=resized(*delta))
+    assert deck.exit_code(runs) == 2
+    assert "is not symmetric about the pair's axis" in one_line(runs[0].error)
+
+
+def test_overlapping_crossovers_cannot_run(tmp_path, monkeypatch):
+    def change(cell):
+        cell["pairs"][0]["crossover"].append({"box": [9000, 7000, 11000, 8000], "swap": ["Metal3", "Metal4"]})
+    runs, _, _, _ = sp.judged(tmp_path, monkeypatch, ["SYM.a"], change=change)
+    assert deck.exit_code(runs) == 2
+    assert "overlaps the crossover [8000, 6500, 12000, 7700]" in one_line(runs[0].error)
+
+
+def test_second_crossover_keeps_its_own_layers(tmp_path, monkeypatch):
+    """A second box over the upper half of the crossover, swapping Metal4 and
+    Metal5 only, leaves Metal2 and Metal3 judged plainly inside it. There
+    Metal2 left of the axis is track b (400000), its mirror image track b's
+    500 and the jog from y 7000 (200000), and they share 100000: 400000 +
+    200000 - 2 * 100000. Metal3 is the same reversed; the lower half still
+    maps onto itself."""
+    def change(cell):
+        cell["pairs"][0]["crossover"] = [{"box": [8000, 6500, 12000, 7000], "swap": ["Metal2", "Metal3"]},
+                                         {"box": [8000, 7000, 12000, 7700], "swap": ["Metal4", "Metal5"]}]
+    runs, _, _, _ = sp.judged(tmp_path, monkeypatch, ["SYM.a"], change=change)
+    assert figures(runs) == {"Metal2": 400000, "Metal3": 400000}
+
+
+def test_crossover_layer_the_table_lacks(tmp_path, monkeypatch):
+    def change(cell):
+        cell["pairs"][0]["crossover"][0]["swap"] = ["Metal2", "Metal9"]
+    with pytest.raises(table.TableError, match=r"crossover\[0\]\.swap\[1\]: unknown layer 'Metal9'"):
+        table.load(sp.table_path(tmp_path, change))
+
+    t = table.load(sp.table_path(tmp_path))
+    gds = sp.build(tmp_path / f"{sp.CELL}.gds", t)
+    sp.schematic(tmp_path, monkeypatch)
+    t.kit["layers"].pop("Metal3")
+    runs = deck.run_cell(t, gds, sp.CELL, ["SYM.a"])
+    assert deck.exit_code(runs) == 2
+    assert one_line(runs[0].error).endswith("swaps Metal3, which the table has no layer of")
 
 
 # ---- HBT.a

@@ -54,7 +54,17 @@ EFBUF_W = 59520
 PTAP_DY = 1800 - (300 + 160)
 PTAP_DX = {"inside": 4815, "outside": 4820, "bare": 5280}
 
-# patch, cell, rule, side of the limit, text that the rule's own line must hold
+# The latch's crossover: the right storage base's Via2 (V1.a = 190 square)
+# moved one grid step leaves a sliver of 5 x 190 on each side of it against
+# the left one's mirror image, 2 * 5 * 190 = 1900 dbu². Its storage
+# collectors are the kit's C bars (1850 wide) of QS1 and QS2 at 5800 apart:
+# 5800 - 1850 = 3950 dbu between edges, and one step moves both figures by 5.
+VIA2_XOR = 2 * STEP * 190
+STORAGE_EDGE = 5800 - 1850
+STORAGE_CENTRE = 5800
+
+# patch, cell, rule, side of the limit (or 'reported' for a figure that is not
+# judged), text that the rule's own line must hold
 MANIFEST = [
     ("sym_nudge_left", "gripe_chef_1", "SYM.a", "outside",
      f"pair R2P/R2N GatPoly: XOR {NUDGE_XOR['GatPoly']} dbu²"),
@@ -117,6 +127,13 @@ MANIFEST = [
     # RET1A and RET1B are wired alike, so the comparer chooses which name it leaves
     ("resistor_missing", "gripe_efbuf_1", "MAT.a", "outside",
      "group RET1A/RET1B/RET2A/RET2B: 1 declared resistor body missing (RET1"),
+    ("xo_via2_moved", "gripe_dlatch_1", "SYM.a", "outside", f"pair QS1/QS2 Via2: XOR {VIA2_XOR} dbu²"),
+    # the kit's LVS also reports this copy, as a short of Q and Q_N
+    ("xo_plain_mirror", "gripe_dlatch_1", "SYM.a", "outside", "pair QS1/QS2 Metal2: XOR 764000 dbu²"),
+    ("spc_away", "gripe_dlatch_1", "SPC.a", "reported",
+     f"storage QS1/QS2: edge distance {(STORAGE_EDGE + STEP) / 1000:.3f} µm (dx {STORAGE_EDGE + STEP}, dy 0 dbu)"),
+    ("spc_toward", "gripe_dlatch_1", "SPC.a", "reported",
+     f"storage QS1/QS2: centre distance {(STORAGE_CENTRE - STEP) / 1000:.3f} µm"),
 ]
 FIGURES = {"sym_nudge_left": ("pair R2P/R2N", NUDGE_XOR), "sym_nudge_right": ("pair R2P/R2N", NUDGE_XOR)}
 
@@ -148,6 +165,9 @@ def test_damaged_copy(project_copy, patch, cell, rule, side, text):
     if side == "outside":
         assert q.returncode == 1, q.stdout + q.stderr
         assert any(text in l for l in own), q.stdout
+    elif side == "reported":
+        assert q.returncode == 0, q.stdout + q.stderr
+        assert any(text in l and "not judged" in l for l in own), q.stdout
     else:
         assert q.returncode == 0, q.stdout + q.stderr
         assert not own, q.stdout
@@ -226,7 +246,9 @@ def test_missing_device_is_a_finding_and_the_rest_is_judged(project_copy, patch)
 
     report = json.loads((run_dir / f"{cell}.findings.json").read_text())
     rules = report["rules"]
-    assert all(r["status"] in ("pass", "fail") for r in rules.values()), \
+    # these cells declare no storage pair, so SPC.a alone has no subject
+    assert rules["SPC.a"]["status"] == "no subject"
+    assert all(r["status"] in ("pass", "fail") for k, r in rules.items() if k != "SPC.a"), \
         {k: r["error"] or r["subject"] for k, r in rules.items()}
     cdef = table.load(copy / "rules" / "gripe.yaml").cell(cell)
     devs = cdef["devices"]
@@ -251,3 +273,33 @@ def test_missing_device_is_a_finding_and_the_rest_is_judged(project_copy, patch)
     if patch == "pair_missing_both":
         assert not window["units"] and not window["unpaired"]
         assert not [r for r in rules["SYM.a"]["results"] if r["objects"] == f"pair {pair}" and r["layer"]]
+
+
+# STORAGE SPACING ON THE LATCH
+# The clean latch and its two copies with QS1 one step away or toward: the
+# deck and the gdstk recomputation give both distances, and each moves by
+# exactly one grid step.
+@pytest.mark.parametrize("patch, step", [(None, 0), ("spc_away", STEP), ("spc_toward", -STEP)])
+def test_storage_spacing_moves_by_one_step(project_copy, tmp_path, patch, step):
+    cell = "gripe_dlatch_1"
+    if patch:
+        copy = damaged_build(project_copy, patch, cell)
+    else:
+        copy = project_copy
+        b = gripe(copy, "build", cell, "--out", "build/gds")
+        assert b.returncode == 0, b.stderr
+    gds = copy / "build" / "gds" / f"{cell}.gds"
+    q = gripe(copy, "qa", "--rule", "SPC.a", "--cell", cell, str(gds), "--run-dir", "build/qa")
+    assert q.returncode == 0, q.stdout + q.stderr
+    findings = copy / "build" / "qa" / f"{cell}.findings.json"
+    deck_record = json.loads(findings.read_text())["rules"]["SPC.a"]["storage"]
+    assert deck_record["edge"]["dx"] == STORAGE_EDGE + step and deck_record["edge"]["dy"] == 0
+    assert deck_record["centre"]["dx_x2"] == 2 * (STORAGE_CENTRE + step)
+
+    out = tmp_path / "spacing.json"
+    g = subprocess.run([sys.executable, str(ROOT / "crosscheck" / "spacing.py"), "--table",
+                        str(copy / "rules" / "gripe.yaml"), "--findings", str(findings), "--cell", cell,
+                        "--out", str(out), str(gds)], capture_output=True, text=True)
+    assert g.returncode == 0, g.stderr
+    again = json.loads(out.read_text())["storage"]
+    assert again["edge"] == deck_record["edge"] and again["centre"] == deck_record["centre"]

@@ -1,4 +1,5 @@
 import itertools
+import math
 import os
 import re
 import tomllib
@@ -424,3 +425,160 @@ def test_chain_on_the_schematics(tmp_path):
     on = [r.vce for r in rows if r.ic * 1e6 >= LIM.conducting_ua]
     assert vmax == max(r.vce for r in rows) and vmin == min(on)
     assert f"vce_max_v = {vmax:.4f}" in printed and f"vce_min_v = {vmin:.4f}" in printed
+
+
+# THE LATCH: STATES WRITTEN BY A CLOCK EDGE IN A TRANSIENT
+
+LATCH_CELLS = ("gripe_bias_1", "gripe_efbuf_1", "gripe_dlatch_1")
+DLATCH = vce.FIXTURES["gripe_dlatch_1"]
+
+
+def test_transient_last_point_and_series():
+    tran = oplib.read_tran(CASES / "tran_settled.raw")
+    assert tran.v("xdut.c1") == 2.3 and tran.ic("xdut.xq2") == 4e-4
+    assert tran.v_series("xdut.c1") == [2.3, 2.300049, 2.3]
+    assert tran.times == [78e-9, 79e-9, 80e-9]
+
+
+@pytest.mark.parametrize("name,message", [
+    ("tran_nan.raw", r"tran_nan.raw: line 47: value is nan"),
+    ("tran_time.raw", r"tran_time.raw: line 0: point 2: time 7.9e-08 s does not increase"),
+    ("tran_short.raw", r"tran_short.raw: line \d+: 3 points, the header says 4"),
+    ("tran_garbled.raw", r"tran_garbled.raw: line 36: unparsed value line"),
+    ("order_a.raw", r"order_a.raw: line 3: plot is 'Operating Point', not 'Transient Analysis'"),
+    ("absent.raw", r"absent.raw: line 0: cannot read")])
+def test_transient_garbled_or_missing_fails(name, message):
+    with pytest.raises(oplib.OpError, match=message):
+        oplib.read_tran(CASES / name)
+
+
+def test_transient_is_no_operating_point():
+    with pytest.raises(oplib.OpError, match=r"plot is 'Transient Analysis', not 'Operating Point'"):
+        oplib.read(CASES / "tran_settled.raw")
+
+
+def test_transient_missing_node_fails():
+    sub, devs = cell("two.spice")
+    tran = oplib.read_tran(CASES / "tran_settled.raw")
+    parts = [("xdrv", "tcell", sub, devs, CONNS)]
+    with pytest.raises(oplib.OpError, match=r"no variable v\(xdrv.c1\)"):
+        vce.confirm_settled(tran, S1, parts, DLATCH.SETTLED_UV)
+
+
+@pytest.mark.parametrize("name,settled", [("tran_settled.raw", True), ("tran_unsettled.raw", False)])
+def test_settled_just_inside_and_past(name, settled):
+    """XQ1's VCE is 1.3 V at the first and last saved points and 49 or 51 uV
+    above it in the middle: the limit is on the greatest change, not on the
+    first against the last."""
+    sub, devs = cell("two.spice")
+    tran = oplib.read_tran(CASES / name)
+    parts = [(vce.DUT, "tcell", sub, devs, CONNS)]
+    if settled:
+        vce.confirm_settled(tran, S1, parts, DLATCH.SETTLED_UV)
+    else:
+        with pytest.raises(vce.VceError, match=r"state s1 not settled: VCE of XQ1 moves 0.051 mV "
+                                               r"over the last 2 ns, more than 50 uV"):
+            vce.confirm_settled(tran, S1, parts, DLATCH.SETTLED_UV)
+
+
+def test_every_latch_state_written_by_a_clock_edge():
+    """Six states: each stored value, transparent and held with D equal and
+    opposite. Every state starts transparent with D opposite to the value, so
+    Q starts opposite; D takes the value while the latch holds, and the clock
+    edge to transparent after that writes it."""
+    states = DLATCH.states(table.load())
+    assert [s.name for s in states] == ["q1_transparent", "q1_hold_d1", "q1_hold_d0",
+                                        "q0_transparent", "q0_hold_d0", "q0_hold_d1"]
+    for s in states:
+        value, clock, data = s.sets["value"], s.sets["clock"], s.sets["data"]
+        assert clock[0] == (0, 1) and data[0] == (0, 1 - value), s.name
+        set_at = next(t for t, v in data if v == value)
+        holding = [t for t, v in clock if v == 0 and t < set_at]
+        write = [t for t, v in clock if v == 1 and t > set_at]
+        assert holding and len(write) == 1, s.name
+        assert (clock[-1][1] == 1) == s.name.endswith("transparent"), s.name
+        final = int(s.name[-1]) if "hold" in s.name else value
+        assert data[-1][1] == final, s.name
+
+
+def _latch_inputs(tmp_path):
+    m = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    header = tmp_path / "header.spice"
+    header.write_text(TT_HEADER.format(m=m))
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "cells" / f"{c}.spice").read_text() for c in LATCH_CELLS))
+    return cells, header
+
+
+@pytest.mark.parametrize("name", ["q1_hold_d1", "q0_transparent"])
+def test_latch_write_edge_that_never_comes_detected(name, tmp_path, monkeypatch):
+    """A transient whose writing clock edge never comes: the latch keeps the
+    opposite value it held from the start, and the check fails on Q."""
+    state = next(s for s in DLATCH.states(table.load()) if s.name == name)
+    state.sets["clock"] = [(t, v) for t, v in state.sets["clock"] if t < 600]
+    monkeypatch.setattr(DLATCH, "states", lambda tbl: [state])
+    cells, header = _latch_inputs(tmp_path)
+    hi, lo = "q" if name.startswith("q1") else "q_n", "q_n" if name.startswith("q1") else "q"
+    with pytest.raises(vce.VceError, match=rf"state {name} not shown: v\({hi}\) - v\({lo}\) = -0\.3"):
+        vce.run("gripe_dlatch_1", cells, header, tmp_path / "run", 3.3, "tt", out=lambda s: None)
+
+
+# the kit's npn13G2 model card at Nx = 1, 25 C (IS, NF, IKF, RE)
+NPN_IS, NPN_NF, NPN_IKF, NPN_RE = 4.81e-17 * 0.25, 1.018, 0.009 * 0.25, 7.13 * 4
+VT25 = 1.380649e-23 * 298.15 / 1.602176634e-19
+
+
+def test_latch_on_the_schematic_against_hand(tmp_path):
+    """All six states at tt 3.3 V on the schematics. Both stored values read
+    as written: the storage device whose base is the high output takes the
+    tail while holding, and the data device whose base is the high input
+    while transparent. Their VCE against the level plan, with the tail
+    I = 6 x 0.5 mA, the load RL from the kit's rppd sheet and end resistance
+    and VBE at I from the model card: the on data device VCE = VBE + 0.04 V -
+    I RL (D high is VCC - 0.04 V, its collector is the low output), the on
+    storage device VBE - I RL (its base is the high output at VCC). Within
+    40 mV: the hand leaves out self-heating, base resistance and the tail's
+    error; a swapped state reads an off device (0.2 or 0.9 V and more) and a
+    factor of two in the swing is 0.36 V."""
+    cells, header = _latch_inputs(tmp_path)
+    rows, vmax, vmin = vce.run("gripe_dlatch_1", cells, header, tmp_path / "run", 3.3, "tt",
+                               out=lambda s: None)
+    by = {(r.device, r.state): r for r in rows}
+    assert len(rows) == 6 * 14 and all(r.verdict.startswith("ok") for r in rows)
+    on_ua = 2000
+    on = {("XQD1", "q1_transparent"), ("XQD2", "q0_transparent"),
+          ("XQS1", "q1_hold_d1"), ("XQS1", "q1_hold_d0"),
+          ("XQS2", "q0_hold_d0"), ("XQS2", "q0_hold_d1")}
+    for dev in ("XQD1", "XQD2", "XQS1", "XQS2"):
+        for s in ("q1_transparent", "q1_hold_d1", "q1_hold_d0",
+                  "q0_transparent", "q0_hold_d0", "q0_hold_d1"):
+            assert (by[(dev, s)].ic * 1e6 > on_ua) == ((dev, s) in on), (dev, s, by[(dev, s)].ic)
+
+    tail = 6 * 0.5e-3
+    load = table.load().cell("gripe_dlatch_1")["devices"]["RL1"]
+    w, l = load["w"] / 1000, load["l"] / 1000
+    rl = load["segments"] * (260 * l / w + 2 * 35 / w)     # RSRPPD, RCRPPD
+    vbe = NPN_NF * VT25 * math.log(tail * (1 + tail / NPN_IKF) / NPN_IS) + tail * NPN_RE
+    data_hand, storage_hand = vbe + 0.04 - tail * rl, vbe - tail * rl
+    for dev, s in on:
+        hand = data_hand if dev.startswith("XQD") else storage_hand
+        assert abs(by[(dev, s)].vce - hand) < 0.040, (dev, s, by[(dev, s)].vce, hand)
+    assert vmin <= min(by[k].vce for k in on)
+    assert (tmp_path / "run" / "vce_gripe_dlatch_1.csv").is_file()
+
+
+# The last point of a transient reached by a short step is dropped; a
+# step of exactly the limit, or a series too short to spare one, is kept.
+@pytest.mark.parametrize("last, kept", [(3.0, 3), (2.5, 3), (2.49, 2)])
+def test_short_last_step_dropped(last, kept):
+    from gripe.spice import op as oplib
+    rows = [[1.0, 0.1], [2.0, 0.1], [last, 0.2]]
+    t = oplib.Tran("made-up.raw", ["time", "v(q)"], rows, 1).without_short_end(0.5)
+    assert len(t.times) == kept
+    assert t.v("q") == (0.2 if kept == 3 else 0.1)
+
+
+def test_short_last_step_needs_three_points():
+    from gripe.spice import op as oplib
+    t = oplib.Tran("made-up.raw", ["time", "v(q)"], [[1.0, 0.1], [1.01, 0.2]], 1)
+    assert t.without_short_end(0.5).v("q") == 0.2

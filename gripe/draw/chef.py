@@ -5,8 +5,8 @@ cells/gripe_chef_1.spice."""
 from __future__ import annotations
 
 from gripe.draw import schematic
-from gripe.draw.route import RouteError, Router
-from gripe.draw.template import Row, site_width
+from gripe.draw.route import Router
+from gripe.draw.template import Row, half_plan, site_width, unit_output
 
 CELL = "gripe_chef_1"
 
@@ -35,50 +35,13 @@ PORTS = ("A", "A_N", "Y", "Y_N")
 LOW_NETS = ("t1", "t2")
 
 
-def plan(row):
-    """Distance from the centre line of each left column's and tail unit's
-    inner edge; HBT neighbours share their substrate rings."""
-    rw, pitch = row.b.ring_w, row.t.template["hbt_pitch"]
-    d = {}
-    at = pitch // 2 - rw // 2
-    prev = None
-    for col in COLUMNS:
-        hbt = isinstance(col, tuple)
-        name = col[0] if hbt else col
-        if prev is not None:
-            if hbt and prev == "hbt":
-                at += pitch - rw
-            elif hbt or prev == "hbt":
-                at += row.b.ring_to_res
-            else:
-                at += row.b.res_to_res
-        d[name] = at
-        at += rw if hbt else row.res_w(name)
-        prev = "hbt" if hbt else "res"
-    for rc, qt, re in UNITS:
-        at += row.b.res_to_res
-        d[qt] = at
-        at += row.tail_unit_w(rc, re)
-    d["edge"] = at + row.b.ring_to_res
-    return d
-
-
-def unit_output(conn, rc, qt, re):
-    """The net on RC's free end; the unit's own nets must be the schematic's."""
-    c, b, e = conn[qt]["C"], conn[qt]["B"], conn[qt]["E"]
-    ends_c, ends_e = conn[rc], conn[re]
-    if b != "VB" or c not in ends_c.values() or sorted(ends_e.values()) != sorted((e, "VEE")):
-        raise RouteError(f"{CELL}: tail unit {rc} {qt} {re} is not wired as a unit in the schematic")
-    return ends_c["a"] if ends_c["b"] == c else ends_c["b"]
-
-
 def draw(t):
     row = Row(t, CELL)
     cdef = t.cell(CELL)
     devs = cdef["devices"]
     twin = {**TWIN, **{b: a for a, b in TWIN.items()}}
     conn = schematic.read(CELL, devs)
-    d = plan(row)
+    d = half_plan(row, COLUMNS, UNITS)
     width = site_width(t, 2 * d["edge"])
     axis = width // 2
     row.cv.rails_and_strip(width)
@@ -115,7 +78,7 @@ def draw(t):
             rc, qt, re = (name(dev) for dev in left)
             x1, _ = span(d[left[1]], row.tail_unit_w(rc, re))
             unit = row.tail_unit(rc, qt, re, x1, rc_left=s > 0)
-            router.res(unit_output(conn, rc, qt, re), unit["rc"], "top")
+            router.res(unit_output(CELL, conn, rc, qt, re), unit["rc"], "top")
     lefts = [c[0] if isinstance(c, tuple) else c for c in COLUMNS] + [dev for u in UNITS for dev in u]
     for dev in lefts:
         for k, v in conn[dev].items():

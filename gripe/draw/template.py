@@ -6,6 +6,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from gripe.draw.primitives import NPN_R0, Canvas
+from gripe.draw.route import RouteError
 from gripe.geometry import box, snap
 
 STRIP = 400         # half-width of a Metal1 or Metal2 strip leaving a pin bar
@@ -54,6 +55,44 @@ def site_width(t, needed: int) -> int:
     so a cell's centre line lies on the grid."""
     s = 2 * t.template["site"]["width"]
     return -(-needed // s) * s
+
+
+def half_plan(row, columns, units):
+    """Distance from the centre line of each left column's and tail unit's
+    inner edge, and of the cell's edge. A column is (HBT name, flipped) or a
+    resistor name, a unit (RC, Q, RE); HBT neighbours share their rings."""
+    rw, pitch = row.b.ring_w, row.t.template["hbt_pitch"]
+    d = {}
+    at = pitch // 2 - rw // 2
+    prev = None
+    for col in columns:
+        hbt = isinstance(col, tuple)
+        name = col[0] if hbt else col
+        if prev is not None:
+            if hbt and prev == "hbt":
+                at += pitch - rw
+            elif hbt or prev == "hbt":
+                at += row.b.ring_to_res
+            else:
+                at += row.b.res_to_res
+        d[name] = at
+        at += rw if hbt else row.res_w(name)
+        prev = "hbt" if hbt else "res"
+    for rc, qt, re in units:
+        at += row.b.res_to_res
+        d[qt] = at
+        at += row.tail_unit_w(rc, re)
+    d["edge"] = at + row.b.ring_to_res
+    return d
+
+
+def unit_output(cell, conn, rc, qt, re):
+    """The net on RC's free end; the unit's own nets must be the schematic's."""
+    c, b, e = conn[qt]["C"], conn[qt]["B"], conn[qt]["E"]
+    ends_c, ends_e = conn[rc], conn[re]
+    if b != "VB" or c not in ends_c.values() or sorted(ends_e.values()) != sorted((e, "VEE")):
+        raise RouteError(f"{cell}: tail unit {rc} {qt} {re} is not wired as a unit in the schematic")
+    return ends_c["a"] if ends_c["b"] == c else ends_c["b"]
 
 
 class Row:

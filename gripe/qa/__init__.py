@@ -42,6 +42,7 @@ class RuleRun:
     error: str = ""
     subject: str = ""       # 'no subject' with its reason when nothing is declared
     extra: dict = field(default_factory=dict)
+    reported: bool = False  # a figure given for information, never judged
 
     @property
     def status(self) -> str:
@@ -49,4 +50,6 @@ class RuleRun:
             return "error"
         if self.subject:
             return "no subject"
-        return "fail" if any(not r.passed for r in self.results) else "pass"
+        if any(not r.passed for r in self.results):
+            return "fail"
+        return "reported" if self.reported else "pass"

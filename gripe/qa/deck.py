@@ -8,13 +8,13 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb_mod
 
-from gripe.qa import QaError, RuleRun, declared, hbt_intact, matching, nx, ptap, rails, symmetry
+from gripe.qa import QaError, RuleRun, declared, hbt_intact, matching, nx, ptap, rails, spacing, symmetry
 from gripe.qa.layout import CellLayout
 
 MODULES = {"SYM.a": symmetry, "MAT.a": matching, "NX.a": nx, "HBT.a": hbt_intact, "RAIL.a": rails,
-           "PTAP.a": ptap}
+           "PTAP.a": ptap, "SPC.a": spacing}
 RULES = {rule: m.run for rule, m in MODULES.items()}
-NAMED = ("SYM.a", "MAT.a", "NX.a")     # rules that need LVS's names of the devices
+NAMED = ("SYM.a", "MAT.a", "NX.a", "SPC.a")     # rules that need LVS's names of the devices
 
 
 def each_rule(table, gds, cell, rules, judge, layout=None) -> list:
@@ -28,7 +28,7 @@ def each_rule(table, gds, cell, rules, judge, layout=None) -> list:
     for rule in rules:
         limit = table.limits.get(rule)
         try:
-            if limit is None:
+            if limit is None and getattr(MODULES[rule], "JUDGED", True):
                 raise QaError(f"the table has no limit {rule}")
             rr = judge(cl, rule, limit)
             for r in rr.results:
@@ -108,6 +108,15 @@ def to_markdown(cell, runs, generator) -> str:
         if rr.rule == "SYM.a":
             lines += ["Every layer of the table is judged on its drawing purpose; the kit cell's "
                       "Metal1 pin shape (8/2) is not symmetric about the device and is not judged.", ""]
+            for w in rr.extra.get("windows", []):
+                for xo in w["crossover"]:
+                    lines += [f"Pair {w['pair']} has a crossover {xo['box']} (dbu), inside which "
+                              f"{xo['swap'][0]} is judged against the mirror image of {xo['swap'][1]} "
+                              "and the reverse.", ""]
+        if rr.rule == "SPC.a" and rr.extra.get("storage"):
+            boxes = ", ".join(f"{c['device']} {c['box']}" for c in rr.extra["storage"]["collectors"])
+            lines += ["Reported for information, not judged: the storage pair's collector bars "
+                      f"(Metal1 of the kit's npn13G2, dbu) are {boxes or 'not found'}.", ""]
         lines += ["| objects | result | limit | |", "|---|---|---|---|"]
         rows = {}
         for r in rr.results:
@@ -126,7 +135,8 @@ def to_markdown(cell, runs, generator) -> str:
             else:
                 text = "; ".join(r.detail or str(r.figure) for r in rs)
             ok = all(r.passed for r in rs)
-            lines.append(f"| {objects} | {text} | {rs[0].limit} | {'pass' if ok else 'FINDING'} |")
+            verdict = "FINDING" if not ok else "reported" if rr.status == "reported" else "pass"
+            lines.append(f"| {objects} | {text} | {rs[0].limit} | {verdict} |")
         lvs = rr.extra.get("lvs")
         if lvs and (lvs["missing"] or lvs["mismatched"]):
             lines += ["", "The comparison with the schematic left unnamed: "
@@ -164,7 +174,7 @@ def to_lyrdb(path, gds, top, runs_by_cell: dict, dbu):
                 item = rdb.create_item(rc.rdb_id(), cat.rdb_id())
                 item.add_value(f"could not run: {rr.error}")
             for r in rr.results:
-                if r.passed:
+                if r.passed and rr.status != "reported":
                     continue
                 item = rdb.create_item(rc.rdb_id(), cat.rdb_id())
                 item.add_value(r.line())
@@ -204,7 +214,7 @@ def main(args, table) -> int:
             write(args.run_dir, gds, cell, runs, "python -m gripe qa")
             for rr in runs:
                 for r in rr.results:
-                    if not r.passed:
+                    if not r.passed or rr.status == "reported":
                         print(r.line())
                 print(summary(rr))
             everything += runs
@@ -270,8 +280,8 @@ def library_markdown(name, lib, cells, runs_by_cell, generator) -> str:
         for rule in rules:
             rr = runs_by_cell[cell][rule]
             bad = sum(1 for r in rr.results if not r.passed)
-            row.append({"pass": "pass", "no subject": "no subject", "error": "ERROR"}.get(
-                rr.status, f"{bad} finding{'s' if bad != 1 else ''}"))
+            row.append({"pass": "pass", "reported": "reported", "no subject": "no subject",
+                        "error": "ERROR"}.get(rr.status, f"{bad} finding{'s' if bad != 1 else ''}"))
         lines.append(f"| {cell} | " + " | ".join(row) + " |")
     reasons = {}
     for cell in cells:

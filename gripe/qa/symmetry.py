@@ -1,8 +1,10 @@
 """SYM.a: each declared pair against its mirror image, layer by layer.
 
 The window is every present unit's footprint of the pair with its mirror
-image. The figure is the XOR area left of the axis: a body of height h
-nudged by one step s gives s * h on each side of the nudge, 2 * s * h."""
+image, and the pair's crossover boxes. The figure is the XOR area left of
+the axis: a body of height h nudged by one step s gives s * h on each side
+of the nudge, 2 * s * h. Inside a crossover box each of its two layers is
+compared with the mirror image of the other."""
 from __future__ import annotations
 
 import klayout.db as db
@@ -14,22 +16,58 @@ RULE = "SYM.a"
 EXAMINES = "layer windows"
 
 
-def window(devs, axis2: int) -> db.Region:
+def window(devs, axis2: int, crossovers=()) -> db.Region:
     r = db.Region([d.footprint for d in devs])
     r += r.transformed(declared.mirror(axis2))
+    for box, _ in crossovers:
+        r.insert(box)
     r.merge()
     return r
 
 
-def xor_left(shapes: db.Region, win: db.Region, axis2: int) -> db.Region:
-    """The XOR of the window's shapes against their mirror image, left of
-    the axis."""
+def xor_left(shapes: db.Region, win: db.Region, axis2: int, image: db.Region | None = None) -> db.Region:
+    """The XOR of the window's shapes against the mirror image of `image`
+    (by default the same shapes), left of the axis."""
     b = win.bbox()
     inside = shapes & win
+    image = inside if image is None else image & win
     left = inside & db.Region(db.Box(b.left, b.bottom, axis2 // 2, b.top))
-    right = inside & db.Region(db.Box(axis2 // 2, b.bottom, b.right, b.top))
+    right = image & db.Region(db.Box(axis2 // 2, b.bottom, b.right, b.top))
     # the window is its own mirror image, so the right half lands on the left
     return left ^ right.transformed(declared.mirror(axis2))
+
+
+def crossovers(cl, pair: dict, axis2: int) -> list:
+    """[(box, (layer A, layer B))] of a pair. A box must be its own mirror
+    image about the pair's axis, and boxes of one pair must not overlap."""
+    out = []
+    for xo in pair.get("crossover", []):
+        box = db.Box(*xo["box"])
+        what = f"{cl.cell}: the crossover {xo['box']} of pair {declared.label(pair)}"
+        if box.left + box.right != axis2:
+            raise QaError(f"{what} is not symmetric about the pair's axis (x1 + x2 = "
+                          f"{box.left + box.right}, twice the axis {axis2})")
+        for n in xo["swap"]:
+            if n not in cl.table.kit["layers"]:
+                raise QaError(f"{what} swaps {n}, which the table has no layer of")
+        for other, _ in out:
+            if not (db.Region(other) & db.Region(box)).is_empty():
+                raise QaError(f"{what} overlaps the crossover {declared.box_list(other)}")
+        out.append((box, tuple(xo["swap"])))
+    return out
+
+
+def image(regions: dict, name: str, crossovers) -> db.Region | None:
+    """What a layer is compared with, before the mirror: the layer itself,
+    but inside each crossover box that swaps it, the other layer of the box.
+    None where no crossover swaps it."""
+    if not any(name in swap for _, swap in crossovers):
+        return None
+    out = regions[name] - db.Region([box for box, _ in crossovers])
+    for box, (a, b) in crossovers:
+        other = b if name == a else a if name == b else name
+        out += regions[other] & db.Region(box)
+    return out
 
 
 def run(cl, cdef, limit) -> RuleRun:
@@ -43,12 +81,10 @@ def run(cl, cdef, limit) -> RuleRun:
     regions = {n: cl.region(n, RULE) for n in layers}
     windows = []
     for pair in cdef["pairs"]:
-        if pair.get("crossover"):
-            raise QaError(f"{cl.cell}: pair {declared.label(pair)} declares a crossover, which SYM.a "
-                          "does not judge yet")
         axis2 = cl.axis2(pair["axis"], RULE)
         if axis2 % 2:
             raise QaError(f"{cl.cell}: the axis of {declared.label(pair)} is off the dbu grid")
+        swaps = crossovers(cl, pair, axis2)
         sides, pairs, unpaired = declared.units(cl, cdef, pair, axis2)
         devs = [d for s in sides for d in s]
         name = f"pair {declared.label(pair)}"
@@ -64,12 +100,13 @@ def run(cl, cdef, limit) -> RuleRun:
             "unpaired": [{"device": d.name or "unnamed", "window": declared.box_list(d.footprint)}
                          for d in unpaired],
             "missing": declared.absent(cl, cdef, pair["devices"]),
+            "crossover": [{"box": declared.box_list(box), "swap": list(swap)} for box, swap in swaps],
         })
         if not devs:
             continue    # no device to build a window from: the missing line stands alone
-        win = window(devs, axis2)
+        win = window(devs, axis2, swaps)
         for n in layers:
-            x = xor_left(regions[n], win, axis2)
+            x = xor_left(regions[n], win, axis2, image(regions, n, swaps))
             area = x.area()
             rr.examined += 1
             rr.results.append(Result(RULE, cl.cell, name, area, limit, "dbu²", area <= limit,

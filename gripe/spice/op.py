@@ -1,5 +1,6 @@
 """Strict reader of an ngspice operating point written as an ASCII raw file
-(`set filetype=ascii`, `op`, `write FILE.raw`)."""
+(`set filetype=ascii`, `op`, `write FILE.raw`), and of the last point of a
+transient written the same way."""
 from __future__ import annotations
 
 import math
@@ -56,8 +57,9 @@ def _number(text, path, lineno):
     return x
 
 
-def read(path) -> Op:
-    """Read one ASCII raw file holding one operating point."""
+def _parse(path, plot_name, single):
+    """(names, rows, line of the variables) of an ASCII raw file holding one
+    plot named plot_name; single: exactly one point."""
     path = Path(path)
     try:
         lines = path.read_text().split("\n")
@@ -93,18 +95,20 @@ def read(path) -> Op:
         if key not in head:
             raise err(i, f"no '{key}:' line before 'Variables:'")
     plot, k = head["Plotname"]
-    if plot != "Operating Point":
-        raise err(k, f"plot is {plot!r}, not 'Operating Point'")
+    if plot != plot_name:
+        raise err(k, f"plot is {plot!r}, not {plot_name!r}")
     flags, k = head["Flags"]
     if flags != "real":
-        raise err(k, f"flags {flags!r}: a real operating point is read")
+        raise err(k, f"flags {flags!r}: a real {'operating point' if single else 'plot'} is read")
     try:
         nvar = int(head["No. Variables"][0])
         npts = int(head["No. Points"][0])
     except ValueError:
         raise err(head["No. Variables"][1], "counts are not integers") from None
-    if npts != 1:
+    if single and npts != 1:
         raise err(head["No. Points"][1], f"{npts} points: an operating point has one")
+    if npts < 1:
+        raise err(head["No. Points"][1], "no points")
     if nvar < 1:
         raise err(head["No. Variables"][1], "no variables")
     var_line = i + 1
@@ -126,24 +130,83 @@ def read(path) -> Op:
     if i >= n or lines[i] != "Values:":
         raise err(min(i, n - 1), "no 'Values:' line after the variables")
     i += 1
-    vals = []
-    if i >= n:
-        raise err(i - 1, "no values")
-    m = _FIRST.match(lines[i])
-    if not m or m.group(1) != "0":
-        raise err(i, f"unparsed first value line: {lines[i][:60]!r}")
-    vals.append(_number(m.group(2), path, i + 1))
-    i += 1
-    while len(vals) < nvar:
+    rows = []
+    while len(rows) < npts:
+        # a blank line ends each point of a plot
+        while rows and i < n and not lines[i].strip():
+            i += 1
         if i >= n:
-            raise err(n - 1, f"{len(vals)} values, the header says {nvar}")
-        m = _NEXT.match(lines[i])
-        if not m:
-            raise err(i, f"unparsed value line: {lines[i][:60]!r}")
-        vals.append(_number(m.group(1), path, i + 1))
+            raise err(n - 1, f"{len(rows)} points, the header says {npts}" if rows else "no values")
+        m = _FIRST.match(lines[i])
+        if not m or int(m.group(1)) != len(rows):
+            raise err(i, f"unparsed first value line: {lines[i][:60]!r}")
+        vals = [_number(m.group(2), path, i + 1)]
         i += 1
+        while len(vals) < nvar:
+            if i >= n:
+                raise err(n - 1, f"{len(vals)} values, the header says {nvar}")
+            m = _NEXT.match(lines[i])
+            if not m:
+                raise err(i, f"unparsed value line: {lines[i][:60]!r}")
+            vals.append(_number(m.group(1), path, i + 1))
+            i += 1
+        rows.append(vals)
     while i < n:
         if lines[i].strip():
             raise err(i, f"unparsed line after the values: {lines[i][:60]!r}")
         i += 1
-    return Op(path, dict(zip(names, vals)), var_line)
+    return names, rows, var_line
+
+
+def read(path) -> Op:
+    """Read one ASCII raw file holding one operating point."""
+    names, rows, var_line = _parse(path, "Operating Point", True)
+    return Op(path, dict(zip(names, rows[0])), var_line)
+
+
+class Tran(Op):
+    """The last point of a transient, read as an operating point, with every
+    saved point behind it (`series`)."""
+
+    def __init__(self, path, names, rows, var_line):
+        super().__init__(path, dict(zip(names, rows[-1])), var_line)
+        self._index = {name: k for k, name in enumerate(names)}
+        self._rows = rows
+
+    def series(self, name):
+        self.get(name)
+        k = self._index[name.lower()]
+        return [r[k] for r in self._rows]
+
+    def v_series(self, node):
+        """A node's voltage at every saved point; ground is 0."""
+        n = node.lower()
+        if n in _GROUND:
+            return [0.0] * len(self._rows)
+        return self.series(f"v({n})")
+
+    @property
+    def times(self):
+        return self.series("time")
+
+    def without_short_end(self, min_step):
+        """The transient without its last point when ngspice reached it by a
+        step shorter than min_step (s): after a step that much shorter than
+        the ones before, the extracted latch's nodes jump by tens of uV."""
+        t = self.times
+        if len(t) < 3 or t[-1] - t[-2] >= min_step:
+            return self
+        names = sorted(self._index, key=self._index.get)
+        return Tran(self.path, names, self._rows[:-1], self._var_line)
+
+
+def read_tran(path) -> Tran:
+    """Read one ASCII raw file holding one transient ('tran' then 'write'):
+    its last point, and the points saved before it. Time must increase."""
+    names, rows, var_line = _parse(path, "Transient Analysis", False)
+    if names[0] != "time":
+        raise OpError(f"{path}: line {var_line + 1}: the first variable is {names[0]}, not time")
+    for k in range(1, len(rows)):
+        if rows[k][0] <= rows[k - 1][0]:
+            raise OpError(f"{path}: line 0: point {k}: time {rows[k][0]:.6g} s does not increase")
+    return Tran(path, names, rows, var_line)

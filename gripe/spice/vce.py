@@ -218,6 +218,13 @@ class Fixture:
     def lines(self, state, subs, tbl):
         raise NotImplementedError
 
+    def analysis(self, state, raw):
+        """The control lines that solve one state and write it to `raw`."""
+        return ["op", f"write {raw}"]
+
+    def read(self, raw):
+        return oplib.read(raw)
+
 
 class BiasFixture(Fixture):
     """gripe_bias_1 fed 0.5 mA from VCC into IREF, its VB loaded by one, then
@@ -300,8 +307,110 @@ class ChefFixture(Fixture):
                 ".nodeset v(IREF)=1.9 v(VB)=1.1"]
 
 
+def pwl(events, stop_ps, edge_ps):
+    """A PWL source through (time in ps, volts) events, each change a ramp of
+    edge_ps; the last value held to stop_ps."""
+    points = [(0.0, events[0][1])]
+    for t, volts in events[1:]:
+        points += [(t, points[-1][1]), (t + edge_ps, volts)]
+    points.append((stop_ps, points[-1][1]))
+    return "PWL(" + " ".join(f"{t:g}p {v:g}" for t, v in points) + ")"
+
+
+class DlatchFixture(Fixture):
+    """gripe_dlatch_1 clocked by a gripe_efbuf_1 whose inputs are driven at
+    the CML levels, as in a block, D and D_N driven at the CML levels, VB from
+    gripe_bias_1 fed 0.5 mA. A held latch has no operating point of its own,
+    so each state is written by a clock edge in a transient and read at its
+    end: transparent with D opposite, hold, D to the value, the writing edge
+    to transparent, then for a hold state the edge back to hold and D equal
+    or opposite."""
+    needs = ("gripe_efbuf_1", "gripe_bias_1")
+    conns = {"D": "D", "D_N": "D_N", "CLK": "CLK", "CLK_N": "CLK_N", "Q": "Q", "Q_N": "Q_N",
+             "VB": "VB", "VCC": "VCC", "VEE": "0"}
+    EDGE_PS = 20
+    STEP_PS = 50           # time step limit of the whole transient
+    # A device that takes the 3 mA tail warms for tens of ns after its edge
+    # (rth x cth is about 5 ns at Nx = 1), and its VCE falls by about 10 mV as
+    # it does: every state is held 80 ns after its last edge, and only the
+    # last 2 ns are saved and must be settled.
+    HOLD_NS = 80
+    SAVED_NS = 2
+    SETTLED_UV = 50        # greatest change of a VCE over the saved points
+
+    def states(self, tbl):
+        _, _, swing = _cml(tbl)
+        out = []
+        for value in (1, 0):
+            q = ("q", "q_n") if value else ("q_n", "q")
+            d = ("d", "d_n") if value else ("d_n", "d")
+            written = {"value": value,
+                       "clock": [(0, 1), (200, 0), (600, 1)],
+                       "data": [(0, 1 - value), (400, value)]}
+            out.append(State(f"q{value}_transparent",
+                             f"Q = {value} written by the clock edge to transparent, D = {value}",
+                             written, [(*q, 0.5 * swing), ("clk", "clk_n", 0.5 * swing),
+                                       (*d, 0.99 * swing)]))
+            for same in (True, False):
+                dv = value if same else 1 - value
+                data = written["data"] + ([] if same else [(1000, dv)])
+                out.append(State(f"q{value}_hold_d{dv}",
+                                 f"Q = {value} written by a clock edge, then held with D = {dv}",
+                                 {"value": value, "clock": written["clock"] + [(800, 0)],
+                                  "data": data},
+                                 [(*q, 0.5 * swing), ("clk_n", "clk", 0.5 * swing),
+                                  (*(d if same else d[::-1]), 0.99 * swing)]))
+        return out
+
+    def stop_ps(self, state):
+        last = max(t for t, _ in state.sets["clock"] + state.sets["data"])
+        return last + self.EDGE_PS + self.HOLD_NS * 1000
+
+    def lines(self, state, subs, tbl):
+        hi, lo, _ = _cml(tbl)
+        stop = self.stop_ps(state)
+        level = lambda events, up: [(t, hi if bool(v) == up else lo) for t, v in events]
+        clock, data = state.sets["clock"], state.sets["data"]
+        ef = {"VB": "VB", "VCC": "VCC", "VEE": "0"}
+        return ["VCC VCC 0 {vdd}", f"IREF VCC IREF DC {IREF_A:g}",
+                xline("Xbias", subs["gripe_bias_1"], {"IREF": "IREF", **ef}),
+                f"VCK ck VCC {pwl(level(clock, True), stop, self.EDGE_PS)}",
+                f"VCK_N ck_n VCC {pwl(level(clock, False), stop, self.EDGE_PS)}",
+                xline("Xclk", subs["gripe_efbuf_1"], {"A": "ck", "A_N": "ck_n", "Y": "CLK",
+                                                      "Y_N": "CLK_N", **ef}),
+                f"VD D VCC {pwl(level(data, True), stop, self.EDGE_PS)}",
+                f"VD_N D_N VCC {pwl(level(data, False), stop, self.EDGE_PS)}",
+                xline("Xdut", subs["gripe_dlatch_1"], self.conns),
+                ".nodeset v(IREF)=1.9 v(VB)=1.1"]
+
+    def analysis(self, state, raw):
+        stop = self.stop_ps(state)
+        return [f"tran {self.STEP_PS}p {stop}p {stop - self.SAVED_NS * 1000}p {self.STEP_PS}p",
+                f"write {raw}"]
+
+    def read(self, raw):
+        return oplib.read_tran(raw).without_short_end(self.STEP_PS * 1e-12 / 2)
+
+
+def confirm_settled(tran, state, parts, settled_uv):
+    """Raise VceError unless the VCE of every device of every part moves by
+    at most settled_uv over the saved points of a transient."""
+    for inst, _, msub, mdevs, conns in parts:
+        for d in mdevs:
+            c = tran.v_series(top_node(d.c, msub, conns, inst))
+            e = tran.v_series(top_node(d.e, msub, conns, inst))
+            vce = [a - b for a, b in zip(c, e)]
+            moved = max(vce) - min(vce)
+            if round(moved * 1e6) > settled_uv:
+                name = d.name if inst == DUT else f"{inst}.{d.name}"
+                raise VceError(f"{tran.path}: line 0: state {state.name} not settled: VCE of "
+                               f"{name} moves {moved * 1e3:.3f} mV over the last "
+                               f"{(tran.times[-1] - tran.times[0]) * 1e9:.3g} ns, more than "
+                               f"{settled_uv} uV")
+
+
 FIXTURES = {"gripe_bias_1": BiasFixture(), "gripe_efbuf_1": EfbufFixture(),
-            "gripe_chef_1": ChefFixture()}
+            "gripe_chef_1": ChefFixture(), "gripe_dlatch_1": DlatchFixture()}
 
 
 # JUDGING
@@ -420,7 +529,7 @@ def run_state(cell, fx, state, subs, tbl, header, netlist, rundir, devs, saves_o
             f".include {header}", f".include {netlist}",
             *fx.lines(state, subs, tbl),
             ".control", "set num_threads=1", "set filetype=ascii", f"save all {saves}",
-            "op", f"write {raw.name}", ".endc", ".end"]
+            *fx.analysis(state, raw.name), ".endc", ".end"]
     sp = rundir / f"{stem}.sp"
     sp.write_text("\n".join(deck) + "\n")
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT)
@@ -448,7 +557,7 @@ def run_state(cell, fx, state, subs, tbl, header, netlist, rundir, devs, saves_o
         raise VceError(f"{log}: line {bad[0]}: {bad[1].strip()[:80]}")
     if not raw.is_file():
         raise VceError(f"{log}: line 0: ngspice wrote no operating point {raw.name}")
-    return oplib.read(raw)
+    return fx.read(raw)
 
 
 def run(cell, netlist, header, rundir, vdd, corner, out=print, chain=False):
@@ -487,6 +596,8 @@ def run(cell, netlist, header, rundir, vdd, corner, out=print, chain=False):
         o = run_state(cell, fx, st, subs, tbl, header, netlist, rundir, devs,
                       [(p[0], p[3]) for p in parts])
         confirm_state(o, st, vdd)
+        if isinstance(o, oplib.Tran):
+            confirm_settled(o, st, parts, fx.SETTLED_UV)
         ops.append((st, o))
     rows, figures = [], []
     for inst, mcell, msub, mdevs, conns in parts:

@@ -10,16 +10,19 @@ netlist at the typical and slow corners.
 Cells drawn so far: `gripe_bias_1` (the bias cell: 0.5 mA into `IREF` makes
 the tail bias `VB`), `gripe_efbuf_1` (a differential emitter-follower
 buffer), `gripe_chef_1` (a Cherry–Hooper limiting stage with emitter-follower
-feedback) and the fillers `gripe_fill_1`, `_2`, `_4`, `_8`. They are placed
-and routed in a small receiver slice (`block/`) by OpenROAD. Six QA decks
-(pair symmetry, resistor matching, equal Nx, the kit's HBT intact, the bias
-rail, a substrate tie near every HBT) run on every drawn cell in every
-build, and in report mode on the kit's sg13g2_stdcell and sg13g2_io. A gdstk
-script recomputes the symmetry figures. Every cell has Liberty at tt and ss
-(`lib/`), characterised with ngspice on the netlists that sign-off extracts,
-and a Verilog model (`cells/CELL.v`). `reports/figures.md` gives each cell's
-figures at both corners against the specification, beside four of the kit's
-CMOS cells. The D-latch with its spacing report is not built yet:
+feedback), `gripe_dlatch_1` (a CML D-latch whose storage pair crosses over
+its centre line) and the fillers `gripe_fill_1`, `_2`, `_4`, `_8`. They are
+placed and routed in a small receiver slice (`block/`) by OpenROAD, which
+ends in a divide-by-two of two latches. Six QA decks (pair symmetry with
+crossovers, resistor matching, equal Nx, the kit's HBT intact, the bias
+rail, a substrate tie near every HBT) and a spacing report of the latch's
+storage collectors run on every drawn cell in every build, and in report
+mode on the kit's sg13g2_stdcell and sg13g2_io. gdstk scripts recompute the
+symmetry and spacing figures. Every cell but the latch has Liberty at tt and
+ss (`lib/`), characterised with ngspice on the netlists that sign-off
+extracts, and a Verilog model (`cells/CELL.v`); the latch's come with its
+setup and hold. `reports/figures.md` gives each cell's figures at both
+corners against the specification, beside four of the kit's CMOS cells.
 `signoff/pending` lists every open item.
 
 ## The two commands
@@ -65,9 +68,7 @@ open groups come only from parts not built yet:
 
 | group | open because |
 |---|---|
-| drc, abutment, lvs, pex, lef, original, routed | the D-latch `gripe_dlatch_1` is not drawn |
-| logic, arcs, liberty | the D-latch has no schematic and no Liberty entry |
-| spec | the D-latch's rows (`dlatch_*`) have no bench |
+| logic, arcs, liberty | the D-latch `gripe_dlatch_1` has no Liberty entry and no Verilog model yet |
 
 Any other failure is a real one.
 
@@ -79,7 +80,8 @@ Any other failure is a real one.
                           the row template and tail unit, the in-cell router, one
                           module a cell
     gripe/spice/          the SPICE and operating-point readers, the VCE check,
-                          the characterisation (`characterise.py`)
+                          the latch's toggle bench (`toggle.py`), the
+                          characterisation (`characterise.py`)
     gripe/views/          LEF from the built GDS, the Liberty writer and reader,
                           Verilog models from Liberty
     gripe/report.py       the figure table (`python -m gripe report`)
@@ -87,7 +89,7 @@ Any other failure is a real one.
     gripe/qa/             the QA decks (`python -m gripe qa`), one module a rule
     reports/qa/           committed findings of our cells, made by `make qa-commit`
     reports/kit/          committed findings on the kit's libraries, made by `make qa-kit-commit`
-    crosscheck/           the gdstk recomputation of the symmetry figures
+    crosscheck/           the gdstk recomputation of the symmetry and spacing figures
     cells/                hand-written schematics, Verilog models written from lib/
     block/                the routed block: netlist, OpenROAD Tcl, KLayout merge
     benches/              ngspice decks of the specification's rows
@@ -95,7 +97,8 @@ Any other failure is a real one.
     lef/                  committed LEF, made by `make lef-commit` from build/lef
     lib/                  committed Liberty at tt and ss, made by `make lib`
     reports/figures.md    the per-cell figure table, written by `make` after the sign-off
-    doc/                  the design review table, the template, sizing notes, Liberty
+    doc/                  the design review table, the template, sizing notes, the
+                          CHEF and the D-latch, Liberty
     tests/                pytest; tests/cases/ holds our own test inputs
 
 One cell alone: `make build/gds/gripe_bias_1.gds`. The block alone: `make block`.

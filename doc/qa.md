@@ -93,6 +93,7 @@ the findings JSON list the missing names (`missing`).
 | HBT.a | every TRANS region | altered devices and foreign shapes | 0 (SG13G2 Layout Rules, Section 6.1) |
 | RAIL.a | the bias rail VB on its layer | centre offset from its track, width, span | offset 0; the table's width; the cell's boundary |
 | PTAP.a | every HBT | distance from its TRANS to the nearest substrate tie | the table's PTAP.a (5 µm) |
+| SPC.a | the storage pair (`storage`) | edge and centre distance of the two collector bars, µm | none (reported, not judged) |
 
 SYM.a takes the footprints of all units of a pair (the kit cell's extent
 around each TRANS, each resistor's GatPoly with its heads) and their mirror
@@ -105,6 +106,32 @@ centre, is not judged. Geometry is compared flat, never as transformations:
 the mirror image of an R0 placement is an M90 placement, which no generator
 uses. The deck also computes each cell's whole-cell XOR against its
 reflection for information.
+
+A cross-coupled pair crosses its own axis, so the table declares each
+crossing as a crossover of the pair, a box in dbu that is its own mirror
+image about the pair's axis, with the two wiring layers it swaps:
+
+    pairs:
+      - devices: [QS1, QS2]
+        axis: centre
+        crossover:
+          - {box: [x1, y1, x2, y2], swap: [Metal2, Metal3]}
+
+Inside the box Q runs on Metal2 on one side of the axis and on Metal3 on
+the other, Q_N the reverse, and each Via2 lies off the axis. The crossover
+is then its own image under the mirror combined with the swap of the two
+layers. The box joins the pair's window. Inside it, Metal2 left of the axis
+is compared with the mirror image of Metal3 right of it, and the reverse.
+Every other layer (Via2 included), and every layer outside the box, is
+compared with its own mirror image as before. The figure is still the XOR
+of each layer left of the axis, with a limit of 0. A crossover drawn as a
+plain mirror image (both nets straight across on Metal2) fails on Metal2 and
+Metal3, and so does a true crossover where none is declared. The box must
+hold the whole crossing, because a track that reaches one grid step past it
+is judged plainly there. A box that is not symmetric about the axis, two
+boxes of one pair that overlap, or a swapped layer that the table lacks
+stop the rule. The findings JSON records the boxes in the pair's window
+(`crossover`, each with its `box` and `swap`), and the Markdown names them.
 
 MAT.a takes each device's bodies as named by the comparer and grows the
 chain through any net that joins exactly two body heads and nothing else,
@@ -140,6 +167,26 @@ the nearest tie box, edge to edge, judged squared in integer dbu against
 5000², and printed in µm with its dx and dy. On our cells every HBT is
 1.340 µm above the strip under the VEE rail.
 
+SPC.a measures the storage pair of a cell that declares one (`storage:
+[QS1, QS2]` in the latch). Each device is found by the names of the
+comparison with the schematic, as for the other rules. Its collector is the
+Metal1 bar of its placed npn13G2 under the kit cell's own C label, 1850 by
+240 dbu and 1010 dbu above the device's origin at R0. The edge distance is
+the least distance between the two bars, and the centre distance runs
+between the centres of their boxes. Both are computed in integer dbu and
+printed in µm to the nm, and the findings JSON (`storage`), the Markdown and
+the marker database carry the two boxes in dbu. The figures are reported
+for information and never judged, so the rule's status is `reported` and it
+never fails a run. On the test pair of `tests/storage_pair.py` the line is
+
+    SPC.a storage_pair storage QS1/QS2: edge distance 4.850 µm (dx 4850, dy 0 dbu) (limit none, reported, not judged; 2 collectors examined)
+
+A storage device that the layout lacks is a finding of its own, as for the
+other rules, and then nothing is measured. A storage device that the
+schematic lacks stops the rule, and so does one that LVS names but that is
+no placement of the kit's npn13G2 (a flattened HBT has no C bar of the
+kit). A cell without `storage` has no subject.
+
 ## The gdstk recomputation
 
 `crosscheck/symmetry.py` recomputes SYM.a with gdstk and nothing of the
@@ -166,6 +213,20 @@ them has no window: the script says so in one line,
 and counts it as a failed check, never as a pass.
 Exit 0 when its own checks pass, 1 when one fails, 2 when it cannot run.
 
+Crossovers come from the table. The script checks that the findings' window
+records the same boxes and layers, that each box is its own mirror image
+about the pair's axis and that no two overlap, and then swaps the two layers
+inside each box as the deck does.
+
+`crosscheck/spacing.py` recomputes SPC.a in the same way and takes the same
+arguments. From the findings it reads the storage pair's collector boxes and
+missing names, never a distance. It checks on its own that each box is
+exactly the Metal1 polygon under the C label of one placement of the kit's
+npn13G2 (at any depth and in any orientation), and that the two boxes
+belong to two placements. It then computes both distances from those bars
+in integer dbu. A pair that lost a device is not measured, and the script
+counts that as a failed check.
+
 `tests/test_crosscheck.py` runs the deck and the script on every drawn cell
 and on every damaged copy of `tests/cases/qa/` and requires the same areas,
 to the dbu², for every pair and layer and for the whole cell. On the copies
@@ -173,6 +234,13 @@ whose unit was nudged, lengthened or turned, the script's mirror check
 fails as well, and on the flattened npn13G2 its device check does, which
 SYM.a alone (XOR 0) does not see. On the copy without Q5 and Q6 its window
 check fails with the line above; the deck has no XOR for that pair either.
+It also requires the same areas on a storage pair drawn with klayout.db
+(`tests/storage_pair.py`) whose crossover is true, drawn as a plain mirror
+image, undeclared, with a Via2 off by one grid step, or with its box one
+grid step too small. `tests/test_qa_spacing.py` requires the same
+collector boxes and distances, to the dbu, on that pair in several
+placements, including one collector moved one grid step away from the
+other or toward it, which changes each distance by exactly 5 dbu.
 
 ## The kit's libraries
 
@@ -194,6 +262,7 @@ subject there:
 | MAT.a | resistor bodies grouped by type and W only; the spread of L, the segment counts and the orientations are reported with each group's size |
 | RAIL.a | each supply rail, as for the bias rail, and the boundary's height against the row height |
 | NX.a | no subject: a kit library declares no pairs |
+| SPC.a | no subject: a kit library declares no storage pair |
 | PTAP.a, HBT.a | every HBT; no subject in a cell without one |
 
 Grouping by W alone is deliberate: groups formed by W, L and orientation

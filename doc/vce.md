@@ -52,29 +52,81 @@ well) keeps the 1.4 V ceiling. A corner that is not the specification's fails.
 
 Each cell has a fixture (`FIXTURES` in `vce.py`): the cells it needs beside it, its
 states, and the deck lines that place it as `Xdut` in one state. Each state is one
-ngspice run of one `op` on one thread (`OMP_NUM_THREADS=1`, `set num_threads=1`).
-Before its values are read, the operating point must show the state: v(VCC) at
-`$SIGNOFF_VDD` within 1 mV, and for each `(hi, lo, volts)` of the state's record,
-v(hi) - v(lo) >= volts. A run fails when ngspice exits non-zero, when its log has an
-error, `failed`, `aborted`, `no convergence`, `timestep too small` or `iteration
-limit`, or when it writes no raw file. A failed gmin stepping that a later stepping
-completes does not void the run, because ngspice goes on from dynamic to true gmin
-stepping and then to source stepping.
+ngspice run of one `op` (one transient for the latch) on one thread
+(`OMP_NUM_THREADS=1`, `set num_threads=1`). Before its values are read, the operating
+point must show the state: v(VCC) at `$SIGNOFF_VDD` within 1 mV, and for each `(hi, lo,
+volts)` of the state's record, v(hi) - v(lo) >= volts. A run fails when ngspice exits
+non-zero, when its log has an error, `failed`, `aborted`, `no convergence`, `timestep
+too small` or `iteration limit`, or when it writes no raw file. A failed gmin stepping
+that a later stepping completes does not void the run, because ngspice goes on from
+dynamic to true gmin stepping and then to source stepping.
 
 | cell | surroundings | states |
 |---|---|---|
 | `gripe_bias_1` | 0.5 mA from VCC into IREF, VB loaded by `gripe_efbuf_1` (A = VCC - 0.04 V, A_N = VCC - 0.33 V, the `cml` pair), as in the `bias_mirror` bench | `load1`: one load; `load8`: eight loads |
 | `gripe_efbuf_1` | VB from `gripe_bias_1` fed 0.5 mA from VCC into IREF | `A_high`: A = VCC - 0.04 V, A_N = VCC - 0.33 V; `A_low`: the reverse (the table's `levels.cml`). Confirmed by v(A) - v(A_N) >= 0.287 V and v(Y) - v(Y_N) >= 0.145 V (reversed for `A_low`) |
 | `gripe_chef_1` | driven by a `gripe_efbuf_1` (`xdrv`) whose inputs sit at the `cml` levels, loaded by a `gripe_efbuf_1` (`xload`), every tail biased by `gripe_bias_1` fed 0.5 mA | `A_high` and `A_low` of the driver's input. Confirmed by v(A) - v(A_N) >= 0.261 V and v(Y) - v(Y_N) >= 0.145 V (reversed for `A_low`) |
+| `gripe_dlatch_1` | clocked by a `gripe_efbuf_1` (`Xclk`) whose inputs sit at the `cml` levels, D and D_N at the `cml` levels, VB from `gripe_bias_1` fed 0.5 mA | six states written by a clock edge in a transient (The latch's states, below). Confirmed by v(Q) - v(Q_N) >= 0.145 V, v(CLK) - v(CLK_N) >= 0.145 V and v(D) - v(D_N) >= 0.287 V, each reversed as the state has it |
 
 The bias cell has one input state (IREF = 0.5 mA). Its load count sets QH's current
 (0.269 mA at ss with one load, 0.327 mA with eight: Sizing of the bias cell and the EF
 buffer, Results), so both ends of the one-to-eight range of `bias_mirror` are states.
 
-A cell that stores (the latch) is to write each state by a clock edge in a transient,
-in both clock phases, and give a state record (for instance `("q", "q_n", 0.2)`) that
-the operating point must show. `confirm_state` is that check, and
-`tests/cases/vce/latch_not_written.raw` is a state that was not written.
+The latch has no operating point of its own in the hold phase, so its states are
+written in a transient (below). `tests/cases/vce/latch_not_written.raw` is a state
+that was not written, which `confirm_state` catches.
+
+### The latch's states
+
+`gripe_dlatch_1` is clocked as in a block, by a `gripe_efbuf_1` (`Xclk`) whose inputs
+are driven at the `cml` pair, and D and D_N are driven at exactly the `cml` pair. VB
+comes from `gripe_bias_1` fed 0.5 mA. With CLK and CLK_N driven directly at the `ef`
+pair (0.2 V apart), the off clock devices leaked 24 uA each at ss on the schematic
+(state `q1_transparent`), and the off storage device QS1 then conducted 47 uA at a VCE
+of 0.29 V, under the floor. Through the EF buffer they leak 2.3 uA.
+
+Each state is one transient of its own, and each is written by a clock edge. The
+latch starts transparent with D opposite to the value, so Q starts opposite. The clock
+goes to hold at 200 ps and D takes the value at 400 ps, and the edge back to
+transparent at 600 ps writes it. A hold state returns to hold at 800 ps, and for D
+opposite D changes back at 1000 ps. Every edge is a 20 ps ramp.
+
+| state | clock at the end | D at the end | Q |
+|---|---|---|---|
+| `q1_transparent`, `q0_transparent` | transparent (CLK above CLK_N) | the value | the value |
+| `q1_hold_d1`, `q0_hold_d0` | hold (CLK_N above CLK) | equal to Q | the value |
+| `q1_hold_d0`, `q0_hold_d1` | hold | opposite to Q | the value |
+
+A device that takes the 3 mA tail warms for tens of ns after its edge (rth x cth of
+an npn13G2 at Nx = 1 is about 5 ns), and its VCE falls as it warms. At ss the on
+storage device read 0.561 V 1 ns after the writing edge and 0.551 V after 50 ns. Each
+transient therefore runs 80 ns past its last edge with a 50 ps step limit, and only
+its last 2 ns are saved (`tran 50p STOP STOP-2n 50p`, then `write`). `gripe/spice/op.py` reads the raw
+file as strictly as an operating point and takes its last point. When ngspice reaches
+that point by a step under half the step limit, the point before it is taken instead:
+on the extracted latch at ss such a last step (18.5 ps after 50 ps steps) moved Q by
+26 uV and Q_N by 34 uV, while the 40 points before it lay within 0.5 uV of each other. The state must show
+v(Q) - v(Q_N) of the right sign and at least half the `cml` swing, the clock phase
+(v(CLK) - v(CLK_N) at least half the swing), and D at 0.99 of the swing. The VCE of
+every device may then move by at most 50 uV over the saved 2 ns, or the state is
+not settled and the run fails (the schematic moved at most 30 uV, at ss 3.465 V). The
+values are judged as those of any operating point. Each raw file is about 0.3 MB, and
+the six states take about 14 s at one corner and supply.
+
+On the schematics (`signoff sim signoff/gripe.toml dlatch_vce --schematic --corner
+tt|ss`), no device was flagged. The worst devices are those of `q1_*`, and their
+mirror images in `q0_*` read the same to 0.1 mV.
+
+| case | vce_max_v | vce_min_v | on data device |
+|---|---:|---:|---:|
+| tt 3.3 V | 1.1874 (XQK2A, q1_transparent) | 0.6101 (XQS1, q1_hold_d1) | 0.6483 (XQD1) |
+| ss 3.135 V | 1.1153 (XQK2A, q1_transparent) | 0.5507 (XQS1, q1_hold_d1) | 0.5857 (XQD1) |
+| tt 3.465 V | 1.1876 (XQK2A, q1_transparent) | 0.6094 (XQS1, q1_hold_d1) | 0.6477 (XQD1) |
+| ss 3.465 V | 1.1505 (XQTA, q1_hold_d1) | 0.5498 (XQS1, q1_hold_d1) | 0.5847 (XQD1) |
+
+The on storage device sits at VBE - I RL and the on data device at VBE + 0.04 V - I RL
+(I = 3 mA, RL = 121 ohm), so the least margin to the 0.5 V floor is the storage
+device's, 50 mV at ss.
 
 ## Output
 
@@ -93,7 +145,7 @@ whose command exits non-zero, so a finding does not change the status.
 
 ## How to run
 
-Under sign-off it runs as the benches `bias_vce`, `efbuf_vce` and `chef_vce` of
+Under sign-off it runs as the benches `bias_vce`, `efbuf_vce`, `chef_vce` and `dlatch_vce` of
 `signoff/gripe.toml`. Each bench's cell list brings in the other cells of the fixture,
 so `$SIGNOFF_NETLIST` holds them all:
 
@@ -174,8 +226,9 @@ Y_N to its RCT (15.0 to 16.0 ohm, 7.5 to 8.0 mV). The least margin is the floor 
 
 ## Tests
 
-`python3 -m pytest -q tests/test_vce.py tests/test_schematic.py` runs 63 tests (52 and
-11), in about 5 s here. Three of them run ngspice. Cases are in `tests/cases/vce/` and
+`python3 -m pytest -q tests/test_vce.py tests/test_schematic.py` runs 78 tests (67 and
+11), in about 25 s here. Six of them run ngspice, and the three latch runs take most
+of the time. Cases are in `tests/cases/vce/` and
 `tests/cases/schematic/`, and the hand-made operating points are written in the form
 ngspice writes.
 
@@ -192,6 +245,7 @@ ngspice writes.
 | output | the CSV's header and first row |
 | against a second calculation | `test_extracted_vce_against_hand` and `test_schematic_against_sizing` (above) |
 | chain | a member's rows are named INSTANCE.DEVICE and read its own nodes; the deck places every member once; on the schematics at tt the printed figures are the greatest VCE and the least conducting VCE over every member |
+| latch | `tran_settled.raw` and `tran_unsettled.raw`: a VCE that moves 49 uV over the saved points stands and 51 uV fails, the greatest in the middle; `tran_nan.raw`, `tran_time.raw` (time going back), `tran_short.raw`, `tran_garbled.raw`, an operating point read as a transient and a transient read as an operating point fail; every state is written by a clock edge after D takes its value; with ngspice at tt, a writing edge that never comes is caught (a hold and a transparent state), both stored values read as written (the on storage or data device takes the tail), and the on devices' VCE against VBE + 0.04 V - I RL and VBE - I RL within 40 mV |
 | schematic reader (`test_schematic.py`) | the connections of a small cell; an unparsed line, a missing file, another cell, a table device missing, a device not in the table, bodies not in series, a bare SPICE element, an npn13G2 without its substrate node and a wrong segment count fail; the three library schematics match the table |
 
 ## The slice's chain (`--chain`)

@@ -1,6 +1,6 @@
 # GRIPE figures
 
-These figures were read at commit 5a52c62 from the sign-off run gripe of 2026-12-20 19:30 UTC (signoff 1.6c), whose verdict is OPEN.
+These figures were read at commit c28de98 plus uncommitted changes from the sign-off run gripe of 2026-12-20 21:38 UTC (signoff 1.6c), whose verdict is OPEN.
 
 ## gripe_bias_1
 
@@ -72,16 +72,16 @@ Liberty delay at the middle point of each table:
 
 ## gripe_dlatch_1
 
-No area: report.json has none for this cell.
+Area 1378.944 um2 (the drawn layout, at every corner).
 
 | Row | What | tt | ss | Limit | Margin | Status |
 |---|---|---|---|---|---|---|
-| dlatch_vce_max | dlatch_vce_max | not measured | not measured | at most 1.4 V |  | not measured |
-| dlatch_vce_max_high_supply | dlatch_vce_max_high_supply | not measured | not measured | at most 1.5 V |  | not measured |
-| dlatch_vce_min | dlatch_vce_min | not measured | not measured | at least 0.5 V |  | not measured |
-| dlatch_toggle | maximum input clock of two latches as a divide-by-two | not measured | not measured | at least 60 GHz |  | not measured |
-| dlatch_swing | dlatch_swing | not measured | not measured | at least 0.5 Vppd |  | not measured |
-| dlatch_toggle_goal | dlatch_toggle_goal | not measured | not measured | at least 100 GHz |  | not measured (stretch) |
+| dlatch_vce_max | dlatch_vce_max | 1.1873 V | 1.1151 V | at most 1.4 V | 0.2127 V | met |
+| dlatch_vce_max_high_supply | dlatch_vce_max_high_supply | 1.1875 V (tt vdd=3.465) | 1.1153 V (ss vdd=3.465) | at most 1.5 V | 0.3125 V | met |
+| dlatch_vce_min | dlatch_vce_min | 0.5961 V | 0.5393 V | at least 0.5 V | 0.0393 V | met |
+| dlatch_toggle | maximum input clock of two latches as a divide-by-two | 83.15 GHz | 62.06 GHz | at least 60 GHz | 2.06 GHz | met |
+| dlatch_swing | dlatch_swing | 0.7339 Vppd | 0.694 Vppd | at least 0.5 Vppd | 0.194 Vppd | met |
+| dlatch_toggle_goal | dlatch_toggle_goal | 83.15 GHz | 62.06 GHz | at least 100 GHz | -37.94 GHz | missed (stretch) |
 | dlatch_qcrit | least critical charge over collector nodes and stored states | not measured | not measured | at least 50 fC |  | not measured (stretch) |
 
 No Liberty entry at tt or ss.
@@ -112,11 +112,6 @@ The kit has no library at our supply, so each of our corners is compared with th
 ## Misses
 
 - chef_gbw_goal (gripe_chef_1): missed (stretch), 254.43 GHz at ss against at least 500 GHz (margin -245.57 GHz)
-- dlatch_vce_max (gripe_dlatch_1): not measured, there is no [[bench]] named dlatch_vce yet
-- dlatch_vce_max_high_supply (gripe_dlatch_1): not measured, there is no [[bench]] named dlatch_vce yet
-- dlatch_vce_min (gripe_dlatch_1): not measured, there is no [[bench]] named dlatch_vce yet
-- dlatch_toggle (gripe_dlatch_1): not measured, there is no [[bench]] named dlatch_toggle yet
-- dlatch_swing (gripe_dlatch_1): not measured, there is no [[bench]] named dlatch_toggle yet
-- dlatch_toggle_goal (gripe_dlatch_1): not measured (stretch), there is no [[bench]] named dlatch_toggle yet
+- dlatch_toggle_goal (gripe_dlatch_1): missed (stretch), 62.06 GHz at ss against at least 100 GHz (margin -37.94 GHz)
 - dlatch_qcrit (gripe_dlatch_1): not measured (stretch), there is no [[bench]] named dlatch_seu yet
 - gripe_dlatch_1: no Liberty entry at tt or ss

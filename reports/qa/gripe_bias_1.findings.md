@@ -9,6 +9,7 @@
 | HBT.a | pass | 2 TRANS regions | 0 |
 | RAIL.a | pass | 1 rails | 0 |
 | PTAP.a | pass | 2 HBTs | 0 |
+| SPC.a | no subject: no storage pair is declared | 0 collectors | 0 |
 
 ## HBT.a
 

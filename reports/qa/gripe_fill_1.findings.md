@@ -9,6 +9,7 @@
 | HBT.a | no subject: the cell has no HBT | 0 TRANS regions | 0 |
 | RAIL.a | pass | 1 rails | 0 |
 | PTAP.a | no subject: the cell has no HBT | 0 HBTs | 0 |
+| SPC.a | no subject: no storage pair is declared | 0 collectors | 0 |
 
 ## RAIL.a
 
