@@ -1,11 +1,5 @@
 * gripe_dlatch_1: CML D-latch of the GRIPE CML library (IHP SG13G2)
-* Transparent while CLK is above CLK_N: the data pair QD1/QD2 steers the tail into the loads
-* and Q follows D. While CLK_N is above CLK the cross-coupled storage pair QS1/QS2 holds Q.
-* D, D_N, Q and Q_N are at the `cml` level and CLK, CLK_N at `ef`, one VBE lower, so a
-* divide-by-two feeds Q straight back to D and an EF buffer drives the clock.
-* Each clock device is two units in parallel, placed either side of the centre line.
-* The tail is six units of 0.5 mA biased from VB of gripe_bias_1 (RET* equal its RE);
-* RCT* take up the surplus voltage of each unit.
+* Transparent while CLK is above CLK_N. D and Q are at `cml`, CLK at `ef`.
 * The fourth terminal of npn13G2 and rppd is the substrate, tied to VEE.
 .subckt gripe_dlatch_1 D D_N CLK CLK_N Q Q_N VB VCC VEE
 XRL1 VCC Q_N VEE rppd w=3e-6 l=1.045e-6
@@ -14,10 +8,12 @@ XQD1 Q_N D ed VEE npn13G2 Nx=1
 XQD2 Q D_N ed VEE npn13G2 Nx=1
 XQS1 Q_N Q es VEE npn13G2 Nx=1
 XQS2 Q Q_N es VEE npn13G2 Nx=1
+* each clock device is two units, one either side of the centre line
 XQK1A ed CLK tail VEE npn13G2 Nx=1
 XQK1B ed CLK tail VEE npn13G2 Nx=1
 XQK2A es CLK_N tail VEE npn13G2 Nx=1
 XQK2B es CLK_N tail VEE npn13G2 Nx=1
+* six tail units of 0.5 mA; RET* equal RE of gripe_bias_1, RCT* take up the surplus
 XQTA cta VB eta VEE npn13G2 Nx=1
 XRCTA tail cta VEE rppd w=1e-6 l=2.06e-6
 XRETA eta VEE VEE rppd w=2e-6 l=3.6e-6

@@ -1,13 +1,12 @@
 from __future__ import annotations
 
-import argparse
 import json
 import sys
 from pathlib import Path
 
 import gdstk
 
-from symmetry import CannotRun, _compose, _is_box, box_text, load_cell, load_table, whole
+from symmetry import CannotRun, _compose, _is_box, box_text, command, load_cell, load_table, whole
 
 RULE = "SPC.a"
 
@@ -175,34 +174,7 @@ def run(table_path: Path, findings_path: Path, gds_path: Path, cell_name: str | 
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(
-        prog="crosscheck/spacing.py",
-        description=f"{RULE} recomputed with gdstk. Failed checks and errors go to stderr, one line each.")
-    ap.add_argument("--table", required=True, type=Path, help="the rule table (rules/gripe.yaml)")
-    ap.add_argument("--findings", required=True, type=Path, help="the deck's CELL.findings.json")
-    ap.add_argument("--cell", help="the cell (default: the GDS's only top cell)")
-    ap.add_argument("--out", type=Path, help="write the JSON here (default: stdout)")
-    ap.add_argument("gds", type=Path)
-    args = ap.parse_args(argv)
-    try:
-        out = run(args.table, args.findings, args.gds, args.cell)
-    except CannotRun as e:
-        print(f"crosscheck {RULE}: cannot run: {e}", file=sys.stderr)
-        return 2
-    # a crash is a run that could not be made, never a failed check
-    except Exception as e:
-        print(f"crosscheck {RULE}: cannot run: {type(e).__name__}: {e}", file=sys.stderr)
-        return 2
-    text = json.dumps(out, indent=1) + "\n"
-    if args.out:
-        args.out.parent.mkdir(parents=True, exist_ok=True)
-        args.out.write_text(text)
-    else:
-        sys.stdout.write(text)
-    for c in out["checks"]:
-        if not c["passed"]:
-            print(f"crosscheck {RULE} {out['cell']} {c['check']}: {c['detail']}", file=sys.stderr)
-    return out["exit"]
+    return command(RULE, "crosscheck/spacing.py", run, argv)
 
 
 if __name__ == "__main__":

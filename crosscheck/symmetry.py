@@ -478,10 +478,12 @@ def run(table_path: Path, findings_path: Path, gds_path: Path, cell_name: str | 
     return out
 
 
-def main(argv=None) -> int:
+def command(rule, prog, run_fn, argv=None) -> int:
+    """The command line of a recomputation: run_fn(table, findings, gds, cell)
+    returns its JSON with the checks and the exit code."""
     ap = argparse.ArgumentParser(
-        prog="crosscheck/symmetry.py",
-        description=f"{RULE} recomputed with gdstk. Failed checks and errors go to stderr, one line each.")
+        prog=prog,
+        description=f"{rule} recomputed with gdstk. Failed checks and errors go to stderr, one line each.")
     ap.add_argument("--table", required=True, type=Path, help="the rule table (rules/gripe.yaml)")
     ap.add_argument("--findings", required=True, type=Path, help="the deck's CELL.findings.json")
     ap.add_argument("--cell", help="the cell (default: the GDS's only top cell)")
@@ -489,13 +491,13 @@ def main(argv=None) -> int:
     ap.add_argument("gds", type=Path)
     args = ap.parse_args(argv)
     try:
-        out = run(args.table, args.findings, args.gds, args.cell)
+        out = run_fn(args.table, args.findings, args.gds, args.cell)
     except CannotRun as e:
-        print(f"crosscheck {RULE}: cannot run: {e}", file=sys.stderr)
+        print(f"crosscheck {rule}: cannot run: {e}", file=sys.stderr)
         return 2
     # a crash is a run that could not be made, never a failed check
     except Exception as e:
-        print(f"crosscheck {RULE}: cannot run: {type(e).__name__}: {e}", file=sys.stderr)
+        print(f"crosscheck {rule}: cannot run: {type(e).__name__}: {e}", file=sys.stderr)
         return 2
     text = json.dumps(out, indent=1) + "\n"
     if args.out:
@@ -505,8 +507,12 @@ def main(argv=None) -> int:
         sys.stdout.write(text)
     for c in out["checks"]:
         if not c["passed"]:
-            print(f"crosscheck {RULE} {out['cell']} {c['check']}: {c['detail']}", file=sys.stderr)
+            print(f"crosscheck {rule} {out['cell']} {c['check']}: {c['detail']}", file=sys.stderr)
     return out["exit"]
+
+
+def main(argv=None) -> int:
+    return command(RULE, "crosscheck/symmetry.py", run, argv)
 
 
 if __name__ == "__main__":

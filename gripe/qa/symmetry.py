@@ -1,10 +1,6 @@
 """SYM.a: each declared pair against its mirror image, layer by layer.
-
-The window is every present unit's footprint of the pair with its mirror
-image, and the pair's crossover boxes. The figure is the XOR area left of
-the axis: a body of height h nudged by one step s gives s * h on each side
-of the nudge, 2 * s * h. Inside a crossover box each of its two layers is
-compared with the mirror image of the other."""
+Inside a crossover box each of its two layers is compared with the mirror
+image of the other."""
 from __future__ import annotations
 
 import klayout.db as db

@@ -5,7 +5,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -305,22 +304,13 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m gripe.spice.toggle",
                                  description="highest clock of two gripe_dlatch_1 as a "
                                              "divide-by-two, and their swing")
-    ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    ap.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
-    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    vce.bench_options(ap)
     a = ap.parse_args(argv)
     try:
-        for opt, env in (("netlist", "SIGNOFF_NETLIST"), ("header", "SIGNOFF_HEADER"),
-                         ("dir", "SIGNOFF_DIR"), ("vdd", "SIGNOFF_VDD"),
-                         ("corner", "SIGNOFF_CORNER")):
-            if not getattr(a, opt):
-                raise ToggleError(f"(arguments): no --{opt} and no ${env}")
         try:
-            vdd = float(a.vdd)
-        except ValueError:
-            raise ToggleError(f"(arguments): supply {a.vdd!r} is not a number") from None
+            vdd = vce.bench_supply(a)
+        except vce.VceError as e:
+            raise ToggleError(str(e)) from None
         bench = Bench(a.netlist, a.header, a.dir, vdd)
         print(f"divide-by-two of gripe_dlatch_1 at {a.corner} {vdd:g} V, "
               f"swing at least {bench.st.swing_min:g} Vppd")

@@ -622,6 +622,30 @@ def run(cell, netlist, header, rundir, vdd, corner, out=print, chain=False):
     return rows, vmax, vmin
 
 
+# COMMAND LINE
+
+# A bench command's inputs, each by default from sign-off's variable.
+BENCH_INPUTS = (("netlist", "SIGNOFF_NETLIST"), ("header", "SIGNOFF_HEADER"), ("dir", "SIGNOFF_DIR"),
+                ("vdd", "SIGNOFF_VDD"), ("corner", "SIGNOFF_CORNER"))
+
+
+def bench_options(ap):
+    for opt, env in BENCH_INPUTS:
+        ap.add_argument(f"--{opt}", default=os.environ.get(env))
+
+
+def bench_supply(a):
+    """The supply of parsed bench options; VceError names an input that is
+    missing or a supply that is no number."""
+    for opt, env in BENCH_INPUTS:
+        if not getattr(a, opt):
+            raise VceError(f"(arguments): line 0: no --{opt} and no ${env}")
+    try:
+        return float(a.vdd)
+    except ValueError:
+        raise VceError(f"(arguments): line 0: supply {a.vdd!r} is not a number") from None
+
+
 # Exit 0 when the check ran, whatever it flagged: the specification's rows
 # judge the printed figures. Exit 2 when it cannot run.
 def main(argv=None):
@@ -630,21 +654,10 @@ def main(argv=None):
     ap.add_argument("cell")
     ap.add_argument("--chain", action="store_true",
                     help="judge every cell of the fixture's chain, not the cell alone")
-    ap.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    ap.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    ap.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
-    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    bench_options(ap)
     a = ap.parse_args(argv)
     try:
-        for opt, env in (("netlist", "SIGNOFF_NETLIST"), ("header", "SIGNOFF_HEADER"),
-                         ("dir", "SIGNOFF_DIR"), ("vdd", "SIGNOFF_VDD"), ("corner", "SIGNOFF_CORNER")):
-            if not getattr(a, opt):
-                raise VceError(f"(arguments): line 0: no --{opt} and no ${env}")
-        try:
-            vdd = float(a.vdd)
-        except ValueError:
-            raise VceError(f"(arguments): line 0: supply {a.vdd!r} is not a number") from None
+        vdd = bench_supply(a)
         run(a.cell, a.netlist, a.header, a.dir, vdd, a.corner, chain=a.chain)
     except (VceError, oplib.OpError, table.TableError) as e:
         print(f"vce: cannot run: {e}", file=sys.stderr)
