@@ -134,7 +134,10 @@ Review of the plan (operation O, limits and errors L, budgets B)
      - medium
      - Run counts are in the table's ``runs``: a 3 by 3 delay grid, 15
        ngspice runs a corner, one thread a run, the pool sized to the cores
-       the process may use. The upset study is not built yet.
+       the process may use. The latch's toggle bench is 13 runs a corner
+       (the bracket, ``runs.bisection_steps`` and the swing's clock, each of
+       ``runs.toggle``'s 48 clock periods), and its VCE bench six transients
+       a corner and supply. The upset study is not built yet.
      - CI's time on two cores in each closing note.
    * - B2
      - A fault that patches the table re-characterises everything.

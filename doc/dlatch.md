@@ -34,7 +34,10 @@ the `ef` pair (0.2 V each side), the second latch loaded by a gripe_efbuf_1.
 
 1. The starting point of the plan (2 mA, 150 ohm) toggles to about 80 GHz at ss with only
    0.40 Vppd. We took a 3 mA tail instead, which needs loads of about 120 ohm for the same
-   single-ended swing.
+   single-ended swing. The layout allowance was the CHEF's measured loss, 15 to 25 % of its
+   bandwidth (The CHEF stage, Layout allowance), so the schematic had to divide at
+   60 / 0.75 = 80 GHz at ss and keep 0.5 Vppd there. With RL = 127 ohm (l = 1.2 um) it kept
+   0.620 Vppd at 80 GHz and 0.508 Vppd at 100 GHz.
 2. The `cml` level asks for a 0 at most VCC - 0.33 V at tt and ss, so the static swing must be
    over 0.33 V at tt. The VCE floor asks the opposite of the on storage device, whose VCE is
    its VBE less the swing. At ss its VBE at 2.9 mA is 0.93 V, so the swing must stay under
