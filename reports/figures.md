@@ -1,6 +1,6 @@
 # GRIPE figures
 
-These figures were read at commit c28de98 plus uncommitted changes from the sign-off run gripe of 2026-12-20 21:38 UTC (signoff 1.6c), whose verdict is OPEN.
+These figures were read at commit 9413140 from the sign-off run gripe of 2026-12-20 21:56 UTC (signoff 1.6c), whose verdict is OPEN.
 
 ## gripe_bias_1
 
