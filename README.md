@@ -43,11 +43,12 @@ corners against the specification, beside four of the kit's CMOS cells.
 | `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad` | sign-off, benches, the routed block |
 
 On two cores, from a clean clone (`taskset -c 0,1 bash .ci/run`, commit
-f25606c), `make test` took 4 min 58 s and the whole CI run 10 min 30 s. Most
+75fe120), `make test` took 7 min 27 s and the whole CI run 15 min 1 s. Most
 of the tests' time goes to the damaged copies of `tests/cases/qa`, each
-built and judged in a copy of the project. The characterisation alone
-(`make liberty`: extraction and both corners), run again in that clone on the
-same two cores, took 33 s.
+built and judged in a copy of the project, and to the latch's toggle and
+VCE tests, which run ngspice. The characterisation alone (`make liberty`:
+extraction and both corners), run in a clean clone of f25606c on the same
+two cores, took 33 s.
 
 ## Sign-off
 
