@@ -6,7 +6,8 @@ from pathlib import Path
 
 import gdstk
 
-from symmetry import CannotRun, _compose, _is_box, box_text, command, load_cell, load_table, whole
+from symmetry import (CannotRun, _compose, _is_box, box_text, command, load_cell, load_rule,
+                      load_table, whole)
 
 RULE = "SPC.a"
 
@@ -15,20 +16,7 @@ RULE = "SPC.a"
 def load_storage(path: Path, cell: str):
     """The deck's storage record: devices, missing names and collector boxes
     (never a distance). None when the deck found no subject."""
-    try:
-        data = json.loads(path.read_text())
-    except OSError as e:
-        raise CannotRun(f"{path}: cannot read the findings: {e.strerror}") from None
-    except ValueError as e:
-        raise CannotRun(f"{path}: the findings are not JSON: {e}") from None
-    if not isinstance(data, dict) or not isinstance(data.get("rules"), dict):
-        raise CannotRun(f"{path}: the findings have no rules")
-    if data.get("cell") != cell:
-        raise CannotRun(f"{path}: the findings are of cell {data.get('cell')!r}, not {cell}")
-    spc = data["rules"].get(RULE)
-    if not isinstance(spc, dict):
-        raise CannotRun(f"{path}: the findings have no {RULE}")
-    record = spc.get("storage")
+    record = load_rule(path, cell, RULE).get("storage")
     if record is None:
         return None
     try:

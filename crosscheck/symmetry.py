@@ -72,7 +72,8 @@ def members(cdef: dict, side: str) -> set:
 
 
 # FINDINGS
-def load_windows(path: Path, cell: str):
+def load_rule(path: Path, cell: str, rule: str) -> dict:
+    """One rule's record of the deck's findings of a cell."""
     try:
         data = json.loads(path.read_text())
     except OSError as e:
@@ -83,10 +84,14 @@ def load_windows(path: Path, cell: str):
         raise CannotRun(f"{path}: the findings have no rules")
     if data.get("cell") != cell:
         raise CannotRun(f"{path}: the findings are of cell {data.get('cell')!r}, not {cell}")
-    sym = data["rules"].get(RULE)
-    if not isinstance(sym, dict):
-        raise CannotRun(f"{path}: the findings have no {RULE}")
-    windows = sym.get("windows")
+    record = data["rules"].get(rule)
+    if not isinstance(record, dict):
+        raise CannotRun(f"{path}: the findings have no {rule}")
+    return record
+
+
+def load_windows(path: Path, cell: str):
+    windows = load_rule(path, cell, RULE).get("windows")
     if windows is None:
         return None
     if not isinstance(windows, list):
