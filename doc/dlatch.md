@@ -43,7 +43,8 @@ the `ef` pair (0.2 V each side), the second latch loaded by a gripe_efbuf_1.
    its VBE less the swing. At ss its VBE at 2.9 mA is 0.93 V, so the swing must stay under
    0.43 V at ss. With RL = 127 ohm (l = 1.2 um) the swing was 0.378 V at tt and 0.405 V at
    ss, and the on storage device sat at 0.531 V. We shortened RL to l = 1.13 um, for 0.360 V
-   at tt (30 mV of margin on the level) and 0.383 V at ss (about 50 mV more VCE).
+   at tt (30 mV of margin on the level) and 0.383 V at ss, where `signoff sim
+   signoff/gripe.toml dlatch_vce --schematic` put the on storage device at 0.551 V.
 3. Driven straight with the `ef` pair, the off clock devices leak 24 uA each at ss (the pair
    sees only 0.2 V, and 43 mV of it drops in re at 1.5 mA). A storage or data device then
    carries about 48 uA at a VCE near 0.3 V, which counts as conducting. Through a
@@ -57,8 +58,11 @@ the `ef` pair (0.2 V each side), the second latch loaded by a gripe_efbuf_1.
 ## Layout
 
 The cell is 127.68 um wide. From the centre line outward each half holds the storage
-device (flipped, base up), the data device, the load, the two clock units and three tail
-units. The storage pair shares its substrate rings across the centre line.
+device, the data device, the load, the two clock units and three tail units. The storage
+pair shares its substrate rings across the centre line. The storage and data devices are
+flipped (base up, collector bar down), and a Metal1 band from the VEE rail's spacing to the
+top of the low band joins both collector bars to the bottom head of their load with no via
+(see Extracted).
 
 The storage pair's bases cross over to the far side's output above the pair. QS1's base
 (net Q) rises through a Via1 and Via2 stack, runs on Metal2 up to the output track and across
@@ -83,7 +87,9 @@ The extraction put 37 ohm between each load and its collectors (the router's 0.2
 its Metal2 risers and single vias), which drops 110 mV at 3 mA, all of it off the VCE of the
 device that takes the tail. The data device is now flipped like the storage device, so both
 collector bars face the low band, and a Metal1 band 0.45 um high joins them to the bottom
-head of their load with no via. That left 12 ohm and put dlatch_vce_min at 0.518 V (ss) and
+head of their load with no via. Sign-off's pex notes that Magic extracts no resistance in the
+wires to an npn13G2, so the figures below do not hold the band's last stretch into each
+collector bar. That left 12 ohm and put dlatch_vce_min at 0.518 V (ss) and
 0.575 V (tt), with Q's 0 at VCC - 0.396 V at tt, 66 mV inside the `cml` level. We then
 shortened RL from l = 1.13 um to 1.045 um to share the margin between the level and the VCE
 floor. `signoff sim signoff/gripe.toml dlatch_vce` and `dlatch_toggle` on that copy gave
@@ -92,8 +98,8 @@ at ss (62.79 GHz before).
 
 ## Results
 
-From the whole sign-off that `make` ran on the working tree of this change
-(2026-12-20 21:38 UTC, `build/signoff/gripe/spec/values.csv`), extracted cells:
+From the whole sign-off that CI ran on a clean clone of commit 1725601 (two cores),
+extracted cells:
 
 | row | tt | ss | limit |
 |---|---:|---:|---|
@@ -104,14 +110,21 @@ From the whole sign-off that `make` ran on the working tree of this change
 | dlatch_vce_min | 0.5961 V | 0.5393 V | at least 0.5 V |
 | dlatch_toggle_goal (stretch) | 83.15 GHz | 62.06 GHz | at least 100 GHz, missed |
 
-The least VCE is the on storage device's in a hold state. At ss the bisection passed
+The least VCE is the on storage device's in a hold state.
+
+fmax was compared once with a second method on these extracted netlists: the plain deck
+of `tests/test_toggle.py::test_fmax_against_meas_deck` (`tests/cases/toggle/divider_meas.sp`,
+whose crossings and swings ngspice measures) run by hand at 0.98 and 1.02 times fmax. It
+divided with 0.5157 Vppd at 60.82 GHz and failed on swing (0.4802 Vppd) at 63.30 GHz at ss,
+and divided with 0.5112 Vppd at 81.49 GHz and failed on swing (0.4876 Vppd) at 84.81 GHz at
+tt. The test itself makes the same comparison on the schematics. At ss the bisection passed
 62.06 GHz with 0.5006 Vppd and failed 62.24 GHz on swing (0.4981 Vppd). At 65.03 GHz the
 output no longer divided. The toggle bench clocks the divider through an extracted
 gripe_efbuf_1, whose 1 mA pull-downs drive the clock bases and the two clock tracks of both
-latches (in each latch CLK carries 12.1 fF of wiring, 9.2 fF of it to CLK_N). With an ideal sine clock between
-the `ef` pair, the first layout divided to 75 GHz at ss where the EF-driven bench found
-62.79 GHz, so the clock drive takes most of the margin. A stronger clock buffer, or clock
-units nearer the centre line, is the next step toward the 100 GHz goal.
+latches (in each latch CLK carries 12.1 fF of wiring, 9.2 fF of it to CLK_N). On the first
+layout an ideal sine clock between the `ef` pair divided to 75 GHz at ss, where the EF-driven
+bench found 64.66 GHz, so the clock drive takes much of the margin. A stronger clock buffer,
+or clock units nearer the centre line, is the next step toward the 100 GHz goal.
 
 SPC.a reports 3.950 um between the storage collector bars' edges and 5.800 um between their
 centres (`reports/qa/gripe_dlatch_1.findings.md`), since the two devices share their rings
