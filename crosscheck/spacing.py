@@ -4,9 +4,7 @@ import json
 import sys
 from pathlib import Path
 
-import gdstk
-
-from symmetry import (CannotRun, _compose, _is_box, box_text, command, load_cell, load_rule,
+from symmetry import (CannotRun, _is_box, box_text, command, hbt_references, load_cell, load_rule,
                       load_table, whole)
 
 RULE = "SPC.a"
@@ -31,26 +29,16 @@ def load_storage(path: Path, cell: str):
 
 
 # LAYOUT
-def collector_bars(cell, hbt_cell: str, metal, text, outer=((0.0, 0.0), 0.0, 1.0, False)):
+def collector_bars(cell, hbt_cell: str, metal, text):
     """Every placement of the kit's HBT cell at any depth: its origin, the
     count of its own C labels and its Metal1 polygons under them."""
     out = []
-    for ref in cell.references:
-        if isinstance(ref.cell, str):
-            raise CannotRun(f"{cell.name}: a reference to {ref.cell}, which the GDS does not hold")
-        instance = ref.copy()
-        for one in [instance] + instance.apply_repetition():
-            where = _compose(outer, (one.origin, one.rotation, one.magnification, one.x_reflection))
-            if one.cell.name != hbt_cell:
-                out += collector_bars(one.cell, hbt_cell, metal, text, where)
-                continue
-            placed = gdstk.Reference(one.cell, where[0], rotation=where[1], magnification=where[2],
-                                     x_reflection=where[3])
-            labels = [lb.origin for lb in placed.get_labels(depth=None, layer=text[0], texttype=text[1])
-                      if lb.text == "C"]
-            bars = [p for p in placed.get_polygons(depth=None, layer=metal[0], datatype=metal[1])
-                    if any(p.contain(xy) for xy in labels)]
-            out.append({"origin": where[0], "labels": len(labels), "bars": bars})
+    for placed, where in hbt_references(cell, hbt_cell):
+        labels = [lb.origin for lb in placed.get_labels(depth=None, layer=text[0], texttype=text[1])
+                  if lb.text == "C"]
+        bars = [p for p in placed.get_polygons(depth=None, layer=metal[0], datatype=metal[1])
+                if any(p.contain(xy) for xy in labels)]
+        out.append({"origin": where[0], "labels": len(labels), "bars": bars})
     return out
 
 

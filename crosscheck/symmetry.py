@@ -265,10 +265,10 @@ def _compose(outer, inner):
     return origin, rot + (-irot if refl else irot), mag * imag, refl != irefl
 
 
-def placements(cell, hbt_cell: str, trans_layer, outer=((0.0, 0.0), 0.0, 1.0, False)):
-    """Every placement of the kit's HBT cell at any depth: (its TRANS
-    polygons, its bounding box, its origin)."""
-    out = []
+def hbt_references(cell, hbt_cell: str, outer=((0.0, 0.0), 0.0, 1.0, False)):
+    """Every placement of the kit's HBT cell at any depth, as a reference in
+    the top cell's frame with its composed (origin, rotation, magnification,
+    reflection)."""
     for ref in cell.references:
         if isinstance(ref.cell, str):
             raise CannotRun(f"{cell.name}: a reference to {ref.cell}, which the GDS does not hold")
@@ -276,13 +276,20 @@ def placements(cell, hbt_cell: str, trans_layer, outer=((0.0, 0.0), 0.0, 1.0, Fa
         for one in [instance] + instance.apply_repetition():
             where = _compose(outer, (one.origin, one.rotation, one.magnification, one.x_reflection))
             if one.cell.name == hbt_cell:
-                placed = gdstk.Reference(one.cell, where[0], rotation=where[1], magnification=where[2],
-                                         x_reflection=where[3])
-                (l, b), (r, t) = placed.bounding_box()
-                trans = placed.get_polygons(depth=None, layer=trans_layer[0], datatype=trans_layer[1])
-                out.append((trans, (l, b, r, t), where[0]))
+                yield gdstk.Reference(one.cell, where[0], rotation=where[1], magnification=where[2],
+                                      x_reflection=where[3]), where
             else:
-                out += placements(one.cell, hbt_cell, trans_layer, where)
+                yield from hbt_references(one.cell, hbt_cell, where)
+
+
+def placements(cell, hbt_cell: str, trans_layer):
+    """Every placement of the kit's HBT cell at any depth: (its TRANS
+    polygons, its bounding box, its origin)."""
+    out = []
+    for placed, where in hbt_references(cell, hbt_cell):
+        (l, b), (r, t) = placed.bounding_box()
+        trans = placed.get_polygons(depth=None, layer=trans_layer[0], datatype=trans_layer[1])
+        out.append((trans, (l, b, r, t), where[0]))
     return out
 
 
