@@ -114,17 +114,19 @@ The least VCE is the on storage device's in a hold state.
 
 fmax was compared once with a second method on these extracted netlists: the plain deck
 of `tests/test_toggle.py::test_fmax_against_meas_deck` (`tests/cases/toggle/divider_meas.sp`,
-whose crossings and swings ngspice measures) run by hand at 0.98 and 1.02 times fmax. It
-divided with 0.5157 Vppd at 60.82 GHz and failed on swing (0.4802 Vppd) at 63.30 GHz at ss,
-and divided with 0.5112 Vppd at 81.49 GHz and failed on swing (0.4876 Vppd) at 84.81 GHz at
-tt. The test itself makes the same comparison on the schematics. At ss the bisection passed
-62.06 GHz with 0.5006 Vppd and failed 62.24 GHz on swing (0.4981 Vppd). At 65.03 GHz the
-output no longer divided. The toggle bench clocks the divider through an extracted
-gripe_efbuf_1, whose 1 mA pull-downs drive the clock bases and the two clock tracks of both
-latches (in each latch CLK carries 12.1 fF of wiring, 9.2 fF of it to CLK_N). On the first
-layout an ideal sine clock between the `ef` pair divided to 75 GHz at ss, where the EF-driven
-bench found 64.66 GHz, so the clock drive takes much of the margin. A stronger clock buffer,
-or clock units nearer the centre line, is the next step toward the 100 GHz goal.
+whose crossings and swings ngspice measures), run once outside the tests at 0.98 and 1.02
+times fmax. It divided with 0.5157 Vppd at 60.82 GHz and failed on swing (0.4802 Vppd) at
+63.30 GHz at ss, and divided with 0.5112 Vppd at 81.49 GHz and failed on swing (0.4876 Vppd)
+at 84.81 GHz at tt. The test itself makes the same comparison on the schematics.
+
+At ss the bisection passed 62.06 GHz with 0.5006 Vppd and failed 62.24 GHz on swing
+(0.4981 Vppd). At 65.03 GHz the output no longer divided. The toggle bench clocks the divider
+through an extracted gripe_efbuf_1, whose 1 mA pull-downs drive the clock bases and the two
+clock tracks of both latches (in each latch CLK carries 12.1 fF of wiring, 9.2 fF of it to
+CLK_N). On the first layout an ideal sine clock between the `ef` pair divided to 75 GHz at
+ss, where the EF-driven bench found 64.66 GHz, so the clock drive takes much of the margin.
+A stronger clock buffer, or clock units nearer the centre line, is the next step toward the
+100 GHz goal.
 
 SPC.a reports 3.950 um between the storage collector bars' edges and 5.800 um between their
 centres (`reports/qa/gripe_dlatch_1.findings.md`), since the two devices share their rings
