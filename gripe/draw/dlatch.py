@@ -6,7 +6,8 @@ mirror with the two layers swapped."""
 from __future__ import annotations
 
 from gripe.draw import schematic
-from gripe.draw.route import Pin, RouteError, Router
+from gripe.draw.primitives import NPN_R0
+from gripe.draw.route import Pin, RouteError, Router, tracks
 from gripe.draw.template import Row, half_plan, site_width, unit_output
 from gripe.geometry import box
 
@@ -44,8 +45,6 @@ def crossover_box(row, axis):
 
 def _crossover_y(row):
     """(via y, wire y): the base stacks and the Q/Q_N track."""
-    from gripe.draw.primitives import NPN_R0
-    from gripe.draw.route import tracks
     trans_top = row.b.cy_mx - NPN_R0["TRANS"][1].bottom
     below_vb = [y for y in tracks(row) if y < row.b.vb_y]
     return trans_top + XO_VIA_UP, below_vb[-1]

@@ -6,7 +6,6 @@ from __future__ import annotations
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -47,12 +46,9 @@ class Settings:
 def swing_limit(spec=SPEC) -> float:
     """The least swing of the specification's dlatch_swing row, in Vppd."""
     try:
-        with open(spec, "rb") as f:
-            rows = tomllib.load(f).get("spec", [])
-    except OSError as e:
-        raise ToggleError(f"{spec}: cannot read: {e.strerror}") from None
-    except tomllib.TOMLDecodeError as e:
-        raise ToggleError(f"{spec}: garbled TOML: {e}") from None
+        rows = char._toml(spec).get("spec", [])
+    except char.CharError as e:
+        raise ToggleError(str(e)) from None
     row = next((r for r in rows if isinstance(r, dict) and r.get("name") == SWING_ROW), None)
     if row is None:
         raise ToggleError(f"{spec}: no [[spec]] row named {SWING_ROW}")
