@@ -104,6 +104,8 @@ def load_windows(path: Path, cell: str):
                   and all(isinstance(u["device"], str) and _is_box(u["window"]) for u in w["unpaired"])
                   and isinstance(w.get("missing", []), list)
                   and all(isinstance(n, str) for n in w.get("missing", []))
+                  and isinstance(w.get("wrong", []), list)
+                  and all(isinstance(n, str) and ": " in n for n in w.get("wrong", []))
                   and isinstance(w.get("crossover", []), list)
                   and all(_is_crossover(x) for x in w.get("crossover", [])))
         except (TypeError, KeyError):
@@ -340,17 +342,55 @@ def devices_in(window, hbts, resistors, what):
 
 
 # RUN
-def table_crossovers(table_path, name, pair, layers) -> list:
-    """[(box, (layer A, layer B))] of a pair in the table."""
+def table_crossovers(table_path, name, owner, entries, layers) -> list:
+    """[(box, (layer A, layer B))] of a pair's or a span's crossovers in the table."""
     out = []
-    for xo in pair.get("crossover") or []:
+    for xo in entries or []:
         if not _is_crossover(xo):
-            raise CannotRun(f"{table_path}: cells.{name}.pairs: crossover {xo!r} is not a box and two layers")
+            raise CannotRun(f"{table_path}: cells.{name}: crossover {xo!r} of {owner} is not a box and two layers")
         for n in xo["swap"]:
             if n not in layers:
                 raise CannotRun(f"{table_path}: the crossover {box_text(xo['box'])} of "
-                                f"{'/'.join(pair['devices'])} swaps {n}, which the table has no layer of")
+                                f"{owner} swaps {n}, which the table has no layer of")
         out.append((list(xo["box"]), tuple(xo["swap"])))
+    return out
+
+
+def overlapping(crossovers) -> tuple | None:
+    """The first two boxes of a list that overlap, or None."""
+    for i, (a, _) in enumerate(crossovers):
+        for b, _ in crossovers[:i]:
+            if not (a[2] <= b[0] or b[2] <= a[0] or a[3] <= b[1] or b[3] <= a[1]):
+                return a, b
+    return None
+
+
+def mirror_spans(table_path, name, cdef, box, declared, layers) -> list:
+    """[(span name, x1, x2, axis2, crossovers)] of a cell's mirror spans: 'whole'
+    is the boundary about its centre line, and a span takes the crossovers
+    of every pair on its axis besides its own."""
+    spans = cdef.get("mirror") or []
+    if not isinstance(spans, list):
+        raise CannotRun(f"{table_path}: cells.{name}.mirror is not a list of spans")
+    out = []
+    for s in spans:
+        if s == "whole":
+            label, x1, x2, axis, own = "whole", box[0], box[2], "centre", []
+        elif (isinstance(s, dict) and isinstance(s.get("range"), list) and len(s["range"]) == 2
+              and all(_is_int(v) for v in s["range"]) and (s.get("axis") == "centre" or _is_int(s.get("axis")))):
+            (x1, x2), axis, own = s["range"], s["axis"], s.get("crossover") or []
+            label = f"{x1}..{x2}"
+        else:
+            raise CannotRun(f"{table_path}: cells.{name}.mirror: {s!r} is not 'whole' or a range and an axis")
+        axis2 = box[0] + box[2] if axis == "centre" else 2 * axis
+        if x1 + x2 != axis2:
+            raise CannotRun(f"{table_path}: the mirror span {label} of {name} is not symmetric about its "
+                            f"axis (x1 + x2 = {x1 + x2}, twice the axis {axis2})")
+        crossovers = table_crossovers(table_path, name, f"span {label}", own, layers)
+        for p in declared.values():
+            if (box[0] + box[2] if p["axis"] == "centre" else 2 * p["axis"]) == axis2:
+                crossovers += p["crossover"]
+        out.append((label, x1, x2, axis2, crossovers))
     return out
 
 
@@ -368,7 +408,8 @@ def run(table_path: Path, findings_path: Path, gds_path: Path, cell_name: str | 
               and (p.get("axis") == "centre" or _is_int(p.get("axis"))))
         if not ok:
             raise CannotRun(f"{table_path}: cells.{name}.pairs: {p!r} is not devices and an axis")
-        p = {**p, "crossover": table_crossovers(table_path, name, p, table["layers"])}
+        p = {**p, "crossover": table_crossovers(table_path, name, "/".join(p["devices"]), p.get("crossover"),
+                                                 table["layers"])}
         declared["/".join(p["devices"])] = p
     if not isinstance(cdef.get("groups") or {}, dict):
         raise CannotRun(f"{table_path}: cells.{name}.groups is not a map")
@@ -385,23 +426,54 @@ def run(table_path: Path, findings_path: Path, gds_path: Path, cell_name: str | 
     flat = Flat(cell, table["layers"])
     layers = list(table["layers"])
 
-    # whole cell
+    # whole cell, with the crossovers of the pairs on its centre line
     box = boundary(cell, flat)
     axis2 = box[0] + box[2]
     if axis2 % 2:
         raise CannotRun(f"{name}: the centre line of {box_text(box)} is off the dbu grid")
+    centre = [x for p in declared.values()
+              if (axis2 if p["axis"] == "centre" else 2 * p["axis"]) == axis2 for x in p["crossover"]]
     win = [rect(box)]
     out = {"cell": name, "gds": str(gds_path), "findings": str(findings_path),
            "whole_cell": {"window": box, "axis_x2": axis2,
-                          "areas": {n: whole(xor_left(flat[n], win, axis2), f"{name} whole cell {n}")
-                                    for n in layers}},
-           "pairs": [], "checks": []}
-
-    hbts = placements(cell, table["hbt_cell"], table["layers"]["TRANS"])
-    resistors = bodies(flat)
+                          "areas": {n: whole(xor_left(flat[n], win, axis2, swapped_image(flat, n, centre)),
+                                             f"{name} whole cell {n}") for n in layers}},
+           "spans": [], "pairs": [], "checks": []}
 
     def check(kind, pair, passed, detail):
         out["checks"].append({"check": f"{kind} {pair}", "passed": passed, "detail": detail})
+
+    # SYM.b: each mirror span over the boundary's height and the cell's
+    (_, bottom), (_, top) = cell.bounding_box()
+    y1, y2 = min(box[1], whole(bottom, f"{name}: extent")), max(box[3], whole(top, f"{name}: extent"))
+    spans = mirror_spans(table_path, name, cdef, box, declared, table["layers"])
+    for label, x1, x2, span2, crossovers in spans:
+        for xo, swap in crossovers:
+            check("span", label, xo[0] + xo[2] == span2,
+                  f"span {label}: crossover {box_text(xo)} ({swap[0]} with {swap[1]}): x1 + x2 = "
+                  f"{xo[0] + xo[2]}, axis_x2 {span2}")
+        both = overlapping(crossovers)
+        check("span", label, both is None, f"span {label}: crossovers " +
+              (f"{box_text(both[0])} and {box_text(both[1])} overlap" if both else "apart"))
+        window = [rect((x1, y1, x2, y2))]
+        out["spans"].append({
+            "span": label, "range": [x1, x2], "axis_x2": span2,
+            "crossover": [{"box": x, "swap": list(swap)} for x, swap in crossovers],
+            "areas": {n: whole(xor_left(flat[n], window, span2, swapped_image(flat, n, crossovers)),
+                               f"{name} span {label} {n}") for n in layers}})
+    if spans:
+        left, right = min(box[0], whole(cell.bounding_box()[0][0], f"{name}: extent")), \
+            max(box[2], whole(cell.bounding_box()[1][0], f"{name}: extent"))
+        covered = sorted((x1, x2) for _, x1, x2, _, _ in spans)
+        bare, at = 0, left
+        for x1, x2 in covered:
+            bare += max(0, min(x1, right) - at)
+            at = max(at, x2)
+        bare += max(0, right - at)
+        out["spans_uncovered"] = bare
+
+    hbts = placements(cell, table["hbt_cell"], table["layers"]["TRANS"])
+    resistors = bodies(flat)
 
     for w in windows:
         label, axis2 = w["pair"], w["axis_x2"]
@@ -457,10 +529,15 @@ def run(table_path: Path, findings_path: Path, gds_path: Path, cell_name: str | 
         for dev in w.get("missing", []):
             ok = dev in a_side | b_side
             check("names", label, ok, f"pair {label}: missing device {dev} {'is' if ok else 'is not'} of the pair")
+        for said in w.get("wrong", []):
+            dev = said.split(": ")[0]
+            ok = dev in a_side | b_side
+            check("names", label, ok, f"pair {label}: wrongly paired device {dev} {'is' if ok else 'is not'} "
+                                      "of the pair")
 
         # a pair with none of its devices in the layout has no window to judge
         if not w["units"] and not w["unpaired"]:
-            gone = ", ".join(w.get("missing", [])) or "none listed"
+            gone = ", ".join(w.get("missing", []) + [n.split(": ")[0] for n in w.get("wrong", [])]) or "none listed"
             check("window", label, False, f"pair {label}: not judged: the deck found none of its devices "
                                           f"in the layout (missing: {gone}), so it has no window")
             continue

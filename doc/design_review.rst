@@ -591,11 +591,13 @@ not built yet and come with them.
        ``::test_missing_count_and_names``, ``::test_loose_devices``; fault
        ``pair_device_missing`` in the whole sign-off.
 
-Found while building the latch (R7)
------------------------------------
+Round 7: a miswired unit and wiring outside the pair windows (R7)
+------------------------------------------------------------------
 
-Cases met while sizing, drawing and extracting gripe_dlatch_1 (The CML
-D-latch, Sizing and Extracted).
+Found by scoring the decks again on damaged copies made outside the project
+(R7-1) and from the latch's closing note (R7-2); R7-6 is the plan's mirror
+spans for the divide-by-two. The other rows of round 7 belong to the
+divide-by-two and come with it.
 
 .. list-table::
    :header-rows: 1
@@ -607,6 +609,88 @@ D-latch, Sizing and Extracted).
      - fix or reason for none
      - test or run
    * - R7-1
+     - gripe_chef_1 with the npn13G2 at x = 144.08 µm turned by 180 degrees
+       about its centre, or the one at x = 115.18 µm mirrored about its
+       horizontal centre line: the comparer paired RFN with a 600 x 2315
+       body instead of the declared 2000 x 900, and SYM.a, MAT.a, NX.a and
+       SPC.a stopped with exit 2, judging nothing. The review called them
+       tail units; in the layout they are the follower Q6 and the input-pair
+       unit Q1B, and the copies turn those.
+     - high
+     - A declared body that the comparison pairs with a layout device of
+       another type, or with a body of another W and L, loses that name and
+       is reported like a missing device: a line on its pair (SYM.a, NX.a)
+       and group (MAT.a) that names it and what it got, the count against a
+       limit of 0. Every other pair and group is judged and the exit is 1.
+       The SYM.a windows list such names under ``wrong``, and the gdstk
+       recomputation checks that they belong to the pair.
+     - ``test_qa_cases.py::test_a_wrongly_paired_body_is_a_finding_and_the_rest_is_judged``
+       and ``::test_damaged_copy`` (copies ``unit_rotated``,
+       ``unit_mirrored``); ``test_crosscheck.py::test_damaged_copy_agrees_with_the_deck``
+       (agreement on ``unit_rotated``; on ``unit_mirrored`` the areas agree
+       and the script's mirror check fails on RCT1 and RET1);
+       ``test_qa.py::test_a_body_paired_with_a_wrong_size_is_a_finding``,
+       ``::test_a_body_paired_with_a_device_of_another_type_is_a_finding``;
+       fault ``tail_unit_rotated`` in the whole sign-off.
+   * - R7-2
+     - A pair window holds only its devices, so a collector riser between
+       two columns, a load's riser or the latch's Via2 exit pads (8.01 to
+       8.21 µm, above the footprints and the crossover box) could move on
+       one side and no rule fired. The whole-cell XOR, for information only,
+       read 164000 dbu² on Metal2 and Metal3 of the clean latch, because it
+       left out the crossover.
+     - high
+     - SYM.b judges each mirror span of a cell (``mirror``; ``whole`` is the
+       boundary about its centre line) on every layer of the table, with
+       the crossovers of the pairs on the span's axis swapped, limit 0.
+       gripe_efbuf_1, gripe_chef_1, gripe_dlatch_1 and the fillers are
+       ``whole``; the bias cell has no span. The whole-cell figure swaps the
+       crossovers too and reads 0 on the latch.
+     - ``test_qa_cases.py::test_damaged_copy`` (``track_nudge_left``: Metal2
+       44400 dbu²; ``track_nudge_both`` passes; ``xo_exit_pad_up``: Metal2
+       4000 dbu²) and ``::test_wiring_outside_the_windows_is_judged_by_the_spans``
+       (SYM.a silent on the riser, 2000 dbu² on the pad's lower edge);
+       ``test_qa.py::test_span_judges_wiring_outside_the_pair_windows``,
+       ``::test_span_swaps_the_pairs_crossovers``,
+       ``::test_whole_cell_figure_swaps_the_crossover``;
+       ``test_crosscheck.py::test_drawn_cell_agrees_with_the_deck`` (the
+       latch included) and ``::test_damaged_copy_agrees_with_the_deck``;
+       fault ``track_outside_window`` in the whole sign-off.
+   * - R7-6
+     - Two latches side by side have two axes: one span about the cell's
+       centre would compare master with slave, and a cell left out would
+       leave its tracks unjudged.
+     - medium
+     - ``mirror`` is a list of spans, each with its x range, axis and
+       crossovers. The spans must cover the cell's width (the width in no
+       span is a result, limit 0), and a span whose range or crossover is
+       not symmetric about its axis, or whose crossovers overlap, stops the
+       rule. The divide-by-two and its axes 7.2 µm apart come with the cell
+       (``todo:cell:divide_by_two``).
+     - ``test_qa.py::test_spans_cover_the_cell``,
+       ``::test_a_span_it_cannot_judge_stops_the_rule``,
+       ``::test_span_crossover_of_its_own``;
+       ``test_crosscheck.py::test_hand_values_of_the_spans`` (two spans),
+       ``::test_a_span_it_cannot_judge_exits_2``;
+       ``test_table.py::test_bad_mirror_span``.
+
+Found while building the latch (R8)
+-----------------------------------
+
+Cases met while sizing, drawing and extracting gripe_dlatch_1 (The CML
+D-latch, Sizing and Extracted). They were first numbered R7; the plan's
+round 7 took that number, so they are R8 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R8-1
      - Driven straight with the ``ef`` level pair (0.2 V apart), the off
        clock devices leak 24 µA each at ss, and a storage or data device
        then conducts about 48 µA at a VCE near 0.3 V, under the floor.
@@ -616,7 +700,7 @@ D-latch, Sizing and Extracted).
        of leak a unit at ss). The ``ef`` level itself is unchanged.
      - Rows dlatch_vce_* of the whole sign-off;
        ``test_vce.py::test_latch_on_the_schematic_against_hand``.
-   * - R7-2
+   * - R8-2
      - The router's 0.2 µm tracks, Metal2 risers and single vias put 37 ohm
        between each load and the collectors that take the 3 mA tail: 110 mV
        off the storage device's VCE, 0.459 V at ss after extraction.
@@ -627,7 +711,7 @@ D-latch, Sizing and Extracted).
        ``cml`` level and the VCE floor.
      - Rows dlatch_vce_min (tt and ss) of the whole sign-off; lvs and drc of
        the whole sign-off.
-   * - R7-3
+   * - R8-3
      - The last point of a latch state's transient, reached by a short step
        (18.5 ps after 50 ps steps), moved Q by 26 µV on the extracted cell
        at ss, so the 50 µV settle check failed a state that was settled.

@@ -139,6 +139,11 @@ DEVICE_RES = {"type": "devtype", "w": "dbu", "l": "dbu", "segments": "count", "r
 CROSSOVER = {"box": ("list", "dbu0"), "swap": ("list", "layer")}
 PAIR = {"devices": ("list", "str"), "axis": "axis", "__optional__": ("crossover",),
         "crossover": ("list", CROSSOVER)}
+# A mirror span is an x range (x1, x2 in dbu) judged against its mirror image
+# about its axis, with the crossovers of its own wiring; the string 'whole' is
+# the cell's boundary about its centre line.
+SPAN = {"range": ("list", "dbu0"), "axis": "axis", "__optional__": ("crossover",),
+        "crossover": ("list", CROSSOVER)}
 CELL = {
     "ports": ("list", "str"),
     "directions": ("map", "direction"),
@@ -148,12 +153,13 @@ CELL = {
     "matched": ("list", ("list", "str")),
     "levels": ("map", "str"),
     "storage": ("list", "str"),
-    "__optional__": ("groups", "storage"),
+    "mirror": None,     # checked in load()
+    "__optional__": ("groups", "storage", "mirror"),
 }
 LEVEL = {"high": "level", "low": "level", "__optional__": ("high", "low")}
 BLOCK = {"name": "str", "verilog": "str", "levels": ("map", "str")}
 LIMITS = {
-    "SYM.a": "int", "MAT.a": "int", "NX.a": "int", "HBT.a": "int", "RAIL.a": "int", "PTAP.a": "dbu",
+    "SYM.a": "int", "SYM.b": "int", "MAT.a": "int", "NX.a": "int", "HBT.a": "int", "RAIL.a": "int", "PTAP.a": "dbu",
     "vce_max_mv": "mv", "vce_max_high_supply_mv": "mv", "vce_min_mv": "mv", "conducting_ua": "int", "vee_drop_mv": "mv",
 }
 RUNS = {"delay_grid": {"slew_ps": ("list", "count"), "load_ff": ("list", "count")},
@@ -161,7 +167,7 @@ RUNS = {"delay_grid": {"slew_ps": ("list", "count"), "load_ff": ("list", "count"
         "toggle": {"settle_cycles": "count", "judged_cycles": "count",
                    "search_ghz": ("list", "count"), "swing_ghz": "count"}}
 # What each rule judges in a kit library; 'no subject' is always allowed.
-SUBJECTS = {"SYM.a": ("whole cell",), "MAT.a": ("resistors by type and W",), "NX.a": (),
+SUBJECTS = {"SYM.a": ("whole cell",), "SYM.b": (), "MAT.a": ("resistors by type and W",), "NX.a": (),
             "HBT.a": ("every HBT",), "RAIL.a": ("rails",), "PTAP.a": ("every HBT",), "SPC.a": ()}
 LIBRARY = {"gds": "str", "top": "str", "row_height": "dbu", "tie_net": "str",
            "rails": ("map", {"layer": "layer", "centre": "dbu0", "width": "dbu"}),
@@ -238,6 +244,38 @@ class Table:
         return p
 
 
+def _crossovers(crossovers, key, ctx):
+    for j, xo in enumerate(crossovers):
+        xkey = f"{key}.crossover[{j}]"
+        b = xo["box"]
+        if len(b) != 4 or b[0] >= b[2] or b[1] >= b[3]:
+            raise ctx.err(f"{xkey}.box", f"expected [x1, y1, x2, y2] with x1 < x2 and y1 < y2, got {b!r}")
+        if len(xo["swap"]) != 2 or xo["swap"][0] == xo["swap"][1]:
+            raise ctx.err(f"{xkey}.swap", f"expected two different layers, got {xo['swap']!r}")
+
+
+def _spans(spans, key, ctx) -> list:
+    """The mirror spans, each as {range: 'whole' or [x1, x2], axis, crossover}."""
+    if not isinstance(spans, list) or not spans:
+        raise ctx.err(key, "expected a list of spans ('whole' or {range, axis, crossover})")
+    out = []
+    for j, s in enumerate(spans):
+        skey = f"{key}[{j}]"
+        if s == "whole":
+            out.append({"range": "whole", "axis": "centre", "crossover": []})
+            continue
+        if not isinstance(s, dict):
+            raise ctx.err(skey, f"expected 'whole' or a mapping, got {s!r}")
+        s = _check(SPAN, s, skey, ctx)
+        r = s["range"]
+        if len(r) != 2 or r[0] >= r[1]:
+            raise ctx.err(f"{skey}.range", f"expected [x1, x2] with x1 < x2, got {r!r}")
+        s.setdefault("crossover", [])
+        _crossovers(s["crossover"], skey, ctx)
+        out.append(s)
+    return out
+
+
 def load(path=DEFAULT_PATH) -> Table:
     path = Path(path)
     try:
@@ -306,7 +344,8 @@ def load(path=DEFAULT_PATH) -> Table:
             raise ctx.err(key, "expected a mapping")
         if "devices" not in c:
             raise ctx.err(f"{key}.devices", "missing key")
-        cell = _check(CELL, {**c, "devices": {}}, key, ctx)
+        cell = _check({k: v for k, v in CELL.items() if k != "mirror"},
+                      {**{k: v for k, v in c.items() if k != "mirror"}, "devices": {}}, key, ctx)
         if not isinstance(devs, dict):
             raise ctx.err(f"{key}.devices", "expected a mapping of devices ({} for a filler)")
         cell["devices"] = {}
@@ -339,13 +378,9 @@ def load(path=DEFAULT_PATH) -> Table:
                 kinds |= {cell["devices"][m]["type"] for m in groups.get(dn, [dn])}
             if len(kinds) != 1:
                 raise ctx.err(f"{key}.pairs[{i}].devices", "a pair's devices are of one type")
-            for j, xo in enumerate(p.get("crossover", [])):
-                xkey = f"{key}.pairs[{i}].crossover[{j}]"
-                b = xo["box"]
-                if len(b) != 4 or b[0] >= b[2] or b[1] >= b[3]:
-                    raise ctx.err(f"{xkey}.box", f"expected [x1, y1, x2, y2] with x1 < x2 and y1 < y2, got {b!r}")
-                if len(xo["swap"]) != 2 or xo["swap"][0] == xo["swap"][1]:
-                    raise ctx.err(f"{xkey}.swap", f"expected two different layers, got {xo['swap']!r}")
+            _crossovers(p.get("crossover", []), f"{key}.pairs[{i}]", ctx)
+        if "mirror" in c:
+            cell["mirror"] = _spans(c["mirror"], f"{key}.mirror", ctx)
         if "storage" in cell:
             st = cell["storage"]
             if len(st) != 2 or len(set(st)) != 2:

@@ -18,7 +18,7 @@ from test_qa_cases import CASES, MANIFEST
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "crosscheck" / "symmetry.py"
 TABLE = ROOT / "rules" / "gripe.yaml"
-CELLS = ("gripe_bias_1", "gripe_efbuf_1", "gripe_chef_1",
+CELLS = ("gripe_bias_1", "gripe_efbuf_1", "gripe_chef_1", "gripe_dlatch_1",
          "gripe_fill_1", "gripe_fill_2", "gripe_fill_4", "gripe_fill_8")
 STEP = 5
 
@@ -38,6 +38,10 @@ OWN_FAILURES = {
     # neighbour's window (QD1's moving away, QS2's moving toward)
     "spc_away": {"mirror QS1/QS2", "device QS1/QS2", "device QD1/QD2"},
     "spc_toward": {"mirror QS1/QS2", "device QS1/QS2"},
+    # Q1B mirrored: the comparison pairs two tail units' resistors with bodies
+    # of other sizes, and the units left pair across the group off their
+    # mirror positions
+    "unit_mirrored": {"mirror RCT1", "mirror RET1"},
 }
 
 
@@ -49,11 +53,12 @@ def gripe(copy_dir, *args):
 
 
 def deck_run(copy_dir, cell):
-    """Builds a cell in a project copy and runs the deck's SYM.a on it."""
+    """Builds a cell in a project copy and runs the deck's SYM.a and SYM.b on it."""
     b = gripe(copy_dir, "build", cell, "--out", "build/gds")
     assert b.returncode == 0, b.stderr
     gds = copy_dir / "build" / "gds" / f"{cell}.gds"
-    q = gripe(copy_dir, "qa", "--rule", "SYM.a", "--cell", cell, str(gds), "--run-dir", "build/qa")
+    q = gripe(copy_dir, "qa", "--rule", "SYM.a", "--rule", "SYM.b", "--cell", cell, str(gds),
+              "--run-dir", "build/qa")
     findings = copy_dir / "build" / "qa" / f"{cell}.findings.json"
     assert findings.is_file(), q.stdout + q.stderr
     return gds, findings
@@ -78,12 +83,21 @@ def failing(result):
 
 
 def assert_agrees(findings, result):
-    sym = json.loads(findings.read_text())["rules"]["SYM.a"]
+    rules = json.loads(findings.read_text())["rules"]
+    sym = rules["SYM.a"]
     assert sym["status"] in ("pass", "fail", "no subject"), sym["error"]
     assert result["whole_cell"]["areas"] == sym["whole_cell"]["areas"]
     # a missing device's line has no layer: the recomputation checks its names only
     want = {(r["objects"], r["layer"]): r["figure"] for r in sym["results"] if r["layer"]}
     got = {(f"pair {p['pair']}", layer): a for p in result["pairs"] for layer, a in p["areas"].items()}
+    assert got == want
+
+    spans = rules["SYM.b"]
+    assert spans["status"] in ("pass", "fail", "no subject"), spans["error"]
+    want = {(r["objects"], r["layer"]): r["figure"] for r in spans["results"]}
+    got = {(f"span {s['span']}", layer): a for s in result["spans"] for layer, a in s["areas"].items()}
+    if result["spans"]:
+        got[("spans", "")] = result["spans_uncovered"]
     assert got == want
 
 
@@ -175,11 +189,13 @@ def hand_gds(path, boundary=True, magnification=1.0, corner=False):
     return path
 
 
-def hand_table(path, axis="centre"):
+def hand_table(path, axis="centre", mirror=None):
     d = yaml.safe_load(TABLE.read_text())
     d["cells"] = {"handcell": {
         "devices": {n: {"type": "npn13G2", "nx": 1} for n in ("QA", "QB")},
         "pairs": [{"devices": ["QA", "QB"], "axis": axis}]}}
+    if mirror is not None:
+        d["cells"]["handcell"]["mirror"] = mirror
     path.write_text(yaml.safe_dump(d, sort_keys=False))
     return path
 
@@ -211,6 +227,59 @@ def test_hand_values(hand, tmp_path):
     assert {n: a for n, a in pair["areas"].items() if a} == HAND_PAIR
     details = [c["detail"] for c in result["checks"] if c["check"] == "device QA/QB"]
     assert any("holds npn13G2 at (5000, 2000)" in d for d in details), details
+
+
+# SYM.b on the hand cell: 'whole' is the whole-cell figure. The span
+# 2000..8000 about 5000 leaves out both Metal1 bars (1200..1400 and
+# 8605..8805) and keeps the Metal2 boxes (3000 + 20000), the Metal3 box
+# (10000) and the Metal4 box (200 x 100 = 20000, all of it inside the span);
+# the HBTs at 2000 and 8000 are cut at the span's edges alike. The span
+# leaves 0..2000 and 8000..10000 uncovered: 4000 dbu.
+HAND_SPAN = {"Metal2": 100 * 30 + 100 * 200, "Metal3": 100 * 100, "Metal4": 200 * 100}
+
+
+@pytest.mark.parametrize("mirror, areas, bare", [
+    (["whole"], HAND_WHOLE, 0),
+    ([{"range": [2000, 8000], "axis": 5000}], HAND_SPAN, 4000),
+    ([{"range": [2000, 8000], "axis": 5000}, {"range": [0, 2000], "axis": 1000}], None, 2000),
+])
+def test_hand_values_of_the_spans(tmp_path, mirror, areas, bare):
+    table = hand_table(tmp_path / "hand.yaml", mirror=mirror)
+    p, result = run_json(hand_gds(tmp_path / "hand.gds"), hand_findings(tmp_path / "hand.json"), tmp_path,
+                         table=table)
+    assert [s["span"] for s in result["spans"]] == [
+        "whole" if s == "whole" else f"{s['range'][0]}..{s['range'][1]}" for s in mirror]
+    if areas is not None:
+        assert {n: a for n, a in result["spans"][0]["areas"].items() if a} == areas
+    assert result["spans_uncovered"] == bare
+
+
+@pytest.mark.parametrize("span, said", [
+    ({"range": [2000, 8005], "axis": 5000}, "not symmetric about its axis (x1 + x2 = 10005, twice the axis 10000)"),
+    ({"range": [1995, 8000], "axis": 5000}, "not symmetric about its axis (x1 + x2 = 9995, twice the axis 10000)"),
+    ({"range": [2000], "axis": 5000}, "is not 'whole' or a range and an axis"),
+    ("half", "is not 'whole' or a range and an axis"),
+])
+def test_a_span_it_cannot_judge_exits_2(tmp_path, span, said):
+    table = hand_table(tmp_path / "hand.yaml", mirror=[span])
+    p = crosscheck(hand_gds(tmp_path / "hand.gds"), hand_findings(tmp_path / "hand.json"), table=table)
+    assert p.returncode == 2 and said in p.stderr, p.stderr
+
+
+@pytest.mark.parametrize("crossovers, says", [
+    ([[4000, 0, 6000, 100], [4500, 50, 5500, 150]], "span 2000..8000: crossovers [4500, 50, 5500, 150] and "
+                                                    "[4000, 0, 6000, 100] overlap"),
+    ([[4000, 0, 6005, 100]], "span 2000..8000: crossover [4000, 0, 6005, 100] (Metal2 with Metal3): "
+                             "x1 + x2 = 10005, axis_x2 10000"),
+], ids=["overlapping", "off_axis"])
+def test_a_span_crossover_off_its_axis_or_overlapping_is_flagged(tmp_path, crossovers, says):
+    span = {"range": [2000, 8000], "axis": 5000,
+            "crossover": [{"box": b, "swap": ["Metal2", "Metal3"]} for b in crossovers]}
+    table = hand_table(tmp_path / "hand.yaml", mirror=[span])
+    p, result = run_json(hand_gds(tmp_path / "hand.gds"), hand_findings(tmp_path / "hand.json"), tmp_path,
+                         table=table)
+    assert failing(result) == {"span 2000..8000"} and p.returncode == 1, p.stderr
+    assert says in p.stderr, p.stderr
 
 
 @pytest.mark.parametrize("axis, fails", [(5000, set()), ("centre", {"axis QA/QB"})])
@@ -382,9 +451,14 @@ def test_an_input_it_cannot_use_exits_2(efbuf, tmp_path, case):
 # The storage pair of tests/storage_pair.py with its Metal2/Metal3 crossover:
 # the recomputation must give the deck's areas on a true crossover, on one
 # drawn as a plain mirror image, with a Via2 off, with the box a step short,
-# and without the crossover declared.
-def crossover_case(tmp_path, monkeypatch, **kw):
-    runs, gds, table_path, _ = sp.judged(tmp_path, monkeypatch, ["SYM.a"], **kw)
+# and without the crossover declared; the cell's one span, 'whole', takes
+# the pair's crossover.
+def crossover_case(tmp_path, monkeypatch, change=None, **kw):
+    def with_span(cell):
+        cell["mirror"] = ["whole"]
+        if change:
+            change(cell)
+    runs, gds, table_path, _ = sp.judged(tmp_path, monkeypatch, ["SYM.a", "SYM.b"], change=with_span, **kw)
     deck.write(tmp_path / "run", gds, sp.CELL, runs, "test")
     return gds, tmp_path / "run" / f"{sp.CELL}.findings.json", table_path
 
@@ -421,8 +495,10 @@ def test_crossover_agrees_with_the_deck(tmp_path, monkeypatch, kw, layers):
     assert p.returncode == 0 and not failing(result), p.stderr
     (pair,) = result["pairs"]
     assert {n for n, a in pair["areas"].items() if a} == layers
+    (span,) = result["spans"]
+    assert {n for n, a in span["areas"].items() if a} == layers
     want = json.loads(findings.read_text())["rules"]["SYM.a"]["windows"][0]["crossover"]
-    assert pair["crossover"] == want and bool(want) == kw.get("crossover", True)
+    assert pair["crossover"] == want == span["crossover"] and bool(want) == kw.get("crossover", True)
 
 
 def edited_crossover(tmp_path, monkeypatch, edit_findings=None, edit_table=None):
@@ -457,7 +533,8 @@ def test_a_crossover_the_table_does_not_hold_is_flagged(tmp_path, monkeypatch, e
                                                         says):
     gds, findings, table = edited_crossover(tmp_path, monkeypatch, edit_findings, edit_table)
     p, result = run_json(gds, findings, tmp_path, table=table)
-    assert failing(result) == {"crossover QS1/QS2"}, p.stderr
+    # the span about the same axis takes the table's crossovers and flags them too
+    assert failing(result) == {"crossover QS1/QS2"} | ({"span whole"} if edit_table else set()), p.stderr
     assert p.returncode == 1 and says in p.stderr, p.stderr
 
 

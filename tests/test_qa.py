@@ -18,7 +18,7 @@ import storage_pair as sp
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("gripe_bias_1", "gripe_efbuf_1", "gripe_chef_1",
          "gripe_fill_1", "gripe_fill_2", "gripe_fill_4", "gripe_fill_8")
-RULES = ("SYM.a", "MAT.a", "NX.a", "HBT.a", "RAIL.a", "PTAP.a", "SPC.a")
+RULES = ("SYM.a", "SYM.b", "MAT.a", "NX.a", "HBT.a", "RAIL.a", "PTAP.a", "SPC.a")
 NAMED = ("SYM.a", "MAT.a", "NX.a", "SPC.a")
 STEP = 5        # one step of the kit's drawing grid, dbu
 
@@ -196,7 +196,7 @@ def test_marker_database(moved, rules, tmp_path):
     report.load(str(tmp_path / "gripe_chef_1.lyrdb"))
     cats = {c.name(): c for c in report.each_category()}
     assert set(cats) == set(RULES)
-    assert {n: c.num_items() for n, c in cats.items()} == {**{r: 0 for r in RULES}, "SYM.a": 1}
+    assert {n: c.num_items() for n, c in cats.items()} == {**{r: 0 for r in RULES}, "SYM.a": 1, "SYM.b": 1}
     item = next(iter(report.each_item_per_category(cats["SYM.a"].rdb_id())))
     values = list(item.each_value())
     assert any(v.is_string() and "pair R2P/R2N GatPoly: XOR 17600" in v.string() for v in values)
@@ -333,6 +333,113 @@ def test_second_crossover_keeps_its_own_layers(tmp_path, monkeypatch):
                                          {"box": [8000, 7000, 12000, 7700], "swap": ["Metal4", "Metal5"]}]
     runs, _, _, _ = sp.judged(tmp_path, monkeypatch, ["SYM.a"], change=change)
     assert figures(runs) == {"Metal2": 400000, "Metal3": 400000}
+
+
+# ---- SYM.b: MIRROR SPANS
+# The storage pair's cell with the span 'whole' (0..20000 about 10000, the
+# pair's crossover swapped). A Metal4 box 500 x 200 at x 1000..1500, y
+# 9500..9700 lies above the pair window (its top is 8780): alone it is 100000
+# dbu² of XOR in the span and nothing in SYM.a; with its mirror image at
+# 18500..19000 it is 0; with that image one step off, 2 * 5 * 200.
+FAR = (1000, 9500, 1500, 9700)
+FAR_IMAGE = (18500, 9500, 19000, 9700)
+
+
+def spans(*mirror):
+    def change(cell):
+        cell["mirror"] = list(mirror)
+    return change
+
+
+def with_boxes(*boxes):
+    wiring = {n: list(b) for n, b in sp.CROSSED.items()}
+    wiring["Metal4"] = list(boxes)
+    return wiring
+
+
+def by_rule(runs):
+    return {rr.rule: rr for rr in runs}
+
+
+@pytest.mark.parametrize("boxes, want", [
+    ((), {}),
+    ((FAR,), {"Metal4": 500 * 200}),
+    ((FAR, FAR_IMAGE), {}),
+    ((FAR, (FAR_IMAGE[0] + STEP, FAR_IMAGE[1], FAR_IMAGE[2] + STEP, FAR_IMAGE[3])), {"Metal4": 2 * STEP * 200}),
+    ((FAR, (FAR_IMAGE[0], FAR_IMAGE[1] - STEP, FAR_IMAGE[2], FAR_IMAGE[3] - STEP)), {"Metal4": 2 * STEP * 500}),
+], ids=["clean", "one_side", "both_sides", "image_right", "image_down"])
+def test_span_judges_wiring_outside_the_pair_windows(tmp_path, monkeypatch, boxes, want):
+    runs, _, _, _ = sp.judged(tmp_path, monkeypatch, ["SYM.a", "SYM.b"], change=spans("whole"),
+                              wiring=with_boxes(*boxes))
+    rules = by_rule(runs)
+    assert figures([rules["SYM.a"]]) == {}
+    span = rules["SYM.b"]
+    assert span.status in ("pass", "fail"), span.error
+    assert {r.layer: r.figure for r in span.results if r.layer and r.figure} == want
+    assert [(r.objects, r.figure) for r in span.results if not r.layer] == [("spans", 0)]
+    lines = [r.line().split(" (limit")[0] for r in span.results if not r.passed]
+    assert lines == [f"SYM.b {sp.CELL} span whole {n}: XOR {a} dbu²" for n, a in want.items()]
+    assert deck.exit_code(runs) == (1 if want else 0)
+
+
+def test_span_swaps_the_pairs_crossovers(tmp_path, monkeypatch):
+    """The span about the centre line takes the pair's crossover: a true
+    crossover is 0, and the same wiring with no crossover declared is the
+    plain figure of SYM.a's own test."""
+    runs, _, _, _ = sp.judged(tmp_path, monkeypatch, ["SYM.b"], change=spans("whole"))
+    assert runs[0].status == "pass", runs[0].error or [r.line() for r in runs[0].results if not r.passed]
+    assert runs[0].extra["spans"][0]["crossover"] == [{"box": sp.BOX, "swap": ["Metal2", "Metal3"]}]
+    runs, _, _, _ = sp.judged(tmp_path, monkeypatch, ["SYM.b"], change=spans("whole"), crossover=False)
+    assert {r.layer: r.figure for r in runs[0].results if r.layer and r.figure} == \
+        {"Metal2": XO_UNDECLARED, "Metal3": XO_UNDECLARED}
+
+
+def test_span_crossover_of_its_own(tmp_path, monkeypatch):
+    """A crossover declared on the span alone swaps the layers there too."""
+    def change(cell):
+        box = cell["pairs"][0].pop("crossover")
+        cell["mirror"] = [{"range": [0, 20000], "axis": "centre", "crossover": box}]
+    runs, _, _, _ = sp.judged(tmp_path, monkeypatch, ["SYM.b"], change=change)
+    assert runs[0].status == "pass", runs[0].error
+    assert runs[0].results[0].objects == "span 0..20000"
+
+
+@pytest.mark.parametrize("span, bare", [
+    ({"range": [0, 20000], "axis": 10000}, 0),
+    ({"range": [STEP, 20000 - STEP], "axis": 10000}, 2 * STEP),
+], ids=["whole_width", "one_step_short_each_side"])
+def test_spans_cover_the_cell(tmp_path, monkeypatch, span, bare):
+    runs, _, _, _ = sp.judged(tmp_path, monkeypatch, ["SYM.b"], change=spans(span))
+    (cover,) = [r for r in runs[0].results if r.objects == "spans"]
+    assert (cover.figure, cover.passed) == (bare, bare == 0)
+    if bare:
+        assert cover.detail == f"width in no span {bare} (x 0..{STEP}, {20000 - STEP}..20000)"
+
+
+@pytest.mark.parametrize("span, said", [
+    ({"range": [0, 20000 - STEP], "axis": 10000}, "the mirror span 0..19995 is not symmetric about its axis "
+                                                   "(x1 + x2 = 19995, twice the axis 20000)"),
+    ({"range": [STEP, 20000], "axis": "centre"}, "the mirror span 5..20000 is not symmetric about its axis"),
+    ({"range": [0, 20000], "axis": 10000, "crossover": [{"box": [9000, 7000, 11000, 8000],
+                                                          "swap": ["Metal3", "Metal4"]}]},
+     "overlaps the crossover"),
+    ({"range": [0, 20000], "axis": 10000, "crossover": [{"box": [9000, 9000, 11005, 9500],
+                                                          "swap": ["Metal3", "Metal4"]}]},
+     "is not symmetric about the span's axis"),
+], ids=["short_right", "short_left", "overlapping_crossover", "crossover_off_axis"])
+def test_a_span_it_cannot_judge_stops_the_rule(tmp_path, monkeypatch, span, said):
+    runs, _, _, _ = sp.judged(tmp_path, monkeypatch, ["SYM.b"], change=spans(span))
+    assert deck.exit_code(runs) == 2
+    assert said in one_line(runs[0].error)
+
+
+def test_whole_cell_figure_swaps_the_crossover(tmp_path, monkeypatch):
+    runs, _, _, _ = sp.judged(tmp_path, monkeypatch, ["SYM.a"])
+    whole = runs[0].extra["whole_cell"]
+    assert not any(whole["areas"].values()) and whole["crossover"][0]["box"] == sp.BOX
+    runs, _, _, _ = sp.judged(tmp_path, monkeypatch, ["SYM.a"], crossover=False)
+    assert {n: a for n, a in runs[0].extra["whole_cell"]["areas"].items() if a} == \
+        {"Metal2": XO_UNDECLARED, "Metal3": XO_UNDECLARED}
 
 
 def test_crossover_layer_the_table_lacks(tmp_path, monkeypatch):
@@ -628,17 +735,52 @@ def test_missing_count_and_names(gds_dir, rules, reverse):
     order given."""
     cl, _, _ = named(rules, gds_dir / "gripe_efbuf_1.gds", "gripe_efbuf_1")
     cdef = rules.cell("gripe_efbuf_1")
-    assert declared.missing_result("NX.a", cl, cdef, "pair QF1/QF2", ["QF1", "QF2"]) is None
+    assert declared.missing_results("NX.a", cl, cdef, "pair QF1/QF2", ["QF1", "QF2"]) == []
     for d in cl.hbts():
         if d.name in ("QF1", "QT2B"):
             d.name = None
     sides = ["QT1", "QT2", "QF1"][::-1 if reverse else 1]
-    r = declared.missing_result("NX.a", cl, cdef, "x", sides)
+    (r,) = declared.missing_results("NX.a", cl, cdef, "x", sides)
     assert (r.figure, r.limit, r.passed) == (2, 0, False)
     assert r.detail == ("2 declared devices missing (QF1, QT2B)" if reverse
                         else "2 declared devices missing (QT2B, QF1)")
-    one = declared.missing_result("NX.a", cl, cdef, "x", ["QF1"])
+    (one,) = declared.missing_results("NX.a", cl, cdef, "x", ["QF1"])
     assert one.detail == "1 declared device missing (QF1)"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_body_paired_with_a_wrong_size_is_a_finding(gds_dir, rules, reverse):
+    """Two bodies of other sizes take each other's names, as the comparison
+    gives on a miswired layout: each is unnamed and reported, in either order
+    of the comparison's list, and is not also counted missing."""
+    cl, _, _ = named(rules, gds_dir / "gripe_efbuf_1.gds", "gripe_efbuf_1")
+    cdef = rules.cell("gripe_efbuf_1")
+    rc, re = device(cl, "RCT1A"), device(cl, "RET1A")
+    rc.name, re.name = "RET1A", "RCT1A"
+    mismatched = ["RCT1A", "RET1A"][::-1 if reverse else 1]
+    declared.check_names(cl, cdef, [], mismatched)
+    at_rc = f"({rc.footprint.center().x}, {rc.footprint.center().y})"
+    at_re = f"({re.footprint.center().x}, {re.footprint.center().y})"
+    assert cl.wrong == {"RCT1A": f"RCT1A: a 2000 x 3600 body at {at_re}, not 1000 x 7065",
+                        "RET1A": f"RET1A: a 1000 x 7065 body at {at_rc}, not 2000 x 3600"}
+    assert not rc.name and not re.name
+    assert declared.absent(cl, cdef, ["RCT1", "RET1"]) == []
+    (r,) = declared.missing_results("MAT.a", cl, cdef, "group RCT1A/RCT1B", ["RCT1A", "RCT1B"])
+    assert (r.figure, r.limit, r.passed) == (1, 0, False)
+    assert r.detail == f"1 declared resistor body paired with a wrong body (RCT1A: a 2000 x 3600 body at {at_re}, not 1000 x 7065)"
+    (both,) = declared.missing_results("SYM.a", cl, cdef, "x", ["RET1", "RCT1"])
+    assert both.figure == 2 and both.detail.startswith("2 declared resistor bodies paired with a wrong body (RET1A: ")
+
+
+def test_a_body_paired_with_a_device_of_another_type_is_a_finding(gds_dir, rules):
+    cl, _, _ = named(rules, gds_dir / "gripe_efbuf_1.gds", "gripe_efbuf_1")
+    cdef = rules.cell("gripe_efbuf_1")
+    q, r = device(cl, "QT1A"), device(cl, "RCT1A")
+    r.name, q.name = "", "RCT1A"
+    declared.check_names(cl, cdef, [], ["RCT1A"])
+    at = f"({q.footprint.center().x}, {q.footprint.center().y})"
+    assert cl.wrong == {"RCT1A": f"RCT1A: an npn13G2 at {at}, not an rppd"}
+    assert declared.wrong(cl, cdef, ["RCT1"]) == [cl.wrong["RCT1A"]]
 
 
 def test_loose_devices(rules):

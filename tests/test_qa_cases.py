@@ -63,6 +63,15 @@ VIA2_XOR = 2 * STEP * 190
 STORAGE_EDGE = 5800 - 1850
 STORAGE_CENTRE = 5800
 
+# Outside the pair windows. R2P's riser to the Y track runs from its top head
+# to 200 past the track at y 7590, to 7790; the part from 200 above the
+# head's Metal1 (top 3150) moved one step leaves a sliver on each side of it:
+# 2 * 5 * (7790 - 3350) = 44400 dbu². The latch's exit pad (400 square)
+# moved one step up leaves two slivers 400 wide, 2 * 5 * 400 = 4000 dbu² in
+# the span; SYM.a sees only the bottom one, inside QS1's window.
+RISER_XOR = 2 * STEP * (7590 + 200 - (3150 + 200))
+PAD_XOR = 2 * STEP * 400
+
 # patch, cell, rule, side of the limit (or 'reported' for a figure that is not
 # judged), text that the rule's own line must hold
 MANIFEST = [
@@ -134,8 +143,20 @@ MANIFEST = [
      f"storage QS1/QS2: edge distance {(STORAGE_EDGE + STEP) / 1000:.3f} µm (dx {STORAGE_EDGE + STEP}, dy 0 dbu)"),
     ("spc_toward", "gripe_dlatch_1", "SPC.a", "reported",
      f"storage QS1/QS2: centre distance {(STORAGE_CENTRE - STEP) / 1000:.3f} µm"),
+    ("track_nudge_left", "gripe_chef_1", "SYM.b", "outside", f"span whole Metal2: XOR {RISER_XOR} dbu²"),
+    ("track_nudge_both", "gripe_chef_1", "SYM.b", "inside", "span whole Metal2: XOR 0 dbu²"),
+    ("xo_exit_pad_up", "gripe_dlatch_1", "SYM.b", "outside", f"span whole Metal2: XOR {PAD_XOR} dbu²"),
+    # a unit turned or mirrored rewires its column: the comparison pairs
+    # declared bodies with bodies of other sizes
+    ("unit_rotated", "gripe_chef_1", "MAT.a", "outside",
+     "group RFP/RFN: 1 declared resistor body paired with a wrong body (RFN: a 600 x 2315 body at "),
+    ("unit_mirrored", "gripe_chef_1", "MAT.a", "outside",
+     "group RCT1A/RCT1B/RCT1C/RCT1D: 2 declared resistor bodies paired with a wrong body (RCT1C: "
+     "a 2000 x 3600 body at "),
 ]
-FIGURES = {"sym_nudge_left": ("pair R2P/R2N", NUDGE_XOR), "sym_nudge_right": ("pair R2P/R2N", NUDGE_XOR)}
+FIGURES = {"sym_nudge_left": ("pair R2P/R2N", NUDGE_XOR), "sym_nudge_right": ("pair R2P/R2N", NUDGE_XOR),
+           "track_nudge_left": ("span whole", {"Metal2": RISER_XOR}),
+           "xo_exit_pad_up": ("span whole", {"Metal2": PAD_XOR})}
 
 
 def gripe(copy, *args):
@@ -177,6 +198,23 @@ def test_damaged_copy(project_copy, patch, cell, rule, side, text):
         objects, want = FIGURES[patch]
         got = {r["layer"]: r["figure"] for r in report["rules"][rule]["results"] if r["objects"] == objects}
         assert {k: got.get(k) for k in want} == want
+
+
+# Wiring outside every pair window: SYM.b alone sees the riser; SYM.a sees
+# only the part of the exit pad inside QS1's window.
+@pytest.mark.parametrize("patch, cell, sym_a", [
+    ("track_nudge_left", "gripe_chef_1", None),
+    ("xo_exit_pad_up", "gripe_dlatch_1", f"pair QS1/QS2 Metal2: XOR {PAD_XOR // 2} dbu²"),
+])
+def test_wiring_outside_the_windows_is_judged_by_the_spans(project_copy, patch, cell, sym_a):
+    copy = damaged_build(project_copy, patch, cell)
+    q = gripe(copy, "qa", "--rule", "SYM.a", "--rule", "SYM.b", "--cell", cell, f"build/gds/{cell}.gds",
+              "--run-dir", "build/qa")
+    assert q.returncode == 1, q.stdout + q.stderr
+    a = [l for l in q.stdout.splitlines() if l.startswith(f"SYM.a {cell} ") and "(limit " in l]
+    b = [l for l in q.stdout.splitlines() if l.startswith(f"SYM.b {cell} ") and "(limit " in l]
+    assert a == ([] if sym_a is None else [l for l in a if sym_a in l]) and len(a) == (sym_a is not None), a
+    assert len(b) == 1 and "span whole Metal2" in b[0], b
 
 
 def test_hand_values_follow_the_table():
@@ -233,17 +271,9 @@ MISSING = {
 }
 
 
-@pytest.mark.parametrize("patch", list(MISSING))
-def test_missing_device_is_a_finding_and_the_rest_is_judged(project_copy, patch):
-    cell, pair, gone, want = MISSING[patch]
-    copy = damaged_build(project_copy, patch, cell)
-    run_dir = copy / "build" / "qa"
-    q = gripe(copy, "qa", "--cell", cell, f"build/gds/{cell}.gds", "--run-dir", str(run_dir))
-    assert q.returncode == 1, q.stdout + q.stderr
-    printed = q.stdout.splitlines()
-    for w in want:
-        assert any(l.startswith(w) for l in printed), (w, q.stdout)
-
+def every_pair_judged(copy, run_dir, cell, unjudged=None):
+    """The rules of a copy's findings, after checking that every rule ran and
+    every declared pair (but `unjudged`) and matched group has its results."""
     report = json.loads((run_dir / f"{cell}.findings.json").read_text())
     rules = report["rules"]
     # these cells declare no storage pair, so SPC.a alone has no subject
@@ -255,7 +285,7 @@ def test_missing_device_is_a_finding_and_the_rest_is_judged(project_copy, patch)
     sym = {r["objects"] for r in rules["SYM.a"]["results"] if r["layer"]}
     for p_ in cdef["pairs"]:
         label = "/".join(p_["devices"])
-        if label != pair or patch != "pair_missing_both":
+        if label != unjudged:
             assert f"pair {label}" in sym, label
         hbt = all(devs[m]["type"] == "npn13G2" for s in p_["devices"]
                   for m in cdef.get("groups", {}).get(s, [s]))
@@ -265,6 +295,21 @@ def test_missing_device_is_a_finding_and_the_rest_is_judged(project_copy, patch)
     for g in cdef["matched"]:
         assert any(r["objects"] == "group " + "/".join(g) and "segments" in r["line"]
                    for r in rules["MAT.a"]["results"]), g
+    return rules
+
+
+@pytest.mark.parametrize("patch", list(MISSING))
+def test_missing_device_is_a_finding_and_the_rest_is_judged(project_copy, patch):
+    cell, pair, gone, want = MISSING[patch]
+    copy = damaged_build(project_copy, patch, cell)
+    run_dir = copy / "build" / "qa"
+    q = gripe(copy, "qa", "--cell", cell, f"build/gds/{cell}.gds", "--run-dir", str(run_dir))
+    assert q.returncode == 1, q.stdout + q.stderr
+    printed = q.stdout.splitlines()
+    for w in want:
+        assert any(l.startswith(w) for l in printed), (w, q.stdout)
+
+    rules = every_pair_judged(copy, run_dir, cell, pair if patch == "pair_missing_both" else None)
     (window,) = [w for w in rules["SYM.a"]["windows"] if w["pair"] == pair]
     if gone is None:
         assert len(window["missing"]) == 1 and window["missing"][0] in ("RET1A", "RET1B")
@@ -273,6 +318,40 @@ def test_missing_device_is_a_finding_and_the_rest_is_judged(project_copy, patch)
     if patch == "pair_missing_both":
         assert not window["units"] and not window["unpaired"]
         assert not [r for r in rules["SYM.a"]["results"] if r["objects"] == f"pair {pair}" and r["layer"]]
+
+
+# A unit of gripe_chef_1 turned by 180 degrees (Q6, x = 144.08 um) or
+# mirrored about its horizontal centre line (Q1B, x = 115.18 um) rewires
+# its column, and the comparison pairs declared bodies with bodies of other
+# sizes: each rule that judges them gives a line naming the body and what it
+# got, every other pair and group is judged, and the exit is 1. The pair's
+# window lists the wrongly paired names, none as missing.
+WRONG = {
+    "unit_rotated": ("RFP/RFN", ["RFN: a 600 x 2315 body at "], [
+        "SYM.a gripe_chef_1 pair RFP/RFN: 1 declared resistor body paired with a wrong body (RFN: a 600 x 2315 body at ",
+        "MAT.a gripe_chef_1 group RFP/RFN: 1 declared resistor body paired with a wrong body (RFN: a 600 x 2315 body at ",
+        "SYM.a gripe_chef_1 pair Q5/Q6 Metal1: XOR "]),
+    "unit_mirrored": ("RCT1", ["RCT1C: a 2000 x 3600 body at ", "RCT1D: a 2000 x 3600 body at "], [
+        "SYM.a gripe_chef_1 pair RCT1: 2 declared resistor bodies paired with a wrong body (RCT1C: a 2000 x 3600 body",
+        "MAT.a gripe_chef_1 group RCT1A/RCT1B/RCT1C/RCT1D: 2 declared resistor bodies paired with a wrong body (",
+        "SYM.a gripe_chef_1 pair Q1/Q2 Metal1: XOR "]),
+}
+
+
+@pytest.mark.parametrize("patch", list(WRONG))
+def test_a_wrongly_paired_body_is_a_finding_and_the_rest_is_judged(project_copy, patch):
+    pair, wrong, want = WRONG[patch]
+    copy = damaged_build(project_copy, patch, "gripe_chef_1")
+    run_dir = copy / "build" / "qa"
+    q = gripe(copy, "qa", "--cell", "gripe_chef_1", "build/gds/gripe_chef_1.gds", "--run-dir", str(run_dir))
+    assert q.returncode == 1, q.stdout + q.stderr
+    printed = q.stdout.splitlines()
+    for w in want:
+        assert any(l.startswith(w) for l in printed), (w, q.stdout)
+    rules = every_pair_judged(copy, run_dir, "gripe_chef_1")
+    (window,) = [w for w in rules["SYM.a"]["windows"] if w["pair"] == pair]
+    assert window["missing"] == []
+    assert len(window["wrong"]) == len(wrong) and all(w.startswith(x) for w, x in zip(window["wrong"], wrong))
 
 
 # STORAGE SPACING ON THE LATCH

@@ -135,3 +135,30 @@ def test_template_tcl_carries_the_table(tmp_path):
 def test_unknown_level_of_a_pin(tmp_path):
     p = edited(tmp_path, lambda d: d["cells"]["gripe_efbuf_1"]["levels"].update(Y="ecl"))
     fails(p, "cells.gripe_efbuf_1.levels.Y: unknown level 'ecl'")
+
+
+# MIRROR SPANS
+def test_mirror_spans_read():
+    t = table.load()
+    assert t.cell("gripe_dlatch_1")["mirror"] == [{"range": "whole", "axis": "centre", "crossover": []}]
+    assert "mirror" not in t.cell("gripe_bias_1")
+
+
+@pytest.mark.parametrize("spans, key, said", [
+    ("whole", "mirror", "expected a list of spans"),
+    ([], "mirror", "expected a list of spans"),
+    (["half"], "mirror[0]", "expected 'whole' or a mapping"),
+    ([{"range": [100, 100], "axis": 100}], "mirror[0].range", "x1 < x2"),
+    ([{"range": [0, 100, 200], "axis": 100}], "mirror[0].range", "x1 < x2"),
+    ([{"range": [0, 102], "axis": 51}], "mirror[0].range[1]", "off the 5 dbu drawing grid"),
+    ([{"range": [0, 100]}], "mirror[0].axis", "missing key"),
+    ([{"range": [0, 100], "axis": 50, "side": "left"}], "mirror[0].side", "unknown key"),
+    ([{"range": [0, 100], "axis": 50, "crossover": [{"box": [10, 0, 90, 0], "swap": ["Metal2", "Metal3"]}]}],
+     "mirror[0].crossover[0].box", "y1 < y2"),
+    ([{"range": [0, 100], "axis": 50, "crossover": [{"box": [10, 0, 90, 10], "swap": ["Metal2", "Metal2"]}]}],
+     "mirror[0].crossover[0].swap", "two different layers"),
+])
+def test_bad_mirror_span(tmp_path, spans, key, said):
+    p = edited(tmp_path, lambda d: d["cells"]["gripe_efbuf_1"].update(mirror=spans))
+    msg = fails(p, f"cells.gripe_efbuf_1.{key}")
+    assert said in msg, msg

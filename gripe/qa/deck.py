@@ -8,10 +8,10 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb_mod
 
-from gripe.qa import QaError, RuleRun, declared, hbt_intact, matching, nx, ptap, rails, spacing, symmetry
+from gripe.qa import QaError, RuleRun, declared, hbt_intact, matching, nx, ptap, rails, spacing, spans, symmetry
 from gripe.qa.layout import CellLayout
 
-MODULES = {"SYM.a": symmetry, "MAT.a": matching, "NX.a": nx, "HBT.a": hbt_intact, "RAIL.a": rails,
+MODULES = {"SYM.a": symmetry, "SYM.b": spans, "MAT.a": matching, "NX.a": nx, "HBT.a": hbt_intact, "RAIL.a": rails,
            "PTAP.a": ptap, "SPC.a": spacing}
 RULES = {rule: m.run for rule, m in MODULES.items()}
 NAMED = ("SYM.a", "MAT.a", "NX.a", "SPC.a")     # rules that need LVS's names of the devices
@@ -113,6 +113,12 @@ def to_markdown(cell, runs, generator) -> str:
                     lines += [f"Pair {w['pair']} has a crossover {xo['box']} (dbu), inside which "
                               f"{xo['swap'][0]} is judged against the mirror image of {xo['swap'][1]} "
                               "and the reverse.", ""]
+        if rr.rule == "SYM.b":
+            for sp in rr.extra.get("spans", []):
+                swaps = "".join(f"; inside {xo['box']} {xo['swap'][0]} is judged against the mirror image of "
+                                f"{xo['swap'][1]} and the reverse" for xo in sp["crossover"])
+                lines += [f"Span {sp['span']}: x {sp['range'][0]}..{sp['range'][1]} about x = "
+                          f"{spacing.half(sp['axis_x2'])} (dbu){swaps}.", ""]
         if rr.rule == "SPC.a" and rr.extra.get("storage"):
             boxes = ", ".join(f"{c['device']} {c['box']}" for c in rr.extra["storage"]["collectors"])
             lines += ["Reported for information, not judged: the storage pair's collector bars "
@@ -122,7 +128,7 @@ def to_markdown(cell, runs, generator) -> str:
         for r in rr.results:
             rows.setdefault(r.objects, []).append(r)
         for objects, rs in rows.items():
-            if rr.rule == "SYM.a":
+            if rr.rule in ("SYM.a", "SYM.b"):
                 xor = [r for r in rs if r.layer]
                 worst = max(xor, key=lambda r: r.figure) if xor else None
                 text = "; ".join(r.detail for r in rs if not r.layer)
@@ -148,8 +154,10 @@ def to_markdown(cell, runs, generator) -> str:
             odd = {n: a for n, a in whole["areas"].items() if a}
             text = ("XOR 0 on every layer" if not odd else
                     "XOR " + ", ".join(f"{a} dbu² on {n}" for n, a in odd.items()))
+            swapped = (", with the crossovers of the pairs on the centre line swapped"
+                       if whole.get("crossover") else "")
             lines += ["", "## The whole cell against its reflection", "",
-                      f"For information, not judged: {text}."]
+                      f"For information, not judged{swapped}: {text}."]
     finds = [r for rr in runs for r in rr.results if not r.passed]
     lines += ["", "## Findings", ""]
     lines += [f"- `{r.line()}`" for r in finds] or ["None."]

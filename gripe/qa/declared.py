@@ -14,11 +14,12 @@ def body_names(dev: str, d: dict) -> list:
 
 def check_names(cl, cdef, missing, mismatched):
     """Stops the named rules where LVS's names cannot be used: a table device
-    that the schematic lacks; a comparison that named none of the layout's
-    devices; a resistor paired with a Mismatch whose body is not the
-    declared size (the comparer then named devices it could not tell). A
-    declared device that the layout lacks is not an error here: each rule
-    reports it on its pair or group (absent())."""
+    that the schematic lacks, or a comparison that named none of the
+    layout's devices. A declared body that the comparison paired with a
+    layout device of another type, or of a size the table contradicts (a
+    miswired layout lets it name devices it cannot tell), is unnamed and
+    kept in cl.wrong; like a declared device that the layout lacks, each
+    rule reports it on its pair or group (absent(), wrong())."""
     schematic = cl.sch_names
     for dev, d in cdef["devices"].items():
         for n in body_names(dev, d):
@@ -30,15 +31,22 @@ def check_names(cl, cdef, missing, mismatched):
         raise QaError(f"{cl.cell}: the comparison with the schematic named none of the layout's "
                       f"{drawn} devices")
     owner = {n.upper(): dev for dev, d in cdef["devices"].items() for n in body_names(dev, d)}
+    cl.wrong = {}
     for n in mismatched:
         dev = owner.get(n.upper())
         got = names.get(n.upper())
-        if dev is None or got is None or got.kind == "npn13G2":
+        if dev is None or got is None:
             continue
         d = cdef["devices"][dev]
-        if (got.w, got.l) != (d["w"], d["l"]):
-            raise QaError(f"{cl.cell}: LVS paired {n} with a {got.w} x {got.l} body, not the declared "
-                          f"{d['w']} x {d['l']}, so its names cannot be used")
+        where = f"at ({got.footprint.center().x}, {got.footprint.center().y})"
+        if got.kind != d["type"]:
+            said = f"an {got.kind} {where}, not an {d['type']}"
+        elif got.kind != "npn13G2" and (got.w, got.l) != (d["w"], d["l"]):
+            said = f"a {got.w} x {got.l} body {where}, not {d['w']} x {d['l']}"
+        else:
+            continue
+        cl.wrong[n.upper()] = f"{n}: {said}"
+        got.name = ""
 
 
 def _by_name(cl):
@@ -76,28 +84,49 @@ def absent(cl, cdef, devices) -> list:
     """The schematic's names, among those of the table devices or groups
     given, that LVS found no layout device for: an HBT, or one body of a
     resistor. Of parallel members that are wired alike, the comparer
-    chooses which names it leaves."""
+    chooses which names it leaves. A name paired with a wrong body is not
+    absent (wrong())."""
     names = _by_name(cl)
     out = []
     for name in devices:
         for dev in cdef.get("groups", {}).get(name, [name]):
-            out += [n for n in body_names(dev, cdef["devices"][dev]) if n.upper() not in names]
+            out += [n for n in body_names(dev, cdef["devices"][dev])
+                    if n.upper() not in names and n.upper() not in cl.wrong]
     return out
 
 
-def missing_result(rule, cl, cdef, objects, devices):
-    """A finding of the declared devices (or resistor bodies) that the
-    layout lacks, its figure their count against a limit of 0; None when
-    none is missing."""
-    gone = absent(cl, cdef, devices)
-    if not gone:
-        return None
+def wrong(cl, cdef, devices) -> list:
+    """'NAME: what it was paired with' of the schematic's names, among those
+    of the table devices or groups given, that the comparison paired with a
+    layout device the table contradicts."""
+    out = []
+    for name in devices:
+        for dev in cdef.get("groups", {}).get(name, [name]):
+            out += [cl.wrong[n.upper()] for n in body_names(dev, cdef["devices"][dev])
+                    if n.upper() in cl.wrong]
+    return out
+
+
+def missing_results(rule, cl, cdef, objects, devices) -> list:
+    """Findings of the declared devices (or resistor bodies) that the layout
+    lacks, and of those paired with a wrong body, each figure a count
+    against a limit of 0; [] when there is none."""
     first = cdef.get("groups", {}).get(devices[0], [devices[0]])[0]
     hbt = cdef["devices"][first]["type"] == "npn13G2"     # a pair or group is of one type
-    noun = ("device" if hbt else "resistor body") if len(gone) == 1 else \
-        ("devices" if hbt else "resistor bodies")
-    return Result(rule, cl.cell, objects, len(gone), 0, "", False,
-                  detail=f"{len(gone)} declared {noun} missing ({', '.join(gone)})")
+    out = []
+    gone = absent(cl, cdef, devices)
+    if gone:
+        noun = ("device" if hbt else "resistor body") if len(gone) == 1 else \
+            ("devices" if hbt else "resistor bodies")
+        out.append(Result(rule, cl.cell, objects, len(gone), 0, "", False,
+                          detail=f"{len(gone)} declared {noun} missing ({', '.join(gone)})"))
+    bad = wrong(cl, cdef, devices)
+    if bad:
+        noun = ("device" if hbt else "resistor body") if len(bad) == 1 else \
+            ("devices" if hbt else "resistor bodies")
+        out.append(Result(rule, cl.cell, objects, len(bad), 0, "", False,
+                          detail=f"{len(bad)} declared {noun} paired with a wrong body ({'; '.join(bad)})"))
+    return out
 
 
 def loose(cdef, kind: str) -> list:
@@ -114,12 +143,11 @@ def loose(cdef, kind: str) -> list:
 
 
 def loose_results(rule, cl, cdef, kind: str) -> list:
-    """Findings of the loose devices of a type that the layout lacks."""
+    """Findings of the loose devices of a type that the layout lacks or
+    that were paired with a wrong body."""
     out = []
     for dev in loose(cdef, kind):
-        r = missing_result(rule, cl, cdef, f"device {dev} (in no pair or group)", [dev])
-        if r:
-            out.append(r)
+        out += missing_results(rule, cl, cdef, f"device {dev} (in no pair or group)", [dev])
     return out
 
 

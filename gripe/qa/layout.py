@@ -87,6 +87,7 @@ class CellLayout:
         self._hbts = None
         self._bodies = None
         self._l2n = None
+        self.wrong = {}         # schematic name -> what the comparison paired it with
 
     # ---- layers
     def layer_index(self, name, purpose=None, rule=""):

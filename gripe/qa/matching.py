@@ -74,8 +74,7 @@ def run(cl, cdef, limit) -> RuleRun:
         chains = {dev: chain(cl, cdef, dev) for dev in group}
         objects = "group " + "/".join(group)
         rr.examined += sum(len(c) for c in chains.values())
-        gone = declared.missing_result(RULE, cl, cdef, objects, group)
-        if gone:
+        for gone in declared.missing_results(RULE, cl, cdef, objects, group):
             gone.markers = [b.body for c in chains.values() for b in c]
             rr.results.append(gone)
         if not any(chains.values()):

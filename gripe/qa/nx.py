@@ -34,9 +34,7 @@ def run(cl, cdef, limit) -> RuleRun:
     for pair in hbt_pairs:
         axis2 = cl.axis2(pair["axis"], RULE)
         sides, pairs, unpaired = declared.units(cl, cdef, pair, axis2)
-        gone = declared.missing_result(RULE, cl, cdef, f"pair {declared.label(pair)}", pair["devices"])
-        if gone:
-            rr.results.append(gone)
+        rr.results += declared.missing_results(RULE, cl, cdef, f"pair {declared.label(pair)}", pair["devices"])
         if len(sides) == 2:
             counts = [sum(h.emitters for h in s) for s in sides]
             rr.examined += len(sides[0]) + len(sides[1])

@@ -67,10 +67,10 @@ def run(cl, cdef, limit) -> RuleRun:
         rr.subject = "no storage pair is declared"
         return rr
     objects = f"storage {'/'.join(storage)}"
-    record = {"devices": list(storage), "missing": declared.absent(cl, cdef, storage), "collectors": [],
-              "edge": None, "centre": None}
+    record = {"devices": list(storage), "missing": declared.absent(cl, cdef, storage),
+              "wrong": declared.wrong(cl, cdef, storage), "collectors": [], "edge": None, "centre": None}
     rr.extra["storage"] = record
-    gone = declared.missing_result(RULE, cl, cdef, objects, storage)
+    gone = declared.missing_results(RULE, cl, cdef, objects, storage)
     boxes = []
     for dev in storage:
         for h in declared.found(cl, cdef, dev):
@@ -79,7 +79,7 @@ def run(cl, cdef, limit) -> RuleRun:
             record["collectors"].append({"device": dev, "box": declared.box_list(box)})
             rr.examined += 1
     if gone:
-        rr.results.append(gone)
+        rr.results += gone
         return rr
 
     a, b = boxes

@@ -33,15 +33,16 @@ def xor_left(shapes: db.Region, win: db.Region, axis2: int, image: db.Region | N
     return left ^ right.transformed(declared.mirror(axis2))
 
 
-def crossovers(cl, pair: dict, axis2: int) -> list:
-    """[(box, (layer A, layer B))] of a pair. A box must be its own mirror
-    image about the pair's axis, and boxes of one pair must not overlap."""
+def crossovers(cl, entries: list, axis2: int, owner: str, axis_name: str = "pair's axis") -> list:
+    """[(box, (layer A, layer B))] of a pair's or a span's crossovers. A box
+    must be its own mirror image about the axis, and boxes of one owner must
+    not overlap."""
     out = []
-    for xo in pair.get("crossover", []):
+    for xo in entries:
         box = db.Box(*xo["box"])
-        what = f"{cl.cell}: the crossover {xo['box']} of pair {declared.label(pair)}"
+        what = f"{cl.cell}: the crossover {xo['box']} of {owner}"
         if box.left + box.right != axis2:
-            raise QaError(f"{what} is not symmetric about the pair's axis (x1 + x2 = "
+            raise QaError(f"{what} is not symmetric about the {axis_name} (x1 + x2 = "
                           f"{box.left + box.right}, twice the axis {axis2})")
         for n in xo["swap"]:
             if n not in cl.table.kit["layers"]:
@@ -50,6 +51,16 @@ def crossovers(cl, pair: dict, axis2: int) -> list:
             if not (db.Region(other) & db.Region(box)).is_empty():
                 raise QaError(f"{what} overlaps the crossover {declared.box_list(other)}")
         out.append((box, tuple(xo["swap"])))
+    return out
+
+
+def centre_crossovers(cl, cdef) -> list:
+    """The crossovers of every pair about the cell's centre line."""
+    centre = cl.axis2("centre", RULE)
+    out = []
+    for pair in cdef["pairs"]:
+        if cl.axis2(pair["axis"], RULE) == centre:
+            out += crossovers(cl, pair.get("crossover", []), centre, f"pair {declared.label(pair)}")
     return out
 
 
@@ -68,8 +79,10 @@ def image(regions: dict, name: str, crossovers) -> db.Region | None:
 
 def run(cl, cdef, limit) -> RuleRun:
     rr = RuleRun(RULE, cl.cell, limit)
-    b, axis2, areas = whole_cell(cl)
-    rr.extra["whole_cell"] = {"axis_x2": axis2, "window": declared.box_list(b), "areas": areas}
+    swaps = centre_crossovers(cl, cdef) if cdef["pairs"] else []
+    b, axis2, areas = whole_cell(cl, crossovers=swaps)
+    rr.extra["whole_cell"] = {"axis_x2": axis2, "window": declared.box_list(b), "areas": areas,
+                              "crossover": [{"box": declared.box_list(x), "swap": list(w)} for x, w in swaps]}
     if not cdef["pairs"]:
         rr.subject = "no pair is declared"
         return rr
@@ -80,13 +93,11 @@ def run(cl, cdef, limit) -> RuleRun:
         axis2 = cl.axis2(pair["axis"], RULE)
         if axis2 % 2:
             raise QaError(f"{cl.cell}: the axis of {declared.label(pair)} is off the dbu grid")
-        swaps = crossovers(cl, pair, axis2)
+        swaps = crossovers(cl, pair.get("crossover", []), axis2, f"pair {declared.label(pair)}")
         sides, pairs, unpaired = declared.units(cl, cdef, pair, axis2)
         devs = [d for s in sides for d in s]
         name = f"pair {declared.label(pair)}"
-        gone = declared.missing_result(RULE, cl, cdef, name, pair["devices"])
-        if gone:
-            rr.results.append(gone)
+        rr.results += declared.missing_results(RULE, cl, cdef, name, pair["devices"])
         windows.append({
             "pair": declared.label(pair), "axis_x2": axis2,
             "units": [{"a": a.name or f"unnamed at {a.footprint.center()}",
@@ -96,6 +107,7 @@ def run(cl, cdef, limit) -> RuleRun:
             "unpaired": [{"device": d.name or "unnamed", "window": declared.box_list(d.footprint)}
                          for d in unpaired],
             "missing": declared.absent(cl, cdef, pair["devices"]),
+            "wrong": declared.wrong(cl, cdef, pair["devices"]),
             "crossover": [{"box": declared.box_list(box), "swap": list(swap)} for box, swap in swaps],
         })
         if not devs:
@@ -111,11 +123,11 @@ def run(cl, cdef, limit) -> RuleRun:
     return rr
 
 
-def whole_cell(cl, layers=None):
+def whole_cell(cl, layers=None, crossovers=()):
     """(window, axis2, {layer: XOR area}) of the whole cell against its
     reflection about the centre line of its boundary (its bounding box when
-    it has none), left of that line. For information on our cells; the
-    subject of SYM.a on the kit's libraries."""
+    it has none), left of that line, with the crossovers given swapped. For
+    information on our cells; the subject of SYM.a on the kit's libraries."""
     layers = layers or list(cl.table.kit["layers"])
     pr = cl.region("prBoundary", RULE)
     b = pr.bbox() if not pr.is_empty() else cl.top.bbox()
@@ -123,7 +135,11 @@ def whole_cell(cl, layers=None):
     if axis2 % 2:
         raise QaError(f"{cl.cell}: the centre line is off the dbu grid")
     win = db.Region(b)
-    return b, axis2, {n: xor_left(cl.region(n, RULE), win, axis2).area() for n in layers}
+    regions = {n: cl.region(n, RULE) for n in layers}
+    if crossovers:
+        regions.update({n: cl.region(n, RULE) for s in crossovers for n in s[1]})
+    return b, axis2, {n: xor_left(regions[n], win, axis2, image(regions, n, crossovers)).area()
+                      for n in layers}
 
 
 def run_library(cl, lib, limit) -> RuleRun:

@@ -13,16 +13,17 @@ buffer), `gripe_chef_1` (a Cherry–Hooper limiting stage with emitter-follower
 feedback), `gripe_dlatch_1` (a CML D-latch whose storage pair crosses over
 its centre line) and the fillers `gripe_fill_1`, `_2`, `_4`, `_8`. They are
 placed and routed in a small receiver slice (`block/`) by OpenROAD, which
-ends in a divide-by-two of two latches. Six QA decks (pair symmetry with
-crossovers, resistor matching, equal Nx, the kit's HBT intact, the bias
-rail, a substrate tie near every HBT) and a spacing report of the latch's
-storage collectors run on every drawn cell in every build, and in report
-mode on the kit's sg13g2_stdcell and sg13g2_io. gdstk scripts recompute the
-symmetry and spacing figures. Every cell but the latch has Liberty at tt and
-ss (`lib/`), characterised with ngspice on the netlists that sign-off
-extracts, and a Verilog model (`cells/CELL.v`); the latch's come with its
-setup and hold. `reports/figures.md` gives each cell's figures at both
-corners against the specification, beside four of the kit's CMOS cells.
+ends in a divide-by-two of two latches. Seven QA decks (pair symmetry with
+crossovers, the symmetry of each mirror span of a cell, resistor matching,
+equal Nx, the kit's HBT intact, the bias rail, a substrate tie near every
+HBT) and a spacing report of the latch's storage collectors run on every
+drawn cell in every build, and in report mode on the kit's sg13g2_stdcell
+and sg13g2_io. gdstk scripts recompute the symmetry and spacing figures.
+Every cell but the latch has Liberty at tt and ss (`lib/`), characterised
+with ngspice on the netlists that sign-off extracts, and a Verilog model
+(`cells/CELL.v`); the latch's come with its setup and hold.
+`reports/figures.md` gives each cell's figures at both corners against the
+specification, beside four of the kit's CMOS cells.
 `signoff/pending` lists every open item.
 
 ## The two commands
@@ -70,6 +71,7 @@ open groups come only from parts not built yet:
 | group | open because |
 |---|---|
 | logic, arcs, liberty | the D-latch `gripe_dlatch_1` has no Liberty entry and no Verilog model yet |
+| drc, abutment, lvs, pex, lef, original, routed, logic, arcs, liberty, spec | the divide-by-two `gripe_div2_1`, which the specification now lists, is not drawn yet |
 
 Any other failure is a real one.
 

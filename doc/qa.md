@@ -12,9 +12,11 @@ Each cell gets `DIR/CELL.findings.json`, `DIR/CELL.findings.md` and
 over the GDS in KLayout's marker browser). The exit code is 0 when every
 rule passes, 1 on a finding and 2 when a rule could not run: an unreadable
 GDS, a cell that is not in the table, a table without a layer the rule
-needs, a table device that the schematic lacks, or a comparison with the
-schematic that names none of the layout's devices. A declared device that
-the layout lacks is a finding (below), not an error. The committed copies
+needs, a table device that the schematic lacks, a comparison with the
+schematic that names none of the layout's devices, or a mirror span that is
+not symmetric about its axis. A declared device that the layout lacks, or
+that the comparison pairs with a wrong body, is a finding (below), not an
+error. The committed copies
 of our cells' findings are in `reports/qa/` (`make qa-commit`), and the
 sign-off holds them equal to the ones just built.
 
@@ -83,11 +85,25 @@ missing, and a pair with no device left has the missing line alone. Every
 other pair and group of the cell is judged as usual. The SYM.a windows in
 the findings JSON list the missing names (`missing`).
 
+A miswired layout can make the comparer pair a declared body with a layout
+device that the table contradicts: one of another type, or a body of
+another W and L. With the follower Q6 of gripe_chef_1 turned by 180 degrees
+its column is rewired, and RFN (2000 x 900) is paired with a tail collector
+body of 600 x 2315. Such a name is taken off the layout device and treated
+like a missing one, with a finding line that names what it got:
+
+    MAT.a gripe_chef_1 group RFP/RFN: 1 declared resistor body paired with a wrong body (RFN: a 600 x 2315 body at (165540, 2977), not 2000 x 900) (limit 0; 35 resistor bodies examined)
+
+The figure is the count of such bodies, limit 0, on the pair (SYM.a, NX.a)
+and the group (MAT.a). The SYM.a windows list them under `wrong`, and none
+of them under `missing`. Every other pair and group is still judged.
+
 ## The rules
 
 | ID | subject | figure | limit |
 |---|---|---|---|
 | SYM.a | each declared pair | XOR area per layer of the table, dbu², left of the axis | 0 |
+| SYM.b | each mirror span of the cell (`mirror`) | XOR area per layer of the table, dbu², left of the span's axis; width in no span, dbu | 0; 0 |
 | MAT.a | each matched group of resistors | W and L spread (dbu), segment count, orientation | 0; equal; equal |
 | NX.a | each declared pair of HBTs | emitters of each side | difference 0 |
 | HBT.a | every TRANS region | altered devices and foreign shapes | 0 (SG13G2 Layout Rules, Section 6.1) |
@@ -105,7 +121,8 @@ kit cell's Metal1 pin shape (8/2), which is not symmetric about the device's
 centre, is not judged. Geometry is compared flat, never as transformations:
 the mirror image of an R0 placement is an M90 placement, which no generator
 uses. The deck also computes each cell's whole-cell XOR against its
-reflection for information.
+reflection for information, with the crossovers of the pairs on the centre
+line swapped, so it reads 0 on every layer of the clean latch.
 
 A cross-coupled pair crosses its own axis, so the table declares each
 crossing as a crossover of the pair, a box in dbu that is its own mirror
@@ -132,6 +149,33 @@ is judged plainly there. A box that is not symmetric about the axis, two
 boxes of one pair that overlap, or a swapped layer that the table lacks
 stop the rule. The findings JSON records the boxes in the pair's window
 (`crossover`, each with its `box` and `swap`), and the Markdown names them.
+
+A pair window holds only its devices, so a collector riser between two
+columns, a load's riser or the latch's Via2 exit pads (their tops at 8.01 to
+8.21 µm, above every footprint) could move on one side unseen. SYM.b judges
+the rest of the cell. The table gives each cell its mirror spans:
+
+    mirror: [whole]                      # the boundary about its centre line
+    mirror:
+      - {range: [x1, x2], axis: x}       # two latches side by side
+      - {range: [x3, x4], axis: x', crossover: [{box: [...], swap: [Metal2, Metal3]}]}
+
+A span's window is its x range over the height of the boundary and the
+cell's shapes. Inside it every layer of the table is compared with its
+mirror image about the span's axis, with the span's own crossovers and
+those of every pair on the same axis swapped as SYM.a swaps them, and the
+XOR left of the axis is the figure, limit 0. The findings name the span and
+the layer:
+
+    SYM.b gripe_chef_1 span whole Metal2: XOR 44400 dbu² (limit 0; 24 span layers examined)
+
+The spans together must cover the cell's width (its boundary and its
+shapes): one more result of the rule, `spans`, gives the width in no span,
+limit 0. A span whose range is not symmetric about its axis, a crossover
+that is not, or two crossovers of one span that overlap stop the rule.
+gripe_efbuf_1, gripe_chef_1, gripe_dlatch_1 and the fillers are `whole`.
+The bias cell has no mirror span (its reference device and helper are no
+pair), so SYM.b has no subject there.
 
 MAT.a takes each device's bodies as named by the comparer and grows the
 chain through any net that joins exactly two body heads and nothing else,
@@ -216,7 +260,14 @@ Exit 0 when its own checks pass, 1 when one fails, 2 when it cannot run.
 Crossovers come from the table. The script checks that the findings' window
 records the same boxes and layers, that each box is its own mirror image
 about the pair's axis and that no two overlap, and then swaps the two layers
-inside each box as the deck does.
+inside each box as the deck does. The whole cell's figure swaps the
+crossovers of the pairs on the centre line.
+
+SYM.b is recomputed from the table alone: each span's window, crossovers
+(its own and its axis's pairs') and XOR per layer, and the width that no
+span covers. A span whose range is not symmetric about its axis stops the
+script (exit 2). A crossover of a span that is not symmetric about its axis,
+or two that overlap, is a failed check, as for a pair.
 
 `crosscheck/spacing.py` recomputes SPC.a in the same way and takes the same
 arguments. From the findings it reads the storage pair's collector boxes and
@@ -229,11 +280,16 @@ counts that as a failed check.
 
 `tests/test_crosscheck.py` runs the deck and the script on every drawn cell
 and on every damaged copy of `tests/cases/qa/` and requires the same areas,
-to the dbu², for every pair and layer and for the whole cell. On the copies
+to the dbu², for every pair, every span and every layer, for the whole cell,
+and the same width in no span. On the copies
 whose unit was nudged, lengthened or turned, the script's mirror check
 fails as well, and on the flattened npn13G2 its device check does, which
 SYM.a alone (XOR 0) does not see. On the copy without Q5 and Q6 its window
 check fails with the line above; the deck has no XOR for that pair either.
+On the copy with Q6 turned the two agree with no failed check. On the copy
+with Q1B mirrored, the units of the tail groups RCT1 and RET1 that keep
+their names pair across the group off their mirror positions, and the
+script's mirror check fails on both groups, while the areas agree.
 It also requires the same areas on a storage pair drawn with klayout.db
 (`tests/storage_pair.py`) whose crossover is true, drawn as a plain mirror
 image, undeclared, with a Via2 off by one grid step, or with its box one
@@ -262,6 +318,7 @@ subject there:
 | MAT.a | resistor bodies grouped by type and W only; the spread of L, the segment counts and the orientations are reported with each group's size |
 | RAIL.a | each supply rail, as for the bias rail, and the boundary's height against the row height |
 | NX.a | no subject: a kit library declares no pairs |
+| SYM.b | no subject: a kit library declares no mirror span (SYM.a judges the whole cell) |
 | SPC.a | no subject: a kit library declares no storage pair |
 | PTAP.a, HBT.a | every HBT; no subject in a cell without one |
 

@@ -6,6 +6,7 @@ The decks in report mode on the kit's sg13g2_io (ihp-sg13g2/libs.ref/sg13g2_io/g
 | rule | subject in this library |
 |---|---|
 | SYM.a | whole cell |
+| SYM.b | no subject |
 | MAT.a | resistors by type and W |
 | NX.a | no subject |
 | HBT.a | every HBT |
@@ -15,32 +16,32 @@ The decks in report mode on the kit's sg13g2_io (ihp-sg13g2/libs.ref/sg13g2_io/g
 
 ## Summary
 
-| cell | SYM.a | MAT.a | NX.a | HBT.a | RAIL.a | PTAP.a | SPC.a |
-|---|---|---|---|---|---|---|---|
-| sg13g2_Corner | 11 findings | no subject | no subject | no subject | 6 findings | no subject | no subject |
-| sg13g2_Filler1000 | 1 finding | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_Filler10000 | 2 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_Filler200 | pass | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_Filler2000 | 1 finding | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_Filler400 | pass | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_Filler4000 | pass | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_IOPadAnalog | 15 findings | 2 findings | no subject | no subject | pass | no subject | no subject |
-| sg13g2_IOPadIOVdd | 12 findings | 1 finding | no subject | no subject | pass | no subject | no subject |
-| sg13g2_IOPadIOVss | 11 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_IOPadIn | 14 findings | 1 finding | no subject | no subject | pass | no subject | no subject |
-| sg13g2_IOPadInOut16mA | 14 findings | 1 finding | no subject | no subject | pass | no subject | no subject |
-| sg13g2_IOPadInOut30mA | 14 findings | 1 finding | no subject | no subject | pass | no subject | no subject |
-| sg13g2_IOPadInOut4mA | 14 findings | 1 finding | no subject | no subject | pass | no subject | no subject |
-| sg13g2_IOPadOut16mA | 10 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_IOPadOut30mA | 11 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_IOPadOut4mA | 10 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_IOPadTriOut16mA | 11 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_IOPadTriOut30mA | 12 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_IOPadTriOut4mA | 11 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_IOPadVdd | 11 findings | 1 finding | no subject | no subject | pass | no subject | no subject |
-| sg13g2_IOPadVss | 11 findings | no subject | no subject | no subject | pass | no subject | no subject |
+| cell | SYM.a | SYM.b | MAT.a | NX.a | HBT.a | RAIL.a | PTAP.a | SPC.a |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_Corner | 11 findings | no subject | no subject | no subject | no subject | 6 findings | no subject | no subject |
+| sg13g2_Filler1000 | 1 finding | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_Filler10000 | 2 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_Filler200 | pass | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_Filler2000 | 1 finding | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_Filler400 | pass | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_Filler4000 | pass | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_IOPadAnalog | 15 findings | no subject | 2 findings | no subject | no subject | pass | no subject | no subject |
+| sg13g2_IOPadIOVdd | 12 findings | no subject | 1 finding | no subject | no subject | pass | no subject | no subject |
+| sg13g2_IOPadIOVss | 11 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_IOPadIn | 14 findings | no subject | 1 finding | no subject | no subject | pass | no subject | no subject |
+| sg13g2_IOPadInOut16mA | 14 findings | no subject | 1 finding | no subject | no subject | pass | no subject | no subject |
+| sg13g2_IOPadInOut30mA | 14 findings | no subject | 1 finding | no subject | no subject | pass | no subject | no subject |
+| sg13g2_IOPadInOut4mA | 14 findings | no subject | 1 finding | no subject | no subject | pass | no subject | no subject |
+| sg13g2_IOPadOut16mA | 10 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_IOPadOut30mA | 11 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_IOPadOut4mA | 10 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_IOPadTriOut16mA | 11 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_IOPadTriOut30mA | 12 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_IOPadTriOut4mA | 11 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_IOPadVdd | 11 findings | no subject | 1 finding | no subject | no subject | pass | no subject | no subject |
+| sg13g2_IOPadVss | 11 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
 
-No subject: MAT.a in 15 cells (the cell has no resistor); NX.a in 22 cells (the library entry gives it no subject); HBT.a in 22 cells (the cell has no HBT); PTAP.a in 22 cells (the cell has no HBT); SPC.a in 22 cells (the library entry gives it no subject).
+No subject: SYM.b in 22 cells (the library entry gives it no subject); MAT.a in 15 cells (the cell has no resistor); NX.a in 22 cells (the library entry gives it no subject); HBT.a in 22 cells (the cell has no HBT); PTAP.a in 22 cells (the cell has no HBT); SPC.a in 22 cells (the library entry gives it no subject).
 
 ## Findings
 

@@ -6,6 +6,7 @@ The decks in report mode on the kit's sg13g2_stdcell (ihp-sg13g2/libs.ref/sg13g2
 | rule | subject in this library |
 |---|---|
 | SYM.a | whole cell |
+| SYM.b | no subject |
 | MAT.a | resistors by type and W |
 | NX.a | no subject |
 | HBT.a | every HBT |
@@ -15,94 +16,94 @@ The decks in report mode on the kit's sg13g2_stdcell (ihp-sg13g2/libs.ref/sg13g2
 
 ## Summary
 
-| cell | SYM.a | MAT.a | NX.a | HBT.a | RAIL.a | PTAP.a | SPC.a |
-|---|---|---|---|---|---|---|---|
-| sg13g2_a21o_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_a21o_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_a21oi_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_a21oi_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_a221oi_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_a22oi_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_and2_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_and2_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_and3_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_and3_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_and4_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_and4_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_antennanp | 3 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_buf_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_buf_16 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_buf_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_buf_4 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_buf_8 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_decap_4 | 3 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_decap_8 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_dfrbp_1 | 6 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_dfrbp_2 | 6 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_dfrbpq_1 | 6 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_dfrbpq_2 | 6 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_dlhq_1 | 6 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_dlhr_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_dlhrq_1 | 6 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_dllr_1 | 6 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_dllrq_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_dlygate4sd1_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_dlygate4sd2_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_dlygate4sd3_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_ebufn_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_ebufn_4 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_ebufn_8 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_einvn_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_einvn_4 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_einvn_8 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_fill_1 | pass | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_fill_2 | pass | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_fill_4 | pass | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_fill_8 | pass | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_inv_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_inv_16 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_inv_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_inv_4 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_inv_8 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_lgcp_1 | 6 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_mux2_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_mux2_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_mux4_1 | 6 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_nand2_1 | 3 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_nand2_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_nand2b_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_nand2b_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_nand3_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_nand3b_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_nand4_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_nor2_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_nor2_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_nor2b_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_nor2b_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_nor3_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_nor3_2 | 4 findings | no subject | no subject | no subject | 1 finding | no subject | no subject |
-| sg13g2_nor4_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_nor4_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_o21ai_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_or2_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_or2_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_or3_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_or3_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_or4_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_or4_2 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_sdfbbp_1 | 6 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_sdfrbp_1 | 6 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_sdfrbp_2 | 6 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_sdfrbpq_1 | 6 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_sdfrbpq_2 | 6 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_sighold | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_slgcp_1 | 6 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_tiehi | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_tielo | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_xnor2_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
-| sg13g2_xor2_1 | 4 findings | no subject | no subject | no subject | pass | no subject | no subject |
+| cell | SYM.a | SYM.b | MAT.a | NX.a | HBT.a | RAIL.a | PTAP.a | SPC.a |
+|---|---|---|---|---|---|---|---|---|
+| sg13g2_a21o_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_a21o_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_a21oi_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_a21oi_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_a221oi_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_a22oi_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_and2_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_and2_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_and3_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_and3_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_and4_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_and4_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_antennanp | 3 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_buf_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_buf_16 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_buf_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_buf_4 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_buf_8 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_decap_4 | 3 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_decap_8 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_dfrbp_1 | 6 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_dfrbp_2 | 6 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_dfrbpq_1 | 6 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_dfrbpq_2 | 6 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_dlhq_1 | 6 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_dlhr_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_dlhrq_1 | 6 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_dllr_1 | 6 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_dllrq_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_dlygate4sd1_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_dlygate4sd2_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_dlygate4sd3_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_ebufn_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_ebufn_4 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_ebufn_8 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_einvn_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_einvn_4 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_einvn_8 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_fill_1 | pass | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_fill_2 | pass | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_fill_4 | pass | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_fill_8 | pass | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_inv_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_inv_16 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_inv_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_inv_4 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_inv_8 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_lgcp_1 | 6 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_mux2_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_mux2_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_mux4_1 | 6 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_nand2_1 | 3 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_nand2_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_nand2b_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_nand2b_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_nand3_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_nand3b_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_nand4_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_nor2_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_nor2_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_nor2b_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_nor2b_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_nor3_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_nor3_2 | 4 findings | no subject | no subject | no subject | no subject | 1 finding | no subject | no subject |
+| sg13g2_nor4_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_nor4_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_o21ai_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_or2_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_or2_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_or3_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_or3_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_or4_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_or4_2 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_sdfbbp_1 | 6 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_sdfrbp_1 | 6 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_sdfrbp_2 | 6 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_sdfrbpq_1 | 6 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_sdfrbpq_2 | 6 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_sighold | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_slgcp_1 | 6 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_tiehi | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_tielo | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_xnor2_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
+| sg13g2_xor2_1 | 4 findings | no subject | no subject | no subject | no subject | pass | no subject | no subject |
 
-No subject: MAT.a in 84 cells (the cell has no resistor); NX.a in 84 cells (the library entry gives it no subject); HBT.a in 84 cells (the cell has no HBT); PTAP.a in 84 cells (the cell has no HBT); SPC.a in 84 cells (the library entry gives it no subject).
+No subject: SYM.b in 84 cells (the library entry gives it no subject); MAT.a in 84 cells (the cell has no resistor); NX.a in 84 cells (the library entry gives it no subject); HBT.a in 84 cells (the cell has no HBT); PTAP.a in 84 cells (the cell has no HBT); SPC.a in 84 cells (the library entry gives it no subject).
 
 ## Findings
 

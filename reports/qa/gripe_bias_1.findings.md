@@ -4,6 +4,7 @@
 | rule | status | examined | findings |
 |---|---|---|---|
 | SYM.a | no subject: no pair is declared | 0 layer windows | 0 |
+| SYM.b | no subject: no mirror span is declared | 0 span layers | 0 |
 | MAT.a | no subject: no matched group is declared | 0 resistor bodies | 0 |
 | NX.a | no subject: no HBT pair is declared | 0 npn13G2 units | 0 |
 | HBT.a | pass | 2 TRANS regions | 0 |

@@ -4,6 +4,7 @@
 | rule | status | examined | findings |
 |---|---|---|---|
 | SYM.a | pass | 432 layer windows | 0 |
+| SYM.b | pass | 24 span layers | 0 |
 | MAT.a | pass | 38 resistor bodies | 0 |
 | NX.a | pass | 22 npn13G2 units | 0 |
 | HBT.a | pass | 22 TRANS regions | 0 |
@@ -35,6 +36,15 @@ Every layer of the table is judged on its drawing purpose; the kit cell's Metal1
 | pair QT5/QT6 | XOR 0 on all 24 layers | 0 | pass |
 | pair RCT5/RCT6 | XOR 0 on all 24 layers | 0 | pass |
 | pair RET5/RET6 | XOR 0 on all 24 layers | 0 | pass |
+
+## SYM.b
+
+Span whole: x 0..236160 about x = 118080 (dbu).
+
+| objects | result | limit | |
+|---|---|---|---|
+| span whole | XOR 0 on all 24 layers | 0 | pass |
+| spans | width in no span 0 | 0 | pass |
 
 ## MAT.a
 

@@ -4,6 +4,7 @@
 | rule | status | examined | findings |
 |---|---|---|---|
 | SYM.a | pass | 192 layer windows | 0 |
+| SYM.b | pass | 24 span layers | 0 |
 | MAT.a | pass | 14 resistor bodies | 0 |
 | NX.a | pass | 14 npn13G2 units | 0 |
 | HBT.a | pass | 14 TRANS regions | 0 |
@@ -27,6 +28,15 @@ Pair QS1/QS2 has a crossover [60340, 7180, 67340, 8120] (dbu), inside which Meta
 | pair QT | XOR 0 on all 24 layers | 0 | pass |
 | pair RCT | XOR 0 on all 24 layers | 0 | pass |
 | pair RET | XOR 0 on all 24 layers | 0 | pass |
+
+## SYM.b
+
+Span whole: x 0..127680 about x = 63840 (dbu); inside [60340, 7180, 67340, 8120] Metal2 is judged against the mirror image of Metal3 and the reverse.
+
+| objects | result | limit | |
+|---|---|---|---|
+| span whole | XOR 0 on all 24 layers | 0 | pass |
+| spans | width in no span 0 | 0 | pass |
 
 ## MAT.a
 
@@ -102,7 +112,7 @@ Reported for information, not judged: the storage pair's collector bars (Metal1 
 
 ## The whole cell against its reflection
 
-For information, not judged: XOR 164000 dbu² on Metal2, 164000 dbu² on Metal3.
+For information, not judged, with the crossovers of the pairs on the centre line swapped: XOR 0 on every layer.
 
 ## Findings
 

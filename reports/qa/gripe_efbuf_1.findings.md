@@ -4,6 +4,7 @@
 | rule | status | examined | findings |
 |---|---|---|---|
 | SYM.a | pass | 96 layer windows | 0 |
+| SYM.b | pass | 24 span layers | 0 |
 | MAT.a | pass | 8 resistor bodies | 0 |
 | NX.a | pass | 6 npn13G2 units | 0 |
 | HBT.a | pass | 6 TRANS regions | 0 |
@@ -21,6 +22,15 @@ Every layer of the table is judged on its drawing purpose; the kit cell's Metal1
 | pair QT1/QT2 | XOR 0 on all 24 layers | 0 | pass |
 | pair RCT1/RCT2 | XOR 0 on all 24 layers | 0 | pass |
 | pair RET1/RET2 | XOR 0 on all 24 layers | 0 | pass |
+
+## SYM.b
+
+Span whole: x 0..59520 about x = 29760 (dbu).
+
+| objects | result | limit | |
+|---|---|---|---|
+| span whole | XOR 0 on all 24 layers | 0 | pass |
+| spans | width in no span 0 | 0 | pass |
 
 ## MAT.a
 
