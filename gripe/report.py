@@ -1,6 +1,7 @@
 """python -m gripe report: the per-cell figure table of a sign-off run."""
 from __future__ import annotations
 
+import bisect
 import csv
 import datetime
 import hashlib
@@ -23,11 +24,23 @@ class ReportError(ValueError):
 SPEC = "signoff/gripe.toml"
 SLICE = "Routed slice chain"
 OWNERS = {"bias": "gripe_bias_1", "efbuf": "gripe_efbuf_1", "chef": "gripe_chef_1",
-          "dlatch": "gripe_dlatch_1", "slice": SLICE}
+          "dlatch": "gripe_dlatch_1", "div2": "gripe_div2_1", "slice": SLICE}
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_dlhq_1", "sg13g2_dfrbp_1")
+KIT_PAIRS = {"gripe_efbuf_1": ("sg13g2_buf_1", "sg13g2_buf_4"),
+             "gripe_chef_1": ("sg13g2_buf_1", "sg13g2_buf_4"),
+             "gripe_dlatch_1": ("sg13g2_dlhq_1",), "gripe_div2_1": ("sg13g2_dfrbp_1",)}
 KIT_FILES = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 KIT_DIR = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 PREFIXES = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+# Every delay and energy, ours and the kit's, is read at this one point, which lies
+# inside our grid (5 to 40 ps, 2 to 30 fF) and the kit's (18.6 ps to 2.5 ns, 1 to
+# 300 fF). A table that does not hold it stops the report instead of being extrapolated.
+COMMON_SLEW_PS = 20.0
+COMMON_LOAD_FF = 10.0
+TOGGLE_RATE_HZ = 1e9
+SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
+LOAD_VARIABLE = "total_output_net_capacitance"
 
 
 # SPECIFICATION
@@ -270,53 +283,162 @@ def read_liberty(path: Path, shown):
         raise ReportError(str(e).replace(str(path), shown, 1)) from None
 
 
+def slew_thresholds(lib, where):
+    """Lower and upper slew thresholds in %, rising then falling, with None where
+    the library states none."""
+    out = []
+    for edge in ("rise", "fall"):
+        for bound in ("lower", "upper"):
+            name = f"slew_{bound}_threshold_pct_{edge}"
+            text = lib.attrs.get(name)
+            try:
+                out.append(None if text is None else float(text))
+            except ValueError:
+                raise ReportError(f"{where}: {name} {text!r} is not a number") from None
+    return tuple(out)
+
+
+def threshold_text(thresholds):
+    def pair(lower, upper):
+        return "not stated" if lower is None or upper is None else f"{g(lower)} to {g(upper)} %"
+    rising, falling = pair(*thresholds[:2]), pair(*thresholds[2:])
+    return rising if rising == falling else f"{rising} rising and {falling} falling"
+
+
+def leakage_watts(cell, units, where):
+    """cell_leakage_power of a cell group in watts."""
+    name = cell.args[0] if cell.args else "?"
+    if "leakage" not in units:
+        raise ReportError(f"{where}: no leakage_power_unit")
+    text = cell.attrs.get("cell_leakage_power")
+    if text is None:
+        raise ReportError(f"{where}: cell {name}: no cell_leakage_power")
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value < 0:
+        raise ReportError(f"{where}: line {cell.line}: cell {name}: cell_leakage_power {text!r} "
+                          f"is not a power")
+    return value * units["leakage"]
+
+
+def read_table(lib, group, where):
+    """A table's values with its indexes, its own or its template's, and the
+    template's variables. The kit has 1-D and scalar tables as well as 2-D ones."""
+    try:
+        rows, idx = liberty.table_values(group, where)
+    except liberty.LibertyError as e:
+        raise ReportError(str(e)) from None
+    variables = {}
+    if group.args and group.args[0] != "scalar":
+        templates = [t for t in lib.groups if t.kind in ("lu_table_template", "power_lut_template")
+                     and t.args and t.args[0] == group.args[0]]
+        if not templates:
+            raise ReportError(f"{where}: line {group.line}: no template {group.args[0]}")
+        for i in ("index_1", "index_2"):
+            if i not in idx and i in templates[0].complex:
+                try:
+                    idx[i] = liberty.floats(templates[0].complex[i][0][0], where)
+                except liberty.LibertyError as e:
+                    raise ReportError(str(e)) from None
+        variables = {i: templates[0].attrs.get(f"variable_{i[-1]}") for i in ("index_1", "index_2")}
+    return rows, idx, variables
+
+
+def point_text():
+    return f"{COMMON_SLEW_PS:g} ps, {COMMON_LOAD_FF:g} fF"
+
+
+def lookup(lib, group, units, where, what):
+    """A table's value at the common point, found as OpenSTA finds it: linear in
+    each index between the two entries that bracket the point."""
+    rows, idx, variables = read_table(lib, group, where)
+    table = f"{where}: line {group.line}: {what}"
+    if variables.get("index_2") and not variables.get("index_1"):
+        raise ReportError(f"{table}: its template has a variable_2 but no variable_1")
+
+    axes = []
+    for i in ("index_1", "index_2"):
+        variable = variables.get(i)
+        if variable is None:
+            continue
+        if variable in SLEW_VARIABLES:
+            axis = ("slew", COMMON_SLEW_PS * 1e-12 / units["time"], units["time"] / 1e-12, "ps")
+        elif variable == LOAD_VARIABLE:
+            axis = ("load", COMMON_LOAD_FF * 1e-15 / units["cap"], units["cap"] / 1e-15, "fF")
+        else:
+            raise ReportError(f"{table}: it is indexed by {variable}, not by input slew and load")
+        if any(axis[0] == other[0] for other, _ in axes):
+            raise ReportError(f"{table}: both its indexes are the {axis[0]}")
+        if i not in idx:
+            raise ReportError(f"{table}: no {i}")
+        axes.append((axis, idx[i]))
+
+    if len(axes) == 1:
+        rows = [[v] for v in rows[0]] if len(rows) == 1 else []
+    shape = [len(index) for _, index in axes] + [1] * (2 - len(axes))
+    if len(rows) != shape[0] or any(len(r) != shape[1] for r in rows):
+        raise ReportError(f"{table}: its values are not {shape[0]} by {shape[1]}")
+
+    weights = []
+    for (name, x, scale, unit), index in axes:
+        if any(b <= a for a, b in zip(index, index[1:])):
+            raise ReportError(f"{table}: its {name} index does not rise")
+        slack = 1e-9 * max(abs(index[0]), abs(index[-1]))
+        if not index[0] - slack <= x <= index[-1] + slack:
+            raise ReportError(f"{table}: the common point ({point_text()}) is outside its {name} "
+                              f"index, {g(index[0] * scale)} to {g(index[-1] * scale)} {unit}")
+        if len(index) == 1:
+            weights.append([(0, 1.0)])
+            continue
+        k = min(max(bisect.bisect_right(index, x) - 1, 0), len(index) - 2)
+        t = min(max((x - index[k]) / (index[k + 1] - index[k]), 0.0), 1.0)
+        weights.append([(k, 1 - t), (k + 1, t)])
+    weights += [[(0, 1.0)]] * (2 - len(weights))
+    return sum(w1 * w2 * rows[i][j] for i, w1 in weights[0] for j, w2 in weights[1])
+
+
 @dataclass
 class Arc:
     name: str
-    slew_ps: float
-    load_ff: float
     rise_ps: float | None
     fall_ps: float | None
 
 
-def middle(values, index_1, index_2, where):
-    try:
-        return liberty.middle(values, index_1, index_2, where)
-    except liberty.LibertyError as e:
-        raise ReportError(str(e)) from None
-
-
-def cell_arcs(libs, cell):
-    """The arcs of one of our cells at the middle table point, or None when no
-    library of the corner holds the cell."""
+def cell_figures(libs, cell):
+    """The combinational arcs of one of our cells at the common point and its
+    standing power in mW, or None when no library of the corner holds the cell."""
     for lib, shown in libs:
-        if not lib.find("cell", cell):
+        found = lib.find("cell", cell)
+        if not found:
             continue
         units = library_units(lib, shown)
-        to_ps, to_ff = units["time"] / 1e-12, units["cap"] / 1e-15
-        try:
-            tables = liberty.arc_tables(lib, cell, shown)
-        except liberty.LibertyError as e:
-            raise ReportError(str(e)) from None
+        power_mw = leakage_watts(found[0], units, shown) / 1e-3
+        to_ps = units["time"] / 1e-12
         arcs = []
-        for (out, related), kinds in tables.items():
-            point, delays = None, {}
-            for kind in ("cell_rise", "cell_fall"):
-                if kind not in kinds:
+        for pin in found[0].find("pin"):
+            for timing in pin.find("timing"):
+                related = timing.attrs.get("related_pin")
+                if not related:
+                    raise ReportError(f"{shown}: line {timing.line}: a timing group with no "
+                                      f"related_pin")
+                if timing.attrs.get("timing_type", "combinational") != "combinational":
                     continue
-                rows, index_1, index_2 = kinds[kind]
-                value, slew, load = middle(rows, index_1, index_2,
-                                           f"{shown}: cell {cell} {related} to {out} {kind}")
-                if point not in (None, (slew, load)):
-                    raise ReportError(f"{shown}: cell {cell} {related} to {out}: cell_rise and "
-                                      f"cell_fall have other indexes")
-                point, delays[kind] = (slew, load), value * to_ps
-            if point is None:
-                raise ReportError(f"{shown}: cell {cell} {related} to {out}: no cell_rise "
-                                  f"or cell_fall")
-            arcs.append(Arc(f"{related} to {out}", point[0] * to_ps, point[1] * to_ff,
-                            delays.get("cell_rise"), delays.get("cell_fall")))
-        return arcs
+                name = f"{related} to {pin.args[0]}"
+                if any(a.name == name for a in arcs):
+                    raise ReportError(f"{shown}: line {timing.line}: a second arc from {related} "
+                                      f"to {pin.args[0]}")
+                delays = {}
+                for kind in ("cell_rise", "cell_fall"):
+                    tables = timing.find(kind)
+                    if tables:
+                        delays[kind] = lookup(lib, tables[0], units, shown,
+                                              f"cell {cell} {name} {kind}") * to_ps
+                if not delays:
+                    raise ReportError(f"{shown}: cell {cell} {name}: no cell_rise or cell_fall")
+                arcs.append(Arc(name, delays.get("cell_rise"), delays.get("cell_fall")))
+        return arcs, power_mw
     return None
 
 
@@ -328,43 +450,16 @@ class KitFigures:
     corner: str
     area: float
     arc: str
-    slew_ps: float
-    load_ff: float
     rise_ps: float | None
     fall_ps: float | None
     leakage_uw: float
-    energy_fj: float | None
-    energy_point: tuple | None = None      # (slew ps, load fF) when not the delay's point
+    energy_fj: float | None         # one output cycle, rise_power plus fall_power
 
-
-def kit_table(lib, group, where):
-    """A table's values with its indexes, its own or its template's, and the
-    template's variables. The kit has 1-D and scalar tables, which
-    liberty.arc_tables does not read."""
-    rows, idx = liberty.table_values(group, where)
-    variables = {}
-    if group.args and group.args[0] != "scalar":
-        templates = [g for g in lib.groups if g.kind in ("lu_table_template", "power_lut_template")
-                     and g.args and g.args[0] == group.args[0]]
-        if not templates:
-            raise ReportError(f"{where}: line {group.line}: no template {group.args[0]}")
-        for i in ("index_1", "index_2"):
-            if i not in idx and i in templates[0].complex:
-                idx[i] = liberty.floats(templates[0].complex[i][0][0], where)
-        variables = {i: templates[0].attrs.get(f"variable_{i[-1]}") for i in ("index_1", "index_2")}
-    return rows, idx, variables
-
-
-def first_point(lib, group, slew_names, where):
-    """The first entry of a 2-D table and its (slew, load) in library units."""
-    rows, idx, variables = kit_table(lib, group, where)
-    if variables.get("index_1") not in slew_names or \
-            variables.get("index_2") != "total_output_net_capacitance":
-        raise ReportError(f"{where}: line {group.line}: {group.kind} is not a table of slew "
-                          f"and load")
-    if not rows or not rows[0] or not idx.get("index_1") or not idx.get("index_2"):
-        raise ReportError(f"{where}: line {group.line}: {group.kind} is empty")
-    return rows[0][0], (idx["index_1"][0], idx["index_2"][0])
+    @property
+    def power_mw(self):
+        if self.energy_fj is None:
+            return None
+        return (self.energy_fj * 1e-15 * TOGGLE_RATE_HZ + self.leakage_uw * 1e-6) / 1e-3
 
 
 def kit_figures(lib, cell, corner, where):
@@ -373,16 +468,13 @@ def kit_figures(lib, cell, corner, where):
         raise ReportError(f"{where}: no cell {cell}")
     c = found[0]
     units = library_units(lib, where)
-    if "leakage" not in units:
-        raise ReportError(f"{where}: no leakage_power_unit")
+    leakage = leakage_watts(c, units, where)
     try:
         area = float(c.attrs["area"])
-        leakage = float(c.attrs["cell_leakage_power"])
-    except KeyError as e:
-        raise ReportError(f"{where}: cell {cell}: no {e.args[0]}") from None
+    except KeyError:
+        raise ReportError(f"{where}: cell {cell}: no area") from None
     except ValueError:
-        raise ReportError(f"{where}: cell {cell}: area or cell_leakage_power is not "
-                          f"a number") from None
+        raise ReportError(f"{where}: cell {cell}: area is not a number") from None
 
     # first timing arc of the first output pin
     timing = pin = None
@@ -395,44 +487,51 @@ def kit_figures(lib, cell, corner, where):
     related = timing.attrs.get("related_pin", "")
     kind = timing.attrs.get("timing_type", "combinational")
     arc = f"{related} to {pin.args[0]}" + (f" ({kind})" if kind != "combinational" else "")
-    delays, point = {}, None
+    delays = {}
     for table in ("cell_rise", "cell_fall"):
-        g = timing.find(table)
-        if g:
-            delays[table], point = first_point(lib, g[0], ("input_net_transition",), where)
-    if point is None:
+        groups = timing.find(table)
+        if groups:
+            delays[table] = lookup(lib, groups[0], units, where, f"cell {cell} {arc} {table}") * \
+                units["time"] / 1e-12
+    if not delays:
         raise ReportError(f"{where}: cell {cell} {arc}: no cell_rise or cell_fall")
 
     # The table values are energies in capacitive_load_unit x voltage_unit squared, so a
     # library in pF and V gives pJ.
-    energy = energy_point = None
-    powers = [g for g in pin.find("internal_power")
-              if g.attrs.get("related_pin") == related and "when" not in g.attrs]
+    energy = None
+    powers = [group for group in pin.find("internal_power")
+              if group.attrs.get("related_pin") == related and "when" not in group.attrs]
     if powers:
-        total, points = 0.0, set()
+        total = 0.0
         for table in ("rise_power", "fall_power"):
-            g = powers[0].find(table)
-            if not g:
+            groups = powers[0].find(table)
+            if not groups:
                 raise ReportError(f"{where}: cell {cell} pin {pin.args[0]}: internal_power "
                                   f"from {related} has no {table}")
-            value, at = first_point(lib, g[0], ("input_transition_time", "input_net_transition"),
-                                    where)
-            total += value
-            points.add(at)
+            total += lookup(lib, groups[0], units, where,
+                            f"cell {cell} pin {pin.args[0]} internal_power from {related} {table}")
         energy = total * units["voltage"] ** 2 * units["cap"] / 1e-15
-        if points != {point}:
-            energy_point = tuple(points)[0] if len(points) == 1 else None
-            if energy_point is None:
-                raise ReportError(f"{where}: cell {cell}: rise_power and fall_power have "
-                                  f"other indexes")
-            energy_point = (energy_point[0] * units["time"] / 1e-12,
-                            energy_point[1] * units["cap"] / 1e-15)
 
-    to_ps = units["time"] / 1e-12
-    return KitFigures(cell, corner, area, arc, point[0] * to_ps, point[1] * units["cap"] / 1e-15,
-                      delays["cell_rise"] * to_ps if "cell_rise" in delays else None,
-                      delays["cell_fall"] * to_ps if "cell_fall" in delays else None,
-                      leakage * units["leakage"] / 1e-6, energy, energy_point)
+    return KitFigures(cell, corner, area, arc, delays.get("cell_rise"), delays.get("cell_fall"),
+                      leakage / 1e-6, energy)
+
+
+@dataclass
+class BreakEven:
+    cell: str
+    kit_cell: str
+    corner: str
+    ours_mw: float
+    rate_hz: float | None           # None when the arc has no positive energy
+
+
+def break_even(cell, ours_mw, kit: KitFigures):
+    """The rate at which the kit cell draws as much as our standing power, or 0
+    when its leakage alone does."""
+    if kit.energy_fj is None or kit.energy_fj <= 0:
+        return BreakEven(cell, kit.cell, kit.corner, ours_mw, None)
+    rate = max(ours_mw * 1e-3 - kit.leakage_uw * 1e-6, 0.0) / (kit.energy_fj * 1e-15)
+    return BreakEven(cell, kit.cell, kit.corner, ours_mw, rate)
 
 
 # FIGURES
@@ -443,6 +542,7 @@ class CellSection:
     rows: list = field(default_factory=list)
     area: float | None = None
     arcs: dict = field(default_factory=dict)      # corner -> [Arc], or None: no Liberty entry
+    power: dict = field(default_factory=dict)     # corner -> standing power in mW, or None
 
 
 @dataclass
@@ -453,6 +553,7 @@ class Figures:
     kit: list
     kit_note: str
     misses: list
+    break_even: list = field(default_factory=list)
 
 
 def git_state(root):
@@ -514,17 +615,22 @@ def collect(root: Path, run: Path, kit_libs: dict, kit_cells=KIT_CELLS, spec=SPE
             raise ReportError(f"{report_path}: {cell}.area_um2 is not a number")
         sections[cell].area = area
         for corner in corners:
-            sections[cell].arcs[corner] = cell_arcs(libs[corner], cell)
+            found = cell_figures(libs[corner], cell)
+            sections[cell].arcs[corner], sections[cell].power[corner] = found or (None, None)
 
     # kit cells
-    kit, paired = [], []
+    kit, paired, thresholds = [], [], []
     for corner in config["corner"]:
         if corner["name"] not in kit_libs:
             continue
         path = Path(kit_libs[corner["name"]])
         lib = read_liberty(path, str(path))
-        paired.append(f"{lib.args[0] if lib.args else path.name} for {corner['name']} "
+        kit_name = lib.args[0] if lib.args else path.name
+        paired.append(f"{kit_name} for {corner['name']} "
                       f"(ours at {corner.get('vdd', '?')} V, {corner.get('temp', '?')} C)")
+        kit_thresholds = slew_thresholds(lib, str(path))
+        for ours, shown in libs[corner["name"]]:
+            thresholds.append((shown, slew_thresholds(ours, shown), kit_name, kit_thresholds))
         for cell in kit_cells:
             kit.append(kit_figures(lib, cell, corner["name"], str(path)))
     kit_note = ("The kit has no library at our supply, so each of our corners is compared with "
@@ -532,6 +638,18 @@ def collect(root: Path, run: Path, kit_libs: dict, kit_cells=KIT_CELLS, spec=SPE
     unpaired = [c for c in corners if c not in kit_libs]
     if unpaired:
         kit_note += f" No kit library is paired with {', '.join(unpaired)}."
+    unlike = [f"{shown} gives {threshold_text(ours)} and {kit_name} {threshold_text(theirs)}"
+              for shown, ours, kit_name, theirs in thresholds if ours != theirs]
+    if unlike:
+        kit_note += (" Note that the slew thresholds differ, so an input slew of the same number "
+                     "is a different edge in the two tables: " + ", and ".join(unlike) + ".")
+    elif thresholds:
+        kit_note += (f" Our Liberty and the kit's both measure slews from "
+                     f"{threshold_text(thresholds[0][1])} of the swing.")
+
+    rates = [break_even(cell, sections[cell].power[k.corner], k)
+             for cell in cells for kit_cell in KIT_PAIRS.get(cell, ())
+             for k in kit if k.cell == kit_cell and sections[cell].power.get(k.corner) is not None]
 
     misses = []
     for name, section in sections.items():
@@ -551,7 +669,7 @@ def collect(root: Path, run: Path, kit_libs: dict, kit_cells=KIT_CELLS, spec=SPE
     said = provenance(root, config["corner"], report)
     if said:
         intro += " Note that " + ", and ".join(said) + ", so the Liberty figures are not the run's."
-    return Figures(intro, corners, list(sections.values()), kit, kit_note, misses)
+    return Figures(intro, corners, list(sections.values()), kit, kit_note, misses, rates)
 
 
 def miss_reason(f: RowFigures):
@@ -576,14 +694,29 @@ def quantity(v, row):
     return f"{g(v)} {row['unit']}" if row.get("unit") else g(v)
 
 
+def is_built(section, corners):
+    return (section.area is not None or any(section.arcs[c] is not None for c in corners)
+            or any(f.worst for f in section.rows))
+
+
 def markdown(figures: Figures) -> str:
     out = ["# GRIPE figures", "", figures.intro]
     corners = figures.corners
+    point = point_text()
     for section in figures.sections:
         out += ["", f"## {section.name}", ""]
-        if section.name != SLICE:
+        built = section.name == SLICE or is_built(section, corners)
+        if not built:
+            out += ["Nothing of this cell is in the run yet: report.json has no area for it, our "
+                    "Liberty has no entry for it and none of its rows has a value.", ""]
+        elif section.name != SLICE:
             out.append("No area: report.json has none for this cell." if section.area is None
                        else f"Area {g(section.area, 7)} um2 (the drawn layout, at every corner).")
+            powers = [f"{g(section.power[c])} mW at {c}" for c in corners
+                      if section.power.get(c) is not None]
+            if powers:
+                out.append(f"Standing power {' and '.join(powers)} (cell_leakage_power of our "
+                           f"Liberty, drawn whether the cell switches or not).")
             out.append("")
         if section.rows:
             out.append("| Row | What | " + " | ".join(corners) + " | Limit | Margin | Status |")
@@ -602,7 +735,7 @@ def markdown(figures: Figures) -> str:
                            f" | {limit_text(f.row)} | {least} | {f.status} |")
         else:
             out.append("The specification has no row for this cell.")
-        if section.name == SLICE:
+        if section.name == SLICE or not built:
             continue
         out.append("")
         absent = [c for c in corners if section.arcs[c] is None]
@@ -613,30 +746,81 @@ def markdown(figures: Figures) -> str:
         if empty:
             out.append(f"The Liberty entry has no timing arc at {' or '.join(empty)}.")
         if arcs:
-            out += ["Liberty delay at the middle point of each table:", "",
-                    "| Arc | Corner | Slew (ps) | Load (fF) | Rise (ps) | Fall (ps) |",
-                    "|---|---|---|---|---|---|"]
+            out += [f"Liberty delay of each arc at {COMMON_SLEW_PS:g} ps input slew and "
+                    f"{COMMON_LOAD_FF:g} fF load:", "",
+                    f"| Arc | Corner | Rise at {point} (ps) | Fall at {point} (ps) |",
+                    "|---|---|---|---|"]
             for c, a in sorted(arcs, key=lambda ca: (ca[1].name, corners.index(ca[0]))):
-                out.append(f"| {a.name} | {c} | {g(a.slew_ps)} | {g(a.load_ff)} | "
-                           f"{ps(a.rise_ps)} | {ps(a.fall_ps)} |")
+                out.append(f"| {a.name} | {c} | {ps(a.rise_ps)} | {ps(a.fall_ps)} |")
 
-    out += ["", "## Kit cells for comparison", "", figures.kit_note +
-            " Delay and internal energy (rise_power plus fall_power of the output pin for the "
-            "same arc) are at the first point of each table.", "",
-            "| Cell | Corner | Area (um2) | Arc | Slew (ps) | Load (fF) | Rise (ps) | Fall (ps) "
-            "| Leakage (uW) | Internal energy (fJ) |",
-            "|---" * 10 + "|"]
+    rate = f"{g(TOGGLE_RATE_HZ / 1e9)} GHz"
+    out += ["", "## Kit cells for comparison", "", figures.kit_note, "",
+            f"Every delay and internal energy of this report, ours and the kit's, is read at an "
+            f"input slew of {COMMON_SLEW_PS:g} ps and a load of {COMMON_LOAD_FF:g} fF, a point "
+            f"inside both grids. Each table is interpolated there as OpenSTA does, linearly in "
+            f"slew and in load between the two entries that bracket the point. The internal "
+            f"energy is rise_power plus fall_power of the output pin for the arc. Each of these "
+            f"is the energy of one output transition, in the kit's capacitive_load_unit times "
+            f"voltage_unit squared (shown here in fJ), so their sum is the energy of one output "
+            f"cycle. The toggle "
+            f"rate counts output cycles per second, each one rise and one fall (a buffer that "
+            f"passes a clock of that frequency). OpenSTA counts transitions instead, so its "
+            f"activity density is twice the toggle rate and it takes the mean of the two "
+            f"energies. Power at {rate} is the internal energy times {rate} plus the leakage "
+            f"(cell_leakage_power in the kit's leakage_power_unit), without the power that "
+            f"charges the load itself.", "",
+            f"| Cell | Corner | Area (um2) | Arc | Rise at {point} (ps) | Fall at {point} (ps) "
+            f"| Leakage (uW) | Internal energy at {point} (fJ) | Power at {rate} (mW) |",
+            "|---" * 9 + "|"]
     for k in figures.kit:
-        energy = g(k.energy_fj, 4)
-        if k.energy_point:
-            energy += f" (at {g(k.energy_point[0])} ps, {g(k.energy_point[1])} fF)"
-        out.append(f"| {k.cell} | {k.corner} | {g(k.area, 7)} | {k.arc} | {g(k.slew_ps)} | "
-                   f"{g(k.load_ff)} | {ps(k.rise_ps)} | {ps(k.fall_ps)} | {g(k.leakage_uw, 4)} | "
-                   f"{energy} |")
+        out.append(f"| {k.cell} | {k.corner} | {g(k.area, 7)} | {k.arc} | {ps(k.rise_ps)} | "
+                   f"{ps(k.fall_ps)} | {g(k.leakage_uw, 4)} | {g(k.energy_fj, 4)} | "
+                   f"{g(k.power_mw, 4)} |")
+    out += ["", "Toggle rate at which the paired kit cell would draw as much as our cell's "
+            "standing power:", ""]
+    out += [f"- {line}" for line in break_even_lines(figures)]
 
     out += ["", "## Misses", ""]
     out += [f"- {m}" for m in figures.misses] or ["None."]
     return "\n".join(out) + "\n"
+
+
+def rate_text(rate):
+    if rate is None:
+        return "no rate (the kit's Liberty gives no positive internal energy for the arc)"
+    return "rest (its leakage alone)" if rate == 0 else f"{g(rate / 1e9, 4)} GHz"
+
+
+def break_even_lines(figures: Figures):
+    lines = []
+    for section in figures.sections:
+        if section.name == SLICE:
+            continue
+        powers = [f"{g(section.power[c])} mW at {c}" for c in figures.corners
+                  if section.power.get(c) is not None]
+        kit_cells = KIT_PAIRS.get(section.name, ())
+        if not kit_cells:
+            drawn = f"draws {' and '.join(powers)} but " if powers else ""
+            lines.append(f"{section.name} {drawn}has no logic function, so no kit cell is "
+                         f"paired with it.")
+            continue
+        if not powers:
+            lines.append(f"{section.name} is paired with {' and '.join(kit_cells)}, but our "
+                         f"Liberty has no entry for it yet, so there is no standing power to "
+                         f"compare.")
+            continue
+        said = []
+        for kit_cell in kit_cells:
+            rates = [b for b in figures.break_even
+                     if b.cell == section.name and b.kit_cell == kit_cell]
+            if rates:
+                said.append(f"{kit_cell} would draw as much at " + " and ".join(
+                    f"{rate_text(b.rate_hz)} at {b.corner}" for b in rates))
+        if not said:
+            said = [f"its kit cells ({' and '.join(kit_cells)}) were not read"]
+        lines.append(f"{section.name} draws {' and '.join(powers)}. " +
+                     ", and ".join(said) + ".")
+    return lines
 
 
 def ps(v):

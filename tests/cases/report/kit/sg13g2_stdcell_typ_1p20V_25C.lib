@@ -5,6 +5,10 @@ library (kit_like_typ) {
   leakage_power_unit : "1pW";
   time_unit : "1ns";
   voltage_unit : "1V";
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
   lu_table_template (TIMING_DELAY_2x2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;

@@ -59,7 +59,7 @@ library (gripe_ss) {
   }
   cell (gripe_efbuf_1) {
     area : 642.8160;
-    cell_leakage_power : 6600.000;
+    cell_leakage_power : 6240.000;
     pg_pin (VCC) {
       voltage_name : VCC;
       pg_type : primary_power;

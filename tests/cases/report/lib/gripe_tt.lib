@@ -90,7 +90,7 @@ library (gripe_tt) {
           values ( \
             "0.01000, 0.01100, 0.01200", \
             "0.01300, 0.01400, 0.01500", \
-            "0.01600, 0.01700, 0.01800" \
+            "0.01600, 0.01700, 0.02100" \
           );
         }
         rise_transition (delay_template) {

@@ -4,7 +4,7 @@ kind = "cells"
 kit = "ihp-sg13g2"
 
 [library]
-cells = ["gripe_bias_1", "gripe_efbuf_1", "gripe_chef_1", "gripe_dlatch_1"]
+cells = ["gripe_bias_1", "gripe_efbuf_1", "gripe_chef_1", "gripe_dlatch_1", "gripe_div2_1"]
 
 [[corner]]
 name = "tt"
@@ -75,3 +75,10 @@ figure = "dlatch_seu.qcrit_min_fc"
 min = 50
 unit = "fC"
 stretch = true
+
+[[spec]]
+name = "div2_fmax"
+figure = "div2_toggle.fmax_ghz"
+min = 70
+unit = "GHz"
+about = "highest input clock at which the output divides"

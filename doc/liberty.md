@@ -125,12 +125,24 @@ the levels. Our own tests cover what it does not re-simulate:
 `python -m gripe report` (run by `make` after the sign-off) writes
 `reports/figures.md` from the sign-off's `report.json` and `spec/values.csv`, the
 specification and our Liberty files. It opens with the commit, the date of the run and
-its verdict. Each cell of the first release has its area, every specification row with
-the worst value at tt and at ss, the limit, the least margin and the status, and the
-Liberty delay of each arc at the middle table point. The routed slice's chain rows have
-a section of their own. Four of the kit's cells (sg13g2_buf_1, sg13g2_buf_4,
-sg13g2_dlhq_1, sg13g2_dfrbp_1) follow, read from the kit's Liberty at its nearest
-corners (typical 1.20 V 25 C for tt, slow 1.08 V 125 C for ss): area, delay at the first
-table point, leakage and internal energy. The misses close the report, and
-`python -m gripe report --misses` prints only them, as CI does. A missing or garbled
-input ends the command with exit code 2.
+its verdict. Each cell of the specification has its area, its standing power at tt and
+at ss (cell_leakage_power, in mW), every specification row with its `about`, the worst
+value at tt and at ss, the limit, the least margin and the status, and the Liberty
+delay of each arc. The routed slice's chain rows have a section of their own. Four of
+the kit's cells (sg13g2_buf_1, sg13g2_buf_4, sg13g2_dlhq_1, sg13g2_dfrbp_1) follow,
+read from the kit's Liberty at its nearest corners (typical 1.20 V 25 C for tt, slow
+1.08 V 125 C for ss): area, delay, leakage, internal energy and power at 1 GHz.
+
+Every delay and energy in the table, ours and the kit's, is read at 20 ps input slew
+and 10 fF load, a point inside our grid and the kit's, and each table is interpolated
+there as OpenSTA does. A table that does not hold the point stops the command. The
+kit's power is its internal energy (rise_power plus fall_power, one output cycle) times
+a toggle rate of 1 GHz in output cycles, plus its leakage. The buffers are paired with
+sg13g2_buf_1 and sg13g2_buf_4, the latch with sg13g2_dlhq_1 and the divide-by-two with
+sg13g2_dfrbp_1, and for each pair the table gives the toggle rate at which the kit cell
+would draw our cell's standing power.
+
+The misses close the report, and `python -m gripe report --misses` prints only them, as
+CI does. A cell that is not built yet, such as gripe_div2_1, has its rows listed as not
+measured and its missing Liberty entry among the misses, and CI prints these without
+failing. A missing or garbled input ends the command with exit code 2.
