@@ -114,18 +114,14 @@ def missing_results(rule, cl, cdef, objects, devices) -> list:
     first = cdef.get("groups", {}).get(devices[0], [devices[0]])[0]
     hbt = cdef["devices"][first]["type"] == "npn13G2"     # a pair or group is of one type
     out = []
-    gone = absent(cl, cdef, devices)
-    if gone:
-        noun = ("device" if hbt else "resistor body") if len(gone) == 1 else \
+    for names, what, joint in ((absent(cl, cdef, devices), "missing", ", "),
+                               (wrong(cl, cdef, devices), "paired with a wrong body", "; ")):
+        if not names:
+            continue
+        noun = ("device" if hbt else "resistor body") if len(names) == 1 else \
             ("devices" if hbt else "resistor bodies")
-        out.append(Result(rule, cl.cell, objects, len(gone), 0, "", False,
-                          detail=f"{len(gone)} declared {noun} missing ({', '.join(gone)})"))
-    bad = wrong(cl, cdef, devices)
-    if bad:
-        noun = ("device" if hbt else "resistor body") if len(bad) == 1 else \
-            ("devices" if hbt else "resistor bodies")
-        out.append(Result(rule, cl.cell, objects, len(bad), 0, "", False,
-                          detail=f"{len(bad)} declared {noun} paired with a wrong body ({'; '.join(bad)})"))
+        out.append(Result(rule, cl.cell, objects, len(names), 0, "", False,
+                          detail=f"{len(names)} declared {noun} {what} ({joint.join(names)})"))
     return out
 
 

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from gripe.qa import QaError, Result, RuleRun
 from gripe.qa import declared
-from gripe.qa.symmetry import crossovers, image, xor_left
+from gripe.qa.symmetry import crossovers, image, pair_crossovers, xor_left
 
 RULE = "SYM.b"
 EXAMINES = "span layers"
@@ -28,10 +28,7 @@ def spans(cl, cdef) -> list:
         if x1 + x2 != axis2:
             raise QaError(f"{cl.cell}: the mirror span {name} is not symmetric about its axis "
                           f"(x1 + x2 = {x1 + x2}, twice the axis {axis2})")
-        entries = list(s["crossover"])
-        for pair in cdef["pairs"]:
-            if cl.axis2(pair["axis"], RULE) == axis2:
-                entries += pair.get("crossover", [])
+        entries = s["crossover"] + pair_crossovers(cl, cdef, axis2)
         out.append((name, x1, x2, axis2, crossovers(cl, entries, axis2, f"span {name}", "span's axis")))
     return out
 

@@ -54,14 +54,10 @@ def crossovers(cl, entries: list, axis2: int, owner: str, axis_name: str = "pair
     return out
 
 
-def centre_crossovers(cl, cdef) -> list:
-    """The crossovers of every pair about the cell's centre line."""
-    centre = cl.axis2("centre", RULE)
-    out = []
-    for pair in cdef["pairs"]:
-        if cl.axis2(pair["axis"], RULE) == centre:
-            out += crossovers(cl, pair.get("crossover", []), centre, f"pair {declared.label(pair)}")
-    return out
+def pair_crossovers(cl, cdef, axis2: int) -> list:
+    """The table's crossover entries of every pair on an axis."""
+    return [xo for pair in cdef["pairs"] if cl.axis2(pair["axis"], RULE) == axis2
+            for xo in pair.get("crossover", [])]
 
 
 def image(regions: dict, name: str, crossovers) -> db.Region | None:
@@ -79,7 +75,10 @@ def image(regions: dict, name: str, crossovers) -> db.Region | None:
 
 def run(cl, cdef, limit) -> RuleRun:
     rr = RuleRun(RULE, cl.cell, limit)
-    swaps = centre_crossovers(cl, cdef) if cdef["pairs"] else []
+    swaps = []
+    if cdef["pairs"]:
+        centre = cl.axis2("centre", RULE)
+        swaps = crossovers(cl, pair_crossovers(cl, cdef, centre), centre, "the pairs on the centre line")
     b, axis2, areas = whole_cell(cl, crossovers=swaps)
     rr.extra["whole_cell"] = {"axis_x2": axis2, "window": declared.box_list(b), "areas": areas,
                               "crossover": [{"box": declared.box_list(x), "swap": list(w)} for x, w in swaps]}
@@ -136,8 +135,6 @@ def whole_cell(cl, layers=None, crossovers=()):
         raise QaError(f"{cl.cell}: the centre line is off the dbu grid")
     win = db.Region(b)
     regions = {n: cl.region(n, RULE) for n in layers}
-    if crossovers:
-        regions.update({n: cl.region(n, RULE) for s in crossovers for n in s[1]})
     return b, axis2, {n: xor_left(regions[n], win, axis2, image(regions, n, crossovers)).area()
                       for n in layers}
 
