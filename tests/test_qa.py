@@ -204,6 +204,13 @@ def test_marker_database(moved, rules, tmp_path):
     assert sum(p.area() for p in polys) == pytest.approx(17600e-6)
     edges = {foot.left, foot.right}
     assert {round(p.bbox().left * 1000) for p in polys} == edges
+    # the span sees the same slivers
+    item = next(iter(report.each_item_per_category(cats["SYM.b"].rdb_id())))
+    values = list(item.each_value())
+    assert any(v.is_string() and "span whole GatPoly: XOR 17600" in v.string() for v in values)
+    polys = [v.polygon() for v in values if v.is_polygon()]
+    assert sum(p.area() for p in polys) == pytest.approx(17600e-6)
+    assert {round(p.bbox().left * 1000) for p in polys} == edges
 
 
 # ---- SYM.a CROSSOVER
@@ -751,14 +758,15 @@ def test_missing_count_and_names(gds_dir, rules, reverse):
 @pytest.mark.parametrize("reverse", [False, True])
 def test_a_body_paired_with_a_wrong_size_is_a_finding(gds_dir, rules, reverse):
     """Two bodies of other sizes take each other's names, as the comparison
-    gives on a miswired layout: each is unnamed and reported, in either order
-    of the comparison's list, and is not also counted missing."""
+    gives on a miswired layout: each is unnamed and reported, whichever comes
+    first in the layout, and is not also counted missing."""
     cl, _, _ = named(rules, gds_dir / "gripe_efbuf_1.gds", "gripe_efbuf_1")
     cdef = rules.cell("gripe_efbuf_1")
     rc, re = device(cl, "RCT1A"), device(cl, "RET1A")
+    if reverse:
+        cl._bodies.reverse()
     rc.name, re.name = "RET1A", "RCT1A"
-    mismatched = ["RCT1A", "RET1A"][::-1 if reverse else 1]
-    declared.check_names(cl, cdef, [], mismatched)
+    declared.check_names(cl, cdef)
     at_rc = f"({rc.footprint.center().x}, {rc.footprint.center().y})"
     at_re = f"({re.footprint.center().x}, {re.footprint.center().y})"
     assert cl.wrong == {"RCT1A": f"RCT1A: a 2000 x 3600 body at {at_re}, not 1000 x 7065",
@@ -772,12 +780,19 @@ def test_a_body_paired_with_a_wrong_size_is_a_finding(gds_dir, rules, reverse):
     assert both.figure == 2 and both.detail.startswith("2 declared resistor bodies paired with a wrong body (RET1A: ")
 
 
+def test_clean_cells_have_no_wrongly_paired_body(gds_dir, rules):
+    for cell in ("gripe_bias_1", "gripe_efbuf_1", "gripe_chef_1"):
+        cl, _, _ = named(rules, gds_dir / f"{cell}.gds", cell)
+        declared.check_names(cl, rules.cell(cell))
+        assert cl.wrong == {}, cell
+
+
 def test_a_body_paired_with_a_device_of_another_type_is_a_finding(gds_dir, rules):
     cl, _, _ = named(rules, gds_dir / "gripe_efbuf_1.gds", "gripe_efbuf_1")
     cdef = rules.cell("gripe_efbuf_1")
     q, r = device(cl, "QT1A"), device(cl, "RCT1A")
     r.name, q.name = "", "RCT1A"
-    declared.check_names(cl, cdef, [], ["RCT1A"])
+    declared.check_names(cl, cdef)
     at = f"({q.footprint.center().x}, {q.footprint.center().y})"
     assert cl.wrong == {"RCT1A": f"RCT1A: an npn13G2 at {at}, not an rppd"}
     assert declared.wrong(cl, cdef, ["RCT1"]) == [cl.wrong["RCT1A"]]

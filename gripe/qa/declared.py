@@ -12,14 +12,15 @@ def body_names(dev: str, d: dict) -> list:
     return [dev] if d["type"] == "npn13G2" or n == 1 else [f"{dev}_{i + 1}" for i in range(n)]
 
 
-def check_names(cl, cdef, missing, mismatched):
+def check_names(cl, cdef):
     """Stops the named rules where LVS's names cannot be used: a table device
     that the schematic lacks, or a comparison that named none of the
     layout's devices. A declared body that the comparison paired with a
     layout device of another type, or of a size the table contradicts (a
     miswired layout lets it name devices it cannot tell), is unnamed and
-    kept in cl.wrong; like a declared device that the layout lacks, each
-    rule reports it on its pair or group (absent(), wrong())."""
+    kept in cl.wrong, whatever the status of the pairing; like a declared
+    device that the layout lacks, each rule reports it on its pair or group
+    (absent(), wrong())."""
     schematic = cl.sch_names
     for dev, d in cdef["devices"].items():
         for n in body_names(dev, d):
@@ -30,13 +31,12 @@ def check_names(cl, cdef, missing, mismatched):
     if drawn and not names:
         raise QaError(f"{cl.cell}: the comparison with the schematic named none of the layout's "
                       f"{drawn} devices")
-    owner = {n.upper(): dev for dev, d in cdef["devices"].items() for n in body_names(dev, d)}
+    owner = {n.upper(): (dev, n) for dev, d in cdef["devices"].items() for n in body_names(dev, d)}
     cl.wrong = {}
-    for n in mismatched:
-        dev = owner.get(n.upper())
-        got = names.get(n.upper())
-        if dev is None or got is None:
+    for key, got in names.items():
+        if key not in owner:
             continue
+        dev, n = owner[key]
         d = cdef["devices"][dev]
         where = f"at ({got.footprint.center().x}, {got.footprint.center().y})"
         if got.kind != d["type"]:
@@ -45,7 +45,7 @@ def check_names(cl, cdef, missing, mismatched):
             said = f"a {got.w} x {got.l} body {where}, not {d['w']} x {d['l']}"
         else:
             continue
-        cl.wrong[n.upper()] = f"{n}: {said}"
+        cl.wrong[key] = f"{n}: {said}"
         got.name = ""
 
 
