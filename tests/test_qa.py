@@ -757,16 +757,15 @@ def test_missing_count_and_names(gds_dir, rules, reverse):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_a_body_paired_with_a_wrong_size_is_a_finding(gds_dir, rules, reverse):
-    """Two bodies of other sizes take each other's names, as the comparison
-    gives on a miswired layout: each is unnamed and reported, whichever comes
-    first in the layout, and is not also counted missing."""
+    """Two bodies of other sizes take each other's names with a mismatch, as
+    the comparison gives on a miswired layout: each is unnamed and reported,
+    in either order of the comparison's list, and is not also counted
+    missing."""
     cl, _, _ = named(rules, gds_dir / "gripe_efbuf_1.gds", "gripe_efbuf_1")
     cdef = rules.cell("gripe_efbuf_1")
     rc, re = device(cl, "RCT1A"), device(cl, "RET1A")
-    if reverse:
-        cl._bodies.reverse()
     rc.name, re.name = "RET1A", "RCT1A"
-    declared.check_names(cl, cdef)
+    declared.check_names(cl, cdef, ["RCT1A", "RET1A"][::-1 if reverse else 1])
     at_rc = f"({rc.footprint.center().x}, {rc.footprint.center().y})"
     at_re = f"({re.footprint.center().x}, {re.footprint.center().y})"
     assert cl.wrong == {"RCT1A": f"RCT1A: a 2000 x 3600 body at {at_re}, not 1000 x 7065",
@@ -782,9 +781,19 @@ def test_a_body_paired_with_a_wrong_size_is_a_finding(gds_dir, rules, reverse):
 
 def test_clean_cells_have_no_wrongly_paired_body(gds_dir, rules):
     for cell in ("gripe_bias_1", "gripe_efbuf_1", "gripe_chef_1"):
-        cl, _, _ = named(rules, gds_dir / f"{cell}.gds", cell)
-        declared.check_names(cl, rules.cell(cell))
-        assert cl.wrong == {}, cell
+        cl, _, mismatched = named(rules, gds_dir / f"{cell}.gds", cell)
+        declared.check_names(cl, rules.cell(cell), mismatched)
+        assert mismatched == [] and cl.wrong == {}, cell
+
+
+def test_a_matched_body_of_another_size_is_left_to_mat_a(gds_dir, rules):
+    """A body that the comparison pairs as a match keeps its name whatever
+    its size, so MAT.a judges its W and L against its group."""
+    cl, _, _ = named(rules, gds_dir / "gripe_efbuf_1.gds", "gripe_efbuf_1")
+    rc = device(cl, "RCT1A")
+    rc.l += STEP
+    declared.check_names(cl, rules.cell("gripe_efbuf_1"), [])
+    assert cl.wrong == {} and rc.name == "RCT1A"
 
 
 def test_a_body_paired_with_a_device_of_another_type_is_a_finding(gds_dir, rules):
@@ -792,7 +801,7 @@ def test_a_body_paired_with_a_device_of_another_type_is_a_finding(gds_dir, rules
     cdef = rules.cell("gripe_efbuf_1")
     q, r = device(cl, "QT1A"), device(cl, "RCT1A")
     r.name, q.name = "", "RCT1A"
-    declared.check_names(cl, cdef)
+    declared.check_names(cl, cdef, ["RCT1A"])
     at = f"({q.footprint.center().x}, {q.footprint.center().y})"
     assert cl.wrong == {"RCT1A": f"RCT1A: an npn13G2 at {at}, not an rppd"}
     assert declared.wrong(cl, cdef, ["RCT1"]) == [cl.wrong["RCT1A"]]

@@ -50,7 +50,7 @@ def run_cell(table, gds, cell, rules=None) -> list:
                 try:
                     missing, mismatched = cl.name_devices(rule=rule)
                     naming["lvs"] = {"missing": missing, "mismatched": mismatched}
-                    declared.check_names(cl, cdef)
+                    declared.check_names(cl, cdef, mismatched)
                 except QaError as e:
                     naming["error"] = str(e)
             if "error" in naming:

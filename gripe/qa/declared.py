@@ -12,15 +12,16 @@ def body_names(dev: str, d: dict) -> list:
     return [dev] if d["type"] == "npn13G2" or n == 1 else [f"{dev}_{i + 1}" for i in range(n)]
 
 
-def check_names(cl, cdef):
+def check_names(cl, cdef, mismatched):
     """Stops the named rules where LVS's names cannot be used: a table device
     that the schematic lacks, or a comparison that named none of the
     layout's devices. A declared body that the comparison paired with a
     layout device of another type, or of a size the table contradicts (a
     miswired layout lets it name devices it cannot tell), is unnamed and
-    kept in cl.wrong, whatever the status of the pairing; like a declared
-    device that the layout lacks, each rule reports it on its pair or group
-    (absent(), wrong())."""
+    kept in cl.wrong; like a declared device that the layout lacks, each
+    rule reports it on its pair or group (absent(), wrong()). Only the names
+    paired with a mismatch are held to the table: a matched body of another
+    size is MAT.a's to judge."""
     schematic = cl.sch_names
     for dev, d in cdef["devices"].items():
         for n in body_names(dev, d):
@@ -33,8 +34,9 @@ def check_names(cl, cdef):
                       f"{drawn} devices")
     owner = {n.upper(): (dev, n) for dev, d in cdef["devices"].items() for n in body_names(dev, d)}
     cl.wrong = {}
-    for key, got in names.items():
-        if key not in owner:
+    for key in (m.upper() for m in mismatched):
+        got = names.get(key)
+        if key not in owner or got is None:
             continue
         dev, n = owner[key]
         d = cdef["devices"][dev]
