@@ -96,7 +96,10 @@ like a missing one, with a finding line that names what it got:
 
 The figure is the count of such bodies, limit 0, on the pair (SYM.a, NX.a)
 and the group (MAT.a). The SYM.a windows list them under `wrong`, and none
-of them under `missing`. Every other pair and group is still judged.
+of them under `missing`. Every other pair and group is still judged. Only
+names that the comparison pairs with a mismatch are held to the table: a
+body one grid step longer, wired as drawn, is paired as a match and is
+MAT.a's to judge by its L.
 
 ## The rules
 
