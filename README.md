@@ -43,8 +43,9 @@ specification, beside four of the kit's CMOS cells.
 | gdstk | the recomputation in `crosscheck/` and its tests |
 | `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad` | sign-off, benches, the routed block |
 
-On two cores, from a clean clone (`taskset -c 0,1 bash .ci/run`, commit
-75fe120), `make test` took 7 min 27 s and the whole CI run 15 min 1 s. Most
+On two cores, from a clean clone with an empty HOME (`taskset -c 0,1 bash
+.ci/run`, commit cbe3d34), `make test` took 6 min 22 s and the whole CI run
+11 min 12 s. Most
 of the tests' time goes to the damaged copies of `tests/cases/qa`, each
 built and judged in a copy of the project, and to the latch's toggle and
 VCE tests, which run ngspice. The characterisation alone (`make liberty`:
