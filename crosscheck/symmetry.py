@@ -365,6 +365,11 @@ def overlapping(crossovers) -> tuple | None:
     return None
 
 
+def pair_axis2(axis, box) -> int:
+    """Twice the x of an axis of the table ('centre' of the boundary box, or an x)."""
+    return box[0] + box[2] if axis == "centre" else 2 * axis
+
+
 def mirror_spans(table_path, name, cdef, box, declared, layers) -> list:
     """[(span name, x1, x2, axis2, crossovers)] of a cell's mirror spans: 'whole'
     is the boundary about its centre line, and a span takes the crossovers
@@ -382,13 +387,13 @@ def mirror_spans(table_path, name, cdef, box, declared, layers) -> list:
             label = f"{x1}..{x2}"
         else:
             raise CannotRun(f"{table_path}: cells.{name}.mirror: {s!r} is not 'whole' or a range and an axis")
-        axis2 = box[0] + box[2] if axis == "centre" else 2 * axis
+        axis2 = pair_axis2(axis, box)
         if x1 + x2 != axis2:
             raise CannotRun(f"{table_path}: the mirror span {label} of {name} is not symmetric about its "
                             f"axis (x1 + x2 = {x1 + x2}, twice the axis {axis2})")
         crossovers = table_crossovers(table_path, name, f"span {label}", own, layers)
         for p in declared.values():
-            if (box[0] + box[2] if p["axis"] == "centre" else 2 * p["axis"]) == axis2:
+            if pair_axis2(p["axis"], box) == axis2:
                 crossovers += p["crossover"]
         out.append((label, x1, x2, axis2, crossovers))
     return out
@@ -431,8 +436,7 @@ def run(table_path: Path, findings_path: Path, gds_path: Path, cell_name: str | 
     axis2 = box[0] + box[2]
     if axis2 % 2:
         raise CannotRun(f"{name}: the centre line of {box_text(box)} is off the dbu grid")
-    centre = [x for p in declared.values()
-              if (axis2 if p["axis"] == "centre" else 2 * p["axis"]) == axis2 for x in p["crossover"]]
+    centre = [x for p in declared.values() if pair_axis2(p["axis"], box) == axis2 for x in p["crossover"]]
     win = [rect(box)]
     out = {"cell": name, "gds": str(gds_path), "findings": str(findings_path),
            "whole_cell": {"window": box, "axis_x2": axis2,
@@ -444,8 +448,9 @@ def run(table_path: Path, findings_path: Path, gds_path: Path, cell_name: str | 
         out["checks"].append({"check": f"{kind} {pair}", "passed": passed, "detail": detail})
 
     # SYM.b: each mirror span over the boundary's height and the cell's
-    (_, bottom), (_, top) = cell.bounding_box()
-    y1, y2 = min(box[1], whole(bottom, f"{name}: extent")), max(box[3], whole(top, f"{name}: extent"))
+    (left, y1), (right, y2) = cell.bounding_box()
+    left, y1 = (min(b, whole(v, f"{name}: extent")) for b, v in ((box[0], left), (box[1], y1)))
+    right, y2 = (max(b, whole(v, f"{name}: extent")) for b, v in ((box[2], right), (box[3], y2)))
     spans = mirror_spans(table_path, name, cdef, box, declared, table["layers"])
     for label, x1, x2, span2, crossovers in spans:
         for xo, swap in crossovers:
@@ -462,8 +467,6 @@ def run(table_path: Path, findings_path: Path, gds_path: Path, cell_name: str | 
             "areas": {n: whole(xor_left(flat[n], window, span2, swapped_image(flat, n, crossovers)),
                                f"{name} span {label} {n}") for n in layers}})
     if spans:
-        left, right = min(box[0], whole(cell.bounding_box()[0][0], f"{name}: extent")), \
-            max(box[2], whole(cell.bounding_box()[1][0], f"{name}: extent"))
         covered = sorted((x1, x2) for _, x1, x2, _, _ in spans)
         bare, at = 0, left
         for x1, x2 in covered:
@@ -482,7 +485,7 @@ def run(table_path: Path, findings_path: Path, gds_path: Path, cell_name: str | 
         pair = declared[label]
 
         # axis
-        want = box[0] + box[2] if pair["axis"] == "centre" else 2 * pair["axis"]
+        want = pair_axis2(pair["axis"], box)
         if pair["axis"] == "centre" and not flat["prBoundary"]:
             check("axis", label, False, f"pair {label}: axis 'centre', but {name} has no prBoundary")
         else:

@@ -13,10 +13,10 @@ RULE = "SYM.b"
 EXAMINES = "span layers"
 
 
-def spans(cl, cdef) -> list:
-    """[(name, x1, x2, axis2, crossovers)] of the cell's mirror spans. A span
-    takes the crossovers of every pair on its axis besides its own."""
-    b = cl.boundary(RULE)
+def spans(cl, cdef, b: db.Box) -> list:
+    """[(name, x1, x2, axis2, crossovers)] of the cell's mirror spans, `whole`
+    being the boundary b. A span takes the crossovers of every pair on its
+    axis besides its own."""
     out = []
     for s in cdef.get("mirror", []):
         axis2 = cl.axis2(s["axis"], RULE)
@@ -38,8 +38,8 @@ def run(cl, cdef, limit) -> RuleRun:
     if not cdef.get("mirror"):
         rr.subject = "no mirror span is declared"
         return rr
-    found = spans(cl, cdef)
     b = cl.boundary(RULE)
+    found = spans(cl, cdef, b)
     extent = b + cl.top.bbox()
     layers = list(cl.table.kit["layers"])
     regions = {n: cl.region(n, RULE) for n in layers}
