@@ -1,6 +1,6 @@
 # GRIPE figures
 
-These figures were read at commit cbe3d34 from the sign-off run gripe of 2026-12-21 01:09 UTC (signoff 1.6c), whose verdict is OPEN.
+These figures were read at commit a55b362 from the sign-off run gripe of 2026-12-21 01:30 UTC (signoff 1.6c), whose verdict is OPEN.
 
 ## gripe_bias_1
 
