@@ -722,3 +722,26 @@ round 7 took that number, so they are R8 here.
      - ``test_vce.py::test_short_last_step_dropped``,
        ``::test_short_last_step_needs_three_points``; rows dlatch_vce_* of
        the whole sign-off.
+
+Found in the cells' real uses (R9)
+----------------------------------
+
+Rows that the built cells meet on their own benches and miss where the
+routed slice uses them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R9-1
+     - efbuf_bw, loaded as in the slice: 45.4 GHz into a CHEF, 19.2 GHz into
+       the latches' clock pairs (ss).
+     - high
+     - None yet: stronger followers load the CHEF past chef_q and chef_bw.
+       Listed in signoff/pending.
+     - Row efbuf_bw (efbuf_ac) of the whole sign-off.

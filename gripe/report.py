@@ -198,6 +198,7 @@ class RowFigures:
     margin: float | None
     status: str
     reason: str = ""
+    values: list = field(default_factory=list)   # every Value of the row, in the file's order
 
 
 def judge(row, cell, values, corners, report, report_path, values_path):
@@ -236,7 +237,7 @@ def judge(row, cell, values, corners, report, report_path, values_path):
     if any(v.netlist != "layout" for v in values):
         status += " on the schematic"
         reason = reason or "no layout was measured"
-    return RowFigures(row, cell, worst, least, status, reason)
+    return RowFigures(row, cell, worst, least, status, reason, list(values))
 
 
 # LIBERTY
@@ -677,8 +678,11 @@ def miss_reason(f: RowFigures):
         return f.reason
     corner = min(f.worst, key=lambda c: margin(f.row, f.worst[c].number))
     v = f.worst[corner]
+    there = [u.number for u in f.values if u.where == v.where]
+    several = (f"; the worst of {len(there)} values there, in the bench's order "
+               f"{', '.join(g(n) for n in there)}") if len(there) > 1 else ""
     return (f"{quantity(v.number, f.row)} at {v.where} against {limit_text(f.row)} "
-            f"(margin {quantity(f.margin, f.row)})") + (f", {f.reason}" if f.reason else "")
+            f"(margin {quantity(f.margin, f.row)}{several})") + (f", {f.reason}" if f.reason else "")
 
 
 # MARKDOWN

@@ -173,46 +173,60 @@ def test_bias_mirror_tail_current_against_hand(bench):
 @pytest.mark.slow
 def test_efbuf_gain_against_hand(bench):
     """gm Ro / (1 + gm Ro) with Ro the two tail units' collector resistors alone (the
-    least Ro can be), within 0.5 dB. A factor of 2 is 6 dB."""
-    gain_db = bench("efbuf_ac")["gain_db"][0]
+    least Ro can be), within 0.5 dB, for both buffers of the bench. A factor of 2 is 6 dB."""
+    gains = bench("efbuf_ac")["gain_db"]
     dev = T.cells["gripe_efbuf_1"]["devices"]
     ro = rppd_ohm(dev["RCT1A"]) / 2
     gm = 1e-3 / VT25
     hand = 20 * math.log10(gm * ro / (1 + gm * ro))
-    assert abs(gain_db - hand) < 0.5, (gain_db, hand)
+    for gain_db in gains:
+        assert abs(gain_db - hand) < 0.5, (gains, hand)
 
 
-@pytest.mark.slow
-def test_efbuf_bandwidth_against_own_ac_run(bench, tmp_path):
-    """The bench's circuit with a control block of our own: a finer AC sweep written to a
-    file, the 1 GHz gain and its -3 dB point read here (log-frequency interpolation).
-    The bench must agree within 0.01 dB and 0.3 %: a -3 dB point referred to the DC slope
-    instead of the 1 GHz plateau reads 1.0 % high at tt."""
-    f = bench("efbuf_ac")
-    circuit, _ = deck_parts("efbuf_ac.sp")
-    points = tmp_path / "points.txt"
-    deck = tmp_path / "efbuf_points.sp"
-    deck.write_text("\n".join(circuit + [
-        ".control",
-        "set num_threads=1",
-        "ac dec 1000 1e9 1e12",
-        "let gdb = db(v(Y) - v(Y_N))",
-        f"wrdata {points} gdb",
-        "let points = length(gdb)",
-        "print points",
-        ".endc",
-        ".end"]) + "\n")
-    sim(case_config(tmp_path, "efbuf_points", deck), "efbuf_points", tmp_path / "out")
-
+def f3_of(points):
+    """The 1 GHz gain of a `wrdata` file of (frequency, dB) and its -3 dB point, by
+    log-frequency interpolation."""
     rows = [tuple(map(float, l.split())) for l in points.read_text().splitlines() if l.strip()]
     assert len(rows) > 2000 and rows[0][0] == pytest.approx(1e9)
     g0 = rows[0][1]
     k = next(k for k, (_, g) in enumerate(rows) if g < g0 - 3)
     (fa, ga), (fb, gb) = rows[k - 1], rows[k]
     t = (g0 - 3 - ga) / (gb - ga)
-    f3 = math.exp(math.log(fa) + t * (math.log(fb) - math.log(fa)))
-    assert abs(f["gain_db"][0] - g0) < 0.01, (f["gain_db"], g0)
-    assert abs(f["bw_ghz"][0] / (f3 / 1e9) - 1) < 0.003, (f["bw_ghz"], f3)
+    return g0, math.exp(math.log(fa) + t * (math.log(fb) - math.log(fa)))
+
+
+@pytest.mark.slow
+def test_efbuf_bandwidth_against_own_ac_run(bench, tmp_path):
+    """The bench's circuit (the slice's chain and the divider's latches) with a control
+    block of our own: a finer AC sweep of each buffer's pin-to-pin response written to a
+    file, the 1 GHz gain and its -3 dB point read here. The bench's two values must agree
+    within 0.01 dB and 0.3 %: the buffer into the latches' clock pairs (Xef2) is the lower
+    bandwidth, the one into a CHEF input (Xef1) the higher."""
+    f = bench("efbuf_ac")
+    circuit, _ = deck_parts("efbuf_ac.sp")
+    first, clock = tmp_path / "ef1.txt", tmp_path / "ef2.txt"
+    deck = tmp_path / "efbuf_points.sp"
+    deck.write_text("\n".join(circuit + [
+        ".control",
+        "set num_threads=1",
+        "ac dec 1000 1e9 1e12",
+        "let g1 = db((v(a1) - v(a1_n)) / (v(A) - v(A_N)))",
+        "let g2 = db((v(Y) - v(Y_N)) / (v(c1) - v(c1_n)))",
+        f"wrdata {first} g1",
+        f"wrdata {clock} g2",
+        "let points = length(g1)",
+        "print points",
+        ".endc",
+        ".end"]) + "\n")
+    sim(case_config(tmp_path, "efbuf_points", deck), "efbuf_points", tmp_path / "out")
+
+    g1, f1 = f3_of(first)
+    g2, f2 = f3_of(clock)
+    assert f2 < f1, (f1, f2)
+    (glo, ghi), (blo, bhi) = f["gain_db"], f["bw_ghz"]
+    assert abs(glo - min(g1, g2)) < 0.01 and abs(ghi - max(g1, g2)) < 0.01, (f["gain_db"], g1, g2)
+    assert abs(blo / (f2 / 1e9) - 1) < 0.003, (f["bw_ghz"], f2)
+    assert abs(bhi / (f1 / 1e9) - 1) < 0.003, (f["bw_ghz"], f1)
 
 
 # CHEF STAGE

@@ -115,8 +115,10 @@ def test_worst_of_two_values_at_a_corner(tmp_path, reverse):
     assert high.margin == pytest.approx(-0.0625) and high.status == "missed"
     assert ("| 1.45 V (tt vdd=3.465) | 1.5625 V (ss vdd=3.465) | at most 1.5 V | -0.0625 V "
             "| missed |") in report.markdown(f)
+    order = "1.5625, 1.25" if reverse else "1.25, 1.5625"
     assert ("efbuf_vce_max_high_supply (gripe_efbuf_1): missed, 1.5625 V at ss vdd=3.465 "
-            "against at most 1.5 V (margin -0.0625 V)") in f.misses
+            "against at most 1.5 V (margin -0.0625 V; the worst of 2 values there, in the "
+            f"bench's order {order})") in f.misses
 
 
 @pytest.mark.parametrize("value, status", [(1.4, "met"), (1.4001, "missed")])
@@ -137,6 +139,24 @@ def test_min_row_at_and_just_past_its_limit(tmp_path, value, status):
     write_values(root, lines + [["efbuf_bw", "tt", "104.5", "GHz"],
                                 ["efbuf_bw", "ss", str(value), "GHz"]])
     assert row(figures(root), "efbuf_bw").status == status
+
+
+@pytest.mark.parametrize("values", [("45.5", "19.25"), ("19.25", "45.5")])
+def test_a_missed_row_names_every_value_at_its_worst_corner(tmp_path, values):
+    """A bench that prints a row's figure once for each use (efbuf_ac: the buffer into
+    a CHEF input, then into the latches' clock pairs) has its miss line give them all,
+    in the order printed, whichever is worse; a corner of one value names none."""
+    root = case_copy(tmp_path)
+    lines = [line for line in case_lines() if line[0] != "efbuf_bw"]
+    write_values(root, lines + [["efbuf_bw", "tt", "63", "GHz"],
+                                *[["efbuf_bw", "ss", v, "GHz"] for v in values]])
+    f = figures(root)
+    assert row(f, "efbuf_bw").worst["ss"].number == 19.25
+    assert ("efbuf_bw (gripe_efbuf_1): missed, 19.25 GHz at ss against at least 80 GHz "
+            f"(margin -60.75 GHz; the worst of 2 values there, in the bench's order "
+            f"{values[0]}, {values[1]})") in f.misses
+    assert ("chef_gbw_goal (gripe_chef_1): missed (stretch), 254.5 GHz at ss against at least "
+            "500 GHz (margin -245.5 GHz)") in f.misses
 
 
 def test_stretch_row_missed():

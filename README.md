@@ -67,10 +67,12 @@ every check's items), `spec/table.md` and `spec/values.csv` (every row of
 the specification with its worst value and corner), and each tool's log.
 
 While the first release is incomplete, the verdict is `SIGNOFF OPEN`. These
-open groups come only from parts not built yet:
+open groups come from parts not built yet and from rows that built cells miss
+in their real use:
 
 | group | open because |
 |---|---|
+| spec | `efbuf_bw`: the EF buffer reaches 45.4 GHz into a CHEF input and 19.2 GHz into the divider's clock pairs at ss, under 80 GHz (Sizing of the bias cell and the EF buffer, EF buffer gain and bandwidth) |
 | logic, arcs, liberty | the D-latch `gripe_dlatch_1` has no Liberty entry and no Verilog model yet |
 | drc, abutment, lvs, pex, lef, original, routed, logic, arcs, liberty, spec | the divide-by-two `gripe_div2_1`, which the specification now lists, is not drawn yet |
 

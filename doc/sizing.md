@@ -44,8 +44,8 @@ of width (RCT, 0.5 mA in 1 um), under the 1.2 mA/um of rppd (SG13G2 Process
 Specification, Section 2.8, IMRPPD).
 
 RCT was first sized as two bodies of w = 1.5 um, l = 5.21 um (2 x 942.4 ohm, the
-body of `rppd_probe.sp`). The first extracted run gave 79.0 GHz at ss, under the
-80 GHz row, so RCT was redrawn as one body of w = 1 um, l = 7.065 um, with a third
+body of `rppd_probe.sp`). The first extracted run gave 79.0 GHz at ss with 20 fF on
+each output (the bench's load then), so RCT was redrawn as one body of w = 1 um, l = 7.065 um, with a third
 less area on Y (see "EF buffer gain and bandwidth"). An ngspice operating point of
 both forms with the kit's rppd model (1 V across) gives 1885.2 ohm for the new body
 and 1885.2 ohm for the two old ones at res_typ, and 2066.7 against 2064.3 ohm at
@@ -195,24 +195,37 @@ raise QH's current from 0.269 to 0.327 mA at ss and move VB by 0.2 mV.
 
 ### EF buffer gain and bandwidth
 
-The buffer is biased by gripe_bias_1 and driven from 100 ohm per side around
-VCC - 0.2 V, with 20 fF on each output. The schematic columns are from
-`signoff sim signoff/gripe.toml efbuf_ac --schematic --corner tt` (and `--corner ss`,
-and each with `--at vdd=3.465`). gain_db here is the slope of a DC sweep over
-+-10 mV, as the bench took it when these figures were made.
+The efbuf_ac bench judges the buffer in both of its uses in the routed slice, pin to
+pin (v(Y) - v(Y_N) over v(A) - v(A_N) of that buffer), gain at the 1 GHz plateau and
+the -3 dB point under it. A 100 ohm a side source around the middle of the `cml` level
+drives the first buffer, which drives a gripe_chef_1 input; that CHEF drives the second
+buffer, whose outputs clock two gripe_dlatch_1 (D held at the `cml` pair), as the
+divider's clock pairs do. Extracted netlists, `signoff sim signoff/gripe.toml efbuf_ac
+--corner tt|ss` at commit COMMIT:
 
-| case | gain_db | bw_ghz | gain_db extracted | bw_ghz extracted |
-|---|---:|---:|---:|---:|
-| tt 3.3 V | -0.0896 | 118.76 | -0.0892 | 105.71 |
-| ss 3.135 V | -0.0907 | 92.20 | -0.0904 | 82.03 |
-| tt 3.465 V | -0.0898 | 118.87 | -0.0894 | 105.82 |
-| ss 3.465 V | -0.0911 | 92.36 | -0.0907 | 82.20 |
+| use | load on Y/Y_N | gain_db tt | bw_ghz tt | gain_db ss | bw_ghz ss |
+|---|---|---:|---:|---:|---:|
+| first buffer | a gripe_chef_1 input | -0.024 | 62.92 | -0.064 | 45.42 |
+| clock buffer | the clock pairs of two gripe_dlatch_1 | -0.062 | 25.34 | -0.176 | 19.17 |
 
-The extracted columns are `signoff sim signoff/gripe.toml efbuf_ac --corner tt|ss
-[--at vdd=3.465]` on the netlists of `signoff extract signoff/gripe.toml` (RC
-extraction), with the cells as drawn before every tail unit was drawn by one
-primitive. With the first RCT (two bodies of w = 1.5 um) the schematic gave 115.2 GHz (tt) and
-89.3 GHz (ss), and the extracted ss figure was 78.96 GHz (the first whole `signoff run`).
+Both miss the 80 GHz row at both corners. With 20 fF on each output in place of these
+loads the same buffer reads 81.0 GHz at ss. The follower's pin-to-pin pole is about
+1/(2 pi R C) with R its output resistance. With capacitors of 20 to 200 fF in place of
+the latches (the same deck, extracted, ss), 100 fF gives 18.3 GHz: one npn13G2 at 1 mA
+acts as about 87 ohm, where 1/gm alone is 34 ohm. The clock pairs, four npn13G2 a side
+at half of the latch's 3 mA tail, act as about 95 fF a side.
+
+More drive means more followers at the same 1 mA each, because the `ef` level's
+margins (11 mV and 13 mV; Liberty and Verilog, Levels) leave no room for the
+follower's VBE to move. Each follower added on a side puts about 2 fF more on the
+CHEF's output in chef_ac, and that raises the CHEF's Q and lowers its bandwidth, whose
+rows have 0.011 and 1.9 GHz of margin at ss. Schematic buffers against the extracted
+CHEF and latches, at ss: two followers and four tail units a side reach 114.6 GHz into
+the CHEF and 37.2 GHz into the clock pairs, with the CHEF at Q 0.649; five followers
+reach 90.9 GHz into the clock pairs, with the CHEF at 31.7 GHz. With two followers, a
+shorter R1 brings the CHEF's Q back (0.610 with R1 2.0 um long) but its bandwidth under
+35 GHz (34.1 GHz). So the buffer's
+`efbuf_bw` row stays open (signoff/pending) until the CHEF is sized for a larger load.
 
 Follower gain, hand calculation, one side, at 1 mA:
 - Electrical: the source, base and emitter resistances, (100 + 26 + 82 ohm)/beta + re +
@@ -223,23 +236,8 @@ Follower gain, hand calculation, one side, at 1 mA:
   1 mW per volt and it cools by 11.35 K per volt. At constant current its VBE rises by
   0.81 mV/K (0.8781 V at 25 C against 0.7967 V at 125 C, typical models) x 11.35 =
   9.2 mV per volt, a gain of 1 - 0.0092 = 0.9908.
-- The total is about 0.9906 (-0.082 dB), against -0.090 dB simulated at tt.
-
-The bench now takes gain_db from AC at 1 GHz and the -3 dB point from that plateau, as
-chef_ac does; the DC slope is printed as gain_dc_db for information. The slope carries
-the follower's thermal feedback (the hand calculation above), which the AC plateau at
-1 GHz does not, so the reference rises by about 0.087 dB and the -3 dB point moves down
-by about 1 %:
-
-| case | gain_db | bw_ghz | gain_db extracted | bw_ghz extracted |
-|---|---:|---:|---:|---:|
-| tt 3.3 V | -0.0023 | 117.52 | -0.0033 | 104.50 |
-| ss 3.135 V | -0.0037 | 91.17 | -0.0054 | 81.04 |
-
-The schematic columns are `signoff sim signoff/gripe.toml efbuf_ac --schematic --corner
-tt|ss`; the extracted ones are the whole sign-off's (`make`). The ss bandwidth after
-extraction (81.04 GHz) is the figure with the least margin (1.04 GHz, 1.3 %) of the
-rows here.
+- The total is about 0.9906 (-0.082 dB) at DC. The bench reads AC at 1 GHz, above the
+  thermal pole, where only the electrical part acts.
 
 ## Things seen on the way
 
@@ -250,8 +248,8 @@ rows here.
   where the thermal node no longer follows). On the buffer,
   `sh probe.sh efbuf_lfac_probe.sp tt 3.3` reads by AC +0.0866 dB from 1 Hz to 100 kHz,
   +0.0562 dB at 10 MHz, +0.0004 dB at 100 MHz and -0.0028 dB at 1 GHz, while the DC
-  slope of the efbuf_ac bench gives -0.0896 dB. Any bench that reads a small-signal
-  gain from AC below about 100 MHz meets the same effect.
+  slope of the same circuit (VD swept over +-10 mV) gave -0.0896 dB. Any bench that
+  reads a small-signal gain from AC below about 100 MHz meets the same effect.
 - At 125 C ngspice did not reach the operating point by plain Newton iteration in any
   deck run here that holds these cells (the VBIC temperature limiter reports NaN). Dynamic
   gmin stepping then converged every time, and the figures agree with the hand numbers. While
@@ -419,7 +417,7 @@ print frequency go_ac_us
 `efbuf_lfac_probe.sp`:
 
 ```spice
-efbuf AC probe: differential gain of gripe_efbuf_1 by AC from 1 Hz to 1 GHz, set up as the efbuf_ac bench
+efbuf AC probe: differential gain of gripe_efbuf_1 by AC from 1 Hz to 1 GHz, from a 100 ohm source into 20 fF
 VCC VCC 0 {vdd}
 IREF VCC IREF DC 0.5m
 Xbias IREF VB VCC 0 gripe_bias_1
