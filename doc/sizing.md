@@ -201,7 +201,7 @@ the -3 dB point under it. A 100 ohm a side source around the middle of the `cml`
 drives the first buffer, which drives a gripe_chef_1 input; that CHEF drives the second
 buffer, whose outputs clock two gripe_dlatch_1 (D held at the `cml` pair), as the
 divider's clock pairs do. Extracted netlists, `signoff sim signoff/gripe.toml efbuf_ac
---corner tt|ss` at commit COMMIT:
+--corner tt|ss` at commit a285f41:
 
 | use | load on Y/Y_N | gain_db tt | bw_ghz tt | gain_db ss | bw_ghz ss |
 |---|---|---:|---:|---:|---:|
