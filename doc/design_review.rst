@@ -695,9 +695,7 @@ round 7 took that number, so they are R8 here.
        clock devices leak 24 µA each at ss, and a storage or data device
        then conducts about 48 µA at a VCE near 0.3 V, under the floor.
      - high
-     - The latch's benches clock it through a gripe_efbuf_1 driven with the
-       ``cml`` pair, as the routed block does (0.29 V of clock swing, 2.3 µA
-       of leak a unit at ss). The ``ef`` level itself is unchanged.
+     - None that holds: see R9-2.
      - Rows dlatch_vce_* of the whole sign-off;
        ``test_vce.py::test_latch_on_the_schematic_against_hand``.
    * - R8-2
@@ -745,3 +743,10 @@ routed slice uses them.
      - None yet: stronger followers load the CHEF past chef_q and chef_bw.
        Listed in signoff/pending.
      - Row efbuf_bw (efbuf_ac) of the whole sign-off.
+   * - R9-2
+     - dlatch_vce_min with the clock at the ``ef`` pair: QS1 0.281 V at
+       47.9 µA (ss).
+     - high
+     - None yet: the leak stays over 10 µA with more clock units or a
+       2 mA tail. Listed in signoff/pending.
+     - Row dlatch_vce_min (dlatch_vce) of the whole sign-off.

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import bisect
 import csv
+import fnmatch
 import datetime
 import hashlib
 import json
@@ -23,6 +24,7 @@ class ReportError(ValueError):
 
 SPEC = "signoff/gripe.toml"
 SLICE = "Routed slice chain"
+PENDING = "signoff/pending"
 OWNERS = {"bias": "gripe_bias_1", "efbuf": "gripe_efbuf_1", "chef": "gripe_chef_1",
           "dlatch": "gripe_dlatch_1", "div2": "gripe_div2_1", "slice": SLICE}
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_dlhq_1", "sg13g2_dfrbp_1")
@@ -177,6 +179,29 @@ def read_values(path: Path, rows, corners):
                               f"gives {rows[name].get('unit', '')!r}")
         out.setdefault(name, []).append(Value(value, where, netlist))
     return out
+
+
+def read_pending(path: Path):
+    """[(key, reason)] of the open items: one `KEY reason` a line, '#' comments."""
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise ReportError(f"{path}: cannot read: {e.strerror}") from None
+    out = []
+    for n, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise ReportError(f"{path}: line {n}: {parts[0]} has no reason")
+        out.append((parts[0], parts[1].strip()))
+    return out
+
+
+def pending_reason(pending, run_name, row_name):
+    """The reason of the first open item whose key covers the row's spec item."""
+    item = f"{run_name}:spec:{row_name}"
+    return next((reason for key, reason in pending if fnmatch.fnmatchcase(item, key)), "")
 
 
 def not_measured_reason(report, name):
@@ -652,12 +677,15 @@ def collect(root: Path, run: Path, kit_libs: dict, kit_cells=KIT_CELLS, spec=SPE
              for cell in cells for kit_cell in KIT_PAIRS.get(cell, ())
              for k in kit if k.cell == kit_cell and sections[cell].power.get(k.corner) is not None]
 
+    pending = read_pending(root / PENDING)
     misses = []
     for name, section in sections.items():
         for f in section.rows:
             if f.status in ("met", "measured"):
                 continue
-            misses.append(f"{f.row['name']} ({name}): {f.status}, {miss_reason(f)}")
+            why = pending_reason(pending, report["name"], f.row["name"])
+            misses.append(f"{f.row['name']} ({name}): {f.status}, {miss_reason(f)}"
+                          + (f"; open in {PENDING}: {why}" if why else ""))
     for cell in cells:
         absent = [c for c in corners if sections[cell].arcs[c] is None]
         if absent:

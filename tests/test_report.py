@@ -154,9 +154,35 @@ def test_a_missed_row_names_every_value_at_its_worst_corner(tmp_path, values):
     assert row(f, "efbuf_bw").worst["ss"].number == 19.25
     assert ("efbuf_bw (gripe_efbuf_1): missed, 19.25 GHz at ss against at least 80 GHz "
             f"(margin -60.75 GHz; the worst of 2 values there, in the bench's order "
-            f"{values[0]}, {values[1]})") in f.misses
+            f"{values[0]}, {values[1]}); open in signoff/pending: the buffer's two uses are "
+            "under 80 GHz in this case") in f.misses
     assert ("chef_gbw_goal (gripe_chef_1): missed (stretch), 254.5 GHz at ss against at least "
             "500 GHz (margin -245.5 GHz)") in f.misses
+
+
+def test_a_missed_row_not_pending_has_no_reason(tmp_path):
+    """efbuf_vce_max is missed just past its limit; no open item covers it (the
+    gripe:spec:efbuf_bw* key does not), so its line ends at the margin."""
+    root = case_copy(tmp_path)
+    lines = [line for line in case_lines() if line[0] != "efbuf_vce_max"]
+    write_values(root, lines + [["efbuf_vce_max", "tt", "1.4001", "V"],
+                                ["efbuf_vce_max", "ss", "1.25", "V"]])
+    line = next(m for m in figures(root).misses if m.startswith("efbuf_vce_max "))
+    assert line.endswith("against at most 1.4 V (margin -0.0001 V)"), line
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, r"signoff/pending: cannot read"),
+    ("gripe:spec:efbuf_bw*\n", r"signoff/pending: line 1: gripe:spec:efbuf_bw\* has no reason")])
+def test_missing_or_garbled_pending_fails(tmp_path, text, message):
+    root = case_copy(tmp_path)
+    pending = root / "signoff" / "pending"
+    if text is None:
+        pending.unlink()
+    else:
+        pending.write_text(text)
+    with pytest.raises(report.ReportError, match=message):
+        figures(root)
 
 
 def test_stretch_row_missed():

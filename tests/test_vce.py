@@ -501,6 +501,26 @@ def test_every_latch_state_written_by_a_clock_edge():
         assert data[-1][1] == final, s.name
 
 
+def test_latch_clock_is_the_ef_pair_and_data_the_cml_pair():
+    """The latch's clock pins are at `ef`: CLK and CLK_N take exactly the table's
+    `ef` pair, D and D_N exactly the `cml` pair, in every state (R9-2); no EF buffer
+    stands between the sources and the pins."""
+    tbl = table.load()
+    ef = {round(tbl.level_offset("ef", side), 6) for side in ("high", "low")}
+    cml = {round(tbl.level_offset("cml", side), 6) for side in ("high", "low")}
+    subs = {"gripe_bias_1": vce.netlib.Subckt("gripe_bias_1", ["IREF", "VB", "VCC", "VEE"], [], "", 0),
+            "gripe_dlatch_1": vce.netlib.Subckt("gripe_dlatch_1", ["D", "D_N", "CLK", "CLK_N", "Q",
+                                                                   "Q_N", "VB", "VCC", "VEE"], [], "", 0)}
+    for state in DLATCH.states(tbl):
+        lines = DLATCH.lines(state, subs, tbl)
+        sources = {l.split()[0]: l for l in lines if l.startswith(("VCK", "VD"))}
+        for name, want in (("VCK", ef), ("VCK_N", ef), ("VD", cml), ("VD_N", cml)):
+            levels = {round(float(v), 6) for v in re.findall(r"p (-?[\d.]+)", sources[name])}
+            assert levels == want, (state.name, name, levels)
+        assert "RCK ck CLK 50" in lines and "RCK_N ck_n CLK_N 50" in lines
+        assert not any("gripe_efbuf_1" in l for l in lines), state.name
+
+
 def _latch_inputs(tmp_path):
     m = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     header = tmp_path / "header.spice"

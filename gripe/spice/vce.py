@@ -194,6 +194,15 @@ def _cml(tbl):
     return hi, lo, hi - lo
 
 
+def _ef(tbl):
+    """The EF level's high and low (relative to VCC) and its swing."""
+    hi = _level_offset(tbl, "ef", "high")
+    lo = _level_offset(tbl, "ef", "low")
+    if hi - lo <= 0:
+        raise VceError(f"{tbl.path}: levels.ef: high is not above low")
+    return hi, lo, hi - lo
+
+
 def xline(inst, sub, conns):
     """An instance line of SUB with its ports connected by name."""
     by = {k.lower(): v for k, v in conns.items()}
@@ -318,17 +327,22 @@ def pwl(events, stop_ps, edge_ps):
 
 
 class DlatchFixture(Fixture):
-    """gripe_dlatch_1 clocked by a gripe_efbuf_1 whose inputs are driven at
-    the CML levels, as in a block, D and D_N driven at the CML levels, VB from
-    gripe_bias_1 fed 0.5 mA. A held latch has no operating point of its own,
+    """gripe_dlatch_1 with CLK and CLK_N driven with exactly the table's `ef`
+    pair (the level of its clock pins) through 50 ohm a side, D and D_N with
+    exactly the `cml` pair,
+    VB from gripe_bias_1 fed 0.5 mA. A held latch has no operating point of its own,
     so each state is written by a clock edge in a transient and read at its
     end: transparent with D opposite, hold, D to the value, the writing edge
     to transparent, then for a hold state the edge back to hold and D equal
     or opposite."""
-    needs = ("gripe_efbuf_1", "gripe_bias_1")
+    needs = ("gripe_bias_1",)
     conns = {"D": "D", "D_N": "D_N", "CLK": "CLK", "CLK_N": "CLK_N", "Q": "Q", "Q_N": "Q_N",
              "VB": "VB", "VCC": "VCC", "VEE": "0"}
     EDGE_PS = 20
+    # The clock pair comes from a source of 50 ohm a side, about an EF buffer
+    # output's. Straight from ideal sources, the schematic's q1_hold_d1 at tt
+    # 3.465 V stopped at its hold edge on a time step too small.
+    CLOCK_SOURCE_OHM = 50
     STEP_PS = 50           # time step limit of the whole transient
     # A device that takes the 3 mA tail warms for tens of ns after its edge
     # (rth x cth is about 5 ns at Nx = 1), and its VCE falls by about 10 mV as
@@ -340,6 +354,7 @@ class DlatchFixture(Fixture):
 
     def states(self, tbl):
         _, _, swing = _cml(tbl)
+        _, _, clock_swing = _ef(tbl)
         out = []
         for value in (1, 0):
             q = ("q", "q_n") if value else ("q_n", "q")
@@ -349,7 +364,7 @@ class DlatchFixture(Fixture):
                        "data": [(0, 1 - value), (400, value)]}
             out.append(State(f"q{value}_transparent",
                              f"Q = {value} written by the clock edge to transparent, D = {value}",
-                             written, [(*q, 0.5 * swing), ("clk", "clk_n", 0.5 * swing),
+                             written, [(*q, 0.5 * swing), ("clk", "clk_n", 0.99 * clock_swing),
                                        (*d, 0.99 * swing)]))
             for same in (True, False):
                 dv = value if same else 1 - value
@@ -358,7 +373,7 @@ class DlatchFixture(Fixture):
                                  f"Q = {value} written by a clock edge, then held with D = {dv}",
                                  {"value": value, "clock": written["clock"] + [(800, 0)],
                                   "data": data},
-                                 [(*q, 0.5 * swing), ("clk_n", "clk", 0.5 * swing),
+                                 [(*q, 0.5 * swing), ("clk_n", "clk", 0.99 * clock_swing),
                                   (*(d if same else d[::-1]), 0.99 * swing)]))
         return out
 
@@ -367,19 +382,22 @@ class DlatchFixture(Fixture):
         return last + self.EDGE_PS + self.HOLD_NS * 1000
 
     def lines(self, state, subs, tbl):
-        hi, lo, _ = _cml(tbl)
         stop = self.stop_ps(state)
-        level = lambda events, up: [(t, hi if bool(v) == up else lo) for t, v in events]
+
+        def level(events, up, pair):
+            hi, lo, _ = pair
+            return [(t, hi if bool(v) == up else lo) for t, v in events]
         clock, data = state.sets["clock"], state.sets["data"]
-        ef = {"VB": "VB", "VCC": "VCC", "VEE": "0"}
+        ef, cml = _ef(tbl), _cml(tbl)
+        rails = {"VB": "VB", "VCC": "VCC", "VEE": "0"}
         return ["VCC VCC 0 {vdd}", f"IREF VCC IREF DC {IREF_A:g}",
-                xline("Xbias", subs["gripe_bias_1"], {"IREF": "IREF", **ef}),
-                f"VCK ck VCC {pwl(level(clock, True), stop, self.EDGE_PS)}",
-                f"VCK_N ck_n VCC {pwl(level(clock, False), stop, self.EDGE_PS)}",
-                xline("Xclk", subs["gripe_efbuf_1"], {"A": "ck", "A_N": "ck_n", "Y": "CLK",
-                                                      "Y_N": "CLK_N", **ef}),
-                f"VD D VCC {pwl(level(data, True), stop, self.EDGE_PS)}",
-                f"VD_N D_N VCC {pwl(level(data, False), stop, self.EDGE_PS)}",
+                xline("Xbias", subs["gripe_bias_1"], {"IREF": "IREF", **rails}),
+                f"VCK ck VCC {pwl(level(clock, True, ef), stop, self.EDGE_PS)}",
+                f"VCK_N ck_n VCC {pwl(level(clock, False, ef), stop, self.EDGE_PS)}",
+                f"RCK ck CLK {self.CLOCK_SOURCE_OHM:g}",
+                f"RCK_N ck_n CLK_N {self.CLOCK_SOURCE_OHM:g}",
+                f"VD D VCC {pwl(level(data, True, cml), stop, self.EDGE_PS)}",
+                f"VD_N D_N VCC {pwl(level(data, False, cml), stop, self.EDGE_PS)}",
                 xline("Xdut", subs["gripe_dlatch_1"], self.conns),
                 ".nodeset v(IREF)=1.9 v(VB)=1.1"]
 

@@ -72,6 +72,7 @@ in their real use:
 
 | group | open because |
 |---|---|
+| spec | `dlatch_vce_min`: with its clock at exactly the `ef` pair, the latch's storage device carries the clock pair's 48 uA leak at 0.28 V of VCE at ss (The headroom check, The latch's states) |
 | spec | `efbuf_bw`: the EF buffer reaches 45.4 GHz into a CHEF input and 19.2 GHz into the divider's clock pairs at ss, under 80 GHz (Sizing of the bias cell and the EF buffer, EF buffer gain and bandwidth) |
 | logic, arcs, liberty | the D-latch `gripe_dlatch_1` has no Liberty entry and no Verilog model yet |
 | drc, abutment, lvs, pex, lef, original, routed, logic, arcs, liberty, spec | the divide-by-two `gripe_div2_1`, which the specification now lists, is not drawn yet |

@@ -45,12 +45,13 @@ the `ef` pair (0.2 V each side), the second latch loaded by a gripe_efbuf_1.
    ss, and the on storage device sat at 0.531 V. We shortened RL to l = 1.13 um, for 0.360 V
    at tt (30 mV of margin on the level) and 0.383 V at ss, where `signoff sim
    signoff/gripe.toml dlatch_vce --schematic` put the on storage device at 0.551 V.
-3. Driven straight with the `ef` pair, the off clock devices leak 24 uA each at ss (the pair
-   sees only 0.2 V, and 43 mV of it drops in re at 1.5 mA). A storage or data device then
-   carries about 48 uA at a VCE near 0.3 V, which counts as conducting. Through a
-   gripe_efbuf_1 driven with the `cml` pair the clock swing is 0.29 V and the leak falls to
-   2.3 uA a unit at ss. The benches therefore clock the latch through an EF buffer, as the
-   routed block does.
+3. Driven with the `ef` pair, the level of its clock pins, the off clock devices leak 24 uA
+   each at ss (the pair sees only 0.2 V, and 43 mV of it drops in re at 1.5 mA). A storage
+   or data device then carries about 48 uA at a VCE near 0.3 V, which counts as conducting,
+   so the latch misses dlatch_vce_min at ss (The headroom check, The latch's states; the row is open
+   in signoff/pending). Through a gripe_efbuf_1 driven with the `cml` pair, as in the
+   routed block and the toggle bench, the clock swing is 0.29 V and the leak falls to
+   2.3 uA a unit at ss.
 4. On the schematic at ss the divider kept 0.675 Vppd at 60 GHz and divided at 100 GHz with
    0.350 Vppd. At 80 GHz its output crossed zero at the clock rate, which the probe does not
    count as dividing. At tt it divided at every probe clock up to 120 GHz (0.564 Vppd there).
@@ -105,12 +106,19 @@ extracted cells:
 |---|---:|---:|---|
 | dlatch_toggle (fmax) | 83.15 GHz | 62.06 GHz | at least 60 GHz |
 | dlatch_swing (at a 30 GHz clock) | 0.7339 Vppd | 0.694 Vppd | at least 0.5 Vppd |
-| dlatch_vce_max | 1.1873 V | 1.1151 V | at most 1.4 V |
-| dlatch_vce_max_high_supply (3.465 V) | 1.1875 V | 1.1153 V | at most 1.5 V |
-| dlatch_vce_min | 0.5961 V | 0.5393 V | at least 0.5 V |
 | dlatch_toggle_goal (stretch) | 83.15 GHz | 62.06 GHz | at least 100 GHz, missed |
 
-The least VCE is the on storage device's in a hold state.
+The VCE rows, with the clock at exactly the `ef` pair, from `signoff sim
+signoff/gripe.toml dlatch_vce --corner tt|ss` at commit COMMIT, extracted cells:
+
+| row | tt | ss | limit |
+|---|---:|---:|---|
+| dlatch_vce_max | 1.1114 V | 1.1015 V | at most 1.4 V |
+| dlatch_vce_max_high_supply (3.465 V) | 1.1114 V | 1.1014 V | at most 1.5 V |
+| dlatch_vce_min | 0.5959 V | 0.2807 V | at least 0.5 V, missed at ss |
+
+At tt the least VCE is the on storage device's in a hold state. At ss it is the storage
+device that carries the off clock devices' leak (47.9 uA) in a transparent state.
 
 fmax was compared once with a second method on these extracted netlists: the plain deck
 of `tests/test_toggle.py::test_fmax_against_meas_deck` (`tests/cases/toggle/divider_meas.sp`,

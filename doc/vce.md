@@ -66,7 +66,7 @@ dynamic to true gmin stepping and then to source stepping.
 | `gripe_bias_1` | 0.5 mA from VCC into IREF, VB loaded by `gripe_efbuf_1` (A = VCC - 0.04 V, A_N = VCC - 0.33 V, the `cml` pair), as in the `bias_mirror` bench | `load1`: one load; `load8`: eight loads |
 | `gripe_efbuf_1` | VB from `gripe_bias_1` fed 0.5 mA from VCC into IREF | `A_high`: A = VCC - 0.04 V, A_N = VCC - 0.33 V; `A_low`: the reverse (the table's `levels.cml`). Confirmed by v(A) - v(A_N) >= 0.287 V and v(Y) - v(Y_N) >= 0.145 V (reversed for `A_low`) |
 | `gripe_chef_1` | driven by a `gripe_efbuf_1` (`xdrv`) whose inputs sit at the `cml` levels, loaded by a `gripe_efbuf_1` (`xload`), every tail biased by `gripe_bias_1` fed 0.5 mA | `A_high` and `A_low` of the driver's input. Confirmed by v(A) - v(A_N) >= 0.261 V and v(Y) - v(Y_N) >= 0.145 V (reversed for `A_low`) |
-| `gripe_dlatch_1` | clocked by a `gripe_efbuf_1` (`Xclk`) whose inputs sit at the `cml` levels, D and D_N at the `cml` levels, VB from `gripe_bias_1` fed 0.5 mA | six states written by a clock edge in a transient (The latch's states, below). Confirmed by v(Q) - v(Q_N) >= 0.145 V, v(CLK) - v(CLK_N) >= 0.145 V and v(D) - v(D_N) >= 0.287 V, each reversed as the state has it |
+| `gripe_dlatch_1` | CLK and CLK_N driven with exactly the `ef` pair through 50 ohm a side, D and D_N with exactly the `cml` pair, VB from `gripe_bias_1` fed 0.5 mA | six states written by a clock edge in a transient (The latch's states, below). Confirmed by v(Q) - v(Q_N) >= 0.145 V, v(CLK) - v(CLK_N) >= 0.198 V and v(D) - v(D_N) >= 0.287 V, each reversed as the state has it |
 
 The bias cell has one input state (IREF = 0.5 mA). Its load count sets QH's current
 (0.269 mA at ss with one load, 0.327 mA with eight: Sizing of the bias cell and the EF
@@ -78,12 +78,14 @@ that was not written, which `confirm_state` catches.
 
 ### The latch's states
 
-`gripe_dlatch_1` is clocked as in a block, by a `gripe_efbuf_1` (`Xclk`) whose inputs
-are driven at the `cml` pair, and D and D_N are driven at exactly the `cml` pair. VB
-comes from `gripe_bias_1` fed 0.5 mA. With CLK and CLK_N driven directly at the `ef`
-pair (0.2 V apart), the off clock devices leaked 24 uA each at ss on the schematic
-(state `q1_transparent`), and the off storage device QS1 then conducted 47 uA at a VCE
-of 0.29 V, under the floor. Through the EF buffer they leak 2.3 uA.
+`gripe_dlatch_1` takes its clock at the `ef` level, so CLK and CLK_N are driven with
+exactly the `ef` pair (0.2 V apart), each from a source of 50 ohm, about an EF buffer
+output's. D and D_N are driven with exactly the `cml` pair, and VB comes from
+`gripe_bias_1` fed 0.5 mA. Straight from ideal sources, the schematic's `q1_hold_d1` at
+tt 3.465 V stopped at its hold edge on a time step too small; through 50 ohm every state
+runs. With 0.2 V of clock at ss the off clock devices leak about 48 uA in all, and the
+storage or data device whose base is the high output and whose collector the low one
+carries it at a VCE near 0.3 V (below).
 
 Each state is one transient of its own, and each is written by a clock edge. The
 latch starts transparent with D opposite to the value, so Q starts opposite. The clock
@@ -107,26 +109,31 @@ that point by a step under half the step limit, the point before it is taken ins
 on the extracted latch at ss such a last step (18.5 ps after 50 ps steps) moved Q by
 26 uV and Q_N by 34 uV, while the 40 points before it lay within 0.5 uV of each other. The state must show
 v(Q) - v(Q_N) of the right sign and at least half the `cml` swing, the clock phase
-(v(CLK) - v(CLK_N) at least half the swing), and D at 0.99 of the swing. The VCE of
+(v(CLK) - v(CLK_N) at 0.99 of the `ef` swing), and D at 0.99 of the `cml` swing. The VCE of
 every device may then move by at most 50 uV over the saved 2 ns, or the state is
-not settled and the run fails (the schematic moved at most 30 uV, at ss 3.465 V). The
+not settled and the run fails. The
 values are judged as those of any operating point. Each raw file is about 0.3 MB, and
 the six states take about 14 s at one corner and supply.
 
 On the schematics (`signoff sim signoff/gripe.toml dlatch_vce --schematic --corner
-tt|ss`), no device was flagged. The worst devices are those of `q1_*`, and their
-mirror images in `q0_*` read the same to 0.1 mV.
+tt|ss`, each with its 3.465 V row), the least VCE at ss is under the floor. The worst
+devices are those of `q1_*`, and their mirror images in `q0_*` read the same to 0.1 mV.
 
 | case | vce_max_v | vce_min_v | on data device |
 |---|---:|---:|---:|
-| tt 3.3 V | 1.1874 (XQK2A, q1_transparent) | 0.6101 (XQS1, q1_hold_d1) | 0.6483 (XQD1) |
-| ss 3.135 V | 1.1153 (XQK2A, q1_transparent) | 0.5507 (XQS1, q1_hold_d1) | 0.5857 (XQD1) |
-| tt 3.465 V | 1.1876 (XQK2A, q1_transparent) | 0.6094 (XQS1, q1_hold_d1) | 0.6477 (XQD1) |
-| ss 3.465 V | 1.1505 (XQTA, q1_hold_d1) | 0.5498 (XQS1, q1_hold_d1) | 0.5847 (XQD1) |
+| tt 3.3 V | 1.1114 (XQK2A, q1_transparent) | 0.6311 (XQS1, q1_hold_d1, 2.97 mA) | 0.6694 (XQD1) |
+| ss 3.135 V | 1.1018 (XQK2A, q1_transparent) | 0.3166 (XQS1, q1_transparent, 48.4 uA): flagged | 0.6064 (XQD1) |
+| tt 3.465 V | 1.1114 (XQK2A, q1_transparent) | 0.6305 (XQS1, q1_hold_d1, 2.98 mA) | 0.6688 (XQD1) |
+| ss 3.465 V | 1.1018 (XQK2A, q1_transparent) | 0.3153 (XQS1, q1_transparent, 49.0 uA): flagged | 0.6055 (XQD1) |
 
-The on storage device sits at VBE - I RL and the on data device at VBE + 0.04 V - I RL
-(I = 3 mA, RL = 121 ohm), so the least margin to the 0.5 V floor is the storage
-device's, 50 mV at ss.
+On the extracted latch at ss (`signoff sim signoff/gripe.toml dlatch_vce --corner ss`)
+XQS1 reads 0.2807 V at 47.9 uA in `q1_transparent` and XQD1 0.3157 V at 47.4 uA in
+`q1_hold_d1`. The row dlatch_vce_min is therefore open (signoff/pending).
+
+Of the devices that take the tail, the on storage device sits at VBE - I RL and the on
+data device at VBE + 0.04 V - I RL (I = 3 mA, RL = 121 ohm), so the storage device has
+the lesser margin to the 0.5 V floor. The device that carries the off clock devices'
+leak sits at VBE at that leak less the output swing.
 
 ## Output
 
