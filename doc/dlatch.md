@@ -109,7 +109,7 @@ extracted cells:
 | dlatch_toggle_goal (stretch) | 83.15 GHz | 62.06 GHz | at least 100 GHz, missed |
 
 The VCE rows, with the clock at exactly the `ef` pair, from `signoff sim
-signoff/gripe.toml dlatch_vce --corner tt|ss` at commit COMMIT, extracted cells:
+signoff/gripe.toml dlatch_vce --corner tt|ss` at commit 512e105, extracted cells:
 
 | row | tt | ss | limit |
 |---|---:|---:|---|
