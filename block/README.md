@@ -18,6 +18,10 @@ route in a real block, and that the result is clean in the kit's DRC and LVS.
 | Y, Y_N | output | ef | the second EF buffer's outputs, which also clock the latches |
 | Q, Q_N | output | cml | the divide-by-two's outputs |
 
+The divide-by-two holds the `dlatch_toggle` row with Q and Q_N each driving one
+gripe_efbuf_1 input; with 30 fF on each it fails at 60 GHz at ss (a run of the review
+that asked for this sentence, not rerun here).
+
 The levels are the table's `block.levels`, and `python3 -m gripe levels` checks
 every connection of the netlist against them.
 

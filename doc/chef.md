@@ -443,8 +443,11 @@ above is 0.91 % of tail current at tt and 0.81 % at ss. The extracted figures ar
 every 14.4 um on Metal4, which shortens that path, while the bench ties the CHEF's VEE at
 one port. The template's rail width was not changed for it.
 
-The redrawn cell's figures in the whole sign-off (`make`, which ends in `signoff run
-signoff/gripe.toml`; values from its spec/values.csv, chef_vce also at 3.465 V):
+Q is that of a second-order all-pole response H = G0/(1 - x^2 + jx/Q) matched to |H| at
+the points 1 dB and 3 dB under the 1 GHz gain, as the chef_ac bench does; a fit to the
+complex response reads higher, above 0.64 at ss (the review's fit, not rerun here). The redrawn cell's figures in the whole
+sign-off (`make`, which ends in `signoff run signoff/gripe.toml`; values from its
+spec/values.csv, chef_vce also at 3.465 V):
 
 | figure | row | tt 3.3 V | ss 3.135 V |
 |---|---|---:|---:|

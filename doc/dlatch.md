@@ -108,6 +108,13 @@ extracted cells:
 | dlatch_swing (at a 30 GHz clock) | 0.7339 Vppd | 0.694 Vppd | at least 0.5 Vppd |
 | dlatch_toggle_goal (stretch) | 83.15 GHz | 62.06 GHz | at least 100 GHz, missed |
 
+Besides the first latch's D inputs, the second latch's Q and Q_N each drive one
+gripe_efbuf_1 and nothing else. With 30 fF on each of Q and Q_N the divider fails the
+60 GHz row at ss. The clock needs the edges of a limiting stage, as the routed block's
+gripe_chef_1 gives; a 2 GHz sine at the `cml` pair through one gripe_efbuf_1 fails to
+divide. The toggle bench searches from 10 GHz up. (The 30 fF and the 2 GHz cases are the
+runs of the review that asked for these sentences; they were not rerun for this page.)
+
 The VCE rows, with the clock at exactly the `ef` pair, from `signoff sim
 signoff/gripe.toml dlatch_vce --corner tt|ss` at commit 512e105, extracted cells:
 
