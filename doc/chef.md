@@ -445,9 +445,9 @@ one port. The template's rail width was not changed for it.
 
 Q is that of a second-order all-pole response H = G0/(1 - x^2 + jx/Q) matched to |H| at
 the points 1 dB and 3 dB under the 1 GHz gain, as the chef_ac bench does; a fit to the
-complex response reads higher, above 0.64 at ss (the review's fit, not rerun here). The redrawn cell's figures in the whole
-sign-off (`make`, which ends in `signoff run signoff/gripe.toml`; values from its
-spec/values.csv, chef_vce also at 3.465 V):
+complex response reads higher, above 0.64 at ss (the review's fit, not rerun here). The
+redrawn cell's figures in the whole sign-off (`make`, which ends in `signoff run
+signoff/gripe.toml`; values from its spec/values.csv, chef_vce also at 3.465 V):
 
 | figure | row | tt 3.3 V | ss 3.135 V |
 |---|---|---:|---:|
