@@ -1,15 +1,8 @@
 gripe_efbuf_1 differential gain and bandwidth, pin to pin, in both of its uses in the routed slice
-* The routed slice's chain (block/gripe_slice.v): a 100 ohm a side source around the middle of the
-* table's cml level drives the first gripe_efbuf_1 (Xef1), which drives a gripe_chef_1; the CHEF
-* drives the second gripe_efbuf_1 (Xef2), the clock buffer, whose outputs clock two gripe_dlatch_1.
-* Each buffer is judged pin to pin: v(Y) - v(Y_N) over v(A) - v(A_N) of that buffer, so the
-* first is loaded by a CHEF input and the second is fed by a CHEF and loaded by the latches' clock
-* pairs. The latches' D inputs are held at the cml pair, so their clock pairs sit at the balanced
-* point that the AC analysis linearises about (half of the tail in each clock device).
-* gain_db is the AC gain at 1 GHz and bw_ghz the first frequency where the AC gain falls 3 dB
-* under it; each is printed once for each buffer, first buffer first. No AC point below 1 GHz is
-* used, because ngspice's small-signal model of the npn13G2 self-heating (selft=1) is wrong below
-* the thermal pole (some tens of MHz).
+* gain_db is the AC gain at 1 GHz and bw_ghz the -3 dB point under it, each pin to pin,
+* printed for Xef1 (into a CHEF input) and then Xef2 (into the latches' clock pairs).
+* No AC point below 1 GHz: ngspice's small-signal model of the npn13G2 self-heating is
+* wrong below the thermal pole (some tens of MHz).
 
 VCC VCC 0 {vdd}
 IREF VCC IREF DC 0.5m
@@ -29,7 +22,7 @@ Xef1 A A_N a1 a1_n VB VCC 0 gripe_efbuf_1
 Xchef a1 a1_n c1 c1_n VB VCC 0 gripe_chef_1
 Xef2 c1 c1_n Y Y_N VB VCC 0 gripe_efbuf_1
 
-* the divider's two latches, clocked crossed as in the slice, D held high
+* the divider's two latches, clocked crossed as in the slice, with D held high
 VDH dh VCC DC {cml_high}
 VDL dl VCC DC {cml_low}
 Xl1 dh dl Y Y_N q1 q1_n VB VCC 0 gripe_dlatch_1
