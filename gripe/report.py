@@ -3,8 +3,8 @@ from __future__ import annotations
 
 import bisect
 import csv
-import fnmatch
 import datetime
+import fnmatch
 import hashlib
 import json
 import math

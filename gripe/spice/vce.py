@@ -185,21 +185,12 @@ def _level_offset(tbl, level, side):
     return 0.0 if not m.group(1) else float(m.group(1) + m.group(2))
 
 
-def _cml(tbl):
-    """The CML level's high and low (relative to VCC) and its swing."""
-    hi = _level_offset(tbl, "cml", "high")
-    lo = _level_offset(tbl, "cml", "low")
+def _pair(tbl, level):
+    """A level's high and low (relative to VCC) and its swing."""
+    hi = _level_offset(tbl, level, "high")
+    lo = _level_offset(tbl, level, "low")
     if hi - lo <= 0:
-        raise VceError(f"{tbl.path}: levels.cml: high is not above low")
-    return hi, lo, hi - lo
-
-
-def _ef(tbl):
-    """The EF level's high and low (relative to VCC) and its swing."""
-    hi = _level_offset(tbl, "ef", "high")
-    lo = _level_offset(tbl, "ef", "low")
-    if hi - lo <= 0:
-        raise VceError(f"{tbl.path}: levels.ef: high is not above low")
+        raise VceError(f"{tbl.path}: levels.{level}: high is not above low")
     return hi, lo, hi - lo
 
 
@@ -269,7 +260,7 @@ class EfbufFixture(Fixture):
     conns = {"A": "A", "A_N": "A_N", "Y": "Y", "Y_N": "Y_N", "VB": "VB", "VCC": "VCC", "VEE": "0"}
 
     def states(self, tbl):
-        hi, lo, swing = _cml(tbl)
+        hi, lo, swing = _pair(tbl, "cml")
         return [State("A_high", "A = CML high, A_N = CML low", {"A": hi, "A_N": lo},
                       [("a", "a_n", 0.99 * swing), ("y", "y_n", 0.5 * swing)]),
                 State("A_low", "A = CML low, A_N = CML high", {"A": lo, "A_N": hi},
@@ -292,7 +283,7 @@ class ChefFixture(Fixture):
     conns = {"A": "A", "A_N": "A_N", "Y": "Y", "Y_N": "Y_N", "VB": "VB", "VCC": "VCC", "VEE": "0"}
 
     def states(self, tbl):
-        hi, lo, swing = _cml(tbl)
+        hi, lo, swing = _pair(tbl, "cml")
         return [State("A_high", "driver input high: A above A_N, Y above Y_N",
                       {"DA": hi, "DA_N": lo},
                       [("a", "a_n", 0.9 * swing), ("y", "y_n", 0.5 * swing)]),
@@ -329,9 +320,8 @@ def pwl(events, stop_ps, edge_ps):
 class DlatchFixture(Fixture):
     """gripe_dlatch_1 with CLK and CLK_N driven with exactly the table's `ef`
     pair (the level of its clock pins) through 50 ohm a side, D and D_N with
-    exactly the `cml` pair,
-    VB from gripe_bias_1 fed 0.5 mA. A held latch has no operating point of its own,
-    so each state is written by a clock edge in a transient and read at its
+    exactly the `cml` pair, VB from gripe_bias_1 fed 0.5 mA. A held latch has
+    no operating point of its own, so each state is written by a clock edge in a transient and read at its
     end: transparent with D opposite, hold, D to the value, the writing edge
     to transparent, then for a hold state the edge back to hold and D equal
     or opposite."""
@@ -353,8 +343,8 @@ class DlatchFixture(Fixture):
     SETTLED_UV = 50        # greatest change of a VCE over the saved points
 
     def states(self, tbl):
-        _, _, swing = _cml(tbl)
-        _, _, clock_swing = _ef(tbl)
+        _, _, swing = _pair(tbl, "cml")
+        _, _, clock_swing = _pair(tbl, "ef")
         out = []
         for value in (1, 0):
             q = ("q", "q_n") if value else ("q_n", "q")
@@ -388,7 +378,7 @@ class DlatchFixture(Fixture):
             hi, lo, _ = pair
             return [(t, hi if bool(v) == up else lo) for t, v in events]
         clock, data = state.sets["clock"], state.sets["data"]
-        ef, cml = _ef(tbl), _cml(tbl)
+        ef, cml = _pair(tbl, "ef"), _pair(tbl, "cml")
         rails = {"VB": "VB", "VCC": "VCC", "VEE": "0"}
         return ["VCC VCC 0 {vdd}", f"IREF VCC IREF DC {IREF_A:g}",
                 xline("Xbias", subs["gripe_bias_1"], {"IREF": "IREF", **rails}),
