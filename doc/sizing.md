@@ -208,8 +208,8 @@ divider's clock pairs do. Extracted netlists, `signoff sim signoff/gripe.toml ef
 | first buffer | a gripe_chef_1 input | -0.024 | 62.92 | -0.064 | 45.42 |
 | clock buffer | the clock pairs of two gripe_dlatch_1 | -0.062 | 25.34 | -0.176 | 19.17 |
 
-Both miss the 80 GHz row at both corners. With 20 fF on each output in place of these
-loads the same buffer reads 81.0 GHz at ss. The follower's pin-to-pin pole is about
+Both miss the 80 GHz row at both corners. The bench before this one, with 20 fF on each
+output in place of these loads, read 81.0 GHz at ss (`signoff sim` at commit f802c2f). The follower's pin-to-pin pole is about
 1/(2 pi R C) with R its output resistance. With capacitors of 20 to 200 fF in place of
 the latches (the same deck, extracted, ss), 100 fF gives 18.3 GHz: one npn13G2 at 1 mA
 acts as about 87 ohm, where 1/gm alone is 34 ohm. The clock pairs, four npn13G2 a side
