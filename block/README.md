@@ -19,8 +19,7 @@ route in a real block, and that the result is clean in the kit's DRC and LVS.
 | Q, Q_N | output | cml | the divide-by-two's outputs |
 
 The divide-by-two holds the `dlatch_toggle` row with Q and Q_N each driving one
-gripe_efbuf_1 input; with 30 fF on each it fails at 60 GHz at ss (a run of the review
-that asked for this sentence, not rerun here).
+gripe_efbuf_1 input; with 30 fF on each it fails at 60 GHz at ss.
 
 The levels are the table's `block.levels`, and `python3 -m gripe levels` checks
 every connection of the netlist against them.

@@ -112,8 +112,10 @@ Besides the first latch's D inputs, the second latch's Q and Q_N each drive one
 gripe_efbuf_1 and nothing else. With 30 fF on each of Q and Q_N the divider fails the
 60 GHz row at ss. The clock needs the edges of a limiting stage, as the routed block's
 gripe_chef_1 gives; a 2 GHz sine at the `cml` pair through one gripe_efbuf_1 fails to
-divide. The toggle bench searches from 10 GHz up. (The 30 fF and the 2 GHz cases are the
-runs of the review that asked for these sentences; they were not rerun for this page.)
+divide. The toggle bench searches from 10 GHz up. The toggle bench's own deck on the cells
+extracted at commit f113dcb shows both: at 60 GHz at ss it divides with 0.524 Vppd, and
+with 30 fF added on each of Q and Q_N its output crossings fall 1.47 clock periods apart.
+At 2 GHz its output crosses twice within 0.03 clock periods at tt and at ss.
 
 The VCE rows, with the clock at exactly the `ef` pair, from `signoff sim
 signoff/gripe.toml dlatch_vce --corner tt|ss` at commit 512e105, extracted cells:
