@@ -113,7 +113,7 @@ gripe_efbuf_1 and nothing else. With 30 fF on each of Q and Q_N the divider fail
 60 GHz row at ss. The clock needs the edges of a limiting stage, as the routed block's
 gripe_chef_1 gives; a 2 GHz sine at the `cml` pair through one gripe_efbuf_1 fails to
 divide. The toggle bench searches from 10 GHz up. The toggle bench's own deck on the cells
-extracted at commit f113dcb shows both: at 60 GHz at ss it divides with 0.524 Vppd, and
+extracted at commit f82871a shows both: at 60 GHz at ss it divides with 0.524 Vppd, and
 with 30 fF added on each of Q and Q_N its output crossings fall 1.47 clock periods apart.
 At 2 GHz its output crosses twice within 0.03 clock periods at tt and at ss.
 
