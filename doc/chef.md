@@ -447,8 +447,9 @@ Q is that of a second-order all-pole response H = G0/(1 - x^2 + jx/Q) matched to
 the points 1 dB and 3 dB under the 1 GHz gain, as the chef_ac bench does; a fit to the
 complex response reads higher, above 0.64 at ss (a least-squares fit of G0, f0 and Q to
 the complex response from 1 GHz to the -3 dB point reads 0.758 at ss, on the chef_ac
-circuit extracted at commit 4806c1d). The redrawn cell's figures in the whole sign-off (`make`, which ends in `signoff run
-signoff/gripe.toml`; values from its spec/values.csv, chef_vce also at 3.465 V):
+circuit extracted at commit 4806c1d). The redrawn cell's figures in the whole sign-off
+(`make`, which ends in `signoff run signoff/gripe.toml`; values from its spec/values.csv,
+chef_vce also at 3.465 V):
 
 | figure | row | tt 3.3 V | ss 3.135 V |
 |---|---|---:|---:|
