@@ -724,8 +724,8 @@ round 7 took that number, so they are R8 here.
 Found in the cells' real uses (R9)
 ----------------------------------
 
-Rows that the built cells meet on their own benches and miss where the
-routed slice uses them.
+Rows that the built cells met on their earlier benches and miss when loaded
+or driven as their real use allows.
 
 .. list-table::
    :header-rows: 1
@@ -740,8 +740,8 @@ routed slice uses them.
      - efbuf_bw, loaded as in the slice: 45.4 GHz into a CHEF, 19.2 GHz into
        the latches' clock pairs (ss).
      - high
-     - None yet: stronger followers load the CHEF past chef_q and chef_bw.
-       Listed in signoff/pending.
+     - None yet: stronger followers take the CHEF past chef_q (two a side)
+       and chef_bw (five). Listed in signoff/pending.
      - Row efbuf_bw (efbuf_ac) of the whole sign-off.
    * - R9-2
      - dlatch_vce_min with the clock at the ``ef`` pair: QS1 0.281 V at
