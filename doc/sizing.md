@@ -45,8 +45,8 @@ Specification, Section 2.8, IMRPPD).
 
 RCT was first sized as two bodies of w = 1.5 um, l = 5.21 um (2 x 942.4 ohm, the
 body of `rppd_probe.sp`). The first extracted run gave 79.0 GHz at ss with 20 fF on
-each output (the bench's load then), so RCT was redrawn as one body of w = 1 um, l = 7.065 um, with a third
-less area on Y (see "EF buffer gain and bandwidth"). An ngspice operating point of
+each output (the bench's load then), so RCT was redrawn as one body of w = 1 um,
+l = 7.065 um, with a third less area on Y (see "EF buffer gain and bandwidth"). An ngspice operating point of
 both forms with the kit's rppd model (1 V across) gives 1885.2 ohm for the new body
 and 1885.2 ohm for the two old ones at res_typ, and 2066.7 against 2064.3 ohm at
 res_wcs (0.1 %). A first redraw at l = 6.98 um read 1863.3 ohm, 1.2 % low, and was
@@ -209,23 +209,25 @@ divider's clock pairs do. Extracted netlists, `signoff sim signoff/gripe.toml ef
 | clock buffer | the clock pairs of two gripe_dlatch_1 | -0.062 | 25.34 | -0.176 | 19.17 |
 
 Both miss the 80 GHz row at both corners. The bench before this one, with 20 fF on each
-output in place of these loads, read 81.0 GHz at ss (`signoff sim` at commit f802c2f). The follower's pin-to-pin pole is about
-1/(2 pi R C) with R its output resistance. With capacitors of 20 to 200 fF in place of
-the latches (the same deck, extracted, ss), 100 fF gives 18.3 GHz: one npn13G2 at 1 mA
-acts as about 87 ohm, where 1/gm alone is 34 ohm. The clock pairs, four npn13G2 a side
+output in place of these loads, read 81.0 GHz at ss (`signoff sim` at commit f802c2f).
+The follower's pin-to-pin pole is about 1/(2 pi R C) with R its output resistance. With
+capacitors of 20 to 200 fF in place of the latches (the same circuit, extracted, ss),
+100 fF gives 18.3 GHz: one npn13G2 at 1 mA acts as about 87 ohm, where 1/gm alone is
+34 ohm. The clock pairs, four npn13G2 a side
 at half of the latch's 3 mA tail, act as about 95 fF a side.
 
 More drive means more followers at the same 1 mA each, because the `ef` level's
 margins (11 mV and 13 mV; Liberty and Verilog, Levels) leave no room for the
 follower's VBE to move. Each follower added on a side puts about 2 fF more on the
 CHEF's output in chef_ac, and that raises the CHEF's Q and lowers its bandwidth, whose
-rows have 0.011 and 1.9 GHz of margin at ss. Schematic buffers against the extracted
-CHEF and latches, at ss: two followers and four tail units a side reach 114.6 GHz into
+rows have 0.011 and 1.9 GHz of margin at ss. Runs of the efbuf_ac and chef_ac circuits
+with the buffer's schematic widened (n followers and 2n tail units a side) and every
+other cell extracted, at ss, outside the repository: two followers and four tail units a side reach 114.6 GHz into
 the CHEF and 37.2 GHz into the clock pairs, with the CHEF at Q 0.649; five followers
 reach 90.9 GHz into the clock pairs, with the CHEF at 31.7 GHz. With two followers, a
 shorter R1 brings the CHEF's Q back (0.610 with R1 2.0 um long) but its bandwidth under
-35 GHz (34.1 GHz). So the buffer's
-`efbuf_bw` row stays open (signoff/pending) until the CHEF is sized for a larger load.
+35 GHz (34.1 GHz). So the buffer's `efbuf_bw` row stays open (signoff/pending) until
+the CHEF is sized for a larger load.
 
 Follower gain, hand calculation, one side, at 1 mA:
 - Electrical: the source, base and emitter resistances, (100 + 26 + 82 ohm)/beta + re +
