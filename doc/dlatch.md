@@ -47,11 +47,11 @@ the `ef` pair (0.2 V each side), the second latch loaded by a gripe_efbuf_1.
    signoff/gripe.toml dlatch_vce --schematic` put the on storage device at 0.551 V.
 3. Driven with the `ef` pair, the level of its clock pins, the off clock devices leak 24 uA
    each at ss (the pair sees only 0.2 V, and 43 mV of it drops in re at 1.5 mA). A storage
-   or data device then carries about 48 uA at a VCE near 0.3 V, which counts as conducting,
-   so the latch misses dlatch_vce_min at ss (The headroom check, The latch's states; the row is open
-   in signoff/pending). Through a gripe_efbuf_1 driven with the `cml` pair, as in the
-   routed block and the toggle bench, the clock swing is 0.29 V and the leak falls to
-   2.3 uA a unit at ss.
+   or data device then carries about 48 uA at a VCE near 0.3 V, which counts as
+   conducting, so the latch misses dlatch_vce_min at ss (The headroom check, The latch's
+   states; the row is open in signoff/pending). Through a gripe_efbuf_1 driven with the
+   `cml` pair, as in the routed block and the toggle bench, the clock swing is 0.29 V and
+   the leak falls to 2.3 uA a unit at ss.
 4. On the schematic at ss the divider kept 0.675 Vppd at 60 GHz and divided at 100 GHz with
    0.350 Vppd. At 80 GHz its output crossed zero at the clock rate, which the probe does not
    count as dividing. At tt it divided at every probe clock up to 120 GHz (0.564 Vppd there).

@@ -116,7 +116,7 @@ values are judged as those of any operating point. Each raw file is about 0.3 MB
 the six states take about 14 s at one corner and supply.
 
 On the schematics (`signoff sim signoff/gripe.toml dlatch_vce --schematic --corner
-tt|ss`, each with its 3.465 V row), the least VCE at ss is under the floor. The worst
+tt|ss` at commit 512e105, each with its 3.465 V row), the least VCE at ss is under the floor. The worst
 devices are those of `q1_*`, and their mirror images in `q0_*` read the same to 0.1 mV.
 
 | case | vce_max_v | vce_min_v | on data device |
@@ -126,7 +126,8 @@ devices are those of `q1_*`, and their mirror images in `q0_*` read the same to 
 | tt 3.465 V | 1.1114 (XQK2A, q1_transparent) | 0.6305 (XQS1, q1_hold_d1, 2.98 mA) | 0.6688 (XQD1) |
 | ss 3.465 V | 1.1018 (XQK2A, q1_transparent) | 0.3153 (XQS1, q1_transparent, 49.0 uA): flagged | 0.6055 (XQD1) |
 
-On the extracted latch at ss (`signoff sim signoff/gripe.toml dlatch_vce --corner ss`)
+On the extracted latch at ss (`signoff sim signoff/gripe.toml dlatch_vce --corner ss`,
+the same commit)
 XQS1 reads 0.2807 V at 47.9 uA in `q1_transparent` and XQD1 0.3157 V at 47.4 uA in
 `q1_hold_d1`. The row dlatch_vce_min is therefore open (signoff/pending).
 
