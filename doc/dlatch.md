@@ -95,7 +95,9 @@ collector bar. That left 12 ohm and put dlatch_vce_min at 0.518 V (ss) and
 shortened RL from l = 1.13 um to 1.045 um to share the margin between the level and the VCE
 floor. `signoff sim signoff/gripe.toml dlatch_vce` and `dlatch_toggle` on that copy gave
 dlatch_vce_min 0.539 V (ss) and 0.596 V (tt), Q's 0 at VCC - 0.397 V at ss, and fmax 62.06 GHz
-at ss (62.79 GHz before).
+at ss (62.79 GHz before). The VCE figures of this paragraph are from the fixture of that
+time, which clocked the latch through a gripe_efbuf_1 driven with the `cml` pair; the rows
+with the clock at the `ef` pair are under Results.
 
 ## Results
 
