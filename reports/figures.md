@@ -1,6 +1,6 @@
 # GRIPE figures
 
-These figures were read at commit a55b362 from the sign-off run gripe of 2026-12-21 01:30 UTC (signoff 1.6c), whose verdict is OPEN.
+These figures were read at commit bf78dca from the sign-off run gripe of 2026-12-21 08:57 UTC (signoff 1.6c), whose verdict is OPEN.
 
 ## gripe_bias_1
 
@@ -26,8 +26,8 @@ Standing power 6.5785 mW at tt and 6.2402 mW at ss (cell_leakage_power of our Li
 | efbuf_vce_max | no npn13G2 above the minimum BVCEO | 1.2058 V | 1.1427 V | at most 1.4 V | 0.1942 V | met |
 | efbuf_vce_max_high_supply | supply +5 %: 0.1 V under the models' 1.6 V limit | 1.3367 V (tt vdd=3.465) | 1.2624 V (ss vdd=3.465) | at most 1.5 V | 0.1633 V | met |
 | efbuf_vce_min | out of saturation | 0.8934 V | 0.6575 V | at least 0.5 V | 0.1575 V | met |
-| efbuf_gain | small-signal gain, input to output | -0.0033272 dB | -0.0053425 dB | at least -1.5 dB | 1.4947 dB | met |
-| efbuf_bw | -3 dB bandwidth | 104.51 GHz | 81.028 GHz | at least 80 GHz | 1.0275 GHz | met |
+| efbuf_gain | small-signal gain, input to output | -0.061896 dB | -0.17578 dB | at least -1.5 dB | 1.3242 dB | met |
+| efbuf_bw | -3 dB bandwidth, pin to pin, loaded as in the routed slice (a gripe_chef_1 input; the divider's clock pairs) | 25.344 GHz | 19.173 GHz | at least 80 GHz | -60.827 GHz | missed |
 
 Liberty delay of each arc at 20 ps input slew and 10 fF load:
 
@@ -54,7 +54,7 @@ Standing power 19.566 mW at tt and 18.585 mW at ss (cell_leakage_power of our Li
 | chef_vce_min | out of saturation | 0.6489 V | 0.582 V | at least 0.5 V | 0.082 V | met |
 | chef_gain | differential small-signal gain | 19.624 dB | 16.775 dB | at least 16 dB | 0.77491 dB | met |
 | chef_bw | -3 dB bandwidth | 44.604 GHz | 36.883 GHz | at least 35 GHz | 1.8832 GHz | met |
-| chef_q | pole Q fitted to the simulated response; Bessel is 0.577 | 0.60231 | 0.62947 | at least 0.52, at most 0.64 | 0.010533 | met |
+| chef_q | pole Q of a second-order all-pole \|H\| matched at the points 1 dB and 3 dB under the gain; Bessel is 0.577 | 0.60231 | 0.62947 | at least 0.52, at most 0.64 | 0.010533 | met |
 | chef_swing | limiting output swing, differential peak to peak | 0.68737 Vppd | 0.74572 Vppd | at least 0.6 Vppd | 0.087373 Vppd | met |
 | chef_tail | tail current against its design value | -1.1676 % | -1.1676 % | at least -7 %, at most 7 % | 5.8324 % | met |
 | chef_power | standing power of the stage with its followers | 19.57 mW | 18.592 mW | at most 25 mW | 5.4304 mW | met |
@@ -79,9 +79,9 @@ Area 1378.944 um2 (the drawn layout, at every corner).
 
 | Row | What | tt | ss | Limit | Margin | Status |
 |---|---|---|---|---|---|---|
-| dlatch_vce_max | no npn13G2 above the minimum BVCEO | 1.1873 V | 1.1151 V | at most 1.4 V | 0.2127 V | met |
-| dlatch_vce_max_high_supply | supply +5 %: 0.1 V under the models' 1.6 V limit | 1.1875 V (tt vdd=3.465) | 1.1153 V (ss vdd=3.465) | at most 1.5 V | 0.3125 V | met |
-| dlatch_vce_min | out of saturation | 0.5961 V | 0.5393 V | at least 0.5 V | 0.0393 V | met |
+| dlatch_vce_max | no npn13G2 above the minimum BVCEO | 1.1114 V | 1.1015 V | at most 1.4 V | 0.2886 V | met |
+| dlatch_vce_max_high_supply | supply +5 %: 0.1 V under the models' 1.6 V limit | 1.1114 V (tt vdd=3.465) | 1.1014 V (ss vdd=3.465) | at most 1.5 V | 0.3886 V | met |
+| dlatch_vce_min | out of saturation | 0.5959 V | 0.2807 V | at least 0.5 V | -0.2193 V | missed |
 | dlatch_toggle | maximum input clock of two latches as a divide-by-two | 83.15 GHz | 62.06 GHz | at least 60 GHz | 2.06 GHz | met |
 | dlatch_swing | output swing of the divide-by-two at a 30 GHz clock | 0.7339 Vppd | 0.694 Vppd | at least 0.5 Vppd | 0.194 Vppd | met |
 | dlatch_toggle_goal | maximum input clock goal | 83.15 GHz | 62.06 GHz | at least 100 GHz | -37.94 GHz | missed (stretch) |
@@ -139,16 +139,18 @@ Toggle rate at which the paired kit cell would draw as much as our cell's standi
 
 ## Misses
 
+- efbuf_bw (gripe_efbuf_1): missed, 19.173 GHz at ss against at least 80 GHz (margin -60.827 GHz; the worst of 2 values there, in the bench's order 45.416, 19.173); open in signoff/pending: the EF buffer's -3 dB bandwidth into its real loads is under 80 GHz at tt and ss: 45.4 GHz into a gripe_chef_1 input and 19.2 GHz into the divider's clock pairs at ss; two followers a side would reach 80 GHz into the CHEF but take its Q to 0.649, five into the clock pairs but take the CHEF to Q 0.690 and 31.7 GHz
 - chef_gbw_goal (gripe_chef_1): missed (stretch), 254.43 GHz at ss against at least 500 GHz (margin -245.57 GHz)
+- dlatch_vce_min (gripe_dlatch_1): missed, 0.2807 V at ss against at least 0.5 V (margin -0.2193 V); open in signoff/pending: with its clock at exactly the ef level pair, a latch storage device conducts under 0.5 V of VCE at ss: QS1 0.281 V at 47.9 uA (transparent, CLK = VCC - 0.93 V, CLK_N = VCC - 1.13 V); more clock units or a smaller tail leave the leak over 10 uA
 - dlatch_toggle_goal (gripe_dlatch_1): missed (stretch), 62.06 GHz at ss against at least 100 GHz (margin -37.94 GHz)
 - dlatch_qcrit (gripe_dlatch_1): not measured (stretch), there is no [[bench]] named dlatch_seu yet
-- div2_vce_max (gripe_div2_1): not measured, there is no [[bench]] named div2_vce yet
-- div2_vce_max_high_supply (gripe_div2_1): not measured, there is no [[bench]] named div2_vce yet
-- div2_vce_min (gripe_div2_1): not measured, there is no [[bench]] named div2_vce yet
-- div2_fmax (gripe_div2_1): not measured, there is no [[bench]] named div2_toggle yet
-- div2_gaps (gripe_div2_1): not measured, there is no [[bench]] named div2_toggle yet
-- div2_swing (gripe_div2_1): not measured, there is no [[bench]] named div2_toggle yet
-- div2_power (gripe_div2_1): not measured, there is no [[bench]] named div2_toggle yet
-- div2_fmax_goal (gripe_div2_1): not measured (stretch), there is no [[bench]] named div2_toggle yet
+- div2_vce_max (gripe_div2_1): not measured, there is no [[bench]] named div2_vce yet; open in signoff/pending: the divide-by-two and its benches are not built yet
+- div2_vce_max_high_supply (gripe_div2_1): not measured, there is no [[bench]] named div2_vce yet; open in signoff/pending: the divide-by-two and its benches are not built yet
+- div2_vce_min (gripe_div2_1): not measured, there is no [[bench]] named div2_vce yet; open in signoff/pending: the divide-by-two and its benches are not built yet
+- div2_fmax (gripe_div2_1): not measured, there is no [[bench]] named div2_toggle yet; open in signoff/pending: the divide-by-two and its benches are not built yet
+- div2_gaps (gripe_div2_1): not measured, there is no [[bench]] named div2_toggle yet; open in signoff/pending: the divide-by-two and its benches are not built yet
+- div2_swing (gripe_div2_1): not measured, there is no [[bench]] named div2_toggle yet; open in signoff/pending: the divide-by-two and its benches are not built yet
+- div2_power (gripe_div2_1): not measured, there is no [[bench]] named div2_toggle yet; open in signoff/pending: the divide-by-two and its benches are not built yet
+- div2_fmax_goal (gripe_div2_1): not measured (stretch), there is no [[bench]] named div2_toggle yet; open in signoff/pending: the divide-by-two and its benches are not built yet
 - gripe_dlatch_1: no Liberty entry at tt or ss
 - gripe_div2_1: no Liberty entry at tt or ss
