@@ -4,7 +4,6 @@ from __future__ import annotations
 import bisect
 import csv
 import datetime
-import fnmatch
 import hashlib
 import json
 import math
@@ -24,7 +23,6 @@ class ReportError(ValueError):
 
 SPEC = "signoff/gripe.toml"
 SLICE = "Routed slice chain"
-PENDING = "signoff/pending"
 OWNERS = {"bias": "gripe_bias_1", "efbuf": "gripe_efbuf_1", "chef": "gripe_chef_1",
           "dlatch": "gripe_dlatch_1", "div2": "gripe_div2_1", "slice": SLICE}
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_dlhq_1", "sg13g2_dfrbp_1")
@@ -181,27 +179,14 @@ def read_values(path: Path, rows, corners):
     return out
 
 
-def read_pending(path: Path):
-    """[(key, reason)] of the open items: one `KEY reason` a line, '#' comments."""
-    try:
-        text = path.read_text()
-    except OSError as e:
-        raise ReportError(f"{path}: cannot read: {e.strerror}") from None
-    out = []
-    for n, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        parts = line.split(None, 1)
-        if len(parts) < 2:
-            raise ReportError(f"{path}: line {n}: {parts[0]} has no reason")
-        out.append((parts[0], parts[1].strip()))
-    return out
-
-
-def pending_reason(pending, run_name, row_name):
-    """The reason of the first open item whose key covers the row's spec item."""
-    item = f"{run_name}:spec:{row_name}"
-    return next((reason for key, reason in pending if fnmatch.fnmatchcase(item, key)), "")
+def pending_reason(report, name, where):
+    """The open item's reason that sign-off gave a failed spec row, or ''."""
+    for item in report["checks"].get("spec", {}).get("items", []):
+        if item.get("name") == name and "pending" in item:
+            if not isinstance(item["pending"], str) or not item["pending"].strip():
+                raise ReportError(f"{where}: spec item {name}: pending is not a reason")
+            return item["pending"]
+    return ""
 
 
 def not_measured_reason(report, name):
@@ -677,15 +662,14 @@ def collect(root: Path, run: Path, kit_libs: dict, kit_cells=KIT_CELLS, spec=SPE
              for cell in cells for kit_cell in KIT_PAIRS.get(cell, ())
              for k in kit if k.cell == kit_cell and sections[cell].power.get(k.corner) is not None]
 
-    pending = read_pending(root / PENDING)
     misses = []
     for name, section in sections.items():
         for f in section.rows:
             if f.status in ("met", "measured"):
                 continue
-            why = pending_reason(pending, report["name"], f.row["name"])
+            why = pending_reason(report, f.row["name"], report_path)
             misses.append(f"{f.row['name']} ({name}): {f.status}, {miss_reason(f)}"
-                          + (f"; open in {PENDING}: {why}" if why else ""))
+                          + (f"; open in signoff/pending: {why}" if why else ""))
     for cell in cells:
         absent = [c for c in corners if sections[cell].arcs[c] is None]
         if absent:

@@ -26,6 +26,15 @@ def section(f, name):
     return next(s for s in f.sections if s.name == name)
 
 
+def add_spec_item(root, item):
+    """Put a spec item of report.json in place of the one of that name."""
+    path = root / "run" / "report.json"
+    data = json.loads(path.read_text())
+    items = data["checks"]["spec"]["items"]
+    items[:] = [i for i in items if i["name"] != item["name"]] + [item]
+    path.write_text(json.dumps(data))
+
+
 def case_copy(tmp_path):
     shutil.copytree(CASE, tmp_path / "case")
     return tmp_path / "case"
@@ -150,6 +159,8 @@ def test_a_missed_row_names_every_value_at_its_worst_corner(tmp_path, values):
     lines = [line for line in case_lines() if line[0] != "efbuf_bw"]
     write_values(root, lines + [["efbuf_bw", "tt", "63", "GHz"],
                                 *[["efbuf_bw", "ss", v, "GHz"] for v in values]])
+    add_spec_item(root, {"name": "efbuf_bw", "status": "fail", "text": "19.25 GHz (at least 80)",
+                         "pending": "the buffer's two uses are under 80 GHz in this case"})
     f = figures(root)
     assert row(f, "efbuf_bw").worst["ss"].number == 19.25
     assert ("efbuf_bw (gripe_efbuf_1): missed, 19.25 GHz at ss against at least 80 GHz "
@@ -161,8 +172,8 @@ def test_a_missed_row_names_every_value_at_its_worst_corner(tmp_path, values):
 
 
 def test_a_missed_row_not_pending_has_no_reason(tmp_path):
-    """efbuf_vce_max is missed just past its limit; no open item covers it (the
-    gripe:spec:efbuf_bw* key does not), so its line ends at the margin."""
+    """efbuf_vce_max is missed just past its limit and sign-off gave its item no open
+    reason, so its line ends at the margin."""
     root = case_copy(tmp_path)
     lines = [line for line in case_lines() if line[0] != "efbuf_vce_max"]
     write_values(root, lines + [["efbuf_vce_max", "tt", "1.4001", "V"],
@@ -171,17 +182,12 @@ def test_a_missed_row_not_pending_has_no_reason(tmp_path):
     assert line.endswith("against at most 1.4 V (margin -0.0001 V)"), line
 
 
-@pytest.mark.parametrize("text, message", [
-    (None, r"signoff/pending: cannot read"),
-    ("gripe:spec:efbuf_bw*\n", r"signoff/pending: line 1: gripe:spec:efbuf_bw\* has no reason")])
-def test_missing_or_garbled_pending_fails(tmp_path, text, message):
+@pytest.mark.parametrize("pending", [None, 3, " "])
+def test_a_garbled_pending_reason_fails(tmp_path, pending):
     root = case_copy(tmp_path)
-    pending = root / "signoff" / "pending"
-    if text is None:
-        pending.unlink()
-    else:
-        pending.write_text(text)
-    with pytest.raises(report.ReportError, match=message):
+    add_spec_item(root, {"name": "div2_fmax", "status": "fail", "text": "no bench",
+                         "pending": pending})
+    with pytest.raises(report.ReportError, match=r"spec item div2_fmax: pending is not a reason"):
         figures(root)
 
 

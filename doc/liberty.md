@@ -143,6 +143,7 @@ sg13g2_dfrbp_1, and for each pair the table gives the toggle rate at which the k
 would draw our cell's standing power.
 
 The misses close the report, and `python -m gripe report --misses` prints only them, as
-CI does. A cell that is not built yet, such as gripe_div2_1, has its rows listed as not
+CI does. A missed row gives every value of its worst corner in the bench's order, and the
+reason of its open item in signoff/pending as the run's report.json carries it. A cell that is not built yet, such as gripe_div2_1, has its rows listed as not
 measured and its missing Liberty entry among the misses, and CI prints these without
 failing. A missing or garbled input ends the command with exit code 2.
