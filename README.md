@@ -44,8 +44,8 @@ specification, beside four of the kit's CMOS cells.
 | `signoff`, `ngspice`, `magic`, `netgen`, `klayout`, `openroad` | sign-off, benches, the routed block |
 
 On two cores, from a clean clone with an empty HOME (`taskset -c 0,1 bash
-.ci/run`, commit bf78dca), `make test` took 10 min 6 s and the whole CI run
-17 min 54 s. Most
+.ci/run`, commit 849f4c8), `make test` took 10 min 26 s and the whole CI run
+20 min 2 s. Most
 of the tests' time goes to the damaged copies of `tests/cases/qa`, each
 built and judged in a copy of the project, and to the latch's toggle and
 VCE tests, which run ngspice. The characterisation alone (`make liberty`:

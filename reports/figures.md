@@ -1,6 +1,6 @@
 # GRIPE figures
 
-These figures were read at commit bf78dca from the sign-off run gripe of 2026-12-21 08:57 UTC (signoff 1.6c), whose verdict is OPEN.
+These figures were read at commit 849f4c8 from the sign-off run gripe of 2026-12-21 09:23 UTC (signoff 1.6c), whose verdict is OPEN.
 
 ## gripe_bias_1
 
@@ -151,6 +151,6 @@ Toggle rate at which the paired kit cell would draw as much as our cell's standi
 - div2_gaps (gripe_div2_1): not measured, there is no [[bench]] named div2_toggle yet; open in signoff/pending: the divide-by-two and its benches are not built yet
 - div2_swing (gripe_div2_1): not measured, there is no [[bench]] named div2_toggle yet; open in signoff/pending: the divide-by-two and its benches are not built yet
 - div2_power (gripe_div2_1): not measured, there is no [[bench]] named div2_toggle yet; open in signoff/pending: the divide-by-two and its benches are not built yet
-- div2_fmax_goal (gripe_div2_1): not measured (stretch), there is no [[bench]] named div2_toggle yet; open in signoff/pending: the divide-by-two and its benches are not built yet
+- div2_fmax_goal (gripe_div2_1): not measured (stretch), there is no [[bench]] named div2_toggle yet
 - gripe_dlatch_1: no Liberty entry at tt or ss
 - gripe_div2_1: no Liberty entry at tt or ss
